@@ -1,0 +1,45 @@
+* pocket-tick constant-gm bias
+
+.subckt bias VDD VSS EN VBN
+
+* beta multiplier core, K = 4
+* M1 is four 2u/2u units, so every VBN sink elsewhere is one unit at I/4
+XM1a VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1b VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1c VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1d VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* M2 is K = 4 times M1; 16 units
+XM2a DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=9.4u pd=4.8u
+XM2b DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=9.4u pd=4.8u
+XM2c DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=9.4u pd=4.8u
+XM2d DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=9.4u pd=4.8u
+* cut M2 from VBP in power-down, because 32u of long-L NMOS leaks 0.9 uA at ff, 125 C
+XMSW VBP EN DM2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
+XRB SRC VSS VSS rppd w=0.5u l=27u
+* PMOS mirror, L = 2u for output resistance over 1.08 to 1.32 V
+XM3 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* enable inverter
+XMIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* power-down clamps
+XMCN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* start-up: KICK is precharged high while EN is low and follows VDD on a supply ramp
+* through CKICK; VBN discharges it once the loop runs, so the leg then draws nothing
+XMPRE KICK EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCKICK VDD KICK cap_cmim w=7u l=7u
+XMDIS KICK VBN STK VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMST VBP KICK STK VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSE STK EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire load
+CW1 VBN VSS 10f
+CW2 VBP VSS 8f
+CW3 KICK VSS 2f
+.ends bias
