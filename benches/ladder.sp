@@ -1,0 +1,123 @@
+* pocket-tick Vref ladder over all codes and comparator input range
+
+.include ../circuits/pocket_tick.sp
+.param vdd=1.2
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+
+* supply and 1.2 V drivers through 1 kOhm
+VDD vdd 0 {vdd}
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
+VT6 t6_drive 0 {b6*vdd}
+VT5 t5_drive 0 {b5*vdd}
+VT4 t4_drive 0 {b4*vdd}
+VT3 t3_drive 0 {b3*vdd}
+VT2 t2_drive 0 {b2*vdd}
+VT1 t1_drive 0 {b1*vdd}
+VT0 t0_drive 0 {b0*vdd}
+RT6 t6_drive trim6 1k
+RT5 t5_drive trim5 1k
+RT4 t4_drive trim4 1k
+RT3 t3_drive trim3 1k
+RT2 t2_drive trim2 1k
+RT1 t1_drive trim1 1k
+RT0 t0_drive trim0 1k
+
+* bias and ladder, VREF loaded by both ramp comparators as in the core; the core itself
+* oscillates and has no operating point, so its comparators stand alone here
+XBIAS vdd 0 en vbn bias
+XLADDER vdd 0 en vbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
+XLOADA vdd 0 en vbn vref vref out_a comparator
+XLOADB vdd 0 en vbn vref vref out_b comparator
+RCHA ich_a 0 20k
+RCHB ich_b 0 20k
+CLA out_a 0 5f
+CLB out_b 0 5f
+
+* comparators under test on the same bias, one driven 5 mV below and one 5 mV above a
+* swept common mode
+VCM common 0 0
+VBELOW below common -5m
+VABOVE above common 5m
+XCMPL vdd 0 en vbn below common out_below comparator
+XCMPH vdd 0 en vbn above common out_above comparator
+CCMPL out_below 0 5f
+CCMPH out_above 0 5f
+
+.nodeset v(vbn)=0.3
+
+.control
+set num_threads=1
+set norefvalue
+
+* Vref at every code
+let vr = vector(128)
+let supply = 0
+let code = 0
+while code < 128
+  let weight = 1
+  let bit = 0
+  while bit < 7
+    let level = floor(code/weight) - 2*floor(code/(2*weight))
+    if bit = 0
+      alterparam b0 = $&level
+    end
+    if bit = 1
+      alterparam b1 = $&level
+    end
+    if bit = 2
+      alterparam b2 = $&level
+    end
+    if bit = 3
+      alterparam b3 = $&level
+    end
+    if bit = 4
+      alterparam b4 = $&level
+    end
+    if bit = 5
+      alterparam b5 = $&level
+    end
+    if bit = 6
+      alterparam b6 = $&level
+    end
+    let weight = weight*2
+    let bit = bit + 1
+  end
+  reset
+  op
+  let vr[code] = v(vref)
+  let supply[0] = v(vdd)
+  destroy
+  let code = code + 1
+end
+
+* code steps
+let step = vector(127)
+let index = 0
+while index < 127
+  let step[index] = abs(vr[index+1]/vr[index] - 1)*100
+  let index = index + 1
+end
+let step_max_pct = maximum(step)
+let step_7_8_pct = step[7]
+let step_15_16_pct = step[15]
+let step_31_32_pct = step[31]
+let step_63_64_pct = step[63]
+let vref_min_mv = minimum(vr)*1000
+let vref_max_mv = maximum(vr)*1000
+print step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_63_64_pct vref_min_mv vref_max_mv
+
+* Comparator input range: the common-mode span over which both comparators decide
+* a 5 mV overdrive the right way
+dc vcm 0 1.0 0.005
+let half = v(vdd)/2
+let right = (v(out_below) lt half) and (v(out_above) gt half)
+let range_low_mv = minimum(right*v(common) + (1 - right)*10)*1000
+let range_high_mv = maximum(right*v(common) - (1 - right)*10)*1000
+let range_margin_mv = vref_min_mv - range_low_mv
+if range_high_mv - vref_max_mv lt range_margin_mv
+  let range_margin_mv = range_high_mv - vref_max_mv
+end
+print range_low_mv range_high_mv range_margin_mv
+.endc
+.end

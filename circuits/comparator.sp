@@ -1,0 +1,42 @@
+* pocket-tick ramp comparator
+
+.subckt comparator VDD VSS EN VBN INP INN OUT
+
+* local bias: one unit sink from VBN into a PMOS diode
+XMSK SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKE VBPC EN SNK VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail, 6 x the diode current
+XMT TAIL VBPC VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=1.02p ad=2.04p ps=8.04u pd=6.68u
+
+* input pair, 4u/1u each for about 2.5 mV offset sigma; INP falls against INN on the ramp
+XMIP D1 INP TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIN D2 INN TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* mirror load, diode on the INP side
+XMLD D1 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLO D2 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second stage; XMS2 has the load's current density at 2/3 of its current, so the
+* balanced first stage leaves no systematic offset
+XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=0.67u l=1u as=0.23p ad=0.23p ps=2.02u pd=2.02u
+XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output inverter, OUT rises when INP crosses INN
+XMOP OUT OUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMON OUT OUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* power-down clamps
+XMEP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMCP VBPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCN D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMCO OUTB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* estimated wire load
+CW1 TAIL VSS 3f
+CW2 D2 VSS 2f
+CW3 OUTB VSS 2f
+CW4 VBPC VSS 3f
+.ends comparator

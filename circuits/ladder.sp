@@ -1,0 +1,88 @@
+* pocket-tick trimmed reference ladder
+
+.subckt ladder VDD VSS EN VBN TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF ICH_A ICH_B
+
+* sink from VBN, two bias units at I/2, outside the bias loop
+XMSKa SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKb SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* series switch keeps the sink's drain off VDD in power-down
+XMSKE VBPL EN SNK VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* local PMOS diode, two 2u/4u units
+XMPDa VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDb VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Vref leg, four units, I_ref = 2 x sink current
+XMRa VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRb VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRc VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRd VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* charge legs, same units as the Vref leg so that the current cancels
+XMAa ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAb ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAc ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAd ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBa ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBb ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBc ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBd ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* power-down clamp
+XMCL VBPL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* string: R0, then segments 6 to 0 toward VSS
+* Ru = 237.5 Ohm is 0.5% of R_s at code 0; segments 0 to 3 share one length, so
+* their contact share and temperature coefficient match
+XR0 VREF N6 VSS rppd w=0.5u l=94.5u
+XRS6 N6 A6 VSS rppd w=0.5u l=29.31u
+XRS5 N5 A5 VSS rppd w=0.5u l=14.52u
+XRS4 N4 A4 VSS rppd w=0.5u l=7.125u
+XRS3 N3 A3 VSS rppd w=0.5u l=3.425u
+XRS2 N2 A2 VSS rppd w=1u l=3.405u
+XRS1 N1 A1 VSS rppd w=2u l=3.395u
+XRS0 N0 A0 VSS rppd w=4u l=3.39u
+
+* trim switches: each segment has a shorting switch and an always-on copy in series,
+* so every code step is one segment and 7 R_on stays a constant; 16u/0.13u is
+* under 30 Ohm at ss, -40 C, 1.08 V
+XMON6 A6 VDD N5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH6 N6 TB6 N5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON5 A5 VDD N4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH5 N5 TB5 N4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON4 A4 VDD N3 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH4 N4 TB4 N3 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON3 A3 VDD N2 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH3 N3 TB3 N2 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON2 A2 VDD N1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH2 N2 TB2 N1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON1 A1 VDD N0 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH1 N1 TB1 N0 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMON0 A0 VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMSH0 N0 TB0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* trim input inverters: a set bit opens its shorting switch
+XMTP6 TB6 TRIM[6] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN6 TB6 TRIM[6] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP5 TB5 TRIM[5] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN5 TB5 TRIM[5] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP4 TB4 TRIM[4] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN4 TB4 TRIM[4] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP3 TB3 TRIM[3] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN3 TB3 TRIM[3] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP2 TB2 TRIM[2] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN2 TB2 TRIM[2] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP1 TB1 TRIM[1] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN1 TB1 TRIM[1] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP0 TB0 TRIM[0] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTN0 TB0 TRIM[0] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* Vref filter, 0.5 pF against the mirror's noise in R_s
+XCREF VREF VSS cap_cmim w=18.2u l=18.2u
+
+* estimated wire load
+CW1 VBPL VSS 15f
+CW2 VREF VSS 10f
+CW3 ICH_A VSS 8f
+CW4 ICH_B VSS 8f
+.ends ladder

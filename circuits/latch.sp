@@ -1,0 +1,85 @@
+* pocket-tick latch and switch drivers
+
+.subckt latch_inv VDD VSS A Y
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+.ends latch_inv
+
+* slow inverter for the make-before-break overlap
+.subckt latch_dly VDD VSS A Y
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+.ends latch_dly
+
+.subckt latch_nand2 VDD VSS A B Y
+XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+.ends latch_nand2
+
+.subckt latch_nor2 VDD VSS A B Y
+XMPA MID A VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMPB Y B MID VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+.ends latch_nor2
+
+.subckt latch_nor3 VDD VSS A B C Y
+XMPA MID1 A VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPB MID2 B MID1 VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPC Y C MID2 VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+.ends latch_nor3
+
+.subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B
+
+* internal enable: EN falling waits for the end of a CLK high phase
+XENN VDD VSS EN Q ENIB latch_nor2
+XENI VDD VSS ENIB ENI latch_inv
+
+* ready delay: a bias unit discharges CRDY, so release waits for the bias current
+XMPRE DRDY ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRDY DRDY VSS cap_cmim w=18.2u l=18.2u
+XMRS DRDY VBN RSX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRE RSX ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRDY VDD VSS DRDY RDY latch_inv
+XHLD VDD VSS ENI RDY HOLD latch_nand2
+
+* NOR SR latch, held reset by HOLD
+XQ VDD VSS RST HOLD QB Q latch_nor3
+XQB VDD VSS SET Q QB latch_nor2
+
+* phase A idles while Q or HOLD is high
+XPAN VDD VSS Q HOLD PAB latch_nor2
+XPA VDD VSS PAB RST_A latch_inv
+XPAD1 VDD VSS RST_A PAD1 latch_dly
+XPAD2 VDD VSS PAD1 PAD latch_dly
+XDAN VDD VSS RST_A PAD DAB latch_nor2
+XDA VDD VSS DAB DMP_A latch_inv
+XCA VDD VSS RST_A PAD CHG_A latch_nand2
+
+* phase B idles while QB or HOLD is high
+XPBN VDD VSS QB HOLD PBB latch_nor2
+XPB VDD VSS PBB RST_B latch_inv
+XPBD1 VDD VSS RST_B PBD1 latch_dly
+XPBD2 VDD VSS PBD1 PBD latch_dly
+XDBN VDD VSS RST_B PBD DBB latch_nor2
+XDB VDD VSS DBB DMP_B latch_inv
+XCB VDD VSS RST_B PBD CHG_B latch_nand2
+
+* CLK buffer for 100 fF
+XCK1 VDD VSS Q CKB latch_inv
+XMCKP CLK CKB VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+XMCKN CLK CKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+
+* estimated wire load
+CW1 Q VSS 2f
+CW2 QB VSS 2f
+CW3 RST_A VSS 3f
+CW4 RST_B VSS 3f
+CW5 DRDY VSS 1f
+CW6 CLK VSS 5f
+.ends latch
