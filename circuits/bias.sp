@@ -3,7 +3,8 @@
 .subckt bias VDD VSS EN VBN
 
 * beta multiplier core, K = 4
-* M1 is four 2u/2u units, so every VBN sink elsewhere is one unit at I/4
+* M1 is four 2u/2u units at gm/ID 18 (nmos_tt_27, L = 2u), so every VBN sink
+* elsewhere is one unit at I/4
 XM1a VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1b VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1c VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -18,7 +19,8 @@ XMSW VBP EN DM2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
 XRB SRC VSS VSS rppd w=0.5u l=27u
-* PMOS mirror, L = 2u for output resistance over 1.08 to 1.32 V
+* PMOS mirror at gm/ID 8, gain 176 (pmos_tt_27, L = 2u), for output resistance
+* over 1.08 to 1.32 V
 XM3 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -10,11 +10,11 @@ XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * tail, 6 x the diode current
 XMT TAIL VBPC VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=1.02p ad=2.04p ps=8.04u pd=6.68u
 
-* input pair, 4u/1u each for about 2.5 mV offset sigma; INP falls against INN on the ramp
+* input pair, 4u/1u each at gm/ID 12 (pmos_tt_27, L = 1u), for about 2.5 mV offset sigma
 XMIP D1 INP TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMIN D2 INN TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* mirror load, diode on the INP side
+* mirror load at gm/ID 12 (nmos_tt_27, L = 1u), diode on the INP side
 XMLD D1 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLO D2 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -8,7 +8,8 @@ XMSKb SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * series switch keeps the sink's drain off VDD in power-down
 XMSKE VBPL EN SNK VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* local PMOS diode, two 2u/4u units
+* local PMOS diode, two 2u/4u units at gm/ID 8, gain 290 (pmos_tt_27, L = 4u), so the
+* legs hold their ratio while the charge legs' drains ramp
 XMPDa VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPDb VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -1,0 +1,49 @@
+# pocket-tick
+
+CONFIG := signoff/pocket_tick.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typical slow fast
+CORNER ?= typical
+PYTHON ?= python3
+STAMP := build/.python-packages
+
+.PHONY: typical corners mc trim check test tables layout model-check datasheet clean
+
+# Python packages for the measurement scripts and tests
+$(STAMP): requirements.txt
+	@echo "make: installing Python packages from requirements.txt"
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+typical: $(STAMP)
+	signoff sim $(CONFIG) run --corner typical --out build/typical
+
+corners: $(STAMP)
+	signoff sim $(CONFIG) run wake pd ladder --corner typical,slow,fast --out build/corners
+
+mc: $(STAMP)
+	signoff sim $(CONFIG) duty --corner typical --samples 30 --out build/mc
+
+trim: $(STAMP)
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-$(CORNER)
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+tables:
+	$(PYTHON) sizing/gmid.py
+
+layout model-check datasheet:
+	@echo "make: '$@' is not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

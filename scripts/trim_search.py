@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Trim search on the whole circuit."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP_LEVEL = ROOT / "circuits" / "pocket_tick.sp"
+
+TARGET_HZ = 4.00e6
+BITS = 7
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+CHECK_TEMPS = (-40, 27, 125)
+CHECK_SUPPLIES = (1.08, 1.2, 1.32)
+T_ENABLE = 10e-9
+FIRST_PERIOD = 4
+SHORT_STOP = 1.8e-6
+LONG_STOP = 3.5e-6
+PROCESSES = 3
+RUN_MINUTES = 10
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+RECORD = "clk.txt"
+
+LOG_ERROR = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"timestep too small|no such command|unable to open|could not find|cannot open|"
+    r"^undefined parameter|^too (few|many) parameters for subcircuit|"
+    r"is not a valid .* line, ignored",
+    re.IGNORECASE,
+)
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
+SUPPLY_PRINT = re.compile(r"^@vdd\[dc\]\s*=\s*(\S+)", re.MULTILINE)
+
+
+class TrimError(Exception):
+    """A run or result that the bench cannot use."""
+
+
+class TooFewEdges(TrimError):
+    """A record with too few full-swing rising edges for the frequency."""
+
+
+@dataclass(frozen=True)
+class Point:
+    code: int
+    temp: float
+    vdd: float
+
+    @property
+    def label(self):
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{temp}c_{round(self.vdd * 100)}v"
+
+
+@dataclass(frozen=True)
+class Setup:
+    folder: Path
+    header: Path
+    netlist: Path
+    top: str
+    environment: dict
+
+
+def progress(message):
+    print(f"trim: {message}", file=sys.stderr, flush=True)
+
+
+# Deck text
+
+
+def top_level(text):
+    """The .subckt pocket_tick block of the top-level file, without the file's includes."""
+    block = re.search(
+        r"^\.subckt\s+pocket_tick\b.*?^\.ends\b[^\n]*",
+        text,
+        re.IGNORECASE | re.MULTILINE | re.DOTALL,
+    )
+    if not block:
+        raise TrimError(f"no .subckt pocket_tick ... .ends block in {TOP_LEVEL}")
+    return block[0]
+
+
+def trim_bits(code):
+    if not 0 <= code < 2**BITS:
+        raise ValueError(f"trim code {code} is outside 0 to {2**BITS - 1}")
+    return [(bit, (code >> bit) & 1) for bit in reversed(range(BITS))]
+
+
+def deck_text(point, header, netlist, top, t_stop):
+    lines = [
+        f"* pocket-tick trim code {point.code} at {point.temp:g} C and {point.vdd:g} V",
+        "",
+        f".include {header}",
+        f".temp {point.temp:g}",
+        f".param vdd={point.vdd:g}",
+        f".include {netlist}",
+        "",
+        top,
+        "",
+        "* supply and drivers through 1 kOhm, 200 ps edges",
+        "VDD vdd 0 {vdd}",
+        "VEN en_drive 0 pwl(0 0 10n 0 10.2n {vdd})",
+        "REN en_drive en 1k",
+        "VHI code_high 0 {vdd}",
+        "VLO code_low 0 0",
+    ]
+    for bit, level in trim_bits(point.code):
+        source = "code_high" if level else "code_low"
+        lines.append(f"RT{bit} {source} trim{bit} 1k")
+    pins = " ".join(f"trim{bit}" for bit, _ in trim_bits(point.code))
+    lines += [
+        "",
+        f"XDUT vdd 0 en {pins} clk pocket_tick",
+        "CLOAD clk 0 100f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set norefvalue",
+        "save v(clk)",
+        f"tran 0.5n {t_stop * 1e6:g}u",
+        "print @vdd[dc]",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {RECORD} v(clk)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Log and record checks
+
+
+def log_problems(text):
+    return [line.strip()[:200] for line in text.splitlines() if LOG_ERROR.search(line)]
+
+
+def check_log(text, point):
+    problems = log_problems(text)
+    if problems:
+        raise TrimError("; ".join(problems[:3]))
+
+    # Confirm the override lines took effect
+    temps = [float(value) for value in ANALYSIS_TEMP.findall(text)]
+    if not temps:
+        raise TrimError("no 'Doing analysis at TEMP' line in the log")
+    wrong = [temp for temp in temps if abs(temp - point.temp) > 0.01]
+    if wrong:
+        raise TrimError(f"simulated at {wrong[0]:g} C, not {point.temp:g} C")
+    supplies = [float(value) for value in SUPPLY_PRINT.findall(text)]
+    if not supplies:
+        raise TrimError("no supply value in the log")
+    if abs(supplies[-1] - point.vdd) > 1e-6:
+        raise TrimError(f"supply was {supplies[-1]:g} V, not {point.vdd:g} V")
+
+
+def record_frequency(path, vdd, t_stop):
+    try:
+        time, columns = waveform.load(path, "v(clk)")
+        waveform.check_complete(time, t_stop)
+        rises = waveform.full_swing_edges(time, columns["v(clk)"], vdd, "rise")
+    except waveform.WaveformError as error:
+        raise TrimError(str(error)) from None
+    rises = rises[rises > T_ENABLE]
+    if rises.size < FIRST_PERIOD + 1:
+        raise TooFewEdges(
+            f"{rises.size} full-swing rising edges after {T_ENABLE * 1e9:g} ns "
+            f"within {t_stop * 1e6:g} us"
+        )
+    return waveform.frequency_from(rises, FIRST_PERIOD)
+
+
+# Simulation
+
+
+def run_ngspice(deck, folder, environment):
+    log = folder / "ngspice.log"
+
+    # Line-buffer ngspice, because a block-buffered stdout lets stderr land
+    # inside a printed line that the log checks read.
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+
+    try:
+        with open(log, "w", encoding="utf-8") as handle:
+            done = subprocess.run(
+                command,
+                cwd=folder,
+                env=environment,
+                stdin=subprocess.DEVNULL,
+                stdout=handle,
+                stderr=subprocess.STDOUT,
+                timeout=RUN_MINUTES * 60,
+                check=False,
+            )
+    except FileNotFoundError:
+        raise TrimError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TrimError(f"ngspice took longer than {RUN_MINUTES} minutes in {folder}") from None
+    text = log.read_text(encoding="utf-8", errors="replace")
+    if done.returncode != 0:
+        raise TrimError(f"ngspice exited with code {done.returncode}, see {log}")
+    return text
+
+
+def simulate(point, name, setup):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Lengthen the run once for a slow clock
+    for t_stop in (SHORT_STOP, LONG_STOP):
+        deck = folder / f"{name}.sp"
+        deck.write_text(deck_text(point, setup.header, setup.netlist, setup.top, t_stop))
+        (folder / RECORD).unlink(missing_ok=True)
+        try:
+            text = run_ngspice(deck, folder, setup.environment)
+            check_log(text, point)
+            return record_frequency(folder / RECORD, point.vdd, t_stop)
+        except TooFewEdges as error:
+            if t_stop == LONG_STOP:
+                raise TrimError(f"{name}: {error}") from None
+            progress(f"{name}: {error}, rerun to {LONG_STOP * 1e6:g} us")
+        except TrimError as error:
+            raise TrimError(f"{name}: {error}") from None
+
+
+# Search and check
+
+
+def relative_error(frequency):
+    return frequency / TARGET_HZ - 1.0
+
+
+def error_pct(frequency):
+    return 100.0 * relative_error(frequency)
+
+
+def search(measure):
+    """Trim code nearest the target, its frequency and the number of runs.
+
+    measure(code) returns the frequency at that code. A higher code gives a
+    lower frequency.
+    """
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            measured[code] = measure(code)
+        return measured[code]
+
+    # Set bits from the MSB while the clock stays at or above target
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if frequency(trial) >= TARGET_HZ:
+            code = trial
+            progress(f"code {trial} -> {measured[trial] / 1e6:.4f} MHz, keep bit {bit}")
+        else:
+            progress(f"code {trial} -> {measured[trial] / 1e6:.4f} MHz, drop bit {bit}")
+
+    # Compare with the next code down in frequency
+    # The code above the result is always one of the trials and comes from the
+    # cache. Code 0 itself is never a trial, so a clock slow at every trial
+    # costs one more run.
+    chosen = code
+    if code < 2**BITS - 1:
+        below = frequency(code + 1)
+        above = frequency(code)
+        if abs(relative_error(below)) < abs(relative_error(above)):
+            chosen = code + 1
+        progress(
+            f"code {code} -> {above / 1e6:.4f} MHz, code {code + 1} -> {below / 1e6:.4f} MHz, "
+            f"take {chosen}"
+        )
+    return chosen, measured[chosen], len(measured)
+
+
+def check_points(code):
+    return [Point(code, temp, vdd) for temp in CHECK_TEMPS for vdd in CHECK_SUPPLIES]
+
+
+def check(code, setup):
+    points = check_points(code)
+    frequencies = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = {
+            pool.submit(simulate, point, f"check_{point.label}", setup): point
+            for point in points
+        }
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                point = futures[future]
+                frequencies[point] = future.result()
+                progress(
+                    f"{point.temp:g} C {point.vdd:g} V -> {frequencies[point] / 1e6:.4f} MHz, "
+                    f"error {error_pct(frequencies[point]):+.3f} %"
+                )
+        except TrimError:
+            for future in futures:
+                future.cancel()
+            raise
+    return [(point, frequencies[point]) for point in points]
+
+
+def figures(code, f_search, runs, checked):
+    errors = [(f"error_{point.label}_pct", error_pct(frequency)) for point, frequency in checked]
+    lines = [f"code = {code}", f"f_search_mhz = {f_search / 1e6:.4f}"]
+    lines += [f"{name} = {value:.3f}" for name, value in errors]
+    lines.append(f"error_pct = {max(abs(value) for _, value in errors):.3f}")
+    lines.append(f"search_runs = {runs}")
+    return lines
+
+
+# Setup
+
+
+def spice_environment(folder):
+    environment = dict(os.environ)
+    if environment.get("SPICE_USERINIT_DIR"):
+        return environment
+
+    # Write the start-up file that signoff would otherwise provide
+    pdk_root = environment.get("PDK_ROOT")
+    if not pdk_root:
+        raise TrimError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set")
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI_MODELS if not (osdi / name).is_file()]
+    if missing:
+        raise TrimError(f"missing {', '.join(missing)} in {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="Find the trim code at 27 C and 1.2 V, then print the trimmed "
+        "frequency error over temperature and supply as 'name = value' lines."
+    )
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and options file (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="cell netlist file (default $SIGNOFF_NETLIST)")
+    return parser.parse_args(argv)
+
+
+def prepare(arguments):
+    for option in ("dir", "header", "netlist"):
+        if not getattr(arguments, option):
+            raise TrimError(f"no --{option} and no SIGNOFF_{option.upper()}")
+    folder = Path(arguments.dir).resolve()
+    header = Path(arguments.header).resolve()
+    netlist = Path(arguments.netlist).resolve()
+    for path in (header, netlist, TOP_LEVEL):
+        if not path.is_file():
+            raise TrimError(f"missing file {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    top = top_level(TOP_LEVEL.read_text(encoding="utf-8"))
+    return Setup(folder, header, netlist, top, spice_environment(folder))
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        setup = prepare(arguments)
+
+        # Search at 27 C and 1.2 V
+        progress(f"search at {SEARCH_TEMP} C and {SEARCH_VDD:g} V in {setup.folder}")
+        code, f_search, runs = search(
+            lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup)
+        )
+        progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz")
+
+        # Check nine points
+        checked = check(code, setup)
+    except (TrimError, OSError) as error:
+        progress(f"error: {error}")
+        return 1
+
+    for line in figures(code, f_search, runs, checked):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
