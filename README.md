@@ -1,0 +1,90 @@
+# pocket-tick
+
+pocket-tick is a 4.00 MHz trimmed RC relaxation oscillator, built as a hard macro in IHP SG13G2 from sg13_lv transistors, rppd resistors and cap_cmim capacitors. A constant-gm beta multiplier makes the unit current, whose gm tracks one rppd resistor. Mirrors of that current set Vref across a 7-bit trimmed rppd string and charge two 4 pF timing capacitors in turn. Each capacitor sits under an rppd resistor R_x, and its comparator senses the top of R_x, so each half-period is
+
+    t_half = (R_s(code) - R_x) * C_t + t_d
+
+and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The trim is set once in production at 27 C and 1.2 V.
+
+```
+             EN                      TRIM[6:0]
+             |                           |
+   +---------v---------+  VBN   +--------v-----------+  VREF
+   | bias              |---+--->| ladder             |----------+
+   | beta multiplier,  |   |    | PMOS legs, rppd    |  ICH_A   |
+   | K = 4, start-up,  |   |    | string, 7-bit trim |------+   |
+   | power-down clamps |   |    +--------------------+  ICH_B|   |
+   +---------^---------+   |  +----------------------------v---v----+
+             | ENI         +->| core                                 |
+             +----------------| R_x + C_A, R_x + C_B, reset switches,|--> CLK
+                              | two comparators, NOR latch, ready    |
+                              | delay, steering, CLK buffer          |
+                              +--------------------------------------+
+```
+
+ENI is the internal enable: it follows EN, but a falling EN waits for the end of a CLK high phase.
+
+## Results
+
+The table below comes from one whole `signoff run signoff/pocket_tick.toml` on the schematic (no block is drawn yet), with `scripts/results_table.py` writing it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Unit | typical | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.622 |  |  | met, schematic |
+| oscillates | >= 6 | edges | 10 | 8 | 13 | met, schematic |
+| trimmed_error | <= 4 | % |  |  |  | not measured |
+| trimmed_error_stretch | <= 2 | % |  |  |  | not measured |
+| range_high | >= 4.8 | MHz | 6.536 | 5.345 | 7.903 | met, schematic |
+| range_low | <= 3.2 | MHz | 2.517 | 2.087 | 3.024 | met, schematic |
+| vref_step | <= 0.6 | % | 0.4997 | 0.4999 | 0.5055 | met, schematic |
+| vref_in_range | >= 0 | mV |  | 168.2 |  | met, schematic |
+| wake_first_edge | <= 1000 | ns |  |  |  | not measured |
+| wake_settling | <= 1 | % |  |  |  | not measured |
+| idd_run | <= 140 | uA | 48.34 |  |  | met, schematic |
+| idd_powerdown | <= 500 | nA |  |  | 457.2 | met, schematic |
+| duty | >= 44 and <= 56 | % | 47.32 to 53.92 (30) |  |  | met, schematic |
+| model_agreement | <= 1.5 | % |  |  |  | pending, not built |
+| jitter | <= 0.1 | % | 0.234 | 0.2365 | 0.2455 | missed, stretch, schematic |
+| bias_startup | <= 500 | ns | 157.9 | 178.2 | 144.8 | met, schematic |
+| bias_loop_gain | <= 0.8 |  | 0.4679 | 0.4795 | 0.4701 | met, schematic |
+| logic_bench | <= 0 |  |  |  |  | pending, not built |
+| logic_reset | <= 0 |  |  |  |  | pending, not built |
+| flow_violations | <= 0 |  |  |  |  | pending, not built |
+| flow_slack_slow | >= 0 | ns |  |  |  | pending, not built |
+| flow_slack_fast | >= 0 | ns |  |  |  | pending, not built |
+| ramp_start_a | >= -1 and <= 1 | mV | -0.2802 | -0.1987 | -0.3814 | met, schematic |
+| ramp_start_b | >= -1 and <= 1 | mV | -0.2801 | -0.198 | -0.3817 | met, schematic |
+| power_down_entry | >= 0.9 |  |  |  |  | not measured |
+| wake_no_runt | >= 0.8 |  | 0.9213 to 0.9999 (10) |  |  | met, schematic |
+| wake_first_edge_mismatch | <= 1000 | ns | 228.4 to 251 (10) |  |  | met, schematic |
+
+The jitter row is a stretch row, an estimate from `.noise` at 125 C that gates nothing. The rows marked "not measured" at some corners are rows that the specification names at one corner only.
+
+## Sign-off
+
+`signoff` is a tool that this project needs; it is installed on the build machine and is not part of the project. `make check` runs the tests and then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Using it
+
+| command | what it does |
+|---|---|
+| `make typical` | whole circuit at typical, code 64: frequency, edges and supply current |
+| `make corners` | the run, wake, pd and ladder benches at typical, slow and fast |
+| `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
+| `make trim CORNER=slow` | the trim search and its nine temperature and supply points at one corner |
+| `make check` | pytest, then `signoff run` on every configuration |
+| `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
+
+`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout`, `make model-check` and `make datasheet` are not built yet and say so.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit per block: bias, ladder, comparator, latch, core, pocket_tick |
+| `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` |
+| `scripts/` | waveform measurement, the trim search and this README's results table |
+| `sizing/` | gm/ID and delay tables and their generators |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `doc/` | the design review and the design notes |
