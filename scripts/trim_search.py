@@ -210,7 +210,8 @@ def run_ngspice(deck, folder, environment):
         raise TrimError(f"ngspice took longer than {RUN_MINUTES} minutes in {folder}") from None
     text = log.read_text(encoding="utf-8", errors="replace")
     if done.returncode != 0:
-        raise TrimError(f"ngspice exited with code {done.returncode}, see {log}")
+        found = "; ".join(log_problems(text)[:2]) or f"see {log}"
+        raise TrimError(f"ngspice exited with code {done.returncode}: {found}")
     return text
 
 
@@ -270,9 +271,9 @@ def search(measure):
             progress(f"code {trial} -> {measured[trial] / 1e6:.4f} MHz, drop bit {bit}")
 
     # Compare with the next code down in frequency
-    # The code above the result is always one of the trials and comes from the
-    # cache. Code 0 itself is never a trial, so a clock slow at every trial
-    # costs one more run.
+    # Code + 1 is always one of the dropped trials, so its frequency comes from
+    # the cache. Code 0 is never a trial and needs its own run when every trial
+    # was too slow.
     chosen = code
     if code < 2**BITS - 1:
         below = frequency(code + 1)
