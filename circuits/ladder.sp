@@ -45,38 +45,55 @@ XRS1 N1 A1 VSS rppd w=2u l=3.395u
 XRS0 N0 A0 VSS rppd w=4u l=3.39u
 
 * trim switches: each segment has a shorting switch and an always-on copy in series,
-* so every code step is one segment and 7 R_on stays a constant; 16u/0.13u is
-* under 30 Ohm at ss, -40 C, 1.08 V
-XMON6 A6 VDD N5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH6 N6 TB6 N5 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON5 A5 VDD N4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH5 N5 TB5 N4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON4 A4 VDD N3 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH4 N4 TB4 N3 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON3 A3 VDD N2 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH3 N3 TB3 N2 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON2 A2 VDD N1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH2 N2 TB2 N1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON1 A1 VDD N0 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH1 N1 TB1 N0 VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMON0 A0 VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMSH0 N0 TB0 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* so every code step is one segment and 7 R_on stays a constant. 32u/0.13u is 30 Ohm
+* at ss, -40 C, 1.08 V with its source at 0.1 V. Every switch is off in power-down,
+* because each 32u gate leaks 14 nA at ff, 125 C.
+XMON6 A6 EN N5 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH6 N6 TB6 N5 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON5 A5 EN N4 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH5 N5 TB5 N4 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON4 A4 EN N3 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH4 N4 TB4 N3 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON3 A3 EN N2 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH3 N3 TB3 N2 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON2 A2 EN N1 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH2 N2 TB2 N1 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON1 A1 EN N0 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH1 N1 TB1 N0 VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMON0 A0 EN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMSH0 N0 TB0 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
-* trim input inverters: a set bit opens its shorting switch
-XMTP6 TB6 TRIM[6] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* trim input gates: a set bit opens its shorting switch, and power-down opens all
+XMEP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP6 TM6 TRIM[6] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ6 TB6 ENB TM6 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN6 TB6 TRIM[6] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP5 TB5 TRIM[5] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM6 TB6 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP5 TM5 TRIM[5] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ5 TB5 ENB TM5 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN5 TB5 TRIM[5] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP4 TB4 TRIM[4] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM5 TB5 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP4 TM4 TRIM[4] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ4 TB4 ENB TM4 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN4 TB4 TRIM[4] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP3 TB3 TRIM[3] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM4 TB4 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP3 TM3 TRIM[3] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ3 TB3 ENB TM3 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN3 TB3 TRIM[3] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP2 TB2 TRIM[2] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM3 TB3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP2 TM2 TRIM[2] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ2 TB2 ENB TM2 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN2 TB2 TRIM[2] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP1 TB1 TRIM[1] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM2 TB2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP1 TM1 TRIM[1] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ1 TB1 ENB TM1 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN1 TB1 TRIM[1] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMTP0 TB0 TRIM[0] VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMTM1 TB1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP0 TM0 TRIM[0] VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMTQ0 TB0 ENB TM0 VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMTN0 TB0 TRIM[0] VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTM0 TB0 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * Vref filter, 0.5 pF against the mirror's noise in R_s
 XCREF VREF VSS cap_cmim w=18.2u l=18.2u

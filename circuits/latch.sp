@@ -1,7 +1,8 @@
 * pocket-tick latch and switch drivers
 
+* logic pull-ups use L = 0.18u, which leaks a third of L = 0.13u at ff, 125 C
 .subckt latch_inv VDD VSS A Y
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_inv
 
@@ -12,23 +13,23 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_dly
 
 .subckt latch_nand2 VDD VSS A B Y
-XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 .ends latch_nand2
 
 .subckt latch_nor2 VDD VSS A B Y
-XMPA MID A VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMPB Y B MID VDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMPA MID A VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XMPB Y B MID VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_nor2
 
 .subckt latch_nor3 VDD VSS A B C Y
-XMPA MID1 A VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
-XMPB MID2 B MID1 VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
-XMPC Y C MID2 VDD sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPA MID1 A VDD VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPB MID2 B MID1 VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPC Y C MID2 VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -41,7 +42,7 @@ XENN VDD VSS EN Q ENIB latch_nor2
 XENI VDD VSS ENIB ENI latch_inv
 
 * ready delay: a bias unit discharges CRDY, so release waits for the bias current
-XMPRE DRDY ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPRE DRDY ENI VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCRDY DRDY VSS cap_cmim w=18.2u l=18.2u
 XMRS DRDY VBN RSX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRE RSX ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -72,7 +73,7 @@ XCB VDD VSS RST_B PBD CHG_B latch_nand2
 
 * CLK buffer for 100 fF
 XCK1 VDD VSS Q CKB latch_inv
-XMCKP CLK CKB VDD VDD sg13_lv_pmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+XMCKP CLK CKB VDD VDD sg13_lv_pmos w=2.4u l=0.18u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XMCKN CLK CKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * estimated wire load

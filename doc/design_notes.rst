@@ -28,8 +28,25 @@ at L = 0.13 um, ff, 125 C, Vgs = 0, Vds = 1.32 V), so lengthening the devices
 made it worse. A short NMOS switch on EN now cuts M2 from VBP, and every VBN
 sink in the ladder, the comparators and the ready delay has a short series
 switch on EN, so no long NMOS sees the supply in power-down. The bias alone
-then draws 27 nA at ff, 125 C, 1.32 V. The whole circuit draws 457 nA there
-(``pd`` at fast), against the limit of 500 nA, so the margin is small.
+then draws 27 nA at ff, 125 C, 1.32 V, and the whole circuit drew 457 nA
+(``pd`` at fast), against the limit of 500 nA.
+
+The rest was short-channel PMOS and gate leakage, split by block with an
+operating point of each block in power-down at ff, 125 C, 1.32 V: the latch
+drew 200 nA, the ladder 127 nA and each comparator 51 nA. A short lv PMOS leaks
+15 nA/um there at L = 0.13 um and 5 nA/um at L = 0.18 um, so every logic
+pull-up now has L = 0.18 um. Each on trim switch leaked about 7 nA through its
+gate, so the always-on copies now take their gate from EN, and the trim input
+gates turn every shorting switch off in power-down. The whole circuit now draws
+292 nA (``pd`` at fast).
+
+Trim switch on-resistance
+-------------------------
+
+The first trim switches were 16u/0.13u, taken as under 30 Ohm. A DC check at ss,
+-40 C, 1.08 V gave 46 Ohm with the source at 0 V and 60 Ohm at 0.1 V, where the
+upper segments sit. They are now 32u/0.13u, 23 and 30 Ohm, so 7 R_on is about
+0.3% of R_s at code 0 and its drift over supply stays small.
 
 Start-up kick left on
 ---------------------
@@ -88,3 +105,17 @@ than the Vref span. This is attempt 1 on both rows, and both are met on the
 schematic: 5.35 MHz at slow for range_high and 3.02 MHz at fast for range_low
 (``range``, ``signoff run``), with the largest Vref step 0.51%. No further
 attempt was needed.
+
+Supply sensitivity
+------------------
+
+The trimmed error at 27 C moves by about 1.4% from 1.08 to 1.32 V (``trim`` at
+typical). Two runs of the whole circuit at code 64, at 1.08 and 1.32 V (by
+hand), split a half-period into the ramp, which moved by 0.44 ns, the comparator
+delay, which moved by 1.0 ns, and the latch, which moved by 0.18 ns. The ramp
+time holds because the current cancels, but the bias current itself rises by
+about 19% over the supply range, because the K = 4 NMOS has an intrinsic gain
+of only 41 at L = 2 um (nmos_tt_27 in ``sizing/tables/summary.csv``) and its
+drain follows VDD. A cascode on that device is the next step for the trimmed
+error. The rows are met without it (2.5 to 3.2%, ``trim`` in ``signoff run``),
+and the stretch target of 2% is not.

@@ -30,33 +30,33 @@ The table below comes from one whole `signoff run signoff/pocket_tick.toml` on t
 
 | Row | Limit | Unit | typical | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.622 |  |  | met, schematic |
+| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.63 |  |  | met, schematic |
 | oscillates | >= 6 | edges | 10 | 8 | 13 | met, schematic |
-| trimmed_error | <= 4 | % |  |  |  | not measured |
-| trimmed_error_stretch | <= 2 | % |  |  |  | not measured |
-| range_high | >= 4.8 | MHz | 6.536 | 5.345 | 7.903 | met, schematic |
-| range_low | <= 3.2 | MHz | 2.517 | 2.087 | 3.024 | met, schematic |
-| vref_step | <= 0.6 | % | 0.4997 | 0.4999 | 0.5055 | met, schematic |
-| vref_in_range | >= 0 | mV |  | 168.2 |  | met, schematic |
-| wake_first_edge | <= 1000 | ns |  |  |  | not measured |
-| wake_settling | <= 1 | % |  |  |  | not measured |
-| idd_run | <= 140 | uA | 48.34 |  |  | met, schematic |
-| idd_powerdown | <= 500 | nA |  |  | 457.2 | met, schematic |
-| duty | >= 44 and <= 56 | % | 47.32 to 53.92 (30) |  |  | met, schematic |
+| trimmed_error | <= 4 | % | 2.94 | 2.457 | 3.189 | met, schematic |
+| trimmed_error_stretch | <= 2 | % | 2.94 | 2.457 | 3.189 | missed, stretch, schematic |
+| range_high | >= 4.8 | MHz | 6.56 | 5.374 | 7.934 | met, schematic |
+| range_low | <= 3.2 | MHz | 2.522 | 2.092 | 3.03 | met, schematic |
+| vref_step | <= 0.6 | % | 0.494 | 0.4928 | 0.5008 | met, schematic |
+| vref_in_range | >= 0 | mV |  | 167.7 |  | met, schematic |
+| wake_first_edge | <= 1000 | ns | 253.5 | 363.9 | 179.9 | met, schematic |
+| wake_settling | <= 1 | % | 1.801e-06 | 0.004229 | 0.0002767 | met, schematic |
+| idd_run | <= 140 | uA | 48.42 |  |  | met, schematic |
+| idd_powerdown | <= 500 | nA |  |  | 292.1 | met, schematic |
+| duty | >= 44 and <= 56 | % | 47.8 to 53.75 (30) |  |  | met, schematic |
 | model_agreement | <= 1.5 | % |  |  |  | pending, not built |
-| jitter | <= 0.1 | % | 0.234 | 0.2365 | 0.2455 | missed, stretch, schematic |
-| bias_startup | <= 500 | ns | 157.9 | 178.2 | 144.8 | met, schematic |
+| jitter | <= 0.1 | % | 0.2328 | 0.2373 | 0.246 | missed, stretch, schematic |
+| bias_startup | <= 500 | ns | 162.4 | 182.5 | 148.9 | met, schematic |
 | bias_loop_gain | <= 0.8 |  | 0.4679 | 0.4795 | 0.4701 | met, schematic |
 | logic_bench | <= 0 |  |  |  |  | pending, not built |
 | logic_reset | <= 0 |  |  |  |  | pending, not built |
 | flow_violations | <= 0 |  |  |  |  | pending, not built |
 | flow_slack_slow | >= 0 | ns |  |  |  | pending, not built |
 | flow_slack_fast | >= 0 | ns |  |  |  | pending, not built |
-| ramp_start_a | >= -1 and <= 1 | mV | -0.2802 | -0.1987 | -0.3814 | met, schematic |
-| ramp_start_b | >= -1 and <= 1 | mV | -0.2801 | -0.198 | -0.3817 | met, schematic |
-| power_down_entry | >= 0.9 |  |  |  |  | not measured |
-| wake_no_runt | >= 0.8 |  | 0.9213 to 0.9999 (10) |  |  | met, schematic |
-| wake_first_edge_mismatch | <= 1000 | ns | 228.4 to 251 (10) |  |  | met, schematic |
+| ramp_start_a | >= -1 and <= 1 | mV | -0.2805 | -0.1985 | -0.3809 | met, schematic |
+| ramp_start_b | >= -1 and <= 1 | mV | -0.2802 | -0.1981 | -0.3806 | met, schematic |
+| power_down_entry | >= 0.9 |  | 1 | 1 | 1 | met, schematic |
+| wake_no_runt | >= 0.8 |  | 0.925 to 0.9959 (10) |  |  | met, schematic |
+| wake_first_edge_mismatch | <= 1000 | ns | 239 to 262.9 (10) |  |  | met, schematic |
 
 The jitter row is a stretch row, an estimate from `.noise` at 125 C that gates nothing. The rows marked "not measured" at some corners are rows that the specification names at one corner only.
 
