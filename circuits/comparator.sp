@@ -7,7 +7,8 @@ XMSK SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKE VBPC EN SNK VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, 6 x the diode current
+* tail, 6 x the diode current; delay about 7.9 ns at 1.5 mV/ns, within 0.4 ns from
+* -40 to 125 C (delay.csv, tt), because the tail tracks the constant-gm bias
 XMT TAIL VBPC VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=1.02p ad=2.04p ps=8.04u pd=6.68u
 
 * input pair, 4u/1u each at gm/ID 12 (pmos_tt_27, L = 1u), for about 2.5 mV offset sigma

@@ -58,7 +58,7 @@ The table below comes from one whole `signoff run signoff/pocket_tick.toml` on t
 | wake_no_runt | >= 0.8 |  | 0.925 to 0.9959 (10) |  |  | met, schematic |
 | wake_first_edge_mismatch | <= 1000 | ns | 239 to 262.9 (10) |  |  | met, schematic |
 
-The jitter row is a stretch row, an estimate from `.noise` at 125 C that gates nothing. The rows marked "not measured" at some corners are rows that the specification names at one corner only.
+The jitter row is a stretch row that gates nothing. Its figures are estimates from `.noise` at 125 C, at each corner's process and supply, so the typical column is also at 125 C. The trimmed error is judged on the schematic until the core is drawn and extracted. Empty cells belong to rows that the specification names at one corner only.
 
 ## Sign-off
 
