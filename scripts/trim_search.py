@@ -15,6 +15,7 @@ import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "circuits" / "pocket_tick.sp"
+DRIVERS = ROOT / "benches" / "drivers.inc"
 
 TARGET_HZ = 4.00e6
 BITS = 7
@@ -102,26 +103,13 @@ def deck_text(point, header, netlist, top, t_stop):
         "",
         f".include {header}",
         f".temp {point.temp:g}",
-        f".param vdd={point.vdd:g}",
         f".include {netlist}",
         "",
         top,
         "",
-        "* supply and drivers through 1 kOhm, 200 ps edges",
-        "VDD vdd 0 {vdd}",
-        "VEN en_drive 0 pwl(0 0 10n 0 10.2n {vdd})",
-        "REN en_drive en 1k",
-        "VHI code_high 0 {vdd}",
-        "VLO code_low 0 0",
-    ]
-    for bit, level in trim_bits(point.code):
-        source = "code_high" if level else "code_low"
-        lines.append(f"RT{bit} {source} trim{bit} 1k")
-    pins = " ".join(f"trim{bit}" for bit, _ in trim_bits(point.code))
-    lines += [
-        "",
-        f"XDUT vdd 0 en {pins} clk pocket_tick",
-        "CLOAD clk 0 100f",
+        f".include {DRIVERS}",
+        f".param vdd={point.vdd:g}",
+        ".param " + " ".join(f"b{bit}={level}" for bit, level in trim_bits(point.code)),
         "",
         ".control",
         "set num_threads=1",

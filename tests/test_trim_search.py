@@ -10,7 +10,7 @@ import trim_search
 from trim_search import Point, TooFewEdges, TrimError
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN_BENCH = ROOT / "benches" / "run.sp"
+DRIVERS = ROOT / "benches" / "drivers.inc"
 VDD = 1.2
 NS = 1e-9
 
@@ -83,42 +83,35 @@ def deck_lines(point=Point(83, -40, 1.08), t_stop=1.8e-6):
     return text.splitlines()
 
 
-def test_deck_overrides_follow_header_and_precede_cells():
+def test_deck_order():
     lines = deck_lines()
     assert lines[0].startswith("* ")
     assert lines[-1] == ".end"
     includes = [line for line in lines if line.startswith(".include")]
-    assert includes == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert includes == [".include /run/header.spice", ".include /run/cells.spice", f".include {DRIVERS}"]
     order = [
         lines.index(".include /run/header.spice"),
         lines.index(".temp -40"),
-        lines.index(".param vdd=1.08"),
         lines.index(".include /run/cells.spice"),
         next(index for index, line in enumerate(lines) if line.startswith(".subckt pocket_tick")),
+        lines.index(f".include {DRIVERS}"),
+        lines.index(".param vdd=1.08"),
     ]
     assert order == sorted(order)
 
 
 def test_deck_sets_each_trim_bit():
     lines = deck_lines(Point(0b1010011, 27, 1.2))
-    sources = {
-        int(match[1]): match[2]
-        for match in (re.fullmatch(r"RT(\d) (\w+) trim\d 1k", line) for line in lines)
-        if match
-    }
-    assert sources == {
-        6: "code_high", 5: "code_low", 4: "code_high", 3: "code_low",
-        2: "code_low", 1: "code_high", 0: "code_high",
-    }
+    assert "b6=1 b5=0 b4=1 b3=0 b2=0 b1=1 b0=1" in " ".join(lines)
 
 
-def test_deck_stimulus_matches_run_bench():
-    bench = RUN_BENCH.read_text().splitlines()
-    lines = deck_lines(Point(64, 27, 1.2))
-    stimulus = [line for line in bench if re.match(r"(VDD|VEN|REN|VHI|VLO|RT\d|XDUT|CLOAD) ", line)]
-    assert len(stimulus) == 14
-    for line in stimulus:
-        assert line in lines
+def test_deck_uses_bench_drivers_after_their_defaults():
+    lines = deck_lines(Point(64, -40, 1.08))
+    drivers = lines.index(f".include {DRIVERS}")
+    assert DRIVERS.exists()
+    assert lines.index(".param vdd=1.08") > drivers
+    assert lines.index(".param b6=1 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0") > drivers
+    assert lines.index(".temp -40") < drivers
 
 
 def test_deck_control_block():
