@@ -26,7 +26,7 @@ ENI is the internal enable: it follows EN, but a falling EN waits for the end of
 
 ## Results
 
-The table below comes from one whole `signoff run signoff/pocket_tick.toml` on the schematic (no block is drawn yet), with `scripts/results_table.py` writing it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
+The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone, on the schematic (no block is drawn yet). `scripts/results_table.py` wrote it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The table below comes from one whole `signoff run signoff/pocket_tick.toml` on t
 | vref_step | <= 0.6 | % | 0.494 | 0.4928 | 0.5008 | met, schematic |
 | vref_in_range | >= 0 | mV |  | 167.7 |  | met, schematic |
 | wake_first_edge | <= 1000 | ns | 253.5 | 363.9 | 179.9 | met, schematic |
-| wake_settling | <= 1 | % | 1.801e-06 | 0.004229 | 0.0002767 | met, schematic |
+| wake_settling | <= 1 | % | 1.801e-06 | 0.002426 | 0.0002767 | met, schematic |
 | idd_run | <= 140 | uA | 48.42 |  |  | met, schematic |
 | idd_powerdown | <= 500 | nA |  |  | 292.1 | met, schematic |
 | duty | >= 44 and <= 56 | % | 47.8 to 53.75 (30) |  |  | met, schematic |
@@ -53,7 +53,7 @@ The table below comes from one whole `signoff run signoff/pocket_tick.toml` on t
 | flow_slack_slow | >= 0 | ns |  |  |  | pending, not built |
 | flow_slack_fast | >= 0 | ns |  |  |  | pending, not built |
 | ramp_start_a | >= -1 and <= 1 | mV | -0.2805 | -0.1985 | -0.3809 | met, schematic |
-| ramp_start_b | >= -1 and <= 1 | mV | -0.2802 | -0.1981 | -0.3806 | met, schematic |
+| ramp_start_b | >= -1 and <= 1 | mV | -0.2802 | -0.1987 | -0.3806 | met, schematic |
 | power_down_entry | >= 0.9 |  | 1 | 1 | 1 | met, schematic |
 | wake_no_runt | >= 0.8 |  | 0.925 to 0.9959 (10) |  |  | met, schematic |
 | wake_first_edge_mismatch | <= 1000 | ns | 239 to 262.9 (10) |  |  | met, schematic |
