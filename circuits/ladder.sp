@@ -32,7 +32,7 @@ XMBd ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * power-down clamp
 XMCL VBPL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* string: R0, then segments 6 to 0 toward VSS
+* string: R0, then segments 6 to 0 toward VSS; R_s is 48.4 kOhm at code 0
 * Ru = 237.5 Ohm is 0.5% of R_s at code 0; segments 0 to 3 share one length, so
 * their contact share and temperature coefficient match
 XR0 VREF N6 VSS rppd w=0.5u l=94.5u
