@@ -104,8 +104,9 @@ The plan gave up the range rows at slow (range_high) and fast (range_low),
 because the frequency span could not exceed the Vref span. An rppd R_x under
 each sense node makes t_half = (R_s - R_x) C_t, so the frequency span is larger
 than the Vref span. This is attempt 1 on both rows, and both are met on the
-schematic: 5.35 MHz at slow for range_high and 3.02 MHz at fast for range_low
-(``range``, ``signoff run``), with the largest Vref step 0.51%. No further
+schematic: 5.37 MHz at slow for range_high and 3.03 MHz at fast for range_low
+(``range`` in the ``signoff run`` of ``.ci/run``), with the largest Vref step
+0.50% (``ladder`` in the same run). No further
 attempt was needed.
 
 Supply sensitivity

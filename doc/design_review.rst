@@ -23,7 +23,7 @@ were simulated on the schematic, because the core is not drawn yet.
    * - R2
      - One shorting switch per segment makes the carry steps Ru + (j - 1) R_on and breaks the 0.6% step.
      - high
-     - Each segment has a shorting switch and an always-on copy in series (16u/0.13u each).
+     - Each segment has a shorting switch and an always-on copy in series (32u/0.13u each).
      - ``ladder`` at every corner prints the largest step and the steps 7-8, 15-16, 31-32 and 63-64. Closed.
    * - R3
      - An ungated start-up leg conducts through the power-down clamps.
