@@ -1,4 +1,4 @@
-* pocket-tick duty cycle over mismatch
+* pocket-tick duty cycle and wake-up over mismatch
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .include whole_circuit.inc

@@ -69,7 +69,7 @@ were simulated on the schematic, because the core is not drawn yet.
      - The latch is released at EN rising, before Vref and the comparators are valid, so false CLK edges can pass the wake rows.
      - high
      - The latch and both capacitors are held until a ready delay, a bias unit discharging 0.5 pF, has run out, so release waits for the bias current.
-     - Project rows ``wake_no_runt`` and ``wake_first_edge_mismatch`` over 10 mismatch samples at typical. Closed.
+     - Project rows ``wake_no_runt`` and ``wake_first_edge_mismatch`` over the 30 mismatch samples of the duty bench at typical. Closed.
    * - S3
      - The model's temperature and supply terms have no data behind them and are never compared with transistors.
      - medium
