@@ -95,17 +95,20 @@ end
 let step = vector(127)
 let index = 0
 while index < 127
-  let step[index] = abs(vr[index+1]/vr[index] - 1)*100
+  let step[index] = (vr[index+1]/vr[index] - 1)*100
   let index = index + 1
 end
-let step_max_pct = maximum(step)
-let step_7_8_pct = step[7]
-let step_15_16_pct = step[15]
-let step_31_32_pct = step[31]
-let step_63_64_pct = step[63]
+
+* the smallest signed step shows the string monotonic, so codes 0 and 127 are its ends
+let step_min_pct = minimum(step)
+let step_max_pct = maximum(abs(step))
+let step_7_8_pct = abs(step[7])
+let step_15_16_pct = abs(step[15])
+let step_31_32_pct = abs(step[31])
+let step_63_64_pct = abs(step[63])
 let vref_min_mv = minimum(vr)*1000
 let vref_max_mv = maximum(vr)*1000
-print step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_63_64_pct vref_min_mv vref_max_mv
+print step_min_pct step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_63_64_pct vref_min_mv vref_max_mv
 
 * Comparator input range: the common-mode span over which both comparators decide
 * a 5 mV overdrive the right way

@@ -38,8 +38,8 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-save v(clk_high) v(clk_low) i(vdd)
+save v(clk_high) v(clk_low)
 tran 0.5n 2.6u
-wrdata range_clk.txt v(clk_high) v(clk_low) i(vdd)
+wrdata range_clk.txt v(clk_high) v(clk_low)
 .endc
 .end
