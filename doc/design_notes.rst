@@ -84,8 +84,9 @@ legs steered to VSS, until a ready delay has run out: a bias unit discharges
 0.5 pF, so the delay starts only once the bias current flows. A first cut with
 0.15 pF released the latch 36 ns after EN, before Vref had settled, because the
 start-up kick briefly drives VBN high. The first CLK edge now comes 172 to
-369 ns after EN (``wake`` at the three corners), and the shortest pulse over ten
-mismatch samples is 0.92 of the settled half-period (``wake_mismatch``).
+369 ns after EN (``wake`` at the three corners). Over the 30 mismatch samples of
+``duty`` at typical it comes 239 to 267 ns after EN, and the shortest pulse is
+0.93 of the settled half-period (both from the ``signoff run`` of ``.ci/run``).
 
 Operating point of an oscillator
 --------------------------------
