@@ -16,7 +16,7 @@ CLK and the supply current, so the step was raised instead. With ``tran 0.5n``
 the same run takes about 24 s, and the settled period moved by less than 0.01%
 (276.73 ns against 276.73 ns at 1.5 us, measured by hand on the same deck with
 0.1, 0.5, 1 and 2 ns steps). Every transient bench now uses 0.5 ns. A whole ``.ci/run`` on a clean clone with
-an empty HOME then took 407 s for ``make check`` (pytest and ``signoff run``) on
+an empty HOME then took 445 s for ``make check`` (pytest and ``signoff run``) on
 8 cores, after the package installs.
 
 Power-down leakage of long NMOS

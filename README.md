@@ -55,8 +55,8 @@ The table below comes from the whole `signoff run signoff/pocket_tick.toml` that
 | ramp_start_a | >= -1 and <= 1 | mV | -0.2805 | -0.1985 | -0.3809 | met, schematic |
 | ramp_start_b | >= -1 and <= 1 | mV | -0.2802 | -0.1987 | -0.3806 | met, schematic |
 | power_down_entry | >= 0.9 |  | 1 | 1 | 1 | met, schematic |
-| wake_no_runt | >= 0.8 |  | 0.925 to 0.9959 (10) |  |  | met, schematic |
-| wake_first_edge_mismatch | <= 1000 | ns | 239 to 262.9 (10) |  |  | met, schematic |
+| wake_no_runt | >= 0.8 |  | 0.925 to 0.9996 (30) |  |  | met, schematic |
+| wake_first_edge_mismatch | <= 1000 | ns | 238.8 to 267.2 (30) |  |  | met, schematic |
 
 The jitter row is a stretch row that gates nothing. Its figures are estimates from `.noise` at 125 C, at each corner's process and supply, so the typical column is also at 125 C. The trimmed error is judged on the schematic until the core is drawn and extracted. Empty cells belong to rows that the specification names at one corner only.
 
