@@ -16,9 +16,9 @@ RT3 code_low trim3 1k
 RT2 code_low trim2 1k
 RT1 code_low trim1 1k
 RT0 code_low trim0 1k
-XBIAS vdd 0 eni vbn bias
-XLADDER vdd 0 eni vbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
-XCORE vdd 0 en vbn vref ich_a ich_b clk eni core
+XBIAS vdd 0 eni vbn vbc bias
+XLADDER vdd 0 eni vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
+XCORE vdd 0 en vbn vbc vref ich_a ich_b clk eni core
 CLOAD clk 0 100f
 
 * copy 2: supply ramps from 0 to vdd in 100 ns from 10 ns, EN tied high through 1 kOhm
@@ -31,19 +31,19 @@ RR3 0 ramp3 1k
 RR2 0 ramp2 1k
 RR1 0 ramp1 1k
 RR0 0 ramp0 1k
-XBIASR vramp 0 enir vbnr bias
-XLADDERR vramp 0 enir vbnr ramp6 ramp5 ramp4 ramp3 ramp2 ramp1 ramp0 vrefr icha_r ichb_r ladder
-XCORER vramp 0 en_ramp vbnr vrefr icha_r ichb_r clkr enir core
+XBIASR vramp 0 enir vbnr vbcr bias
+XLADDERR vramp 0 enir vbnr vbcr ramp6 ramp5 ramp4 ramp3 ramp2 ramp1 ramp0 vrefr icha_r ichb_r ladder
+XCORER vramp 0 en_ramp vbnr vbcr vrefr icha_r ichb_r clkr enir core
 CLOADR clkr 0 100f
 
 * copy 3 for the loop gain: bias and ladder with both comparators on VBN, inputs at
 * Vref and EN high, so that an operating point exists
 VENL en_loop_drive 0 {vdd}
 RENL en_loop_drive en_loop 1k
-XBIASL vdd 0 en_loop vbnl bias
-XLADDERL vdd 0 en_loop vbnl trim6 trim5 trim4 trim3 trim2 trim1 trim0 vrefl ichl_a ichl_b ladder
-XCMPLA vdd 0 en_loop vbnl vrefl vrefl outl_a comparator
-XCMPLB vdd 0 en_loop vbnl vrefl vrefl outl_b comparator
+XBIASL vdd 0 en_loop vbnl vbcl bias
+XLADDERL vdd 0 en_loop vbnl vbcl trim6 trim5 trim4 trim3 trim2 trim1 trim0 vrefl ichl_a ichl_b ladder
+XCMPLA vdd 0 en_loop vbnl vbcl vrefl vrefl outl_a comparator
+XCMPLB vdd 0 en_loop vbnl vbcl vrefl vrefl outl_b comparator
 RCHLA ichl_a 0 20k
 RCHLB ichl_b 0 20k
 CLA outl_a 0 5f

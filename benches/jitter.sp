@@ -18,10 +18,10 @@ RT1 code_low trim1 1k
 RT0 code_low trim0 1k
 
 * bias and ladder with both ramp comparators on VREF, at the crossing
-XBIAS vdd 0 en vbn bias
-XLADDER vdd 0 en vbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
-XCMPA vdd 0 en vbn ramp vref out_a comparator
-XCMPB vdd 0 en vbn vref vref out_b comparator
+XBIAS vdd 0 en vbn vbc bias
+XLADDER vdd 0 en vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
+XCMPA vdd 0 en vbn vbc ramp vref out_a comparator
+XCMPB vdd 0 en vbn vbc vref vref out_b comparator
 CLA out_a 0 5f
 CLB out_b 0 5f
 

@@ -25,10 +25,10 @@ RT0 t0_drive trim0 1k
 
 * bias and ladder, VREF loaded by both ramp comparators as in the core; the core itself
 * oscillates and has no operating point, so its comparators stand alone here
-XBIAS vdd 0 en vbn bias
-XLADDER vdd 0 en vbn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
-XLOADA vdd 0 en vbn vref vref out_a comparator
-XLOADB vdd 0 en vbn vref vref out_b comparator
+XBIAS vdd 0 en vbn vbc bias
+XLADDER vdd 0 en vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
+XLOADA vdd 0 en vbn vbc vref vref out_a comparator
+XLOADB vdd 0 en vbn vbc vref vref out_b comparator
 RCHA ich_a 0 20k
 RCHB ich_b 0 20k
 CLA out_a 0 5f
@@ -39,8 +39,8 @@ CLB out_b 0 5f
 VCM common 0 0
 VBELOW below common -5m
 VABOVE above common 5m
-XCMPL vdd 0 en vbn below common out_below comparator
-XCMPH vdd 0 en vbn above common out_above comparator
+XCMPL vdd 0 en vbn vbc below common out_below comparator
+XCMPH vdd 0 en vbn vbc above common out_above comparator
 CCMPL out_below 0 5f
 CCMPH out_above 0 5f
 

@@ -1,6 +1,6 @@
 * pocket-tick constant-gm bias
 
-.subckt bias VDD VSS EN VBN
+.subckt bias VDD VSS EN VBN VBC
 
 * beta multiplier core, K = 4
 * M1 is four 2u/2u units at gm/ID 18 (nmos_tt_27, L = 2u), so every VBN sink
@@ -14,8 +14,9 @@ XM2a DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XM2b DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM2c DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM2d DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* cut M2 from VBP in power-down, because 32u of long-L NMOS leaks 0.9 uA at ff, 125 C
-XMSW VBP EN DM2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode on M2 holds its drain off the supply; VBC is at VSS in power-down, so it
+* also cuts M2 from VBP (32u of long-L NMOS leaks 0.9 uA at ff, 125 C)
+XMC2 VBP VBC DM2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
 * R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
 XRB SRC VSS VSS rppd w=0.5u l=27u
@@ -24,12 +25,17 @@ XRB SRC VSS VSS rppd w=0.5u l=27u
 XM3 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* cascode gate: one PMOS unit into a 1/16 NMOS diode, VBC = VBN + about 0.2 V
+XMVP VBC VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVN VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * enable inverter
 XMIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * power-down clamps
 XMCN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCC VBC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up: KICK is precharged high while EN is low and follows VDD on a supply ramp
@@ -44,4 +50,5 @@ XMSE STK EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 CW1 VBN VSS 10f
 CW2 VBP VSS 8f
 CW3 KICK VSS 2f
+CW4 VBC VSS 10f
 .ends bias

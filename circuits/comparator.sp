@@ -1,10 +1,10 @@
 * pocket-tick ramp comparator
 
-.subckt comparator VDD VSS EN VBN INP INN OUT
+.subckt comparator VDD VSS EN VBN VBC INP INN OUT
 
-* local bias: one unit sink from VBN into a PMOS diode
+* local bias: one unit sink from VBN, cascoded, into a PMOS diode
 XMSK SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSKE VBPC EN SNK VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSKC VBPC VBC SNK VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tail, 6 x the diode current; delay about 7.9 ns at 1.5 mV/ns, within 0.4 ns from

@@ -3,11 +3,11 @@
 .include comparator.sp
 .include latch.sp
 
-.subckt core VDD VSS EN VBN VREF ICH_A ICH_B CLK ENI
+.subckt core VDD VSS EN VBN VBC VREF ICH_A ICH_B CLK ENI
 
 * comparators
-XCMPA VDD VSS ENI VBN SENSE_A VREF SET comparator
-XCMPB VDD VSS ENI VBN SENSE_B VREF RST comparator
+XCMPA VDD VSS ENI VBN VBC SENSE_A VREF SET comparator
+XCMPB VDD VSS ENI VBN VBC SENSE_B VREF RST comparator
 
 * latch and drivers
 XLAT VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B latch

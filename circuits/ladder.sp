@@ -1,12 +1,12 @@
 * pocket-tick trimmed reference ladder
 
-.subckt ladder VDD VSS EN VBN TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF ICH_A ICH_B
+.subckt ladder VDD VSS EN VBN VBC TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF ICH_A ICH_B
 
 * sink from VBN, two bias units at I/2, outside the bias loop
 XMSKa SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKb SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* series switch keeps the sink's drain off VDD in power-down
-XMSKE VBPL EN SNK VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode holds the sink's drain against the supply, and cuts it in power-down
+XMSKC VBPL VBC SNK VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * local PMOS diode, two 2u/4u units at gm/ID 8, gain 290 (pmos_tt_27, L = 4u), so the
 * legs hold their ratio while the charge legs' drains ramp

@@ -41,9 +41,10 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XENN VDD VSS EN Q ENIB latch_nor2
 XENI VDD VSS ENIB ENI latch_inv
 
-* ready delay: a bias unit discharges CRDY, so release waits for the bias current
+* ready delay: a bias unit discharges CRDY, so release waits for the bias current.
+* CRDY hangs from VDD, so a supply dip or ramp with EN high re-arms the hold.
 XMPRE DRDY ENI VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCRDY DRDY VSS cap_cmim w=18.2u l=18.2u
+XCRDY VDD DRDY cap_cmim w=18.2u l=18.2u
 XMRS DRDY VBN RSX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRE RSX ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRDY VDD VSS DRDY RDY latch_inv

@@ -77,10 +77,10 @@ def netlist(process, temp, vdd, slope, pdk):
         low = vref - RAMP_BELOW_MV / 1000
         high = vref + RAMP_ABOVE_MV / 1000
         lines += [
-            f"xbias{index} vdd 0 vdd vbn{index} bias",
+            f"xbias{index} vdd 0 vdd vbn{index} vbc{index} bias",
             f"vref{index} inn{index} 0 {vref}",
             f"vramp{index} inp{index} 0 pwl(0 {low:.4f} {RAMP_START_NS}n {low:.4f} {ramp_end_ns:.4f}n {high:.4f})",
-            f"xcmp{index} vdd 0 vdd vbn{index} inp{index} inn{index} out{index} comparator",
+            f"xcmp{index} vdd 0 vdd vbn{index} vbc{index} inp{index} inn{index} out{index} comparator",
             f"xlatch{index} vdd 0 en vbn{index} out{index} 0 clk{index} eni{index} "
             f"chg_a{index} dmp_a{index} rst_a{index} chg_b{index} dmp_b{index} rst_b{index} latch",
             f"cclk{index} clk{index} 0 {CLK_LOAD_FF}f",
