@@ -36,14 +36,16 @@ XLADDERR vramp 0 enir vbnr vbcr ramp6 ramp5 ramp4 ramp3 ramp2 ramp1 ramp0 vrefr 
 XCORER vramp 0 en_ramp vbnr vbcr vrefr icha_r ichb_r clkr enir core
 CLOADR clkr 0 100f
 
-* copy 3 for the loop gain: bias and ladder with both comparators on VBN, inputs at
-* Vref and EN high, so that an operating point exists
-VENL en_loop_drive 0 {vdd}
-RENL en_loop_drive en_loop 1k
-XBIASL vdd 0 en_loop vbnl vbcl bias
-XLADDERL vdd 0 en_loop vbnl vbcl trim6 trim5 trim4 trim3 trim2 trim1 trim0 vrefl ichl_a ichl_b ladder
-XCMPLA vdd 0 en_loop vbnl vbcl vrefl vrefl outl_a comparator
-XCMPLB vdd 0 en_loop vbnl vbcl vrefl vrefl outl_b comparator
+* copy 3 for the loop gain and the supply sweep, on its own supply: bias and
+* ladder with both comparators on VBN, inputs at Vref and EN high, so that an
+* operating point exists
+VDDL vddl 0 {vdd}
+RENL vddl en_loop 1k
+RL6 vddl triml6 1k
+XBIASL vddl 0 en_loop vbnl vbcl bias
+XLADDERL vddl 0 en_loop vbnl vbcl triml6 0 0 0 0 0 0 vrefl ichl_a ichl_b ladder
+XCMPLA vddl 0 en_loop vbnl vbcl vrefl vrefl outl_a comparator
+XCMPLB vddl 0 en_loop vbnl vbcl vrefl vrefl outl_b comparator
 RCHLA ichl_a 0 20k
 RCHLB ichl_b 0 20k
 CLA outl_a 0 5f
@@ -78,24 +80,42 @@ IINJ 0 vbnl dc 0 ac 1n
 set num_threads=1
 set norefvalue
 
-* loop gain at 1 kHz: T = 1 - i_inj / di(M1), read on the probe
+* settled unit current at this corner, the start-up target
 op
 let bias_ua = i(vprobel)*1e6
 print bias_ua
+set bias_target = $&bias_ua
+destroy all
+
+* unit current over the supply, as a share of the settled current
+dc VDDL 1.08 1.32 0.24
+let bias_low_ua = i(vprobel)[0]*1e6
+let bias_high_ua = i(vprobel)[1]*1e6
+let bias_supply_pct = (bias_high_ua - bias_low_ua)/$bias_target*100
+print bias_low_ua bias_high_ua bias_supply_pct
+destroy all
+
+* loop gain at 1 kHz from the signed return ratio, T = 1 - i_inj / di(M1)
+* The real part keeps the sign, so a loop gain above one reads above one.
 ac dec 1 1k 1k
-let loop_gain = 1 - 1n/mag(i(vprobel))
+let loop_gain = 1 - 1n/real(i(vprobel))
 print loop_gain
 destroy all
 
 * start-up from EN and from the supply ramp, both timed from 10 ns
+* Time each against the settled current above, so a bias that stays at zero
+* or settles elsewhere reads the whole window. The floor fails a loop whose
+* own operating point has no current.
 save i(vprobe) i(vprober)
 tran 0.5n 1.5u
-meas tran final_en find i(vprobe) at=1.5u
-meas tran final_ramp find i(vprober) at=1.5u
-let error_en = abs(i(vprobe)/final_en - 1)
-let error_ramp = abs(i(vprober)/final_ramp - 1)
+let target = $bias_target*1e-6
+if target lt 0.5u
+  let target = 1
+end
+let error_en = abs(i(vprobe)/target - 1)
+let error_ramp = abs(i(vprober)/target - 1)
 
-* take the last time outside 2%, so a bias that never starts reads the whole window
+* take the last time outside 2%
 let outside_en = error_en gt 0.02
 let outside_ramp = error_ramp gt 0.02
 let startup_en_ns = (maximum(outside_en*time) - 10n)*1e9
@@ -104,6 +124,11 @@ let startup_ns = startup_en_ns
 if startup_ramp_ns gt startup_en_ns
   let startup_ns = startup_ramp_ns
 end
+meas tran final_en find i(vprobe) at=1.5u
+meas tran final_ramp find i(vprober) at=1.5u
+let final_en_ua = final_en*1e6
+let final_ramp_ua = final_ramp*1e6
+print final_en_ua final_ramp_ua
 print startup_en_ns startup_ramp_ns startup_ns
 .endc
 .end

@@ -272,7 +272,10 @@ def search(measure):
             f"code {code} -> {above / 1e6:.4f} MHz, code {code + 1} -> {below / 1e6:.4f} MHz, "
             f"take {chosen}"
         )
-    return chosen, measured[chosen], len(measured)
+        step = above - below
+    else:
+        step = frequency(code - 1) - frequency(code)
+    return chosen, measured[chosen], len(measured), 100.0 * step / measured[chosen]
 
 
 def check_points(code):
@@ -302,13 +305,41 @@ def check(code, setup):
     return [(point, frequencies[point]) for point in points]
 
 
-def figures(code, f_search, runs, checked):
+def figures(code, f_search, runs, checked, step_pct=None, prefix=""):
     errors = [(f"error_{point.label}_pct", error_pct(frequency)) for point, frequency in checked]
+    by_point = {(point.temp, point.vdd): frequency for point, frequency in checked}
+    centre = by_point[(SEARCH_TEMP, SEARCH_VDD)]
+
+    # Drift from the trimmed part's own 27 C, 1.2 V frequency
+    def drift(frequency):
+        return 100.0 * (frequency / centre - 1.0)
+
+    drift_pct = max(abs(drift(frequency)) for _, frequency in checked)
+    temp_pct = max(abs(drift(by_point[(temp, SEARCH_VDD)])) for temp in CHECK_TEMPS)
+    supply = [by_point[(SEARCH_TEMP, vdd)] for vdd in CHECK_SUPPLIES]
+    supply_pct = 100.0 * (max(supply) - min(supply)) / centre
+
     lines = [f"code = {code}", f"f_search_mhz = {f_search / 1e6:.4f}"]
     lines += [f"{name} = {value:.3f}" for name, value in errors]
     lines.append(f"error_pct = {max(abs(value) for _, value in errors):.3f}")
+    lines.append(f"drift_pct = {drift_pct:.3f}")
+    lines.append(f"temp_pct = {temp_pct:.3f}")
+    lines.append(f"supply_pct = {supply_pct:.3f}")
+    if step_pct is not None:
+        lines.append(f"step_pct = {step_pct:.3f}")
     lines.append(f"search_runs = {runs}")
-    return lines
+    return [prefix + line for line in lines]
+
+
+def trim(setup, prefix=""):
+    """Search at 27 C and 1.2 V, check nine points, and return the figure lines."""
+    progress(f"search at {SEARCH_TEMP} C and {SEARCH_VDD:g} V in {setup.folder}")
+    code, f_search, runs, step_pct = search(
+        lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup)
+    )
+    progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz, step {step_pct:.3f} %")
+    checked = check(code, setup)
+    return figures(code, f_search, runs, checked, step_pct, prefix)
 
 
 # Setup
@@ -334,6 +365,20 @@ def spice_environment(folder):
     return environment
 
 
+def crossing_header(header, folder, passives):
+    """Copy of the corner's model header with the resistor and MIM sections swapped."""
+    text = header.read_text(encoding="utf-8")
+    swapped = text
+    for device in ("res", "cap"):
+        swapped, count = re.subn(rf"\b{device}_(bcs|wcs|typ)\b", f"{device}_{passives}", swapped)
+        if count != 1:
+            raise TrimError(f"{header} has {count} {device} corner sections, not one")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "crossing_header.spice"
+    path.write_text(swapped, encoding="utf-8")
+    return path
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         description="Find the trim code at 27 C and 1.2 V, then print the trimmed "
@@ -345,7 +390,19 @@ def parse_arguments(argv):
                         help="models and options file (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="cell netlist file (default $SIGNOFF_NETLIST)")
-    return parser.parse_args(argv)
+    parser.add_argument("--crossing", action="append", default=[], metavar="CORNER:PASSIVES",
+                        help="at this corner, also trim with the resistor and MIM sections "
+                        "PASSIVES (bcs or wcs) and print those figures with the prefix "
+                        "'PASSIVES_passives_'")
+    arguments = parser.parse_args(argv)
+    crossings = {}
+    for entry in arguments.crossing:
+        corner, _, passives = entry.partition(":")
+        if not corner or passives not in ("bcs", "wcs"):
+            parser.error(f"--crossing {entry}: give CORNER:bcs or CORNER:wcs")
+        crossings[corner] = passives
+    arguments.crossing = crossings
+    return arguments
 
 
 def prepare(arguments):
@@ -367,21 +424,22 @@ def main(argv=None):
     arguments = parse_arguments(argv)
     try:
         setup = prepare(arguments)
-
-        # Search at 27 C and 1.2 V
-        progress(f"search at {SEARCH_TEMP} C and {SEARCH_VDD:g} V in {setup.folder}")
-        code, f_search, runs = search(
-            lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup)
-        )
-        progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz")
-
-        # Check nine points
-        checked = check(code, setup)
+        passives = arguments.crossing.get(os.environ.get("SIGNOFF_CORNER", ""))
+        jobs = [(setup, "")]
+        if passives:
+            # The crossing gets its own folder and runs beside the corner's own search
+            folder = setup.folder / f"{passives}_passives"
+            header = crossing_header(setup.header, folder, passives)
+            jobs.append((Setup(folder, header, setup.netlist, setup.top,
+                               setup.environment), f"{passives}_passives_"))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            results = [pool.submit(trim, *job) for job in jobs]
+            lines = [line for result in results for line in result.result()]
     except (TrimError, OSError) as error:
         progress(f"error: {error}")
         return 1
 
-    for line in figures(code, f_search, runs, checked):
+    for line in lines:
         print(line)
     return 0
 

@@ -145,18 +145,32 @@ def test_error_pct():
     assert trim_search.error_pct(4.0e6) == pytest.approx(0.0)
 
 
-def test_figures_report_worst_magnitude():
-    checked = list(zip(trim_search.check_points(40), [4.0e6] * 4 + [3.86e6] + [4.1e6] * 4))
+@pytest.mark.parametrize(
+    "low, high, worst",
+    [(3.86e6, 4.1e6, "3.500"), (3.92e6, 4.1e6, "2.500"), (3.9e6, 4.11e6, "2.750")],
+)
+def test_figures_report_worst_magnitude(low, high, worst):
+    # Unequal errors of both signs, the larger one first below and then above target
+    checked = list(zip(trim_search.check_points(40), [4.0e6] * 4 + [low] + [high] * 4))
     lines = trim_search.figures(40, 4.012e6, 8, checked)
     values = dict(line.split(" = ") for line in lines)
     assert values["code"] == "40"
     assert values["f_search_mhz"] == "4.0120"
-    assert values["error_27c_120v_pct"] == "-3.500"
+    assert values["error_27c_120v_pct"] == f"{100 * (low / 4e6 - 1):.3f}"
     assert values["error_m40c_108v_pct"] == "0.000"
-    assert values["error_pct"] == "3.500"
+    assert values["error_pct"] == worst
     assert values["search_runs"] == "8"
-    assert len(lines) == 13
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines)
+
+
+def test_figures_worst_point_in_either_order():
+    points = trim_search.check_points(40)
+    forward = [4.0e6] * 9
+    forward[1], forward[7] = 3.9e6, 4.12e6
+    backward = forward[::-1]
+    for frequencies in (forward, backward):
+        lines = trim_search.figures(40, 4.0e6, 8, list(zip(points, frequencies)))
+        assert dict(line.split(" = ") for line in lines)["error_pct"] == "3.000"
 
 
 # Search
@@ -174,7 +188,7 @@ def test_search_finds_nearest_code(f_zero, step):
         tried.append(code)
         return model(code)
 
-    code, frequency, runs = trim_search.search(measure)
+    code, frequency, runs, _ = trim_search.search(measure)
     assert code == nearest_code(model)
     assert frequency == model(code)
     assert runs == len(tried)
@@ -191,12 +205,12 @@ def test_search_takes_next_code_when_nearer():
     frequencies = {code: 4.2e6 - 5e3 * code for code in range(128)}
     frequencies[40] = 4.0009e6
     frequencies[41] = 3.9995e6
-    code, frequency, runs = trim_search.search(frequencies.__getitem__)
+    code, frequency, runs, _ = trim_search.search(frequencies.__getitem__)
     assert (code, frequency, runs) == (41, 3.9995e6, 7)
 
 
 def test_search_top_code_needs_no_final_run():
-    code, frequency, runs = trim_search.search(linear_model(5.0e6, 1e3))
+    code, frequency, runs, _ = trim_search.search(linear_model(5.0e6, 1e3))
     assert (code, runs) == (127, 7)
     assert frequency == pytest.approx(5.0e6 - 127e3)
 
@@ -208,9 +222,99 @@ def test_search_slow_clock_measures_code_zero():
         tried.append(code)
         return 3.5e6 - 1e3 * code
 
-    code, frequency, runs = trim_search.search(measure)
+    code, frequency, runs, _ = trim_search.search(measure)
     assert (code, frequency, runs) == (0, 3.5e6, 8)
     assert tried == [64, 32, 16, 8, 4, 2, 1, 0]
+
+
+def test_search_step_at_found_code():
+    frequencies = {code: 4.2e6 - 5e3 * code for code in range(128)}
+    frequencies[41] = 3.99e6
+    code, frequency, _, step_pct = trim_search.search(frequencies.__getitem__)
+    assert code == 40
+    assert step_pct == pytest.approx(100 * (4.0e6 - 3.99e6) / 4.0e6)
+
+
+def test_search_step_at_top_code():
+    _, frequency, _, step_pct = trim_search.search(linear_model(5.0e6, 1e3))
+    assert step_pct == pytest.approx(100 * 1e3 / frequency)
+
+
+# Drift, temperature and supply figures
+
+
+def nine_points(values):
+    """Frequencies at the nine check points from {(temp, vdd): MHz}, 4.0 MHz elsewhere."""
+    points = trim_search.check_points(40)
+    return [(point, 1e6 * values.get((point.temp, point.vdd), 4.0)) for point in points]
+
+
+@pytest.mark.parametrize(
+    "values, drift, temp, supply",
+    [
+        # cold above and hot below, the larger one first in each order
+        ({(-40, 1.2): 4.04, (125, 1.2): 3.98}, "1.000", "1.000", "0.000"),
+        ({(-40, 1.2): 3.98, (125, 1.2): 4.04}, "1.000", "1.000", "0.000"),
+        # supply spread at 27 C, and a larger drift off the 1.2 V line
+        ({(27, 1.08): 3.99, (27, 1.32): 4.006, (125, 1.08): 3.9}, "2.500", "0.000", "0.400"),
+        ({(27, 1.08): 4.006, (27, 1.32): 3.99, (-40, 1.32): 4.1}, "2.500", "0.000", "0.400"),
+    ],
+)
+def test_figures_drift_temp_and_supply(values, drift, temp, supply):
+    lines = trim_search.figures(40, 4.0e6, 8, nine_points(values), step_pct=0.75)
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures["drift_pct"] == drift
+    assert figures["temp_pct"] == temp
+    assert figures["supply_pct"] == supply
+    assert figures["step_pct"] == "0.750"
+
+
+def test_figures_drift_is_taken_from_the_trimmed_frequency():
+    # Centre 1% high: error and drift differ
+    values = {point: 4.04 for point in [(t, v) for t in (-40, 27, 125) for v in (1.08, 1.2, 1.32)]}
+    values[(125, 1.08)] = 4.0
+    figures = dict(line.split(" = ") for line in trim_search.figures(40, 4.04e6, 8, nine_points(values)))
+    assert figures["error_pct"] == "1.000"
+    assert figures["drift_pct"] == "0.990"
+    assert "step_pct" not in figures
+
+
+def test_figures_prefix():
+    lines = trim_search.figures(40, 4.0e6, 8, nine_points({}), prefix="bcs_passives_")
+    assert all(line.startswith("bcs_passives_") for line in lines)
+
+
+# Passives crossing
+
+
+HEADER = """* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+"""
+
+
+def test_crossing_header_swaps_resistor_and_mim(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = trim_search.crossing_header(header, tmp_path / "x", "bcs").read_text()
+    assert "cornerRES.lib res_bcs" in text and "cornerCAP.lib cap_bcs" in text
+    assert "mos_ss" in text and "hbt_wcs" in text
+    assert header.read_text() == HEADER
+
+
+def test_crossing_header_without_sections_is_an_error(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace("res_wcs", "res"))
+    with pytest.raises(TrimError):
+        trim_search.crossing_header(header, tmp_path / "x", "bcs")
+
+
+def test_crossing_argument():
+    assert trim_search.parse_arguments(["--crossing", "slow:bcs"]).crossing == {"slow": "bcs"}
+    with pytest.raises(SystemExit):
+        trim_search.parse_arguments(["--crossing", "slow:nokit"])
 
 
 # Log checks

@@ -10,3 +10,7 @@ These records are in the format that ngspice `wrdata` writes with `wr_singlescal
 | `garbled_token.txt` | A short clock record with the word `undefined` in place of a number on line 41. |
 | `garbled_short_row.txt` | The same record with only the time field on line 61. |
 | `runt.txt` | A 4.00 MHz clock at 50% duty with a 2 ns runt pulse that peaks at 0.96 V, placed 40 ns after the fifth falling edge. |
+
+## Loop-gain deck
+
+`loop_gain_deck.sp` is a linear loop whose gain is a parameter: a diode conductance at the VBN node, a feedback current of that gain times the diode's current, and a probe that carries the diode's current. `tests/test_bias_loop_gain.py` puts the bias bench's own `loop_gain` line into it and runs it at gains from 0.3 to 2.5, so a reading that folds above one fails.
