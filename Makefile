@@ -32,7 +32,13 @@ trim: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Own measurement of LU.b and the wide-line spacing rules
+.PHONY: rules
+rules: layout $(STAMP)
+	$(PYTHON) rules/own_rules.py build/layout/core.gds --top core
+
 check: test
+	@$(MAKE) --no-print-directory rules
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || exit 1; \

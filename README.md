@@ -62,7 +62,7 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 
 ## Sign-off
 
-`signoff` is a tool that this project needs; it is installed on the build machine and is not part of the project. `make check` runs the tests and then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+`signoff` is a tool that this project needs; it is installed on the build machine and is not part of the project. `make check` runs the tests, the project's own rule checks on the drawn core, and then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -72,10 +72,11 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 | `make corners` | the run, wake, pd and ladder benches at typical, slow and fast |
 | `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
 | `make trim CORNER=slow` | the trim search and its nine temperature and supply points at one corner |
-| `make check` | pytest, then `signoff run` on every configuration |
+| `make rules` | the project's own LU.b and wide-line spacing checks on the drawn core (`rules/README.md`) |
+| `make check` | pytest, the own rule checks, then `signoff run` on every configuration |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
 
-`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout`, `make model-check` and `make datasheet` are not built yet and say so.
+`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout`, `make model-check` and `make datasheet` are not built yet and say so. `make rules` runs `make layout` first, so it stops there too until the layout is built.
 
 ## Layout of the repository
 
@@ -84,6 +85,7 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, ladder, comparator, latch, core, pocket_tick |
 | `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` |
 | `scripts/` | waveform measurement, the trim search and this README's results table |
+| `rules/` | the project's own measurement of two of the kit's layout rules |
 | `sizing/` | gm/ID and delay tables and their generators |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
