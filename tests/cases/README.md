@@ -14,3 +14,9 @@ These records are in the format that ngspice `wrdata` writes with `wr_singlescal
 ## Loop-gain deck
 
 `loop_gain_deck.sp` is a linear loop whose gain is a parameter: a diode conductance at the VBN node, a feedback current of that gain times the diode's current, and a probe that carries the diode's current. `tests/test_bias_loop_gain.py` puts the bias bench's own `loop_gain` line into it and runs it at gains from 0.3 to 2.5, so a reading that folds above one fails.
+
+## Own rule layouts
+
+`own_rules_layouts.py` draws the layouts for `tests/test_own_rules.py` with `klayout.db`, on a 1 nm grid, each with one top cell named `core`. No GDS is kept in the repository. Run `python3 tests/cases/own_rules_layouts.py FOLDER` to write them all for viewing.
+
+Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Cont and Metal1 are present. The LU.b cases place a small N+ area and its ties at set distances (19, 20 and 21 um straight across, at 45 degrees and at 22.5 degrees), a 30 um N+ row with ties at one or both ends, an untied tap, a tap in NWell and N+ in NWell. The spacing cases of each rule set the space 10 nm under, at and over the limit, the width 10 nm over and at the limit, and the run 100 nm under and over the limit, with the wide line on either side, two wide lines, unequal gaps in both orders, a thin line between two wide ones, and a notch between two blocks of one line.
