@@ -16,18 +16,26 @@ XM2c DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XM2d DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * cascode on M2 holds its drain off the supply; VBC is at VSS in power-down, so it
 * also cuts M2 from VBP (32u of long-L NMOS leaks 0.9 uA at ff, 125 C)
-XMC2 VBP VBC DM2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMC2 VBP VBC DM2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
 * R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
 XRB SRC VSS VSS rppd w=0.5u l=27u
-* PMOS mirror at gm/ID 8, gain 176 (pmos_tt_27, L = 2u), for output resistance
-* over 1.08 to 1.32 V
-XM3 VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 VBN VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS mirror at gm/ID 8 (pmos_tt_27, L = 2u), cascoded from VPC on both sides
+* M4's drain at VBN alone followed the supply and moved the current 3.6% from
+* 1.08 to 1.32 V, so both sides now sit at one drain voltage
+XM3 DM3 VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3C VBP VPC DM3 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 DM4 VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4C VBN VPC DM4 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* PMOS cascode gate: a 1/16 PMOS diode on one VBN unit, VPC = VBP - about 0.25 V
+XMWN VPC VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMWP VPC VPC VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascode gate: one PMOS unit into a 1/16 NMOS diode, VBC = VBN + about 0.2 V
-XMVP VBC VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMVN VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVP DMV VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVC VBC VPC DMV VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVN VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable inverter
 XMIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -37,6 +45,7 @@ XMIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.
 XMCN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCC VBC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCQ VPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up: KICK is precharged high while EN is low and follows VDD on a supply ramp
 * through CKICK; VBN discharges it once the loop runs, so the leg then draws nothing
@@ -44,6 +53,9 @@ XMPRE KICK EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XCKICK VDD KICK cap_cmim w=7u l=7u
 XMDIS KICK VBN STK VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMST VBP KICK STK VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VPC rests near VDD until VBN runs, which would hold the cascodes off, so the kick
+* pulls it down too
+XMSQ VPC KICK STK VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSE STK EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire load
@@ -51,4 +63,5 @@ CW1 VBN VSS 10f
 CW2 VBP VSS 8f
 CW3 KICK VSS 2f
 CW4 VBC VSS 10f
+CW5 VPC VSS 5f
 .ends bias

@@ -6,31 +6,43 @@
 XMSKa SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKb SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode holds the sink's drain against the supply, and cuts it in power-down
-XMSKC VBPL VBC SNK VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKC VBPL VBC SNK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * local PMOS diode, two 2u/4u units at gm/ID 8, gain 290 (pmos_tt_27, L = 4u), so the
 * legs hold their ratio while the charge legs' drains ramp
-XMPDa VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDb VBPL VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDa DPD VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDb DPD VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPDC VBPL VPCL DPD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Vref leg, four units, I_ref = 2 x sink current
-XMRa VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRb VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRc VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRd VREF VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRa DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRb DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRc DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRd DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRK VREF VPCL DR VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * charge legs, same units as the Vref leg so that the current cancels
-XMAa ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAb ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAc ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAd ICH_A VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBa ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBb ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBc ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBd ICH_B VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Every leg is cascoded from VPCL, because the Vref leg sits at Vref while the
+* charge legs ramp, and their ratio moved 0.17% from 1.08 to 1.32 V
+XMAa DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAb DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAc DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAd DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAK ICH_A VPCL DA VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+XMBa DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBb DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBc DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBd DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBK ICH_B VPCL DB VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+
+* cascode gate: a narrow PMOS diode on one cascoded VBN unit
+XMWS WSK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMWC VPCL VBC WSK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMWP VPCL VPCL VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamp
 XMCL VBPL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCW VPCL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * string: R0, then segments 6 to 0 toward VSS; R_s is 48.4 kOhm at code 0
 * Ru = 237.5 Ohm is 0.5% of R_s at code 0; segments 0 to 3 share one length, so
