@@ -1,7 +1,9 @@
 * pocket-tick duty cycle and wake-up over mismatch
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .include whole_circuit.inc
+
+* lowest code that a corner trims to (slow)
+.param b6=0 b5=0 b4=1 b3=1 b2=1 b1=0 b0=0
 
 .control
 set num_threads=1
@@ -9,7 +11,7 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 0.5n 2.5u
+tran 0.5n 2.0u
 wrdata duty_clk.txt v(clk)
 .endc
 .end

@@ -44,6 +44,16 @@ XCMPH vdd 0 en vbn vbc above common out_above comparator
 CCMPL out_below 0 5f
 CCMPH out_above 0 5f
 
+* tail current of a third comparator on its own supply, taken as its supply current
+* less that of a fourth whose inputs sit at VDD, which cuts its pair off; both
+* second stages are off, because each first stage leans the same way
+VDDT vddt 0 {vdd}
+VDDD vddd 0 {vdd}
+XCMPT vddt 0 en vbn vbc below common out_tail comparator
+XCMPD vddd 0 en vbn vbc vddd vddd out_idle comparator
+CCMPT out_tail 0 5f
+CCMPD out_idle 0 5f
+
 .nodeset v(vbn)=0.3
 
 .control
@@ -111,16 +121,22 @@ let vref_max_mv = maximum(vr)*1000
 print step_min_pct step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_63_64_pct vref_min_mv vref_max_mv
 
 * Comparator input range: the common-mode span over which both comparators decide
-* a 5 mV overdrive the right way
+* a 5 mV overdrive the right way with the tail current within 5% of its value at
+* the middle of the Vref span
 dc vcm 0 1.0 0.005
 let half = v(vdd)/2
-let right = (v(out_below) lt half) and (v(out_above) gt half)
+let tail = i(vddd) - i(vddt)
+let middle = (vref_min_mv + vref_max_mv)/2000
+meas dc tail_middle find tail at=$&middle
+let tail_middle_ua = tail_middle*1e6
+let tail_error = abs(tail/tail_middle - 1)
+let right = (v(out_below) lt half) and (v(out_above) gt half) and (tail_error lt 0.05)
 let range_low_mv = minimum(right*v(common) + (1 - right)*10)*1000
 let range_high_mv = maximum(right*v(common) - (1 - right)*10)*1000
 let range_margin_mv = vref_min_mv - range_low_mv
 if range_high_mv - vref_max_mv lt range_margin_mv
   let range_margin_mv = range_high_mv - vref_max_mv
 end
-print range_low_mv range_high_mv range_margin_mv
+print tail_middle_ua range_low_mv range_high_mv range_margin_mv
 .endc
 .end

@@ -28,11 +28,12 @@ XM3C VBP VPC DM3 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XM4 DM4 VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4C VBN VPC DM4 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* PMOS cascode gate: a 1/16 PMOS diode on one VBN unit, VPC = VBP - about 0.25 V
+* PMOS cascode gate: a 1/8 PMOS diode on one VBN unit leaves M3 and M4 0.17 to 0.37 V
 XMWN VPC VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMWP VPC VPC VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* cascode gate: one PMOS unit into a 1/16 NMOS diode, VBC = VBN + about 0.2 V
+* NMOS cascode gate: one PMOS unit into a 1/4 NMOS diode, 0.44 to 0.65 V over the
+* corners; a narrower diode rose to 0.85 V at 125 C and pushed XMC2 into triode
 XMVP DMV VBP VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMVC VBC VPC DMV VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMVN VBC VBC VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,7 +46,9 @@ XMIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.
 XMCN VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCC VBC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCQ VPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the PMOS cascode gates are pulled to VSS, so the cascodes conduct and no node
+* between two off devices floats; a floating one stopped the operating point
+XMCQ VPC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up: KICK is precharged high while EN is low and follows VDD on a supply ramp
 * through CKICK; VBN discharges it once the loop runs, so the leg then draws nothing

@@ -7,21 +7,21 @@ XMSK SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKC VBPC VBC SNK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, 6 x the diode current; delay about 7.9 ns at 1.5 mV/ns, within 0.4 ns from
-* -40 to 125 C (delay.csv, tt), because the tail tracks the constant-gm bias
+* tail, 12 x the diode current; delay about 7.9 ns at typical, code 50; a faster
+* second stage loaded D2 more than it gained, and was slower
 XMT TAIL VBPC VDD VDD sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
 * input pair, 4u/1u each at gm/ID 12 (pmos_tt_27, L = 1u), for about 2.5 mV offset sigma
-XMIP D1 INP TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMIN D2 INN TAIL VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMIP D1 INP TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+XMIN D2 INN TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * mirror load at gm/ID 12 (nmos_tt_27, L = 1u), diode on the INP side
 XMLD D1 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLO D2 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* second stage; XMS2 has the load's current density at 2/3 of its current, so the
+* second stage at 4 x the diode current; XMS2 has the load's current density, so the
 * balanced first stage leaves no systematic offset
-XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=1.34u l=1u as=0.46p ad=0.46p ps=3.36u pd=3.36u
+XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=0.67u l=1u as=0.23p ad=0.23p ps=2.02u pd=2.02u
 XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output inverter, OUT rises when INP crosses INN
