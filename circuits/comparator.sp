@@ -35,9 +35,4 @@ XMCP VBPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XMCN D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMCO OUTB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire load
-CW1 TAIL VSS 3f
-CW2 D2 VSS 2f
-CW3 OUTB VSS 2f
-CW4 VBPC VSS 3f
 .ends comparator

@@ -37,10 +37,4 @@ XCB2 TOP_B VSS cap_cmim w=25.8u l=25.8u
 XCB3 TOP_B VSS cap_cmim w=25.8u l=25.8u
 XCB4 TOP_B VSS cap_cmim w=25.8u l=25.8u
 
-* estimated wire load
-CW1 SENSE_A VSS 15f
-CW2 SENSE_B VSS 15f
-CW3 TOP_A VSS 20f
-CW4 TOP_B VSS 20f
-CW5 VREF VSS 10f
 .ends core

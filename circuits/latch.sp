@@ -77,11 +77,4 @@ XCK1 VDD VSS Q CKB latch_inv
 XMCKP CLK CKB VDD VDD sg13_lv_pmos w=2.4u l=0.18u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XMCKN CLK CKB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
-* estimated wire load
-CW1 Q VSS 2f
-CW2 QB VSS 2f
-CW3 RST_A VSS 3f
-CW4 RST_B VSS 3f
-CW5 DRDY VSS 1f
-CW6 CLK VSS 5f
 .ends latch

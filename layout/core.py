@@ -1,0 +1,590 @@
+# pocket-tick core layout
+
+import os
+import sys
+
+import gdstk
+import klayout.db as kdb
+
+# comparator sizes, w and l in um
+CMP_SINK = (2.0, 2.0)
+CMP_SINK_CASCODE = (2.0, 0.5)
+CMP_DIODE = (1.0, 1.0)
+CMP_TAIL = (6.0, 1.0)
+CMP_TAIL_FINGERS = 2
+CMP_PAIR = (4.0, 1.0)
+CMP_LOAD = (1.0, 1.0)
+CMP_STAGE2 = (0.67, 1.0)
+CMP_STAGE2_LOAD = (2.0, 1.0)
+CMP_OUT_P = (0.6, 0.18)
+CMP_OUT_N = (0.3, 0.13)
+CMP_EN_P = (0.5, 0.18)
+CMP_EN_N = (0.3, 0.13)
+CMP_CLAMP_P = (0.5, 0.13)
+CMP_CLAMP_N = (0.3, 0.13)
+
+# latch sizes
+LOGIC_P = (0.6, 0.18)
+LOGIC_N = (0.3, 0.13)
+DELAY_P = (0.6, 0.5)
+DELAY_N = (0.3, 0.5)
+NAND_N = (0.6, 0.13)
+NOR2_P = (1.2, 0.18)
+NOR3_P = (1.8, 0.18)
+READY_PRECHARGE = (0.5, 0.18)
+READY_SINK = (2.0, 2.0)
+READY_ENABLE = (0.5, 0.13)
+READY_CAP = 18.2
+CLK_P = (2.4, 0.18)
+CLK_N = (1.2, 0.13)
+
+# core switches, R_x and timing capacitors
+STEER = (1.0, 0.13)
+RESET = (2.0, 0.13)
+RX = (0.5, 64.7)
+CT_UNIT = 25.8
+
+OUT_GDS = "build/layout/core.gds"
+OUT_PNG = "doc/core_layout.png"
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
+    "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
+    "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0),
+    "tm2": (134, 0), "nwell": (31, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+VIAS = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19), "m4": ("v4", 0.19),
+        "m5": ("tv1", 0.42), "tm1": ("tv2", 0.9)}
+PAD = {"m1": (0.29, 0.5), "m2": (0.29, 0.5), "m3": (0.29, 0.5), "m4": (0.29, 0.5),
+       "m5": (0.62, 0.62), "tm1": (2.0, 2.0), "tm2": (2.0, 2.0)}
+
+TRACK_PITCH = 0.5
+TILE_GAP = 0.3
+SPINE_PITCH = 0.6
+
+top = gdstk.Cell("core")
+pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    layer, datatype = LAYER[layer]
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                            (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer, datatype=datatype))
+
+
+def box(layer, x, y, width, height):
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def stack(x, y, low, high, pads=None):
+    """Vias from metal low up to metal high at (x, y), with a pad on each metal in pads."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels if pads is None else pads:
+        box(metal, x, y, *PAD[metal])
+    for metal in levels[:-1]:
+        via, size = VIAS[metal]
+        box(via, x, y, size, size)
+
+
+def wire(layer, x0, y0, x1, y1, width=0.2):
+    half = width / 2
+    rect(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+# Kit PCells, one at a time, copied into gdstk cells
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key in pcells:
+        return pcells[key]
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None or cell.bbox().empty():
+        sys.exit(f"core.py: PCell {name} {params} drew nothing")
+    label = "_".join([name] + [f"{k}{v}".replace(".", "p") for k, v in sorted(params.items())])
+    copy = gdstk.Cell(label)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            trans = shapes.trans()
+            if shape.is_text():
+                text = shape.text.transformed(trans)
+                copy.add(gdstk.Label(text.string, (text.x * 0.001, text.y * 0.001),
+                                     layer=info.layer, texttype=info.datatype))
+            elif shape.is_box() or shape.is_polygon() or shape.is_path():
+                polygon = shape.polygon.transformed(trans)
+                points = [(p.x * 0.001, p.y * 0.001) for p in polygon.each_point_hull()]
+                copy.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+            shapes.next()
+    pcells[key] = copy
+    return copy
+
+
+def load_kit():
+    sys.modules["pya"] = kdb
+    root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path += [root, os.path.join(root, "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# Tiles: a device with its pins brought to one side, drawn in local coordinates
+class Tile:
+    def __init__(self, cell, width, height, pins, shapes):
+        self.cell = cell
+        self.width = width
+        self.height = height
+        self.pins = pins
+        self.shapes = shapes
+
+
+def mos_tile(kind, size, d, g, s):
+    w, l = size
+    cell = pcell(kind, w=um(w), l=um(l))
+    strips = sorted((p for p in cell.polygons if (p.layer, p.datatype) == LAYER["m1"]),
+                    key=lambda p: p.bounding_box()[0][0])
+    gate = next(p for p in cell.polygons if (p.layer, p.datatype) == LAYER["poly"])
+    x_s = sum(strips[0].bounding_box()[i][0] for i in (0, 1)) / 2
+    x_d = sum(strips[-1].bounding_box()[i][0] for i in (0, 1)) / 2
+    (g0, _), (g1, _) = gate.bounding_box()
+    x_g = (g0 + g1) / 2
+    x_pin = x_d + 0.5
+    shapes = []
+
+    # source and drain pads at the channel end of each strip, grown towards the channel
+    for x in (x_s, x_d):
+        shapes += [("m1", x, w - 0.115, 0.29, 0.35), ("v1", x, w - 0.145, 0.19, 0.19),
+                   ("m2", x, w - 0.04, 0.29, 0.5)]
+
+    # gate contact below the channel and a Metal2 jog past the drain
+    pad = max(0.3, g1 - g0)
+    shapes += [("poly", x_g, -0.3, pad, 0.4), ("cont", x_g, -0.35, 0.16, 0.16),
+               ("m1", x_g, -0.4, 0.29, 0.4), ("v1", x_g, -0.35, 0.19, 0.19),
+               ("m2", (x_g + x_pin) / 2, -0.35, x_pin - x_g + 0.29, 0.29)]
+    pins = [(s, x_s, w - 0.145), (d, x_d, w - 0.145), (g, x_pin, -0.35)]
+    return Tile(cell, x_pin + 0.45, w, pins, shapes)
+
+
+def tap_tile(kind, net, offset=0.0):
+    size = 0.78 if kind == "ptap1" else 1.0
+    cell = pcell(kind, w=um(size), l=um(size))
+    x = 0.3 + size / 2
+    y = offset + size / 2
+    shapes = [("v1", x, y, 0.19, 0.19), ("m2", x, y, 0.29, 0.5)]
+    return Tile((cell, 0.3, offset), size + 0.6, size, [(net, x, y)], shapes)
+
+
+def place(tile, x0, y_ref, flip, mirror):
+    """Draw a tile with its left edge at x0; flip turns its pins down, mirror swaps left and right."""
+    def at(x, y):
+        return (x0 + tile.width - x if mirror else x0 + x), (y_ref - y if flip else y_ref + y)
+
+    cell, dx, dy = tile.cell if isinstance(tile.cell, tuple) else (tile.cell, 0.0, 0.0)
+    origin = at(dx, dy)
+    rotation = 3.141592653589793 if mirror else 0.0
+    reflect = flip != mirror
+    top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1])), rotation=rotation,
+                            x_reflection=reflect))
+    for layer, x, y, width, height in tile.shapes:
+        cx, cy = at(x, y)
+        box(layer, cx, cy, width, height)
+    return [(net, *at(x, y)) for net, x, y in tile.pins]
+
+
+# Rows and channel: lower row pins rise on Metal2, upper row pins fall on Metal4,
+# and every net of the block has its own Metal3 track in the channel between them
+def row_width(tiles):
+    return sum(t.width for t in tiles) + TILE_GAP * (len(tiles) - 1)
+
+
+def draw_row(tiles, mirrors, x_start, y_ref, flip):
+    pins = []
+    x = x_start
+    for tile, mirror in zip(tiles, mirrors):
+        pins += place(tile, x, y_ref, flip, mirror)
+        x += tile.width + TILE_GAP
+    return pins
+
+
+def block(name, y_bottom, lower, upper, order, extend):
+    """lower and upper are lists of (tiles, mirrors, x_start); extend maps a net to x ends of its track."""
+    low_height = max(t.height for row in lower for t in row[0])
+    up_height = max(t.height for row in upper for t in row[0])
+    y_low = y_bottom + 1.0
+    y_track0 = y_low + low_height + 1.0
+    tracks = {net: y_track0 + i * TRACK_PITCH for i, net in enumerate(order)}
+    y_up = y_track0 + (len(order) - 1) * TRACK_PITCH + 1.0 + up_height
+
+    low_pins = []
+    for tiles, mirrors, x_start in lower:
+        low_pins += draw_row(tiles, mirrors, x_start, y_low, False)
+    up_pins = []
+    for tiles, mirrors, x_start in upper:
+        up_pins += draw_row(tiles, mirrors, x_start, y_up, True)
+
+    # well under the upper row
+    x_lo = min(x_start for _, _, x_start in upper) - 0.6
+    x_hi = max(x_start + row_width(tiles) for tiles, _, x_start in upper) + 0.6
+    rect("nwell", x_lo, y_up - up_height - 0.31, x_hi, y_up + 0.31)
+
+    # stubs and tracks
+    spans = {net: list(extend.get(net, [])) for net in order}
+    for net, x, y in low_pins:
+        if net not in tracks:
+            sys.exit(f"core.py: block {name} has no track for {net}")
+        wire("m2", x, y, x, tracks[net] + 0.045)
+        box("v2", x, tracks[net], 0.19, 0.19)
+        spans[net].append(x)
+    for net, x, y in up_pins:
+        if net not in tracks:
+            sys.exit(f"core.py: block {name} has no track for {net}")
+        stack(x, y, "m2", "m4", pads=["m3", "m4"])
+        wire("m4", x, y, x, tracks[net] - 0.045)
+        box("v3", x, tracks[net], 0.19, 0.19)
+        spans[net].append(x)
+    for net, y in tracks.items():
+        if not spans[net]:
+            sys.exit(f"core.py: block {name} track {net} connects nothing")
+        x0, x1 = min(spans[net]), max(spans[net])
+        if x1 - x0 < 0.6:
+            x1 = x0 + 0.6
+        rect("m3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
+    print(f"core.py: block {name}: {len(low_pins) + len(up_pins)} pins on {len(tracks)} tracks")
+    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom,
+            "x": (x_lo, x_hi)}
+
+
+# Device lists: (kind, size, drain, gate, source); sources of logic on the rails
+def comparator_rows(side):
+    a = side + "."
+    sense, out, steer, dump, charge = (("SENSE_A", "SET", "CHG_A", "DMP_A", "ICH_A") if side == "A"
+                                       else ("SENSE_B", "RST", "CHG_B", "DMP_B", "ICH_B"))
+    tail = (CMP_TAIL[0] / CMP_TAIL_FINGERS, CMP_TAIL[1])
+    lower = [
+        ("ptap1", "VSS"),
+        ("nmos", STEER, sense, steer, charge),
+        ("nmos", STEER, charge, dump, "VSS"),
+        ("ptap1", "VSS"),
+        ("nmos", CMP_LOAD, a + "D1", a + "D1", "VSS"),
+        ("nmos", CMP_LOAD, a + "D2", a + "D1", "VSS"),
+        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", "VSS"),
+        ("nmos", CMP_CLAMP_N, a + "D2", a + "ENB", "VSS"),
+        ("ptap1", "VSS"),
+        ("nmos", CMP_OUT_N, out, a + "OUTB", "VSS"),
+        ("nmos", CMP_EN_N, a + "ENB", "ENI", "VSS"),
+        ("nmos", CMP_SINK_CASCODE, a + "VBPC", "VBC", a + "SNK"),
+        ("nmos", CMP_SINK, a + "SNK", "VBN", "VSS"),
+        ("ptap1", "VSS"),
+    ]
+    upper = [
+        ("pmos", CMP_PAIR, a + "D1", sense, a + "TAIL"),
+        ("pmos", CMP_PAIR, a + "D2", "VREF", a + "TAIL"),
+        ("ntap1", "VDD"),
+    ] + [("pmos", tail, a + "TAIL", a + "VBPC", "VDD")] * CMP_TAIL_FINGERS + [
+        ("pmos", CMP_DIODE, a + "VBPC", a + "VBPC", "VDD"),
+        ("pmos", CMP_STAGE2_LOAD, a + "OUTB", a + "VBPC", "VDD"),
+        ("ntap1", "VDD"),
+        ("pmos", CMP_OUT_P, out, a + "OUTB", "VDD"),
+        ("pmos", CMP_CLAMP_P, a + "OUTB", "ENI", "VDD"),
+        ("pmos", CMP_CLAMP_P, a + "VBPC", "ENI", "VDD"),
+        ("pmos", CMP_EN_P, a + "ENB", "ENI", "VDD"),
+        ("ntap1", "VDD"),
+    ]
+    return lower, upper
+
+
+def inv(a, y, p=LOGIC_P, n=LOGIC_N):
+    return [("pmos", p, y, a, "VDD")], [("nmos", n, y, a, "VSS")]
+
+
+def nand2(a, b, y, mid):
+    return ([("pmos", LOGIC_P, y, a, "VDD"), ("pmos", LOGIC_P, y, b, "VDD")],
+            [("nmos", NAND_N, y, a, mid), ("nmos", NAND_N, mid, b, "VSS")])
+
+
+def nor2(a, b, y, mid):
+    return ([("pmos", NOR2_P, mid, a, "VDD"), ("pmos", NOR2_P, y, b, mid)],
+            [("nmos", LOGIC_N, y, a, "VSS"), ("nmos", LOGIC_N, y, b, "VSS")])
+
+
+def nor3(a, b, c, y, mid1, mid2):
+    return ([("pmos", NOR3_P, mid1, a, "VDD"), ("pmos", NOR3_P, mid2, b, mid1),
+             ("pmos", NOR3_P, y, c, mid2)],
+            [("nmos", LOGIC_N, y, a, "VSS"), ("nmos", LOGIC_N, y, b, "VSS"),
+             ("nmos", LOGIC_N, y, c, "VSS")])
+
+
+def latch_rows():
+    gates = [
+        nor2("EN", "Q", "ENIB", "ENN.M"),
+        inv("ENIB", "ENI"),
+        ([("pmos", READY_PRECHARGE, "DRDY", "ENI", "VDD")],
+         [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
+        inv("DRDY", "RDY"),
+        nand2("ENI", "RDY", "HOLD", "HLD.M"),
+        nor3("RST", "HOLD", "QB", "Q", "Q.M1", "Q.M2"),
+        nor2("SET", "Q", "QB", "QB.M"),
+        nor2("Q", "HOLD", "PAB", "PAN.M"),
+        inv("PAB", "RST_A"),
+        inv("RST_A", "PAD1", DELAY_P, DELAY_N),
+        inv("PAD1", "PAD", DELAY_P, DELAY_N),
+        nor2("RST_A", "PAD", "DAB", "DAN.M"),
+        inv("DAB", "DMP_A"),
+        nand2("RST_A", "PAD", "CHG_A", "CA.M"),
+        ([], [("nmos", RESET, "TOP_A", "RST_A", "VSS")]),
+        nor2("QB", "HOLD", "PBB", "PBN.M"),
+        inv("PBB", "RST_B"),
+        inv("RST_B", "PBD1", DELAY_P, DELAY_N),
+        inv("PBD1", "PBD", DELAY_P, DELAY_N),
+        nor2("RST_B", "PBD", "DBB", "DBN.M"),
+        inv("DBB", "DMP_B"),
+        nand2("RST_B", "PBD", "CHG_B", "CB.M"),
+        ([], [("nmos", RESET, "TOP_B", "RST_B", "VSS")]),
+        inv("Q", "CKB"),
+        inv("CKB", "CLK", CLK_P, CLK_N),
+    ]
+    upper, lower = [], []
+    for index, (p, n) in enumerate(gates):
+        if index % 4 == 0:
+            upper.append(("ntap1", "VDD"))
+            lower.append(("ptap1", "VSS"))
+        upper += p
+        lower += n
+    upper.append(("ntap1", "VDD"))
+    lower.append(("ptap1", "VSS"))
+    return lower, upper
+
+
+def tiles(devices, ntap_offset=0.0):
+    made = []
+    for device in devices:
+        if device[0] == "ptap1":
+            made.append(tap_tile("ptap1", device[1]))
+        elif device[0] == "ntap1":
+            made.append(tap_tile("ntap1", device[1], ntap_offset))
+        else:
+            made.append(mos_tile(*device))
+    return made
+
+
+# Halves of a mirrored row: list from the axis outward, A on the left
+def mirrored_rows(a_devices, b_devices, gap, ntap_offset=0.0):
+    a_tiles = tiles(a_devices, ntap_offset)[::-1]
+    b_tiles = tiles(b_devices, ntap_offset)
+    return [(a_tiles, [True] * len(a_tiles), -gap - row_width(a_tiles)),
+            (b_tiles, [False] * len(b_tiles), gap)]
+
+
+def centred_row(devices, ntap_offset=0.0):
+    made = tiles(devices, ntap_offset)
+    return [(made, [False] * len(made), -row_width(made) / 2)]
+
+
+def spine(x, ys, y_port=None):
+    ends = ys + ([y_port] if y_port else [])
+    rect("m4", x - 0.1, min(ends) - 0.15, x + 0.1, max(ends) + (0 if y_port else 0.15))
+    for y in ys:
+        box("v3", x, y, 0.19, 0.19)
+        box("m3", x, y, 0.5, 0.29)
+
+
+def capacitor_array(x0, y0):
+    """C_A and C_B units ABBA over BAAB in a ring of dummies; returns the two top-plate exits."""
+    pitch = CT_UNIT + 1.2
+    plan = ["DDDDDD", "DBAABD", "DABBAD", "DDDDDD"]
+    unit = pcell("cmim", w=um(CT_UNIT), l=um(CT_UNIT))
+    middle = CT_UNIT / 2
+    strip = {"A": 7.0, "B": 18.8}
+    taps = {"A": [], "B": []}
+    for row, line in enumerate(plan):
+        for column, kind in enumerate(line):
+            ux, uy = x0 + column * pitch, y0 + row * pitch
+            top.add(gdstk.Reference(unit, (snap(ux), snap(uy))))
+            if kind in "AB":
+                box("tv2", ux + middle, uy + strip[kind], 0.9, 0.9)
+                taps[kind].append((row, ux + middle))
+                continue
+
+            # dummy top plate to the Metal5 ground plate, outward
+            if row in (0, len(plan) - 1):
+                y_via = uy + (CT_UNIT + 1.8 if row else -1.8)
+                rect("tm1", ux + middle - 1.5, uy + middle, ux + middle + 1.5, y_via + (0.8 if row else -0.8))
+                box("tv1", ux + middle, y_via, 0.42, 0.42)
+            else:
+                x_via = ux + (CT_UNIT + 1.8 if column else -1.8)
+                rect("tm1", ux + middle, uy + middle - 1.5, x_via + (0.8 if column else -0.8), uy + middle + 1.5)
+                box("tv1", x_via, uy + middle, 0.42, 0.42)
+
+    # ground plate under the whole array
+    x1 = x0 + 5 * pitch + CT_UNIT
+    y1 = y0 + 3 * pitch + CT_UNIT
+    rect("m5", x0 - 3.0, y0 - 3.0, x1 + 3.0, y1 + 3.0)
+
+    # top-plate strips on TopMetal2, joined at the array's sides and led out at its top
+    x_a, x_b = x0 + middle, x0 + 5 * pitch + middle
+    y_exit = y1 + 7.0
+    for kind, x_side in (("A", x_a), ("B", x_b)):
+        for row in (1, 2):
+            xs = [x for r, x in taps[kind] if r == row] + [x_side]
+            y = y0 + row * pitch + strip[kind]
+            rect("tm2", min(xs) - 1.5, y - 1.5, max(xs) + 1.5, y + 1.5)
+        rect("tm2", x_side - 1.5, y0 + pitch + strip[kind] - 1.5, x_side + 1.5, y_exit + 1.0)
+        stack(x_side, y_exit, "m3", "tm2")
+    return {"TOP_A": (x_a, y_exit), "TOP_B": (x_b, y_exit), "ground": (x0 - 2.0, y0 + 2 * pitch - 0.6),
+            "top": y1, "x": (x0 - 3.0, x1 + 3.0)}
+
+
+def resistors(y_route):
+    """R_x pair side by side, same orientation, a grounded dummy at each end."""
+    cell = pcell("rppd", w=um(RX[0]), l=um(RX[1]))
+    y0 = y_route + 0.28
+    y_head = y0 + RX[1] + 0.28
+    for x_centre, role in ((-3.0, "dummy"), (-1.0, "TOP_A"), (1.0, "TOP_B"), (3.0, "dummy")):
+        x0 = x_centre - RX[0] / 2
+        top.add(gdstk.Reference(cell, (snap(x0), snap(y0))))
+        if role != "dummy":
+            stack(x_centre, y_route, "m1", "m3", pads=["m2", "m3"])
+            stack(x_centre, y_head, "m1", "m2", pads=["m2"])
+            continue
+
+        # dummy: both heads to a substrate tie beside it
+        outward = -1 if x_centre < 0 else 1
+        x_strap = x_centre + outward * 0.7
+        rect("m1", x_strap - 0.15, y0 - 2.5, x_strap + 0.15, y_head + 0.15)
+        for y in (y_route, y_head):
+            rect("m1", min(x_centre, x_strap), y - 0.15, max(x_centre, x_strap), y + 0.15)
+        tie = pcell("ptap1", w=um(0.78), l=um(0.78))
+        top.add(gdstk.Reference(tie, (snap(x_strap - 0.39), snap(y0 - 2.6))))
+    return y_head
+
+
+def ready_capacitor(y0):
+    """CRDY: VDD on its top plate, DRDY on its bottom plate."""
+    cell = pcell("cmim", w=um(READY_CAP), l=um(READY_CAP))
+    x0 = -READY_CAP / 2
+    top.add(gdstk.Reference(cell, (snap(x0), snap(y0))))
+    y = y0 + READY_CAP / 2
+    rect("tm1", x0 - 4.6, y - 1.0, x0 + 1.0, y + 1.0)
+    stack(x0 - 3.6, y, "m3", "tm1", pads=["m3", "m4", "m5"])
+    rect("m5", x0 + READY_CAP, y - 0.5, x0 + READY_CAP + 2.4, y + 0.5)
+    stack(x0 + READY_CAP + 1.9, y, "m3", "m5", pads=["m3", "m4"])
+    return {"VDD": (x0 - 3.6, y), "DRDY": (x0 + READY_CAP + 1.9, y), "top": y0 + READY_CAP + 0.6}
+
+
+def render(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(props)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 600, 800)
+
+
+def main():
+    load_kit()
+
+    # spines beside the array: index 0 is the innermost
+    left = ["TOP_A", "DMP_A", "CHG_A", "SET", "VBC", "VBN", "EN", "VSS", "VDD"]
+    right = ["TOP_B", "DMP_B", "CHG_B", "RST", "DRDY", "CLK", "ENI"]
+    ports = ["VDD", "VSS", "EN", "VBN", "VBC", "VREF", "ICH_A", "ICH_B", "CLK", "ENI"]
+    edge = 5 * (CT_UNIT + 1.2) / 2 + CT_UNIT / 2 + 6.0
+    spine_x = {net: -edge - i * SPINE_PITCH for i, net in enumerate(left)}
+    spine_x.update({net: edge + i * SPINE_PITCH for i, net in enumerate(right)})
+    drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
+    links = {net: [] for net in spine_x}
+
+    # ready capacitor at the bottom
+    print("core.py: drawing the ready capacitor")
+    ready = ready_capacitor(2.0)
+    for net in ("VDD", "DRDY"):
+        x, y = ready[net]
+        wire("m3", x, y, spine_x[net], y)
+        links[net].append(y)
+
+    # latch, drivers and reset switches
+    print("core.py: drawing the latch")
+    lower, upper = latch_rows()
+    order2 = ["VSS", "VBN", "EN", "ENI", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "HOLD", "HLD.M",
+              "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PAN.M", "RST_A", "PAD1", "PAD",
+              "DAB", "DAN.M", "DMP_A", "CHG_A", "CA.M", "TOP_A", "PBB", "PBN.M", "RST_B", "PBD1", "PBD",
+              "DBB", "DBN.M", "DMP_B", "CHG_B", "CB.M", "TOP_B", "CKB", "CLK", "VDD"]
+    extend = {net: [spine_x[net]] for net in order2 if net in spine_x}
+    latch = block("latch", ready["top"] + 3.0, centred_row(lower), centred_row(upper, 0.7), order2, extend)
+    for net in extend:
+        links[net].append(latch["tracks"][net])
+
+    # timing capacitors
+    print("core.py: drawing the capacitor array")
+    pitch = CT_UNIT + 1.2
+    array = capacitor_array(-(5 * pitch + CT_UNIT) / 2, latch["top"] + 6.0)
+    x, y = array["ground"]
+    stack(x, y, "m3", "m5", pads=["m3", "m4"])
+    wire("m3", x, y, spine_x["VSS"], y)
+    links["VSS"].append(y)
+
+    # R_x pair, its bottom ends on the top-plate exits
+    print("core.py: drawing R_x")
+    y_route = array["TOP_A"][1]
+    y_head = resistors(y_route)
+    for net, x_rx in (("TOP_A", -1.0), ("TOP_B", 1.0)):
+        wire("m3", spine_x[net], y_route, x_rx, y_route)
+        links[net].append(y_route)
+
+    # comparators and steering switches
+    print("core.py: drawing the comparators")
+    lower_a, upper_a = comparator_rows("A")
+    lower_b, upper_b = comparator_rows("B")
+    order1 = ["VSS", "VBN", "VBC", "SENSE_A", "SENSE_B", "ICH_A", "ICH_B", "CHG_A", "CHG_B", "DMP_A",
+              "DMP_B", "A.SNK", "B.SNK", "A.D1", "B.D1", "A.D2", "B.D2", "A.OUTB", "B.OUTB", "A.ENB",
+              "B.ENB", "SET", "RST", "ENI", "A.VBPC", "B.VBPC", "A.TAIL", "B.TAIL", "VREF", "VDD"]
+    extend = {net: [spine_x[net]] for net in order1 if net in spine_x}
+    extend.update({net: [x] for net, x in drops.items()})
+    extend.update({"SENSE_A": [-1.0], "SENSE_B": [1.0]})
+    sense = block("comparators", y_head + 1.0, mirrored_rows(lower_a, lower_b, 2.0),
+                  mirrored_rows(upper_a, upper_b, 3.0, 1.5), order1, extend)
+    for net in extend:
+        if net in spine_x:
+            links[net].append(sense["tracks"][net])
+    for net, x in (("SENSE_A", -1.0), ("SENSE_B", 1.0)):
+        y = sense["tracks"][net]
+        wire("m2", x, y_head, x, y + 0.045)
+        box("v2", x, y, 0.19, 0.19)
+
+    # ports on the top edge, in the schematic's order
+    y_top = sense["top"] + 2.0
+    for net in ports:
+        if net in drops:
+            x = drops[net]
+            wire("m4", x, sense["tracks"][net] - 0.045, x, y_top)
+            box("v3", x, sense["tracks"][net], 0.19, 0.19)
+        else:
+            x = spine_x[net]
+        box("m4", x, y_top - 0.3, 0.3, 0.6)
+        top.add(gdstk.Label(net, (snap(x), snap(y_top - 0.3)), layer=50, texttype=25))
+    for net, ys in links.items():
+        spine(spine_x[net], ys, y_top if net in ports else None)
+
+    library = gdstk.Library("pocket_tick_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
+    library.write_gds(OUT_GDS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core.py: wrote {OUT_GDS}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    render(OUT_GDS, OUT_PNG)
+    print(f"core.py: wrote {OUT_PNG}")
+
+
+if __name__ == "__main__":
+    main()
