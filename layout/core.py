@@ -61,7 +61,9 @@ PAD = {"m1": (0.29, 0.5), "m2": (0.29, 0.5), "m3": (0.29, 0.5), "m4": (0.29, 0.5
 
 TRACK_PITCH = 0.5
 TILE_GAP = 0.3
-SPINE_PITCH = 0.6
+SPINE_PITCH = 2.0
+MIDDLE_PITCH = 6.0
+DRDY_X = 3.0
 
 top = gdstk.Cell("core")
 pcells = {}
@@ -203,55 +205,64 @@ def place(tile, x0, y_ref, flip, mirror):
 
 # Rows and channel: lower row pins rise on Metal2, upper row pins fall on Metal4,
 # and every net of the block has its own Metal3 track in the channel between them
-def row_width(tiles):
-    return sum(t.width for t in tiles) + TILE_GAP * (len(tiles) - 1)
-
-
-def draw_row(tiles, mirrors, x_start, y_ref, flip):
-    pins = []
+def positions(tiles, x_start, keepout=()):
+    """Left edges from x_start rightwards, stepping over the spines in keepout."""
+    edges = []
     x = x_start
-    for tile, mirror in zip(tiles, mirrors):
-        pins += place(tile, x, y_ref, flip, mirror)
+    for tile in tiles:
+        hits = [k for k in keepout if x - 0.6 < k < x + tile.width + 0.6]
+        while hits:
+            x = max(hits) + 0.6
+            hits = [k for k in keepout if x - 0.6 < k < x + tile.width + 0.6]
+        edges.append(x)
         x += tile.width + TILE_GAP
-    return pins
+    return edges
 
 
-def block(name, y_bottom, lower, upper, order, extend):
-    """lower and upper are lists of (tiles, mirrors, x_start); extend maps a net to x ends of its track."""
-    low_height = max(t.height for row in lower for t in row[0])
-    up_height = max(t.height for row in upper for t in row[0])
+def block(name, y_bottom, lower, upper, order, extend, m4_row):
+    """lower and upper are lists of (tile, x0, mirror); extend maps a net to x ends of its track.
+    The row named m4_row brings its pins to the channel on Metal4, the other on Metal2."""
+    low_height = max(tile.height for tile, _, _ in lower)
+    up_height = max(tile.height for tile, _, _ in upper)
     y_low = y_bottom + 1.0
     y_track0 = y_low + low_height + 1.0
-    tracks = {net: y_track0 + i * TRACK_PITCH for i, net in enumerate(order)}
+    shared = [entry for entry in order if isinstance(entry, tuple)]
+    tracks = {net: y_track0 + i * TRACK_PITCH
+              for i, entry in enumerate(order) for net in (entry if isinstance(entry, tuple) else (entry,))}
     y_up = y_track0 + (len(order) - 1) * TRACK_PITCH + 1.0 + up_height
 
-    low_pins = []
-    for tiles, mirrors, x_start in lower:
-        low_pins += draw_row(tiles, mirrors, x_start, y_low, False)
-    up_pins = []
-    for tiles, mirrors, x_start in upper:
-        up_pins += draw_row(tiles, mirrors, x_start, y_up, True)
+    pins = {"lower": [], "upper": []}
+    for tile, x0, mirror in lower:
+        pins["lower"] += place(tile, x0, y_low, False, mirror)
+    for tile, x0, mirror in upper:
+        pins["upper"] += place(tile, x0, y_up, True, mirror)
 
     # well under the upper row
-    x_lo = min(x_start for _, _, x_start in upper) - 0.6
-    x_hi = max(x_start + row_width(tiles) for tiles, _, x_start in upper) + 0.6
+    x_lo = min(x0 for _, x0, _ in upper) - 0.6
+    x_hi = max(x0 + tile.width for tile, x0, _ in upper) + 0.6
     rect("nwell", x_lo, y_up - up_height - 0.31, x_hi, y_up + 0.31)
 
     # stubs and tracks
-    spans = {net: list(extend.get(net, [])) for net in order}
-    for net, x, y in low_pins:
-        if net not in tracks:
-            sys.exit(f"core.py: block {name} has no track for {net}")
-        wire("m2", x, y, x, tracks[net] + 0.045)
-        box("v2", x, tracks[net], 0.19, 0.19)
-        spans[net].append(x)
-    for net, x, y in up_pins:
-        if net not in tracks:
-            sys.exit(f"core.py: block {name} has no track for {net}")
-        stack(x, y, "m2", "m4", pads=["m3", "m4"])
-        wire("m4", x, y, x, tracks[net] - 0.045)
-        box("v3", x, tracks[net], 0.19, 0.19)
-        spans[net].append(x)
+    spans = {net: list(extend.get(net, [])) for net in tracks}
+    for row, row_pins in pins.items():
+        toward = 1 if row == "lower" else -1
+        for net, x, y in row_pins:
+            if net not in tracks:
+                sys.exit(f"core.py: block {name} has no track for {net}")
+            y_end = tracks[net] + toward * 0.045
+            if row == m4_row:
+                stack(x, y, "m2", "m4", pads=["m3", "m4"])
+                wire("m4", x, y, x, y_end)
+                box("v3", x, tracks[net], 0.19, 0.19)
+            else:
+                wire("m2", x, y, x, y_end)
+                box("v2", x, tracks[net], 0.19, 0.19)
+            spans[net].append(x)
+    for nets in shared:
+        ends = sorted((min(spans[net]), max(spans[net]), net) for net in nets)
+        for (_, right, first), (left, _, second) in zip(ends, ends[1:]):
+            if left - right < 0.8:
+                sys.exit(f"core.py: block {name}: {first} and {second} overlap on their shared track: {ends}")
     for net, y in tracks.items():
         if not spans[net]:
             sys.exit(f"core.py: block {name} track {net} connects nothing")
@@ -259,9 +270,8 @@ def block(name, y_bottom, lower, upper, order, extend):
         if x1 - x0 < 0.6:
             x1 = x0 + 0.6
         rect("m3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
-    print(f"core.py: block {name}: {len(low_pins) + len(up_pins)} pins on {len(tracks)} tracks")
-    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom,
-            "x": (x_lo, x_hi)}
+    print(f"core.py: block {name}: {len(pins['lower']) + len(pins['upper'])} pins on {len(tracks)} tracks")
+    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (x_lo, x_hi)}
 
 
 # Device lists: (kind, size, drain, gate, source); sources of logic on the rails
@@ -270,32 +280,38 @@ def comparator_rows(side):
     sense, out, steer, dump, charge = (("SENSE_A", "SET", "CHG_A", "DMP_A", "ICH_A") if side == "A"
                                        else ("SENSE_B", "RST", "CHG_B", "DMP_B", "ICH_B"))
     tail = (CMP_TAIL[0] / CMP_TAIL_FINGERS, CMP_TAIL[1])
+    pair = (CMP_PAIR[0] / 2, CMP_PAIR[1])
+    load = (CMP_LOAD[0] / 2, CMP_LOAD[1])
+    plus = ("pmos", pair, a + "D1", sense, a + "TAIL")
+    minus = ("pmos", pair, a + "D2", "VREF", a + "TAIL")
+    diode = ("nmos", load, a + "D1", a + "D1", "VSS")
+    mirror = ("nmos", load, a + "D2", a + "D1", "VSS")
+    dummy_p = ("pmos", pair, "VDD", "VDD", "VDD")
+    dummy_n = ("nmos", load, "VSS", "VSS", "VSS")
     lower = [
         ("ptap1", "VSS"),
         ("nmos", STEER, sense, steer, charge),
         ("nmos", STEER, charge, dump, "VSS"),
         ("ptap1", "VSS"),
-        ("nmos", CMP_LOAD, a + "D1", a + "D1", "VSS"),
-        ("nmos", CMP_LOAD, a + "D2", a + "D1", "VSS"),
-        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", "VSS"),
+        dummy_n, diode, mirror, mirror, diode, dummy_n,
         ("nmos", CMP_CLAMP_N, a + "D2", a + "ENB", "VSS"),
-        ("ptap1", "VSS"),
+        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", "VSS"),
         ("nmos", CMP_OUT_N, out, a + "OUTB", "VSS"),
+        ("ptap1", "VSS"),
         ("nmos", CMP_EN_N, a + "ENB", "ENI", "VSS"),
         ("nmos", CMP_SINK_CASCODE, a + "VBPC", "VBC", a + "SNK"),
         ("nmos", CMP_SINK, a + "SNK", "VBN", "VSS"),
         ("ptap1", "VSS"),
     ]
     upper = [
-        ("pmos", CMP_PAIR, a + "D1", sense, a + "TAIL"),
-        ("pmos", CMP_PAIR, a + "D2", "VREF", a + "TAIL"),
+        ("ntap1", "VDD"), dummy_p, plus, minus, minus, plus, dummy_p,
         ("ntap1", "VDD"),
     ] + [("pmos", tail, a + "TAIL", a + "VBPC", "VDD")] * CMP_TAIL_FINGERS + [
         ("pmos", CMP_DIODE, a + "VBPC", a + "VBPC", "VDD"),
         ("pmos", CMP_STAGE2_LOAD, a + "OUTB", a + "VBPC", "VDD"),
-        ("ntap1", "VDD"),
-        ("pmos", CMP_OUT_P, out, a + "OUTB", "VDD"),
         ("pmos", CMP_CLAMP_P, a + "OUTB", "ENI", "VDD"),
+        ("pmos", CMP_OUT_P, out, a + "OUTB", "VDD"),
+        ("ntap1", "VDD"),
         ("pmos", CMP_CLAMP_P, a + "VBPC", "ENI", "VDD"),
         ("pmos", CMP_EN_P, a + "ENB", "ENI", "VDD"),
         ("ntap1", "VDD"),
@@ -353,16 +369,13 @@ def latch_rows():
         inv("Q", "CKB"),
         inv("CKB", "CLK", CLK_P, CLK_N),
     ]
-    upper, lower = [], []
-    for index, (p, n) in enumerate(gates):
+    taps = ([("ntap1", "VDD")], [("ptap1", "VSS")])
+    columns = []
+    for index, gate in enumerate(gates):
         if index % 4 == 0:
-            upper.append(("ntap1", "VDD"))
-            lower.append(("ptap1", "VSS"))
-        upper += p
-        lower += n
-    upper.append(("ntap1", "VDD"))
-    lower.append(("ptap1", "VSS"))
-    return lower, upper
+            columns.append(taps)
+        columns.append(gate)
+    return columns + [taps]
 
 
 def tiles(devices, ntap_offset=0.0):
@@ -377,17 +390,39 @@ def tiles(devices, ntap_offset=0.0):
     return made
 
 
-# Halves of a mirrored row: list from the axis outward, A on the left
-def mirrored_rows(a_devices, b_devices, gap, ntap_offset=0.0):
-    a_tiles = tiles(a_devices, ntap_offset)[::-1]
+# Halves of a mirrored row: lists from the axis outward, A on the left
+def mirrored_rows(a_devices, b_devices, gap, ntap_offset=0.0, keepout=()):
+    a_tiles = tiles(a_devices, ntap_offset)
     b_tiles = tiles(b_devices, ntap_offset)
-    return [(a_tiles, [True] * len(a_tiles), -gap - row_width(a_tiles)),
-            (b_tiles, [False] * len(b_tiles), gap)]
+    edges = positions(b_tiles, gap, keepout)
+    return ([(tile, x0, False) for tile, x0 in zip(b_tiles, edges)]
+            + [(tile, -x0 - tile.width, True) for tile, x0 in zip(a_tiles, edges)])
 
 
-def centred_row(devices, ntap_offset=0.0):
-    made = tiles(devices, ntap_offset)
-    return [(made, [False] * len(made), -row_width(made) / 2)]
+def centred_columns(columns, ntap_offset=0.0, keepout=()):
+    """Each gate's PMOS above its NMOS, the columns centred on the axis, stepping over the spines."""
+    made = [(tiles(upper, ntap_offset), tiles(lower)) for upper, lower in columns]
+
+    def arrange(x_start):
+        placed = {"lower": [], "upper": []}
+        x = x_start
+        for upper, lower in made:
+            width = max(sum(t.width + TILE_GAP for t in row) for row in (upper, lower) if row) - TILE_GAP
+            hits = [k for k in keepout if x - 0.6 < k < x + width + 0.6]
+            while hits:
+                x = max(hits) + 0.6
+                hits = [k for k in keepout if x - 0.6 < k < x + width + 0.6]
+            for name, row in (("upper", upper), ("lower", lower)):
+                edge = x
+                for tile in row:
+                    placed[name].append((tile, edge, False))
+                    edge += tile.width + TILE_GAP
+            x += width + TILE_GAP
+        return placed, x - TILE_GAP - x_start
+
+    _, width = arrange(0.0)
+    placed, _ = arrange(-width / 2)
+    return placed["lower"], placed["upper"]
 
 
 def spine(x, ys, y_port=None):
@@ -476,9 +511,8 @@ def ready_capacitor(y0):
     y = y0 + READY_CAP / 2
     rect("tm1", x0 - 4.6, y - 1.0, x0 + 1.0, y + 1.0)
     stack(x0 - 3.6, y, "m3", "tm1", pads=["m3", "m4", "m5"])
-    rect("m5", x0 + READY_CAP, y - 0.5, x0 + READY_CAP + 2.4, y + 0.5)
-    stack(x0 + READY_CAP + 1.9, y, "m3", "m5", pads=["m3", "m4"])
-    return {"VDD": (x0 - 3.6, y), "DRDY": (x0 + READY_CAP + 1.9, y), "top": y0 + READY_CAP + 0.6}
+    stack(DRDY_X, y0 + READY_CAP + 0.3, "m4", "m5", pads=["m4"])
+    return {"VDD": (x0 - 3.6, y), "DRDY": (DRDY_X, y0 + READY_CAP + 0.3), "top": y0 + READY_CAP + 0.6}
 
 
 def render(gds, png):
@@ -494,36 +528,45 @@ def render(gds, png):
 
 def main():
     load_kit()
-
-    # spines beside the array: index 0 is the innermost
-    left = ["TOP_A", "DMP_A", "CHG_A", "SET", "VBC", "VBN", "EN", "VSS", "VDD"]
-    right = ["TOP_B", "DMP_B", "CHG_B", "RST", "DRDY", "CLK", "ENI"]
     ports = ["VDD", "VSS", "EN", "VBN", "VBC", "VREF", "ICH_A", "ICH_B", "CLK", "ENI"]
+
+    # quiet and port nets on spines beside the array, index 0 innermost
     edge = 5 * (CT_UNIT + 1.2) / 2 + CT_UNIT / 2 + 6.0
+    left = ["VBC", "VBN", "EN", "VSS", "VDD"]
+    right = ["CLK", "ENI"]
     spine_x = {net: -edge - i * SPINE_PITCH for i, net in enumerate(left)}
     spine_x.update({net: edge + i * SPINE_PITCH for i, net in enumerate(right)})
-    drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
     links = {net: [] for net in spine_x}
+
+    # switching nets and TOP straight under the array, shielded by its ground plate
+    middle = {"SET": -MIDDLE_PITCH, "CHG_A": -2 * MIDDLE_PITCH, "DMP_A": -3 * MIDDLE_PITCH,
+              "TOP_A": -4 * MIDDLE_PITCH, "RST": MIDDLE_PITCH, "CHG_B": 2 * MIDDLE_PITCH,
+              "DMP_B": 3 * MIDDLE_PITCH, "TOP_B": 4 * MIDDLE_PITCH, "DRDY": DRDY_X}
+    crossing = {net: [] for net in middle}
+    drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
 
     # ready capacitor at the bottom
     print("core.py: drawing the ready capacitor")
     ready = ready_capacitor(2.0)
-    for net in ("VDD", "DRDY"):
-        x, y = ready[net]
-        wire("m3", x, y, spine_x[net], y)
-        links[net].append(y)
+    x, y = ready["VDD"]
+    wire("m3", x, y, spine_x["VDD"], y)
+    links["VDD"].append(y)
+    crossing["DRDY"].append(ready["DRDY"][1])
 
     # latch, drivers and reset switches
     print("core.py: drawing the latch")
-    lower, upper = latch_rows()
-    order2 = ["VSS", "VBN", "EN", "ENI", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "HOLD", "HLD.M",
-              "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PAN.M", "RST_A", "PAD1", "PAD",
-              "DAB", "DAN.M", "DMP_A", "CHG_A", "CA.M", "TOP_A", "PBB", "PBN.M", "RST_B", "PBD1", "PBD",
-              "DBB", "DBN.M", "DMP_B", "CHG_B", "CB.M", "TOP_B", "CKB", "CLK", "VDD"]
-    extend = {net: [spine_x[net]] for net in order2 if net in spine_x}
-    latch = block("latch", ready["top"] + 3.0, centred_row(lower), centred_row(upper, 0.7), order2, extend)
+    lower, upper = centred_columns(latch_rows(), 0.7, sorted(middle.values()))
+    order2 = ["VSS", "VBN", "EN", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
+              "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", ("PAB", "PBB"), ("PAN.M", "PBN.M"),
+              ("RST_A", "RST_B"), ("PAD1", "PBD1"), ("PAD", "PBD"), ("DAB", "DBB"), ("DAN.M", "DBN.M"),
+              "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), "TOP_A", "TOP_B", "CKB", "VDD",
+              "CLK"]
+    extend = {net: [spine_x[net]] for net in spine_x}
+    extend.update({net: [x] for net, x in middle.items()})
+    latch = block("latch", ready["top"] + 3.0, lower, upper, order2, extend, "lower")
     for net in extend:
-        links[net].append(latch["tracks"][net])
+        if net in latch["tracks"]:
+            (links if net in links else crossing)[net].append(latch["tracks"][net])
 
     # timing capacitors
     print("core.py: drawing the capacitor array")
@@ -539,28 +582,33 @@ def main():
     y_route = array["TOP_A"][1]
     y_head = resistors(y_route)
     for net, x_rx in (("TOP_A", -1.0), ("TOP_B", 1.0)):
-        wire("m3", spine_x[net], y_route, x_rx, y_route)
-        links[net].append(y_route)
+        wire("m3", array[net][0], y_route, x_rx, y_route)
+        crossing[net].append(y_route)
 
     # comparators and steering switches
     print("core.py: drawing the comparators")
     lower_a, upper_a = comparator_rows("A")
     lower_b, upper_b = comparator_rows("B")
-    order1 = ["VSS", "VBN", "VBC", "SENSE_A", "SENSE_B", "ICH_A", "ICH_B", "CHG_A", "CHG_B", "DMP_A",
-              "DMP_B", "A.SNK", "B.SNK", "A.D1", "B.D1", "A.D2", "B.D2", "A.OUTB", "B.OUTB", "A.ENB",
-              "B.ENB", "SET", "RST", "ENI", "A.VBPC", "B.VBPC", "A.TAIL", "B.TAIL", "VREF", "VDD"]
-    extend = {net: [spine_x[net]] for net in order1 if net in spine_x}
+    order1 = [("A.SNK", "B.SNK"), ("A.D1", "B.D1"), ("A.D2", "B.D2"), ("A.ENB", "B.ENB"), "VSS", "VBN",
+              "VBC", ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SENSE_A", "SENSE_B"),
+              ("SET", "RST"), "VDD", ("A.OUTB", "B.OUTB"), ("A.VBPC", "B.VBPC"), ("A.TAIL", "B.TAIL"),
+              "VREF", "ENI"]
+    extend = {net: [spine_x[net]] for net in spine_x}
+    extend.update({net: [x] for net, x in middle.items()})
     extend.update({net: [x] for net, x in drops.items()})
     extend.update({"SENSE_A": [-1.0], "SENSE_B": [1.0]})
     sense = block("comparators", y_head + 1.0, mirrored_rows(lower_a, lower_b, 2.0),
-                  mirrored_rows(upper_a, upper_b, 3.0, 1.5), order1, extend)
+                  mirrored_rows(upper_a, upper_b, 3.0, 1.5, [x for x in middle.values() if x > 0]),
+                  order1, extend, "upper")
     for net in extend:
-        if net in spine_x:
-            links[net].append(sense["tracks"][net])
+        if net in sense["tracks"] and net not in drops and not net.startswith("SENSE"):
+            (links if net in links else crossing)[net].append(sense["tracks"][net])
     for net, x in (("SENSE_A", -1.0), ("SENSE_B", 1.0)):
         y = sense["tracks"][net]
         wire("m2", x, y_head, x, y + 0.045)
         box("v2", x, y, 0.19, 0.19)
+    for net, ys in crossing.items():
+        spine(middle[net], ys)
 
     # ports on the top edge, in the schematic's order
     y_top = sense["top"] + 2.0
