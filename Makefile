@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow fast
 CORNER ?= typical
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 STAMP := build/.python-packages
 
 .PHONY: typical corners mc trim check test tables layout model-check datasheet clean
@@ -32,7 +33,7 @@ trim: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -41,7 +42,13 @@ check: test
 tables:
 	$(PYTHON) sizing/gmid.py
 
-layout model-check datasheet:
+# core layout and its picture; PYTHON_EXE needs the klayout module and gdstk
+layout:
+	@$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || \
+	  $(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check gdstk
+	$(PYTHON_EXE) layout/core.py
+
+model-check datasheet:
 	@echo "make: '$@' is not built yet; see signoff/pending" >&2
 	@exit 1
 
