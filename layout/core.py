@@ -43,6 +43,7 @@ STEER = (1.0, 0.13)
 RESET = (2.0, 0.13)
 RX = (0.5, 64.7)
 CT_UNIT = 25.8
+CT_GAP = 3.0
 
 OUT_GDS = "build/layout/core.gds"
 OUT_PNG = "doc/core_layout.png"
@@ -51,7 +52,7 @@ LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
     "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
     "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0),
-    "tm2": (134, 0), "nwell": (31, 0),
+    "tm2": (134, 0), "nwell": (31, 0), "psd": (14, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 VIAS = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19), "m4": ("v4", 0.19),
@@ -174,6 +175,12 @@ def mos_tile(kind, size, d, g, s):
                ("m1", x_g, -0.4, 0.29, 0.4), ("v1", x_g, -0.35, 0.19, 0.19),
                ("m2", (x_g + x_pin) / 2, -0.35, x_pin - x_g + 0.29, 0.29)]
     pins = [(s, x_s, w - 0.145), (d, x_d, w - 0.145), (g, x_pin, -0.35)]
+
+    # diode: gate jog joined to the drain pad, which alone goes to the channel
+    if d == g:
+        shapes += [("m2", x_pin, w / 2 - 0.05, 0.2, w + 0.6),
+                   ("m2", (x_d + x_pin) / 2, w + 0.1, x_pin - x_d + 0.29, 0.29)]
+        pins.pop()
     return Tile(cell, x_pin + 0.45, w, pins, shapes)
 
 
@@ -225,11 +232,11 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
     low_height = max(tile.height for tile, _, _ in lower)
     up_height = max(tile.height for tile, _, _ in upper)
     y_low = y_bottom + 1.0
-    y_track0 = y_low + low_height + 1.0
+    y_track0 = y_low + low_height + 0.7
     shared = [entry for entry in order if isinstance(entry, tuple)]
     tracks = {net: y_track0 + i * TRACK_PITCH
               for i, entry in enumerate(order) for net in (entry if isinstance(entry, tuple) else (entry,))}
-    y_up = y_track0 + (len(order) - 1) * TRACK_PITCH + 1.0 + up_height
+    y_up = y_track0 + (len(order) - 1) * TRACK_PITCH + 0.7 + up_height
 
     pins = {"lower": [], "upper": []}
     for tile, x0, mirror in lower:
@@ -271,7 +278,9 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
             x1 = x0 + 0.6
         rect("m3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
     print(f"core.py: block {name}: {len(pins['lower']) + len(pins['upper'])} pins on {len(tracks)} tracks")
-    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (x_lo, x_hi)}
+    x_min = min(x0 for _, x0, _ in lower + upper)
+    x_max = max(x0 + tile.width for tile, x0, _ in lower + upper)
+    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (min(x_lo, x_min), max(x_hi, x_max))}
 
 
 # Device lists: (kind, size, drain, gate, source); sources of logic on the rails
@@ -430,24 +439,34 @@ def spine(x, ys, y_port=None):
     rect("m4", x - 0.1, min(ends) - 0.15, x + 0.1, max(ends) + (0 if y_port else 0.15))
     for y in ys:
         box("v3", x, y, 0.19, 0.19)
-        box("m3", x, y, 0.5, 0.29)
+        box("m3", x, y, 0.5, 0.2)
 
 
 def capacitor_array(x0, y0):
     """C_A and C_B units ABBA over BAAB in a ring of dummies; returns the two top-plate exits."""
-    pitch = CT_UNIT + 1.2
+    pitch = CT_UNIT + CT_GAP
     plan = ["DDDDDD", "DBAABD", "DABBAD", "DDDDDD"]
     unit = pcell("cmim", w=um(CT_UNIT), l=um(CT_UNIT))
     middle = CT_UNIT / 2
-    strip = {"A": 7.0, "B": 18.8}
-    taps = {"A": [], "B": []}
+    x1 = x0 + 5 * pitch + CT_UNIT
+    y1 = y0 + 3 * pitch + CT_UNIT
+
+    def gap(index, origin):
+        return origin + index * pitch + CT_UNIT + CT_GAP / 2
+
+    # each top plate leads to the gap beside it: A between the active rows, B outside them
+    lane = {("A", 1): 1, ("A", 2): 1, ("B", 1): 0, ("B", 2): 2}
+    branches = {0: [], 1: [], 2: []}
     for row, line in enumerate(plan):
         for column, kind in enumerate(line):
             ux, uy = x0 + column * pitch, y0 + row * pitch
             top.add(gdstk.Reference(unit, (snap(ux), snap(uy))))
             if kind in "AB":
-                box("tv2", ux + middle, uy + strip[kind], 0.9, 0.9)
-                taps[kind].append((row, ux + middle))
+                index = lane[(kind, row)]
+                y_via = uy + (CT_UNIT - 1.25 if index == row else 1.25)
+                box("tv2", ux + middle, y_via, 0.9, 0.9)
+                rect("tm2", ux + middle - 1.0, y_via, ux + middle + 1.0, gap(index, y0))
+                branches[index].append(ux + middle)
                 continue
 
             # dummy top plate to the Metal5 ground plate, outward
@@ -461,21 +480,20 @@ def capacitor_array(x0, y0):
                 box("tv1", x_via, uy + middle, 0.42, 0.42)
 
     # ground plate under the whole array
-    x1 = x0 + 5 * pitch + CT_UNIT
-    y1 = y0 + 3 * pitch + CT_UNIT
     rect("m5", x0 - 3.0, y0 - 3.0, x1 + 3.0, y1 + 3.0)
 
-    # top-plate strips on TopMetal2, joined at the array's sides and led out at its top
-    x_a, x_b = x0 + middle, x0 + 5 * pitch + middle
+    # lanes on TopMetal2 in the gaps, and an exit for each capacitor up a column gap
+    x_a, x_b = gap(0, x0), gap(4, x0)
     y_exit = y1 + 7.0
-    for kind, x_side in (("A", x_a), ("B", x_b)):
-        for row in (1, 2):
-            xs = [x for r, x in taps[kind] if r == row] + [x_side]
-            y = y0 + row * pitch + strip[kind]
-            rect("tm2", min(xs) - 1.5, y - 1.5, max(xs) + 1.5, y + 1.5)
-        rect("tm2", x_side - 1.5, y0 + pitch + strip[kind] - 1.5, x_side + 1.5, y_exit + 1.0)
-        stack(x_side, y_exit, "m3", "tm2")
-    return {"TOP_A": (x_a, y_exit), "TOP_B": (x_b, y_exit), "ground": (x0 - 2.0, y0 + 2 * pitch - 0.6),
+    for index, x_side in ((1, x_a), (0, x_b), (2, x_b)):
+        xs = branches[index] + [x_side]
+        y = gap(index, y0)
+        rect("tm2", min(xs) - 1.0, y - 1.0, max(xs) + 1.0, y + 1.0)
+    rect("tm2", x_a - 1.0, gap(1, y0), x_a + 1.0, y_exit)
+    rect("tm2", x_b - 1.0, gap(0, y0), x_b + 1.0, y_exit)
+    stack(x_a, y_exit, "m3", "tm2")
+    stack(x_b, y_exit, "m3", "tm2")
+    return {"TOP_A": (x_a, y_exit), "TOP_B": (x_b, y_exit), "ground": (x0 - 2.0, gap(1, y0)),
             "top": y1, "x": (x0 - 3.0, x1 + 3.0)}
 
 
@@ -511,8 +529,25 @@ def ready_capacitor(y0):
     y = y0 + READY_CAP / 2
     rect("tm1", x0 - 4.6, y - 1.0, x0 + 1.0, y + 1.0)
     stack(x0 - 3.6, y, "m3", "tm1", pads=["m3", "m4", "m5"])
-    stack(DRDY_X, y0 + READY_CAP + 0.3, "m4", "m5", pads=["m4"])
+    stack(DRDY_X, y0 + READY_CAP + 0.3, "m3", "m5", pads=["m3", "m4"])
     return {"VDD": (x0 - 3.6, y), "DRDY": (DRDY_X, y0 + READY_CAP + 0.3), "top": y0 + READY_CAP + 0.6}
+
+
+def tie_ring(x0, y0, x1, y1, width=0.6):
+    """Substrate contact ring: Activ under pSD, a row of contacts and Metal1 along its middle."""
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    for a, b, c, d in sides:
+        rect("activ", a, b, c, d)
+        rect("psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+        rect("m1", a, b, c, d)
+    half = width / 2
+    for x in range(int((x1 - x0 - width) / 0.5) + 1):
+        for y in (y0 + half, y1 - half):
+            box("cont", x0 + half + x * 0.5, y, 0.16, 0.16)
+    for y in range(1, int((y1 - y0 - width) / 0.5)):
+        for x in (x0 + half, x1 - half):
+            box("cont", x, y0 + half + y * 0.5, 0.16, 0.16)
 
 
 def render(gds, png):
@@ -521,6 +556,7 @@ def render(gds, png):
     view.load_layout(gds, True)
     props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(props)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 600, 800)
@@ -531,7 +567,7 @@ def main():
     ports = ["VDD", "VSS", "EN", "VBN", "VBC", "VREF", "ICH_A", "ICH_B", "CLK", "ENI"]
 
     # quiet and port nets on spines beside the array, index 0 innermost
-    edge = 5 * (CT_UNIT + 1.2) / 2 + CT_UNIT / 2 + 6.0
+    edge = 5 * (CT_UNIT + CT_GAP) / 2 + CT_UNIT / 2 + 6.0
     left = ["VBC", "VBN", "EN", "VSS", "VDD"]
     right = ["CLK", "ENI"]
     spine_x = {net: -edge - i * SPINE_PITCH for i, net in enumerate(left)}
@@ -570,7 +606,7 @@ def main():
 
     # timing capacitors
     print("core.py: drawing the capacitor array")
-    pitch = CT_UNIT + 1.2
+    pitch = CT_UNIT + CT_GAP
     array = capacitor_array(-(5 * pitch + CT_UNIT) / 2, latch["top"] + 6.0)
     x, y = array["ground"]
     stack(x, y, "m3", "m5", pads=["m3", "m4"])
@@ -589,15 +625,15 @@ def main():
     print("core.py: drawing the comparators")
     lower_a, upper_a = comparator_rows("A")
     lower_b, upper_b = comparator_rows("B")
-    order1 = [("A.SNK", "B.SNK"), ("A.D1", "B.D1"), ("A.D2", "B.D2"), ("A.ENB", "B.ENB"), "VSS", "VBN",
-              "VBC", ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SENSE_A", "SENSE_B"),
-              ("SET", "RST"), "VDD", ("A.OUTB", "B.OUTB"), ("A.VBPC", "B.VBPC"), ("A.TAIL", "B.TAIL"),
-              "VREF", "ENI"]
+    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), ("A.ENB", "B.ENB"), "VSS", "VBC",
+              "VBN", ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SET", "RST"), "VDD",
+              ("A.VBPC", "B.VBPC"), ("A.OUTB", "B.OUTB"), ("A.TAIL", "B.TAIL"), "ENI", "VREF",
+              ("SENSE_A", "SENSE_B")]
     extend = {net: [spine_x[net]] for net in spine_x}
     extend.update({net: [x] for net, x in middle.items()})
     extend.update({net: [x] for net, x in drops.items()})
     extend.update({"SENSE_A": [-1.0], "SENSE_B": [1.0]})
-    sense = block("comparators", y_head + 1.0, mirrored_rows(lower_a, lower_b, 2.0),
+    sense = block("comparators", y_head + 3.0, mirrored_rows(lower_a, lower_b, 2.0),
                   mirrored_rows(upper_a, upper_b, 3.0, 1.5, [x for x in middle.values() if x > 0]),
                   order1, extend, "upper")
     for net in extend:
@@ -610,8 +646,14 @@ def main():
     for net, ys in crossing.items():
         spine(middle[net], ys)
 
+    # substrate ring around the comparators, grounded where the VSS track crosses it
+    x_lo, x_hi = sense["x"]
+    ring = (x_lo - 2.5, sense["bottom"] - 1.5, x_hi + 2.5, sense["top"] + 2.0)
+    tie_ring(*ring)
+    stack(ring[0] + 0.3, sense["tracks"]["VSS"], "m1", "m3", pads=["m2"])
+
     # ports on the top edge, in the schematic's order
-    y_top = sense["top"] + 2.0
+    y_top = ring[3] + 1.5
     for net in ports:
         if net in drops:
             x = drops[net]
