@@ -1,7 +1,10 @@
 # pocket-tick core layout
 
+import math
 import os
+import struct
 import sys
+import zlib
 
 import gdstk
 import klayout.db as kdb
@@ -45,6 +48,7 @@ RX = (0.5, 64.7)
 CT_UNIT = 25.8
 CT_GAP = 3.0
 
+# outputs; the picture is committed, and says in its comment chunk that this script made it
 OUT_GDS = "build/layout/core.gds"
 OUT_PNG = "doc/core_layout.png"
 
@@ -123,6 +127,8 @@ def pcell(name, **params):
                                      layer=info.layer, texttype=info.datatype))
             elif shape.is_box() or shape.is_polygon() or shape.is_path():
                 polygon = shape.polygon.transformed(trans)
+                if polygon.holes():
+                    sys.exit(f"core.py: PCell {name} has a polygon with holes on {info}")
                 points = [(p.x * 0.001, p.y * 0.001) for p in polygon.each_point_hull()]
                 copy.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
             shapes.next()
@@ -200,7 +206,7 @@ def place(tile, x0, y_ref, flip, mirror):
 
     cell, dx, dy = tile.cell if isinstance(tile.cell, tuple) else (tile.cell, 0.0, 0.0)
     origin = at(dx, dy)
-    rotation = 3.141592653589793 if mirror else 0.0
+    rotation = math.pi if mirror else 0.0
     reflect = flip != mirror
     top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1])), rotation=rotation,
                             x_reflection=reflect))
@@ -210,8 +216,8 @@ def place(tile, x0, y_ref, flip, mirror):
     return [(net, *at(x, y)) for net, x, y in tile.pins]
 
 
-# Rows and channel: lower row pins rise on Metal2, upper row pins fall on Metal4,
-# and every net of the block has its own Metal3 track in the channel between them
+# Rows and channel: one row reaches the channel on Metal2, the other on Metal4, and each
+# net has a Metal3 track of its own, shared only with nets listed beside it
 def positions(tiles, x_start, keepout=()):
     """Left edges from x_start rightwards, stepping over the spines in keepout."""
     edges = []
@@ -235,7 +241,8 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
     y_track0 = y_low + low_height + 0.7
     shared = [entry for entry in order if isinstance(entry, tuple)]
     tracks = {net: y_track0 + i * TRACK_PITCH
-              for i, entry in enumerate(order) for net in (entry if isinstance(entry, tuple) else (entry,))}
+              for i, entry in enumerate(order) if entry
+              for net in (entry if isinstance(entry, tuple) else (entry,))}
     y_up = y_track0 + (len(order) - 1) * TRACK_PITCH + 0.7 + up_height
 
     pins = {"lower": [], "upper": []}
@@ -277,13 +284,13 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
         if x1 - x0 < 0.6:
             x1 = x0 + 0.6
         rect("m3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
-    print(f"core.py: block {name}: {len(pins['lower']) + len(pins['upper'])} pins on {len(tracks)} tracks")
+    print(f"core.py: block {name}: {len(pins['lower']) + len(pins['upper'])} pins on {len(order)} tracks")
     x_min = min(x0 for _, x0, _ in lower + upper)
     x_max = max(x0 + tile.width for tile, x0, _ in lower + upper)
     return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (min(x_lo, x_min), max(x_hi, x_max))}
 
 
-# Device lists: (kind, size, drain, gate, source); sources of logic on the rails
+# Device lists: (kind, size, drain, gate, source)
 def comparator_rows(side):
     a = side + "."
     sense, out, steer, dump, charge = (("SENSE_A", "SET", "CHG_A", "DMP_A", "ICH_A") if side == "A"
@@ -561,6 +568,12 @@ def render(gds, png):
     view.zoom_fit()
     view.save_image(png, 600, 800)
 
+    # name the generator in a tEXt chunk after the header
+    data = open(png, "rb").read()
+    body = b"Comment\0drawn by layout/core.py from " + gds.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    open(png, "wb").write(data[:33] + chunk + data[33:])
+
 
 def main():
     load_kit()
@@ -625,9 +638,9 @@ def main():
     print("core.py: drawing the comparators")
     lower_a, upper_a = comparator_rows("A")
     lower_b, upper_b = comparator_rows("B")
-    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), ("A.ENB", "B.ENB"), "VSS", "VBC",
-              "VBN", ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SET", "RST"), "VDD",
-              ("A.VBPC", "B.VBPC"), ("A.OUTB", "B.OUTB"), ("A.TAIL", "B.TAIL"), "ENI", "VREF",
+    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), None, ("A.ENB", "B.ENB"), "VSS",
+              "VBC", "VBN", ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SET", "RST"), "VDD",
+              ("A.VBPC", "B.VBPC"), None, ("A.OUTB", "B.OUTB"), None, ("A.TAIL", "B.TAIL"), "ENI", "VREF",
               ("SENSE_A", "SENSE_B")]
     extend = {net: [spine_x[net]] for net in spine_x}
     extend.update({net: [x] for net, x in middle.items()})
