@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow fast
 CORNER ?= typical
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 STAMP := build/.python-packages
 
 .PHONY: typical corners mc trim check test tables layout model-check datasheet clean
@@ -37,7 +38,7 @@ test: $(STAMP)
 rules: layout $(STAMP)
 	$(PYTHON) rules/own_rules.py build/layout/core.gds --top core
 
-check: test
+check: test layout
 	@$(MAKE) --no-print-directory rules
 	@for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
@@ -47,7 +48,13 @@ check: test
 tables:
 	$(PYTHON) sizing/gmid.py
 
-layout model-check datasheet:
+# core layout and its picture; PYTHON_EXE needs the klayout module and gdstk
+layout:
+	@$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || \
+	  $(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check gdstk
+	$(PYTHON_EXE) layout/core.py
+
+model-check datasheet:
 	@echo "make: '$@' is not built yet; see signoff/pending" >&2
 	@exit 1
 
