@@ -11,14 +11,14 @@ import klayout.db as kdb
 
 # comparator sizes, w and l in um
 CMP_SINK = (2.0, 2.0)
-CMP_SINK_CASCODE = (2.0, 0.5)
+CMP_SINK_CASCODE = (2.0, 2.0)
 CMP_DIODE = (1.0, 1.0)
-CMP_TAIL = (6.0, 1.0)
-CMP_TAIL_FINGERS = 2
-CMP_PAIR = (4.0, 1.0)
+CMP_TAIL = (12.0, 1.0)
+CMP_TAIL_FINGERS = 4
+CMP_PAIR = (8.0, 1.0)
 CMP_LOAD = (1.0, 1.0)
 CMP_STAGE2 = (0.67, 1.0)
-CMP_STAGE2_LOAD = (2.0, 1.0)
+CMP_STAGE2_LOAD = (4.0, 1.0)
 CMP_OUT_P = (0.6, 0.18)
 CMP_OUT_N = (0.3, 0.13)
 CMP_EN_P = (0.5, 0.18)
