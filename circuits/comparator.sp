@@ -24,9 +24,10 @@ XMLO D2 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=0.67u l=1u as=0.23p ad=0.23p ps=2.02u pd=2.02u
 XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* output inverter, OUT rises when INP crosses INN
-XMOP OUT OUTB VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMON OUT OUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* output inverter, OUT rises when INP crosses INN; 4 x, because SET and RST run
+* 47 fF across the capacitor array to the latch
+XMOP OUT OUTB VDD VDD sg13_lv_pmos w=2.4u l=0.18u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+XMON OUT OUTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 
 * power-down clamps
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u

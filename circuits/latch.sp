@@ -19,6 +19,19 @@ XMNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 .ends latch_nand2
 
+* switch drivers for the long CHG, DMP and RST lines (30 to 40 fF drawn), 3 x
+.subckt latch_drv VDD VSS A Y
+XMP Y A VDD VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMN Y A VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
+.ends latch_drv
+
+.subckt latch_drv_nand2 VDD VSS A B Y
+XMPA Y A VDD VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMPB Y B VDD VDD sg13_lv_pmos w=1.8u l=0.18u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMNA Y A MID VSS sg13_lv_nmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+XMNB MID B VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+.ends latch_drv_nand2
+
 .subckt latch_nor2 VDD VSS A B Y
 XMPA MID A VDD VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMPB Y B MID VDD sg13_lv_pmos w=1.2u l=0.18u as=0.41p ad=0.41p ps=3.08u pd=3.08u
@@ -56,21 +69,21 @@ XQB VDD VSS SET Q QB latch_nor2
 
 * phase A idles while Q or HOLD is high
 XPAN VDD VSS Q HOLD PAB latch_nor2
-XPA VDD VSS PAB RST_A latch_inv
+XPA VDD VSS PAB RST_A latch_drv
 XPAD1 VDD VSS RST_A PAD1 latch_dly
 XPAD2 VDD VSS PAD1 PAD latch_dly
 XDAN VDD VSS RST_A PAD DAB latch_nor2
-XDA VDD VSS DAB DMP_A latch_inv
-XCA VDD VSS RST_A PAD CHG_A latch_nand2
+XDA VDD VSS DAB DMP_A latch_drv
+XCA VDD VSS RST_A PAD CHG_A latch_drv_nand2
 
 * phase B idles while QB or HOLD is high
 XPBN VDD VSS QB HOLD PBB latch_nor2
-XPB VDD VSS PBB RST_B latch_inv
+XPB VDD VSS PBB RST_B latch_drv
 XPBD1 VDD VSS RST_B PBD1 latch_dly
 XPBD2 VDD VSS PBD1 PBD latch_dly
 XDBN VDD VSS RST_B PBD DBB latch_nor2
-XDB VDD VSS DBB DMP_B latch_inv
-XCB VDD VSS RST_B PBD CHG_B latch_nand2
+XDB VDD VSS DBB DMP_B latch_drv
+XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 
 * CLK buffer for 100 fF
 XCK1 VDD VSS Q CKB latch_inv

@@ -19,8 +19,8 @@ CMP_PAIR = (8.0, 1.0)
 CMP_LOAD = (1.0, 1.0)
 CMP_STAGE2 = (0.67, 1.0)
 CMP_STAGE2_LOAD = (4.0, 1.0)
-CMP_OUT_P = (0.6, 0.18)
-CMP_OUT_N = (0.3, 0.13)
+CMP_OUT_P = (2.4, 0.18)
+CMP_OUT_N = (1.2, 0.13)
 CMP_EN_P = (0.5, 0.18)
 CMP_EN_N = (0.3, 0.13)
 CMP_CLAMP_P = (0.5, 0.13)
@@ -32,6 +32,9 @@ LOGIC_N = (0.3, 0.13)
 DELAY_P = (0.6, 0.5)
 DELAY_N = (0.3, 0.5)
 NAND_N = (0.6, 0.13)
+DRIVE_P = (1.8, 0.18)
+DRIVE_N = (0.9, 0.13)
+DRIVE_NAND_N = (1.8, 0.13)
 NOR2_P = (1.2, 0.18)
 NOR3_P = (1.8, 0.18)
 READY_PRECHARGE = (0.5, 0.18)
@@ -44,7 +47,9 @@ CLK_N = (1.2, 0.13)
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)
 RESET = (2.0, 0.13)
-RX = (0.5, 64.7)
+RX = (0.5, 1.755)
+RX_SEGMENTS = 32
+RX_GAP = 1.0
 CT_UNIT = 25.8
 CT_GAP = 3.0
 
@@ -339,9 +344,9 @@ def inv(a, y, p=LOGIC_P, n=LOGIC_N):
     return [("pmos", p, y, a, "VDD")], [("nmos", n, y, a, "VSS")]
 
 
-def nand2(a, b, y, mid):
-    return ([("pmos", LOGIC_P, y, a, "VDD"), ("pmos", LOGIC_P, y, b, "VDD")],
-            [("nmos", NAND_N, y, a, mid), ("nmos", NAND_N, mid, b, "VSS")])
+def nand2(a, b, y, mid, p=LOGIC_P, n=NAND_N):
+    return ([("pmos", p, y, a, "VDD"), ("pmos", p, y, b, "VDD")],
+            [("nmos", n, y, a, mid), ("nmos", n, mid, b, "VSS")])
 
 
 def nor2(a, b, y, mid):
@@ -357,33 +362,35 @@ def nor3(a, b, c, y, mid1, mid2):
 
 
 def latch_rows():
+    # Q and QB reach phase A, the enable and CLK on either side of the latch pair,
+    # so that their tracks stay short
     gates = [
-        nor2("EN", "Q", "ENIB", "ENN.M"),
-        inv("ENIB", "ENI"),
         ([("pmos", READY_PRECHARGE, "DRDY", "ENI", "VDD")],
          [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
         inv("DRDY", "RDY"),
         nand2("ENI", "RDY", "HOLD", "HLD.M"),
+        ([], [("nmos", RESET, "TOP_A", "RST_A", "VSS")]),
+        nand2("RST_A", "PAD", "CHG_A", "CA.M", DRIVE_P, DRIVE_NAND_N),
+        inv("DAB", "DMP_A", DRIVE_P, DRIVE_N),
+        nor2("RST_A", "PAD", "DAB", "DAN.M"),
+        inv("PAD1", "PAD", DELAY_P, DELAY_N),
+        inv("RST_A", "PAD1", DELAY_P, DELAY_N),
+        inv("PAB", "RST_A", DRIVE_P, DRIVE_N),
+        nor2("Q", "HOLD", "PAB", "PAN.M"),
+        nor2("EN", "Q", "ENIB", "ENN.M"),
+        inv("ENIB", "ENI"),
         nor3("RST", "HOLD", "QB", "Q", "Q.M1", "Q.M2"),
         nor2("SET", "Q", "QB", "QB.M"),
-        nor2("Q", "HOLD", "PAB", "PAN.M"),
-        inv("PAB", "RST_A"),
-        inv("RST_A", "PAD1", DELAY_P, DELAY_N),
-        inv("PAD1", "PAD", DELAY_P, DELAY_N),
-        nor2("RST_A", "PAD", "DAB", "DAN.M"),
-        inv("DAB", "DMP_A"),
-        nand2("RST_A", "PAD", "CHG_A", "CA.M"),
-        ([], [("nmos", RESET, "TOP_A", "RST_A", "VSS")]),
+        inv("Q", "CKB"),
+        inv("CKB", "CLK", CLK_P, CLK_N),
         nor2("QB", "HOLD", "PBB", "PBN.M"),
-        inv("PBB", "RST_B"),
+        inv("PBB", "RST_B", DRIVE_P, DRIVE_N),
         inv("RST_B", "PBD1", DELAY_P, DELAY_N),
         inv("PBD1", "PBD", DELAY_P, DELAY_N),
         nor2("RST_B", "PBD", "DBB", "DBN.M"),
-        inv("DBB", "DMP_B"),
-        nand2("RST_B", "PBD", "CHG_B", "CB.M"),
+        inv("DBB", "DMP_B", DRIVE_P, DRIVE_N),
+        nand2("RST_B", "PBD", "CHG_B", "CB.M", DRIVE_P, DRIVE_NAND_N),
         ([], [("nmos", RESET, "TOP_B", "RST_B", "VSS")]),
-        inv("Q", "CKB"),
-        inv("CKB", "CLK", CLK_P, CLK_N),
     ]
     taps = ([("ntap1", "VDD")], [("ptap1", "VSS")])
     columns = []
@@ -505,27 +512,34 @@ def capacitor_array(x0, y0):
 
 
 def resistors(y_route):
-    """R_x pair side by side, same orientation, a grounded dummy at each end."""
+    """R_x pair side by side, each a column of short segments, a grounded dummy column at each end."""
     cell = pcell("rppd", w=um(RX[0]), l=um(RX[1]))
+    pitch = RX[1] + 0.56 + RX_GAP
     y0 = y_route + 0.28
-    y_head = y0 + RX[1] + 0.28
+    feet = [y0 + i * pitch - 0.28 for i in range(RX_SEGMENTS)]
+    heads = [y0 + i * pitch + RX[1] + 0.28 for i in range(RX_SEGMENTS)]
     for x_centre, role in ((-3.0, "dummy"), (-1.0, "TOP_A"), (1.0, "TOP_B"), (3.0, "dummy")):
         x0 = x_centre - RX[0] / 2
-        top.add(gdstk.Reference(cell, (snap(x0), snap(y0))))
+        for i in range(RX_SEGMENTS):
+            top.add(gdstk.Reference(cell, (snap(x0), snap(y0 + i * pitch))))
+
+        # link each head to the next foot on Metal1, so every junction has its contacts
+        for head, foot in zip(heads[:-1], feet[1:]):
+            rect("m1", x_centre - 0.15, head - 0.15, x_centre + 0.15, foot + 0.15)
         if role != "dummy":
             stack(x_centre, y_route, "m1", "m3", pads=["m2", "m3"])
-            stack(x_centre, y_head, "m1", "m2", pads=["m2"])
+            stack(x_centre, heads[-1], "m1", "m2", pads=["m2"])
             continue
 
-        # dummy: both heads to a substrate tie beside it
+        # dummy: every junction to a substrate tie beside it, so each segment is shorted
         outward = -1 if x_centre < 0 else 1
         x_strap = x_centre + outward * 0.7
-        rect("m1", x_strap - 0.15, y0 - 2.5, x_strap + 0.15, y_head + 0.15)
-        for y in (y_route, y_head):
+        rect("m1", x_strap - 0.15, y0 - 2.5, x_strap + 0.15, heads[-1] + 0.15)
+        for y in [feet[0]] + [(h + f) / 2 for h, f in zip(heads[:-1], feet[1:])] + [heads[-1]]:
             rect("m1", min(x_centre, x_strap), y - 0.15, max(x_centre, x_strap), y + 0.15)
         tie = pcell("ptap1", w=um(0.78), l=um(0.78))
         top.add(gdstk.Reference(tie, (snap(x_strap - 0.39), snap(y0 - 2.6))))
-    return y_head
+    return heads[-1]
 
 
 def ready_capacitor(y0):
