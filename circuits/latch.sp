@@ -6,10 +6,12 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_inv
 
-* slow inverter for the make-before-break overlap
+* delay inverter for the make-before-break overlap; the order of CHG and DMP is set
+* by the gates, and every ns of overlap adds to the half-period and follows VDD,
+* so it is a plain logic inverter
 .subckt latch_dly VDD VSS A Y
-XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_dly
 
 .subckt latch_nand2 VDD VSS A B Y
