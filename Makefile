@@ -40,10 +40,18 @@ rules: layout $(STAMP)
 
 check: test layout
 	@$(MAKE) --no-print-directory rules
+	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
-	  echo "make: signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "make: signoff run $$config (log in build/check/$$name.log)"; \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "make: ---- signoff run $$config"; cat build/check/$$name.log; \
+	  status=$$(cat build/check/$$name.status 2>/dev/null || echo missing); \
+	  [ "$$status" = 0 ] || { echo "make: signoff run $$config ended with status $$status" >&2; failed=1; }; \
+	done; exit $$failed
 
 tables:
 	$(PYTHON) sizing/gmid.py

@@ -18,6 +18,12 @@ TOP_LEVEL = ROOT / "circuits" / "pocket_tick.sp"
 DRIVERS = ROOT / "benches" / "drivers.inc"
 
 TARGET_HZ = 4.00e6
+
+# The search aims 1% above 4.00 MHz, the most that the plan allows, because the
+# trimmed part loses frequency at both temperature ends and at low supply; errors
+# are still taken against 4.00 MHz
+SEARCH_OFFSET = 0.01
+SEARCH_TARGET_HZ = TARGET_HZ * (1 + SEARCH_OFFSET)
 BITS = 7
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
@@ -235,13 +241,16 @@ def error_pct(frequency):
     return 100.0 * relative_error(frequency)
 
 
-def search(measure):
-    """Trim code nearest the target, its frequency and the number of runs.
+def search(measure, target=TARGET_HZ):
+    """Trim code nearest the target, its frequency, the number of runs and the step.
 
     measure(code) returns the frequency at that code. A higher code gives a
     lower frequency.
     """
     measured = {}
+
+    def miss(frequency):
+        return abs(frequency / target - 1.0)
 
     def frequency(code):
         if code not in measured:
@@ -252,7 +261,7 @@ def search(measure):
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        if frequency(trial) >= TARGET_HZ:
+        if frequency(trial) >= target:
             code = trial
             progress(f"code {trial} -> {measured[trial] / 1e6:.4f} MHz, keep bit {bit}")
         else:
@@ -266,7 +275,7 @@ def search(measure):
     if code < 2**BITS - 1:
         below = frequency(code + 1)
         above = frequency(code)
-        if abs(relative_error(below)) < abs(relative_error(above)):
+        if miss(below) < miss(above):
             chosen = code + 1
         progress(
             f"code {code} -> {above / 1e6:.4f} MHz, code {code + 1} -> {below / 1e6:.4f} MHz, "
@@ -333,9 +342,11 @@ def figures(code, f_search, runs, checked, step_pct=None, prefix=""):
 
 def trim(setup, prefix=""):
     """Search at 27 C and 1.2 V, check nine points, and return the figure lines."""
-    progress(f"search at {SEARCH_TEMP} C and {SEARCH_VDD:g} V in {setup.folder}")
+    progress(f"search for {SEARCH_TARGET_HZ / 1e6:.2f} MHz at {SEARCH_TEMP} C and "
+             f"{SEARCH_VDD:g} V in {setup.folder}")
     code, f_search, runs, step_pct = search(
-        lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup)
+        lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup),
+        SEARCH_TARGET_HZ,
     )
     progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz, step {step_pct:.3f} %")
     checked = check(code, setup)

@@ -227,6 +227,18 @@ def test_search_slow_clock_measures_code_zero():
     assert tried == [64, 32, 16, 8, 4, 2, 1, 0]
 
 
+def test_search_aims_at_the_given_target():
+    model = linear_model(4.9e6, 13e3)
+    code, frequency, _, _ = trim_search.search(model, 4.04e6)
+    assert code == min(range(128), key=lambda c: abs(model(c) / 4.04e6 - 1))
+    assert trim_search.search(model)[0] != code
+
+
+def test_search_target_is_one_percent_above_4mhz():
+    assert trim_search.SEARCH_TARGET_HZ == pytest.approx(4.04e6)
+    assert trim_search.TARGET_HZ == 4.0e6
+
+
 def test_search_step_at_found_code():
     frequencies = {code: 4.2e6 - 5e3 * code for code in range(128)}
     frequencies[41] = 3.99e6
