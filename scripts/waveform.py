@@ -11,6 +11,7 @@ import numpy as np
 LOW_FRACTION = 0.1
 MID_FRACTION = 0.5
 HIGH_FRACTION = 0.9
+SUPPLY_FLOOR = 0.1
 
 FIGURES = (
     "f_mhz",
@@ -310,6 +311,17 @@ def shortest_pulse_ratio(time, value, vdd, t_from, settled_count=2):
     return min(shortest_pulse(time, value, vdd, t_from)) / (0.5 * settled)
 
 
+def fraction_of_supply(clock, supply, vdd):
+    """Clock over its own supply, for records in which the supply moves.
+
+    Logic on that supply reads the clock against half of the supply at that
+    moment. Below a tenth of vdd the divisor is held at a tenth, so the clock
+    of an unpowered circuit reads low rather than as noise over noise.
+    """
+    clock, supply = _arrays(clock, supply)
+    return clock / np.maximum(supply, SUPPLY_FLOOR * vdd)
+
+
 def last_high_pulse(time, value, vdd):
     """Width of the last high pulse at 50% with both edges in the record."""
     level = MID_FRACTION * vdd
@@ -357,6 +369,17 @@ def _parse_arguments(argv):
     )
     parser.add_argument("--t-enable", type=float, default=0.0, help="enable time in s (default 0)")
     parser.add_argument(
+        "--t-from",
+        type=float,
+        help="start of the pulse search for min_high_ns, min_low_ns and min_pulse_ratio "
+        "in s (default --t-enable)",
+    )
+    parser.add_argument(
+        "--supply-column",
+        help="supply column; the clock is then judged as a fraction of it, for benches "
+        "whose supply moves",
+    )
+    parser.add_argument(
         "--name",
         action="append",
         default=[],
@@ -375,6 +398,10 @@ def _parse_arguments(argv):
         parser.error("--tstop must be positive")
     if arguments.from_period < 1:
         parser.error("--from-period must be 1 or more")
+    if arguments.t_from is None:
+        arguments.t_from = arguments.t_enable
+    if arguments.supply_column and "idd_ua" in arguments.figures:
+        parser.error("idd_ua needs a fixed supply, so it cannot go with --supply-column")
 
     # Collect renames
     arguments.output_names = {}
@@ -394,6 +421,8 @@ def _measure(arguments):
     wanted = [arguments.column]
     if "idd_ua" in arguments.figures:
         wanted.append(arguments.current)
+    if arguments.supply_column:
+        wanted.append(arguments.supply_column)
 
     # Load record
     time, columns = load(arguments.file, wanted)
@@ -401,6 +430,12 @@ def _measure(arguments):
     check_complete(time, arguments.tstop)
     clock = columns[arguments.column]
     vdd = arguments.vdd
+
+    # Scale the clock to its own supply
+    if arguments.supply_column:
+        clock = fraction_of_supply(clock, columns[arguments.supply_column], vdd)
+        vdd = 1.0
+        _progress(f"clock judged as a fraction of {arguments.supply_column}")
     first_period = arguments.from_period
 
     # Find full-swing rising edges
@@ -434,11 +469,11 @@ def _measure(arguments):
                 )
             value = -mean * 1e6
         elif figure == "min_high_ns":
-            value = shortest_pulse(time, clock, vdd, arguments.t_enable)[0] * 1e9
+            value = shortest_pulse(time, clock, vdd, arguments.t_from)[0] * 1e9
         elif figure == "min_low_ns":
-            value = shortest_pulse(time, clock, vdd, arguments.t_enable)[1] * 1e9
+            value = shortest_pulse(time, clock, vdd, arguments.t_from)[1] * 1e9
         elif figure == "min_pulse_ratio":
-            value = shortest_pulse_ratio(time, clock, vdd, arguments.t_enable)
+            value = shortest_pulse_ratio(time, clock, vdd, arguments.t_from)
         else:
             value = last_high_pulse(time, clock, vdd) * 1e9
         if not math.isfinite(value):

@@ -326,6 +326,72 @@ def test_last_high_pulse_skips_open_pulse():
     assert width == pytest.approx(100 * NS, rel=1e-3)
 
 
+
+def dip_record(seed=8):
+    """A 4 MHz clock whose high pulse from 850 ns rides a supply dip to 0.3 V.
+
+    The supply falls from 1.0 us to 1.1 us, stays at 0.3 V until 1.3 us and is
+    back at 1.2 V at 1.4 us. The clock follows its supply while high and falls
+    at 1.36 us, so against a fixed 0.6 V it shows a 26.7 ns piece after the dip.
+    """
+    rises = [100, 350, 600, 850, 1485, 1735, 1985, 2235]
+    falls = [225, 475, 725, 1360, 1610, 1860, 2110, 2360]
+    t_stop = 2.5e-6
+    corners = [(0.0, 0.0), (t_stop, 0.0)]
+    for rise, fall in zip(rises, falls):
+        corners += pulse_corners(rise * NS, fall * NS, vdd=1.0)
+    corners.sort()
+
+    time = sample_times(corners, t_stop, seed)
+    shape = np.interp(time, *zip(*corners))
+    supply = np.interp(time, [0, 1.0e-6, 1.1e-6, 1.3e-6, 1.4e-6], [VDD, VDD, 0.3, 0.3, VDD])
+    return time, shape * supply, supply
+
+
+def test_fraction_of_supply_floors_the_divisor():
+    fraction = waveform.fraction_of_supply([0.0, 0.06, 0.6], [0.0, 0.01, 1.2], VDD)
+    assert fraction == pytest.approx([0.0, 0.5, 0.5])
+
+
+def test_cli_pulse_search_start():
+    arguments = (CASES / "runt.txt", "--vdd", VDD, "--tstop", 2.0e-6, "min_pulse_ratio")
+    whole = figure_lines(run_cli(*arguments).stdout)
+    later = figure_lines(run_cli(*arguments, "--t-from", RUNT_RISE + 1 * NS).stdout)
+
+    assert whole["min_pulse_ratio"] == pytest.approx(2 / 125, rel=1e-2)
+    assert later["min_pulse_ratio"] == pytest.approx(83 / 125, rel=1e-2)
+
+
+def test_cli_judges_clock_against_its_supply(tmp_path):
+    time, clock, supply = dip_record()
+    path = tmp_path / "dip.txt"
+    write_wrdata(path, time, {"v(clk)": clock, "v(vdd)": supply})
+    arguments = (path, "--vdd", VDD, "--tstop", 2.5e-6, "min_high_ns", "min_pulse_ratio")
+
+    # Read against a fixed half supply, the dip splits the high pulse
+    fixed = run_cli(*arguments)
+    assert fixed.returncode == 0, fixed.stderr
+    figures = figure_lines(fixed.stdout)
+    assert figures["min_high_ns"] == pytest.approx(1360 - 1000 * (1.3 + 0.1 / 3), rel=1e-2)
+    assert figures["min_pulse_ratio"] == pytest.approx(26.67 / 125, rel=1e-2)
+
+    # Read against its own supply, it stays one 510 ns pulse
+    scaled = run_cli(*arguments, "--supply-column", "v(vdd)")
+    assert scaled.returncode == 0, scaled.stderr
+    assert "clock judged as a fraction of v(vdd)" in scaled.stderr
+    figures = figure_lines(scaled.stdout)
+    assert figures["min_high_ns"] == pytest.approx(125, rel=1e-3)
+    assert figures["min_pulse_ratio"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_cli_refuses_supply_current_with_moving_supply():
+    result = run_cli(
+        CASES / "clean_4mhz_47pct.txt", "--vdd", VDD, "--tstop", 2.6e-6,
+        "--supply-column", "i(vdd)", "idd_ua",
+    )
+    assert result.returncode == 2
+    assert "cannot go with --supply-column" in result.stderr
+
 # Averages
 
 
