@@ -29,6 +29,15 @@ trim: $(STAMP)
 	  *) echo "make: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-$(CORNER)
 
+# Block benches at the crossings, outside CI
+.PHONY: crossings mc-trim
+crossings: $(STAMP)
+	$(PYTHON) scripts/crossings.py --out build/crossings
+
+# Trim search on five fixed-seed mismatch samples at typical, outside CI
+mc-trim: $(STAMP)
+	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim
+
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
