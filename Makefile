@@ -36,7 +36,8 @@ crossings: $(STAMP)
 
 # Trim search on five fixed-seed mismatch samples at typical, outside CI
 mc-trim: $(STAMP)
-	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim
+	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim; \
+	  status=$$?; $(PYTHON) scripts/mc_trim.py --table build/mc-trim && exit $$status
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -123,3 +123,218 @@ of only 41 at L = 2 um (nmos_tt_27 in ``sizing/tables/summary.csv``) and its
 drain follows VDD. A cascode on that device is the next step for the trimmed
 error. The rows are met without it (2.5 to 3.2%, ``trim`` in ``signoff run``),
 and the stretch target of 2% is not.
+
+Supply dip with EN high
+-----------------------
+
+The ready capacitor CRDY hangs from VDD, so a supply event with EN high should
+re-arm the hold. Two benches check it. In ``dip`` the supply settles with EN
+high, falls from VDD to 0.25 V in 100 ns from 0.7 us, stays at 0.25 V for
+200 ns and comes back in 100 ns, and the run ends at 2.5 us. In ``ramp`` the
+supply rises from 0 to VDD in 10 us with EN tied to it, and the run ends at
+10.8 us. Both judge CLK against half of its own supply (``--supply-column`` of
+``scripts/waveform.py``), because the logic that CLK drives sits on the same
+supply, and a high phase that rides through the dip is one pulse to that logic.
+The rows ``supply_dip_pulse`` and ``supply_ramp_pulse`` need the shortest pulse
+from the start of the dip, or from the first pulse of the ramp, to be at least
+0.8 of the settled half-period.
+
+With latch_inv reading DRDY, the dip failed at slow and typical (``dip`` at the
+three corners):
+
+=========  ================  =================
+Corner     Shortest pulse    Ratio
+=========  ================  =================
+slow       32.4 ns low       0.193
+typical    16.4 ns high      0.119
+fast       113.5 ns high     0.998
+=========  ================  =================
+
+The fall takes DRDY below VSS, where the discharge device holds it at about
+-0.14 V at slow. The rise lifts it by the supply step, less the charge that the
+restarting bias unit draws, to 0.59 V at slow and 0.63 V at typical. latch_inv
+switches at 0.56 V at slow and 0.61 V at typical, so at slow the hold came back
+for about 15 ns, too short for Vref, and at typical it came back only at 0.9 V
+of supply, after comparator A had set the latch against a Vref of 0.04 V.
+
+A skewed inverter (2u/0.13u NMOS, 0.22u/1u PMOS) now reads DRDY. It switches at
+0.47, 0.41 and 0.31 V at slow, typical and fast (DC sweep of the inverter
+alone), so the hold now lasts until 60 to 95 ns after the supply is back, when
+Vref is within 10% of its settled value. Both rows are met on the schematic:
+
+==================  ======  =======  ======
+Row                 slow    typical  fast
+==================  ======  =======  ======
+supply_dip_pulse    0.9988  0.9984   0.9990
+supply_ramp_pulse   0.9988           0.9990
+==================  ======  =======  ======
+
+Each ``dip`` run takes 16 to 17 s and each ``ramp`` run 41 to 48 s of one
+core. The ramp runs at slow and fast only, because it is the longest run of a
+corner. The first edge after EN at slow moves from 354 ns to 434 ns (``wake``
+at slow), because DRDY now falls further before it releases the hold.
+
+Note that the re-arm depends on the depth of the dip. Dips to 0 V and to 0.5 V
+at slow, and 20 ns edges at slow, are met, but a dip to 0.5 V at typical still
+gives a 48 ns high pulse (ratio 0.35, ``dip`` at typical with
+``--at dip_floor=0.5``). The smaller step lifts DRDY past the threshold only at
+1.0 V of supply, after comparator A has set the latch. The oscillator keeps
+running at 0.5 V, so only a supply-loss detector would cover such a dip. The
+rows judge the 0.25 V dip.
+
+Crossings
+---------
+
+The specification's ranges allow corners that CI does not run. You run each
+block's shortest bench (``bias``, ``ladder``, ``pd``, ``run``, ``wake`` and
+``range``) there once with ``make crossings``, which runs
+``scripts/crossings.py`` on ``crossings/pocket_tick.toml``, two corners at a
+time. That configuration includes ``signoff/pocket_tick.toml`` and adds the
+corners below. It lives outside ``signoff/`` because CI runs every
+configuration there. ``ss_cold_low`` is the slow corner itself and is run as a
+reference.
+
+==============  ===  ======  ========  ========
+Crossing        MOS  Supply  Temp      Passives
+==============  ===  ======  ========  ========
+ss_cold_low     ss   1.08 V  -40 C     wcs
+ss_cold_high    ss   1.32 V  -40 C     wcs
+ss_hot_low      ss   1.08 V  125 C     wcs
+ss_hot_high     ss   1.32 V  125 C     wcs
+ff_hot_low      ff   1.08 V  125 C     bcs
+ss_bcs_cold     ss   1.08 V  -40 C     bcs
+ss_bcs_hot      ss   1.08 V  125 C     bcs
+ff_wcs_cold     ff   1.32 V  -40 C     wcs
+ff_wcs_hot      ff   1.32 V  125 C     wcs
+==============  ===  ======  ========  ========
+
+The two tables below are written by ``make crossings``
+(``build/crossings/table.rst``) on the circuit with the skewed ready inverter,
+and take about 17 minutes on two cores. A row marked "only" names fewer corners
+in the specification and is shown for information. Values are on the
+schematic.
+
+=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
+Row                                Limit                      ss_cold_low            ss_cold_high          ss_hot_low             ss_hot_high            ff_hot_low            ss_bcs_cold  ss_bcs_hot  ff_wcs_cold            ff_wcs_hot
+=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
+ramp_start_a                       at least -1, at most 1     -0.1985 mV             -0.301 mV             -0.1931 mV             -0.293 mV              -0.2508 mV            -0.2413 mV   -0.2345 mV  -0.3228 mV             -0.3135 mV
+ramp_start_b                       at least -1, at most 1     -0.1979 mV             -0.3013 mV            -0.1929 mV             -0.2928 mV             -0.2513 mV            -0.2407 mV   -0.2346 mV  -0.323 mV              -0.313 mV
+power_down_entry                   at least 0.9               1                      1                     1                      1                      1                     1            1           1                      1
+oscillates_typical (typical only)  at least 3.2, at most 4.8  **2.968 MHz, missed**  **2.99 MHz, missed**  **2.932 MHz, missed**  **2.986 MHz, missed**  4.323 MHz             4.301 MHz    4.205 MHz   **3.032 MHz, missed**  **3.03 MHz, missed**
+oscillates                         at least 6                 8 edges                8 edges               8 edges                8 edges                12 edges              12 edges     12 edges    8 edges                8 edges
+range_high                         at least 4.8               5.277 MHz              5.344 MHz             5.34 MHz               5.454 MHz              7.796 MHz             7.519 MHz    7.538 MHz   5.472 MHz              5.549 MHz
+range_low                          at most 3.2                2.076 MHz              2.087 MHz             1.881 MHz              2.064 MHz              2.736 MHz             3.024 MHz    2.512 MHz   2.106 MHz              2.081 MHz
+vref_step                          at most 0.6                0.4931 %               0.4925 %              0.4878 %               0.4866 %               0.4963 %              0.5015 %     0.4959 %    0.5013 %               0.4953 %
+vref_in_range (slow only)          at least 0                 136.8 mV               142.8 mV              128 mV                 266.2 mV               109.4 mV              151.6 mV     92.84 mV    163.3 mV               294.3 mV
+wake_first_edge                    at most 1000               434.3 ns               471.9 ns              368.6 ns               371.1 ns               242 ns                280.4 ns     254.1 ns    473.7 ns               368.2 ns
+wake_settling                      at most 1                  0.003672 %             0.001633 %            0.003665 %             0.0007003 %            0.001281 %            4.338e-05 %  0.00363 %   0.001435 %             7.053e-06 %
+idd_run (typical only)             at most 140                26.55 uA               27.95 uA              54.95 uA               65.53 uA               76.48 uA              35.71 uA     67.14 uA    30.97 uA               72.24 uA
+idd_powerdown (fast only)          at most 500                0.693 nA               0.9373 nA             54.15 nA               59.72 nA               **515.4 nA, missed**  0.7506 nA    54.29 nA    5.596 nA               **552.5 nA, missed**
+bias_startup                       at most 500                205.8 ns               183.8 ns              221.5 ns               204.3 ns               185.6 ns              196.2 ns     205.6 ns    170.2 ns               189.2 ns
+bias_loop_gain                     at most 0.8                0.5346                 0.5322                0.4802                 0.4731                 0.4772                0.5436       0.4939      0.5095                 0.464
+=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
+
+The second table holds every figure that the benches print.
+
+======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                  ss_cold_low  ss_cold_high  ss_hot_low   ss_hot_high  ff_hot_low   ss_bcs_cold  ss_bcs_hot   ff_wcs_cold  ff_wcs_hot
+======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+run.ramp_start_a        -0.00019851  -0.00030104   -0.00019313  -0.000293    -0.00025081  -0.00024131  -0.00023449  -0.00032276  -0.00031347
+run.ramp_start_b        -0.00019786  -0.00030129   -0.00019295  -0.00029279  -0.00025134  -0.0002407   -0.00023459  -0.00032305  -0.00031299
+run.ramp_start_a_mv     -0.19851     -0.30104      -0.19313     -0.293       -0.25081     -0.24131     -0.23449     -0.32276     -0.31347
+run.ramp_start_b_mv     -0.19786     -0.30129      -0.19295     -0.29279     -0.25134     -0.2407      -0.23459     -0.32305     -0.31299
+run.f_mid_mhz           2.9681       2.9899        2.9318       2.9863       4.3233       4.3011       4.205        3.0315       3.0305
+run.edges               8            8             8            8            12           12           12           8            8
+run.idd_ua              26.553       27.951        54.946       65.528       76.479       35.714       67.139       30.969       72.239
+run.duty_pct            49.942       49.967        49.936       49.956       49.933       49.908       49.902       49.975       49.968
+range.f_high_mhz        5.2769       5.3437        5.3395       5.4536       7.7958       7.5188       7.5379       5.4725       5.5487
+range.f_low_mhz         2.0764       2.0873        1.881        2.0642       2.7356       3.0239       2.5122       2.1065       2.0811
+ladder.step_min_pct     0.28719      0.28937       0.2794       0.28228      0.12115      0.20179      0.28024      0.26058      0.16619
+ladder.step_max_pct     0.49309      0.49246       0.48781      0.48662      0.4963       0.50154      0.49589      0.50128      0.49535
+ladder.step_7_8_pct     0.43966      0.44269       0.42884      0.43297      0.42273      0.44391      0.43062      0.43347      0.41489
+ladder.step_15_16_pct   0.4273       0.43023       0.45987      0.4647       0.38484      0.37221      0.41227      0.40508      0.41218
+ladder.step_31_32_pct   0.39612      0.39859       0.46377      0.4697       0.29612      0.28954      0.37346      0.34759      0.34285
+ladder.step_63_64_pct   0.34459      0.34665       0.43027      0.43923      0.12115      0.20179      0.31006      0.26058      0.16619
+ladder.vref_min_mv      136.84       142.84        315.1        371.8        364.28       151.63       317.97       163.29       413.74
+ladder.vref_max_mv      221          230.84        507.03       598.77       585.56       245.22       512.16       263.96       665.72
+ladder.range_low_mv     0            0             0            0            0            0            0            0            0
+ladder.range_high_mv    740          980           635          865          695          725          605          1000         960
+ladder.range_margin_mv  136.84       142.84        127.97       266.23       109.44       151.63       92.837       163.29       294.28
+wake.rise8              2.8027e-06   2.8231e-06    2.7663e-06   2.7251e-06   1.8712e-06   1.918e-06    1.9288e-06   2.7928e-06   2.6881e-06
+wake.fall8              2.9709e-06   2.9902e-06    2.9366e-06   2.8925e-06   1.9866e-06   2.0339e-06   2.0474e-06   2.9577e-06   2.853e-06
+wake.last_rise          2.8027e-06   2.8231e-06    2.7663e-06   2.7251e-06   1.8712e-06   1.918e-06    1.9288e-06   2.7928e-06   2.6881e-06
+wake.last_fall          2.9709e-06   2.9903e-06    2.9366e-06   2.8925e-06   1.9867e-06   2.034e-06    2.0474e-06   2.9577e-06   2.853e-06
+wake.last_high_ns       168.22       167.17        170.28       167.34       115.47       116          118.63       164.89       164.93
+wake.last_high_ratio    1.0001       1.0001        1.0001       1.0001       1.0001       1.0002       1.0002       1.0001       1.0001
+wake.first_edge_ns      434.3        471.88        368.62       371.11       242.01       280.41       254.07       473.69       368.19
+wake.period_error_pct   0.0036718    0.0016332     0.0036651    0.00070028   0.0012812    4.3378e-05   0.0036295    0.0014353    7.0534e-06
+wake.min_high_ns        168.26       167.11        170.32       167.28       115.49       116.04       118.66       164.85       164.89
+wake.min_low_ns         168.61       167.33        170.76       167.57       115.81       116.43       119.13       165.01       165.1
+wake.min_pulse_ratio    0.99883      0.99932       0.9987       0.99912      0.99863      0.99816      0.99796      0.99948      0.99936
+pd.idd_avg              -6.9297e-10  -9.373e-10    -5.4151e-08  -5.9718e-08  -5.1541e-07  -7.5056e-10  -5.4285e-08  -5.5958e-09  -5.5253e-07
+pd.clk_max              1.2317e-09   2.9758e-09    6.8065e-07   5.7197e-07   7.6826e-06   1.2317e-09   6.8065e-07   4.3239e-08   6.7599e-06
+pd.idd_na               0.69297      0.9373        54.151       59.718       515.41       0.75056      54.285       5.5958       552.53
+pd.clk_max_mv           1.2317e-06   2.9758e-06    0.00068065   0.00057197   0.0076826    1.2317e-06   0.00068065   4.3239e-05   0.0067599
+bias.bias_ua            2.6873       2.7667        5.4355       6.0141       7.418        3.5539       6.8822       2.957        6.3547
+bias.loop_gain          0.53456      0.53218       0.48017      0.47315      0.47719      0.5436       0.49389      0.5095       0.46398
+bias.final_en           2.6873e-06   2.7666e-06    5.4355e-06   6.0141e-06   7.418e-06    3.5539e-06   6.8822e-06   2.9569e-06   6.3546e-06
+bias.final_ramp         2.6873e-06   2.7667e-06    5.4357e-06   6.0141e-06   7.4168e-06   3.5539e-06   6.8822e-06   2.957e-06    6.3546e-06
+bias.startup_en_ns      125.75       111.25        147.25       136.25       122.75       117.25       131.75       104.25       129.75
+bias.startup_ramp_ns    205.75       183.75        221.54       204.31       185.55       196.25       205.59       170.25       189.25
+bias.startup_ns         205.75       183.75        221.54       204.31       185.55       196.25       205.59       170.25       189.25
+======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Every block works at every crossing, and every row without a corner list is
+met. The closest are range_low at ss_bcs_cold (3.024 MHz against at most
+3.2 MHz), range_high at ss_cold_low (5.277 MHz against at least 4.8 MHz) and
+vref_in_range at ss_bcs_hot (92.8 mV).
+
+The power-down row misses at ff_hot_low (515.4 nA) and ff_wcs_hot (552.5 nA),
+and it misses at the fast corner itself too (555.7 nA, ``pd`` at fast), so it
+is not a crossing effect. It was 558.2 nA before the ready inverter changed.
+Split by block at fast, the bias draws 225 nA, the latch 117 nA, the ladder
+86 nA and each comparator 64 nA. In the bias, 212 nA of it is the leakage of
+the 8u/0.5u cascode XMC2 from VBP, which the clamp XMCP feeds. With VBC held
+at VSS it is a wide, long-channel device across the supply, the case that
+"Power-down leakage of long NMOS" above describes. A short switch on EN in
+series with it, as M2 had before the cascode, would remove it.
+
+oscillates_typical misses at the ss and ff with wcs crossings, which is
+expected at the untrimmed code 64, and that row names typical only.
+
+Mismatch and trim
+-----------------
+
+``make mc-trim`` runs the trim search and its nine temperature and supply
+points on five fixed-seed mismatch samples at typical. ``signoff sim`` draws
+samples only for rows that have them, and the trim bench's rows have none, so
+``mismatch/pocket_tick.toml`` includes the sign-off configuration and adds a
+bench ``trim_mc`` with one sampled row (``trimmed_error_mismatch``, at most 4%
+on each of five samples). For each sample signoff switches the models to the
+kit's mismatch sections (sg13_lv, rppd and cap_cmim) with seeds 1 to 5, and
+``scripts/mc_trim.py`` runs ``scripts/trim_search.py`` on them with two
+processes and adds the drift from the trimmed frequency. It refuses a header
+without mismatch, so that a sample cannot quietly run at typical. The whole
+target takes about 11 minutes on two cores, and two runs gave the same figures.
+
+The table below is written by ``make mc-trim`` (``build/mc-trim/table.rst``).
+error_pct is the worst error against 4.00 MHz over the nine points, and
+drift_pct the worst change from the frequency found at 27 C and 1.2 V.
+
+======  ====  ============  =========  =========
+Sample  code  f_search_mhz  error_pct  drift_pct
+======  ====  ============  =========  =========
+1       51    3.9933        2.625      2.462
+2       52    4.0122        3.008      3.303
+3       50    4.0023        2.278      2.334
+4       53    4.0107        2.534      2.794
+5       50    4.0134        2.187      2.514
+======  ====  ============  =========  =========
+
+Without mismatch the same search at typical finds code 50, 4.0064 MHz, an
+error of 2.181% and a drift of 2.34% (``trim`` at typical). Over the five
+samples the code moves from 50 to 53, the search lands within 0.34% of
+4.00 MHz, and the worst error rises to 3.008% (sample 2). Every sample has its
+worst point at 125 C and 1.08 V, as the part without mismatch does, so mismatch
+adds to the temperature and supply drift rather than moving it. The row is met
+on every sample, and the 2% stretch target is missed on all five.

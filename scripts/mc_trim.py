@@ -14,6 +14,7 @@ MOS_MISMATCH = re.compile(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$"
                           re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PROCESSES = 2
+TABLE_FIGURES = ("code", "f_search_mhz", "error_pct", "drift_pct")
 
 
 def progress(message):
@@ -30,7 +31,44 @@ def drift_pct(figures):
     return max(abs((1 + error / 100) / search - 1) for error in errors) * 100
 
 
+def sample_table(out):
+    """Code, error and drift of each sample folder under out, as a reStructuredText table."""
+    lines = []
+    for log in sorted(Path(out).glob("spec/trim_mc/*/command.log")):
+        figures = {}
+        for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match[1]] = match[2]
+        sample = log.parent.name.rpartition("_")[2]
+        lines.append([sample, *(figures.get(name, "failed") for name in TABLE_FIGURES)])
+    if not lines:
+        raise trim_search.TrimError(f"no sample logs under {out}/spec/trim_mc")
+
+    # Align the columns
+    header = ["Sample", *TABLE_FIGURES]
+    widths = [max(len(line[column]) for line in [header, *lines]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    rows = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+            for line in [header, *lines]]
+    return "\n".join([rule, rows[0], rule, *rows[1:], rule]) + "\n"
+
+
 def main():
+    # Tabulate an earlier run
+    if sys.argv[1:2] == ["--table"] and len(sys.argv) == 3:
+        try:
+            text = sample_table(sys.argv[2])
+        except (OSError, trim_search.TrimError) as error:
+            progress(f"error: {error}")
+            return 1
+        (Path(sys.argv[2]) / "table.rst").write_text(text)
+        print(text, end="")
+        return 0 if "failed" not in text else 1
+    if sys.argv[1:]:
+        progress("usage: mc_trim.py (under signoff) or mc_trim.py --table OUT")
+        return 2
+
     header = os.environ.get("SIGNOFF_HEADER")
     seed = os.environ.get("SIGNOFF_SEED", "")
 
