@@ -54,18 +54,20 @@ def sample_table(out):
     return "\n".join([rule, rows[0], rule, *rows[1:], rule]) + "\n"
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+
     # Tabulate an earlier run
-    if sys.argv[1:2] == ["--table"] and len(sys.argv) == 3:
+    if argv[:1] == ["--table"] and len(argv) == 2:
         try:
-            text = sample_table(sys.argv[2])
+            text = sample_table(argv[1])
         except (OSError, trim_search.TrimError) as error:
             progress(f"error: {error}")
             return 1
-        (Path(sys.argv[2]) / "table.rst").write_text(text)
+        (Path(argv[1]) / "table.rst").write_text(text)
         print(text, end="")
         return 0 if "failed" not in text else 1
-    if sys.argv[1:]:
+    if argv:
         progress("usage: mc_trim.py (under signoff) or mc_trim.py --table OUT")
         return 2
 

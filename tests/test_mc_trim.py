@@ -28,5 +28,20 @@ def test_header_without_mismatch_is_refused(tmp_path, monkeypatch, capsys):
     header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt\n.option seed=1\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
 
-    assert mc_trim.main() == 1
+    assert mc_trim.main([]) == 1
     assert "no mismatch section" in capsys.readouterr().err
+
+
+def test_table_lists_each_sample(tmp_path):
+    for sample, code in ((1, "51"), (2, "52")):
+        folder = tmp_path / "spec" / "trim_mc" / f"typical_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"trim: search\ncode = {code}\nf_search_mhz = 4.0100\nerror_pct = 2.500\n"
+            "drift_pct = 2.400\n"
+        )
+
+    lines = mc_trim.sample_table(tmp_path).splitlines()
+    assert lines[1].split() == ["Sample", "code", "f_search_mhz", "error_pct", "drift_pct"]
+    assert lines[3].split() == ["1", "51", "4.0100", "2.500", "2.400"]
+    assert lines[4].split() == ["2", "52", "4.0100", "2.500", "2.400"]
