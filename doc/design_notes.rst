@@ -210,7 +210,7 @@ ff_wcs_hot      ff   1.32 V  125 C     wcs
 
 The two tables below are written by ``make crossings``
 (``build/crossings/table.rst``) on the circuit with the skewed ready inverter,
-and take about 17 minutes on two cores. A row marked "only" names fewer corners
+and take about 18 minutes on two cores. A row marked "only" names fewer corners
 in the specification and is shown for information. Values are on the
 schematic.
 

@@ -34,7 +34,8 @@ def drift_pct(figures):
 def sample_table(out):
     """Code, error and drift of each sample folder under out, as a reStructuredText table."""
     lines = []
-    for log in sorted(Path(out).glob("spec/trim_mc/*/command.log")):
+    logs = Path(out).glob("spec/trim_mc/*/command.log")
+    for log in sorted(logs, key=lambda path: (len(path.parent.name), path.parent.name)):
         figures = {}
         for line in log.read_text(encoding="utf-8", errors="replace").splitlines():
             match = FIGURE.match(line)

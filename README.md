@@ -72,7 +72,7 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 | `make corners` | the run, wake, pd and ladder benches at typical, slow and fast |
 | `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
 | `make trim CORNER=slow` | the trim search and its nine temperature and supply points at one corner |
-| `make crossings` | the block benches at the nine crossings of the specification's ranges, outside CI (about 17 minutes on two cores) |
+| `make crossings` | the block benches at the nine crossings of the specification's ranges, outside CI (about 18 minutes on two cores) |
 | `make mc-trim` | the trim search on five fixed-seed mismatch samples at typical, outside CI |
 | `make check` | pytest, then `signoff run` on every configuration |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
