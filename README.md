@@ -73,7 +73,9 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 | `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
 | `make trim CORNER=slow` | the trim search and its nine temperature and supply points at one corner |
 | `make rules` | the project's own LU.b and wide-line spacing checks on the drawn core (`rules/README.md`) |
-| `make check` | pytest, the own rule checks, then `signoff run` on every configuration |
+| `make crossings` | the block benches at the nine crossings of the specification's ranges, outside CI (about 18 minutes on two cores) |
+| `make mc-trim` | the trim search on five fixed-seed mismatch samples at typical, outside CI |
+| `make check` | pytest, the own rule checks, then `signoff run` on every configuration, side by side |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
 
 `make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout`, `make model-check` and `make datasheet` are not built yet and say so. `make rules` runs `make layout` first, so it stops there too until the layout is built.
