@@ -14,9 +14,10 @@ XM2a DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XM2b DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM2c DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM2d DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* cascode on M2 holds its drain off the supply; VBC is at VSS in power-down, so it
-* also cuts M2 from VBP (32u of long-L NMOS leaks 0.9 uA at ff, 125 C)
-XMC2 VBP VBC DM2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* cascode on M2 holds its drain off the supply; its L = 2u body leaks 155 nA at ff,
+* 125 C even with VBC at VSS, so a short switch on EN cuts it from VBP in power-down
+XMC2 DC2 VBC DM2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMCE VBP EN DC2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
 XRB SRC VSS VSS rppd w=0.5u l=27u
@@ -30,7 +31,9 @@ XM4C VBN VPC DM4 VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * PMOS cascode gate: a 1/8 PMOS diode on one VBN unit leaves M3 and M4 0.17 to 0.37 V
 XMWN VPC VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMWP VPC VPC VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMWP VPC VPC SWP VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cut the diode in power-down, where VPC is held at VSS
+XMWE SWP ENB VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * NMOS cascode gate: one PMOS unit into a 1/4 NMOS diode, 0.44 to 0.65 V over the
 * corners; a narrower diode rose to 0.85 V at 125 C and pushed XMC2 into triode
@@ -57,8 +60,10 @@ XCKICK VDD KICK cap_cmim w=7u l=7u
 XMDIS KICK VBN STK VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMST VBP KICK STK VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * VPC rests near VDD until VBN runs, which would hold the cascodes off, so the kick
-* pulls it down too
-XMSQ VPC KICK STK VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pulls it down too, through its own enable switch: sharing STK with XMST joined VBP
+* to the clamped VPC in power-down
+XMSQ VPC KICK STQ VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSF STQ EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSE STK EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire load

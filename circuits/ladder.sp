@@ -38,7 +38,9 @@ XMBK ICH_B VPCL DB VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u
 * cascode gate: a narrow PMOS diode on one cascoded VBN unit
 XMWS WSK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMWC VPCL VBC WSK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMWP VPCL VPCL VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMWP VPCL VPCL SWP VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cut the diode in power-down, where VPCL is held at VSS
+XMWE SWP ENB VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamp
 XMCL VBPL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

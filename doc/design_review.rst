@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second review of the
-plan added three cases (S1 to S3). Each finding below names the run or test that
-closes it. Runs are named as ``bench@corner`` of ``signoff/pocket_tick.toml`` and
-were simulated on the schematic, because the core is not drawn yet.
+plan added three cases (S1 to S3). The first build was then reviewed twice (D1
+to D8, E1 to E6), and the plan for the next work once more (G1 to G4). Each
+finding below names the run or test that closes it. Runs are named as
+``bench@corner`` of ``signoff/pocket_tick.toml``. R1 to S3 were simulated on the
+schematic. From D1 on, every run of ``signoff/pocket_tick.toml`` simulates the
+drawn core's extraction with the bias and ladder schematics, unless it says
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +79,93 @@ were simulated on the schematic, because the core is not drawn yet.
      - medium
      - The model must take R_s(T) and b(T, VDD) from block runs at both temperature and supply ends, and its error figure must include the trim bench's nine points.
      - Open: the model is not built yet; the rule stands in its pending row.
+   * - D1
+     - Trimmed error is mostly temperature, and it falls off hot (-1.89% at 125 C, typical).
+     - high
+     - R0 in four pieces and R_x in 32 segments, so the contact shares of the string and R_x set the tc of R_s - R_x against the comparator delay's drift; the search aims 1% above 4.00 MHz.
+     - Project row ``trim_temperature`` (typical) and the nine trim points at every corner. Not met: the delay and rppd's tc2 bend the same way (``signoff/pending``, three attempts in the design notes).
+   * - D2
+     - The bias current follows the supply (19% from 1.08 to 1.32 V).
+     - high
+     - PMOS cascodes on M3 and M4 from VPC, L = 2 um NMOS cascodes, VBC from a 1/4 diode, the ladder's legs cascoded from VPCL.
+     - ``bias`` prints ``bias_supply_pct`` at every corner; project row ``trim_supply``. The unit current now moves under 1%; the frequency's supply term is listed in ``signoff/pending`` where it exceeds 0.4%.
+   * - D3
+     - Quantisation takes up to 0.6% of the stretch budget.
+     - medium
+     - R0 shortened from 48.1 to 44.8 kOhm for range on the drawn core, which moves every corner's code up; the steps at the trimmed codes are about 0.95% at slow and 0.8% at typical.
+     - ``trim`` prints ``step_pct`` at every corner. Open against the G1 targets of 0.95% and 0.75% where they are exceeded (README).
+   * - D4
+     - bias_startup passes a bias that never starts.
+     - high
+     - Start-up is timed against the settled current of an operating point at that corner, and any copy under 0.5 uA reads the whole window.
+     - ``bias`` at every corner; the fault ``bias_clamp_held`` reads 1490 ns. Closed.
+   * - D5
+     - The loop-gain figure folds above one.
+     - medium
+     - The real part of the return ratio keeps its sign.
+     - ``tests/test_bias_loop_gain.py`` runs the bench's own line on loops of gain 0.3 to 2.5. Closed.
+   * - D6
+     - The start-up fault says what it does not do.
+     - medium
+     - The fault is now a VBN clamp held on by VDD, which keeps the loop at 42 nA, and its description says so.
+     - Fault ``bias_clamp_held`` fails ``bias_startup`` at every corner. Closed.
+   * - D7
+     - The jitter estimate's arithmetic.
+     - medium
+     - Comes with the datasheet.
+     - Open: the jitter stretch row stays in ``signoff/pending``.
+   * - D8
+     - Tests and lists: worst-point pick in one order, crossings and kit-rule checks not listed.
+     - low
+     - Unequal errors in both orders in ``tests/test_trim_search.py``; ``make crossings``; ``rules/own_rules.py`` in ``make check``.
+     - pytest and ``make rules`` in CI. Closed. The README's wording comes with the datasheet.
+   * - E1
+     - Duty cycle is 0.2 points from its limit at slow, where nothing judges it (sigma 2.03 points).
+     - high
+     - Input pair 8u/1u; duty is run at code 27, the lowest code a corner trims to.
+     - Project rows ``duty_slow``, ``duty_fast`` and ``duty_sigma`` with 30 samples. Sigma under 1 point is listed in ``signoff/pending`` where it is not met.
+   * - E2
+     - A supply dip or slow ramp with EN high gives runt CLK pulses.
+     - high
+     - The ready capacitor hangs from VDD and its node is read at a low threshold, so a supply event re-arms the hold.
+     - Project rows ``supply_dip_pulse`` (every corner) and ``supply_ramp_pulse`` (slow and fast).
+   * - E3
+     - The supply term is not in the bias core alone.
+     - medium
+     - As D2, plus a 4 x comparator output inverter and 3 x switch drivers for the long drawn lines.
+     - Project row ``trim_supply`` at every corner.
+   * - E4
+     - The input-range figure passes a starved comparator.
+     - medium
+     - The range also needs the tail current within 5% of its value at the middle of the Vref span.
+     - ``ladder@slow``: 5 to 355 mV against Vref 100 to 162 mV. Closed.
+   * - E5
+     - The budget leaves out R_x's gain.
+     - medium
+     - The plan's budget carries it.
+     - Closed in the plan.
+   * - E6
+     - The ss-MOS, bcs-passives crossing is 0.1% inside the limit.
+     - high
+     - As D1 and D2; the headroom fix of the comparator tail at 125 C and 1.08 V.
+     - Project row ``trimmed_error_bcs_passives``, run by ``trim@slow`` with the kit's bcs resistor and MIM sections.
+   * - G1
+     - A 0.7% step at every corner cannot coexist with the range rows.
+     - high
+     - Targets 0.95% at slow and 0.75% at typical and fast.
+     - ``trim`` prints ``step_pct``.
+   * - G2
+     - Duty is judged at code 64, not at the code the part runs at.
+     - high
+     - The duty bench runs at code 27.
+     - ``duty`` rows at three corners.
+   * - G3
+     - Sense-node capacitance counts 2.5 to 5.5 times.
+     - medium-high
+     - Each R_x top, steering switch and comparator input within about 15 um; TOP runs the long way.
+     - Extraction table in the design notes (sense nodes 12.5 fF against the 15 fF estimate). Closed.
+   * - G4
+     - CI would pass 30 minutes.
+     - high
+     - Trim points in parallel, the ss/bcs crossing inside the slow trim run, duty samples of 2 us, the two configurations side by side.
+     - The CI time is recorded in the design notes.

@@ -41,6 +41,8 @@ READY_PRECHARGE = (0.5, 0.18)
 READY_SINK = (2.0, 2.0)
 READY_ENABLE = (0.5, 0.13)
 READY_CAP = 18.2
+READY_READ_P = (0.3, 1.0)
+READY_READ_N = (2.0, 0.13)
 CLK_P = (2.4, 0.18)
 CLK_N = (1.2, 0.13)
 
@@ -367,7 +369,7 @@ def latch_rows():
     gates = [
         ([("pmos", READY_PRECHARGE, "DRDY", "ENI", "VDD")],
          [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
-        inv("DRDY", "RDY"),
+        inv("DRDY", "RDY", READY_READ_P, READY_READ_N),
         nand2("ENI", "RDY", "HOLD", "HLD.M"),
         ([], [("nmos", RESET, "TOP_A", "RST_A", "VSS")]),
         nand2("RST_A", "PAD", "CHG_A", "CA.M", DRIVE_P, DRIVE_NAND_N),
