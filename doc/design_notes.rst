@@ -266,6 +266,60 @@ instead, which moves every code up in frequency: range_high at slow is now
 5.23 MHz and range_low at fast 3.01 MHz, both extracted (``range@slow`` and
 ``range@fast``), each at least 5% clear of its limit.
 
+Extracted delays
+----------------
+
+On the first extraction the trimmed error grew from 1.2 to 1.75% on the
+schematic to 2.75% at typical, 4.06% at slow (over the specification's 4%) and
+1.91% at fast (``trim`` at each corner). The diagnostic deck on the extracted
+core (typical, code 50) put the comparator delay at 14.0 ns against 7.9 ns on
+the schematic, and the time from SET to the next reset at 2.6 ns against
+0.7 ns. SET and RST carry 47 and 49 fF of drawn wire, CHG, DMP and RST_x 30 to
+40 fF, and Q 48 fF, all driven by logic-sized gates. Three changes followed,
+each measured on a new extraction with the same deck:
+
+- The comparator's output inverter is 4 x (2.4u/1.2u), and the CHG, DMP and
+  RST_x drivers are 3 x: the frequency's supply term went from 1.37% to 0.98%
+  peak to peak.
+- The latch row now places phase A, the enable and CLK on either side of the
+  NOR pair, so that Q and QB stay short: the SET-to-reset time fell from 2.27 to
+  1.91 ns, and the supply term to 0.93%.
+- The make-before-break delay used two L = 0.5 um inverters, and every ns of
+  that overlap adds to the half-period and follows VDD. They are plain logic
+  inverters now, since the gates alone order CHG and DMP: 0.83% on a copy of
+  the extraction with the shorter devices.
+
+The comparator delay still moves from 16.1 ns at -40 C to 11.0 ns at 125 C,
+because it follows the ramp slope. That was taken out through the contact
+balance: R_x is now 32 segments of 1.755 um, whose contacts (14% of R_x) lower
+its coefficient, so that R_s - R_x rises with temperature as the delay falls.
+This is the fourth attempt on ``trim_temperature``: on the extracted core the
+frequency change from 27 C went from -2.27% and +0.55% to -1.21% and -1.05%
+(deck at typical, code 50), and a trial with 24 segments gave -1.47% and
+-0.65%. R_x grew from 65 to 104 um of column, which the core's height took.
+With these changes the trimmed error on the extracted core was 2.03% at
+typical, 2.71% at slow, 2.37% at fast and 3.06% at the ss-MOS, bcs-passives
+crossing (``trim`` at each corner, before the make-before-break change).
+
+Every point of those runs fell below 4.00 MHz except near 27 C and 1.32 V, so
+the curves sit low. The plan allows a fixed search target offset of up to 1%,
+and each corner's curve needs about +0.9 to +1.25% to centre, so the search now
+aims at 4.04 MHz. The errors are still taken against 4.00 MHz.
+
+Power-down after the cascodes
+-----------------------------
+
+The first power-down run after the cascodes drew 97.5 uA at fast (``pd`` at
+fast). VPC is pulled to VSS in power-down, and the start-up devices XMST and
+XMSQ shared one enable switch, so the precharged kick joined the clamped VBP to
+the clamped VPC through both. XMSQ has its own enable switch now, and the PMOS
+diodes that make VPC and VPCL have a series switch on ENB, so they draw
+nothing while their gate line is held at VSS. That left 540 nA, of which the
+bias drew 178 nA, 155 nA of it through the L = 2 um cascode XMC2, whose body
+leaks with its gate at VSS (an operating point of the bias alone at ff, 125 C,
+1.32 V, with the device currents printed). A 2u/0.13u switch on EN between VBP
+and XMC2 cut the bias to 37 nA.
+
 Start-up judged against its own run
 -----------------------------------
 
@@ -318,7 +372,8 @@ of supply, after comparator A had set the latch against a Vref of 0.04 V.
 
 A skewed inverter (2u/0.13u NMOS, 0.22u/1u PMOS) now reads DRDY. It switches at
 0.47, 0.41 and 0.31 V at slow, typical and fast (DC sweep of the inverter
-alone), so the hold now lasts until 60 to 95 ns after the supply is back, when
+alone; the PMOS later became 0.3u/1u to clear a Metal2 space in the drawn latch
+row, and the thresholds were not swept again), so the hold now lasts until 60 to 95 ns after the supply is back, when
 Vref is within 10% of its settled value. Both rows are met on the schematic:
 
 ==================  ======  =======  ======
@@ -343,6 +398,12 @@ rows judge the 0.25 V dip.
 
 Crossings
 ---------
+
+The crossings and the mismatch trim below were run on the schematic of the
+first cascode build, before the bias and ladder PMOS cascodes, the wider
+comparator, the drawn core and the power-down repair that the entries above
+describe. They show where that build stood; the rows of the current design are
+in the README.
 
 The specification's ranges allow corners that CI does not run. You run each
 block's shortest bench (``bias``, ``ladder``, ``pd``, ``run``, ``wake`` and

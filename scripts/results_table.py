@@ -32,6 +32,7 @@ def main(argv=None):
     rows = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) + config.get("spec", [])
     pending = {line.split()[0] for line in Path(arguments.pending).read_text().splitlines()
                if line.strip() and not line.startswith("#")}
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
     # Collect figures per row and place
     figures = {}
@@ -61,7 +62,10 @@ def main(argv=None):
             low, high = min(values), max(values)
             met = ("min" not in row or low >= row["min"]) and ("max" not in row or high <= row["max"])
             status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed, pending")
-            status += ", " + found[0]["netlist"]
+            netlist = found[0]["netlist"]
+            if drawn and netlist == "schematic":
+                netlist = " and ".join(drawn) + " extracted"
+            status += ", " + netlist
         print(f"| {name} | {limits_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     return 0
 

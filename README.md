@@ -4,7 +4,7 @@ pocket-tick is a 4.00 MHz trimmed RC relaxation oscillator, built as a hard macr
 
     t_half = (R_s(code) - R_x) * C_t + t_d
 
-and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The trim is set once in production at 27 C and 1.2 V.
+and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The trim is set once in production at 27 C and 1.2 V. The search aims at 4.04 MHz, 1% above the nominal frequency, because a trimmed part loses frequency at both temperature ends and at low supply; every error below is still taken against 4.00 MHz.
 
 ```
              EN                      TRIM[6:0]
@@ -23,6 +23,10 @@ and the current cancels. A NOR SR latch steers the charge current make-before-br
 ```
 
 ENI is the internal enable: it follows EN, but a falling EN waits for the end of a CLK high phase.
+
+The core is drawn (`layout/core.py`, picture below) and passes the kit's DRC and LVS in `signoff/core.toml`. Every bench of `signoff/pocket_tick.toml` simulates the core's extraction together with the bias and ladder schematics, which are not drawn yet.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
@@ -68,6 +72,7 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the core: `build/layout/core.gds` and `doc/core_layout.png` |
 | `make typical` | whole circuit at typical, code 64: frequency, edges and supply current |
 | `make corners` | the run, wake, pd and ladder benches at typical, slow and fast |
 | `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
@@ -78,17 +83,19 @@ The jitter row is a stretch row that gates nothing. Its figures are estimates fr
 | `make check` | pytest, the own rule checks, then `signoff run` on every configuration, side by side |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
 
-`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout`, `make model-check` and `make datasheet` are not built yet and say so. `make rules` runs `make layout` first, so it stops there too until the layout is built.
+`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout` writes `build/layout/core.gds` and `doc/core_layout.png` with `$PYTHON_EXE` (default `python3`), which needs the klayout module; it installs gdstk if it is missing. `make model-check` and `make datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, ladder, comparator, latch, core, pocket_tick |
-| `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` |
-| `scripts/` | waveform measurement, the trim search and this README's results table |
+| `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` and `signoff/core.toml` |
+| `layout/` | the core's layout script |
+| `scripts/` | waveform measurement, the trim search, the crossings and mismatch trim runs, and this README's results table |
 | `rules/` | the project's own measurement of two of the kit's layout rules |
 | `sizing/` | gm/ID and delay tables and their generators |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `crossings/`, `mismatch/` | configurations for `make crossings` and `make mc-trim`, outside CI |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | the design review and the design notes |
