@@ -16,12 +16,12 @@ XMIP D1 INP TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=
 XMIN D2 INN TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * mirror load at gm/ID 12 (nmos_tt_27, L = 1u), diode on the INP side
-XMLD D1 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLO D2 D1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLD D1 D1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLO D2 D1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second stage at 4 x the diode current; XMS2 has the load's current density, so the
 * balanced first stage leaves no systematic offset
-XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=0.67u l=1u as=0.23p ad=0.23p ps=2.02u pd=2.02u
+XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=1.34u l=2u as=0.46p ad=0.46p ps=3.36u pd=3.36u
 XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output inverter, OUT rises when INP crosses INN; 4 x, because SET and RST run

@@ -20,72 +20,88 @@ XMDB ICH_B DMP_B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * R_x under each sense node: t_half = (R_s - R_x) C_t, which widens the trim span.
 * 33 kOhm puts code 0 above 4.8 MHz at slow and code 127 below 3.2 MHz at fast.
-* Each is 32 segments, so its contacts (-950 ppm/K, 14% of R_x) take its coefficient
+* Each is 40 segments, so its contacts (-950 ppm/K, 17% of R_x) take its coefficient
 * below the string's; R_s - R_x then rises with temperature as the comparator delay falls
-XRXA0 SENSE_A RXA1 VSS rppd w=0.5u l=1.755u
-XRXA1 RXA1 RXA2 VSS rppd w=0.5u l=1.755u
-XRXA2 RXA2 RXA3 VSS rppd w=0.5u l=1.755u
-XRXA3 RXA3 RXA4 VSS rppd w=0.5u l=1.755u
-XRXA4 RXA4 RXA5 VSS rppd w=0.5u l=1.755u
-XRXA5 RXA5 RXA6 VSS rppd w=0.5u l=1.755u
-XRXA6 RXA6 RXA7 VSS rppd w=0.5u l=1.755u
-XRXA7 RXA7 RXA8 VSS rppd w=0.5u l=1.755u
-XRXA8 RXA8 RXA9 VSS rppd w=0.5u l=1.755u
-XRXA9 RXA9 RXA10 VSS rppd w=0.5u l=1.755u
-XRXA10 RXA10 RXA11 VSS rppd w=0.5u l=1.755u
-XRXA11 RXA11 RXA12 VSS rppd w=0.5u l=1.755u
-XRXA12 RXA12 RXA13 VSS rppd w=0.5u l=1.755u
-XRXA13 RXA13 RXA14 VSS rppd w=0.5u l=1.755u
-XRXA14 RXA14 RXA15 VSS rppd w=0.5u l=1.755u
-XRXA15 RXA15 RXA16 VSS rppd w=0.5u l=1.755u
-XRXA16 RXA16 RXA17 VSS rppd w=0.5u l=1.755u
-XRXA17 RXA17 RXA18 VSS rppd w=0.5u l=1.755u
-XRXA18 RXA18 RXA19 VSS rppd w=0.5u l=1.755u
-XRXA19 RXA19 RXA20 VSS rppd w=0.5u l=1.755u
-XRXA20 RXA20 RXA21 VSS rppd w=0.5u l=1.755u
-XRXA21 RXA21 RXA22 VSS rppd w=0.5u l=1.755u
-XRXA22 RXA22 RXA23 VSS rppd w=0.5u l=1.755u
-XRXA23 RXA23 RXA24 VSS rppd w=0.5u l=1.755u
-XRXA24 RXA24 RXA25 VSS rppd w=0.5u l=1.755u
-XRXA25 RXA25 RXA26 VSS rppd w=0.5u l=1.755u
-XRXA26 RXA26 RXA27 VSS rppd w=0.5u l=1.755u
-XRXA27 RXA27 RXA28 VSS rppd w=0.5u l=1.755u
-XRXA28 RXA28 RXA29 VSS rppd w=0.5u l=1.755u
-XRXA29 RXA29 RXA30 VSS rppd w=0.5u l=1.755u
-XRXA30 RXA30 RXA31 VSS rppd w=0.5u l=1.755u
-XRXA31 RXA31 TOP_A VSS rppd w=0.5u l=1.755u
-XRXB0 SENSE_B RXB1 VSS rppd w=0.5u l=1.755u
-XRXB1 RXB1 RXB2 VSS rppd w=0.5u l=1.755u
-XRXB2 RXB2 RXB3 VSS rppd w=0.5u l=1.755u
-XRXB3 RXB3 RXB4 VSS rppd w=0.5u l=1.755u
-XRXB4 RXB4 RXB5 VSS rppd w=0.5u l=1.755u
-XRXB5 RXB5 RXB6 VSS rppd w=0.5u l=1.755u
-XRXB6 RXB6 RXB7 VSS rppd w=0.5u l=1.755u
-XRXB7 RXB7 RXB8 VSS rppd w=0.5u l=1.755u
-XRXB8 RXB8 RXB9 VSS rppd w=0.5u l=1.755u
-XRXB9 RXB9 RXB10 VSS rppd w=0.5u l=1.755u
-XRXB10 RXB10 RXB11 VSS rppd w=0.5u l=1.755u
-XRXB11 RXB11 RXB12 VSS rppd w=0.5u l=1.755u
-XRXB12 RXB12 RXB13 VSS rppd w=0.5u l=1.755u
-XRXB13 RXB13 RXB14 VSS rppd w=0.5u l=1.755u
-XRXB14 RXB14 RXB15 VSS rppd w=0.5u l=1.755u
-XRXB15 RXB15 RXB16 VSS rppd w=0.5u l=1.755u
-XRXB16 RXB16 RXB17 VSS rppd w=0.5u l=1.755u
-XRXB17 RXB17 RXB18 VSS rppd w=0.5u l=1.755u
-XRXB18 RXB18 RXB19 VSS rppd w=0.5u l=1.755u
-XRXB19 RXB19 RXB20 VSS rppd w=0.5u l=1.755u
-XRXB20 RXB20 RXB21 VSS rppd w=0.5u l=1.755u
-XRXB21 RXB21 RXB22 VSS rppd w=0.5u l=1.755u
-XRXB22 RXB22 RXB23 VSS rppd w=0.5u l=1.755u
-XRXB23 RXB23 RXB24 VSS rppd w=0.5u l=1.755u
-XRXB24 RXB24 RXB25 VSS rppd w=0.5u l=1.755u
-XRXB25 RXB25 RXB26 VSS rppd w=0.5u l=1.755u
-XRXB26 RXB26 RXB27 VSS rppd w=0.5u l=1.755u
-XRXB27 RXB27 RXB28 VSS rppd w=0.5u l=1.755u
-XRXB28 RXB28 RXB29 VSS rppd w=0.5u l=1.755u
-XRXB29 RXB29 RXB30 VSS rppd w=0.5u l=1.755u
-XRXB30 RXB30 RXB31 VSS rppd w=0.5u l=1.755u
-XRXB31 RXB31 TOP_B VSS rppd w=0.5u l=1.755u
+XRXA0 SENSE_A RXA1 VSS rppd w=0.5u l=1.35u
+XRXA1 RXA1 RXA2 VSS rppd w=0.5u l=1.35u
+XRXA2 RXA2 RXA3 VSS rppd w=0.5u l=1.35u
+XRXA3 RXA3 RXA4 VSS rppd w=0.5u l=1.35u
+XRXA4 RXA4 RXA5 VSS rppd w=0.5u l=1.35u
+XRXA5 RXA5 RXA6 VSS rppd w=0.5u l=1.35u
+XRXA6 RXA6 RXA7 VSS rppd w=0.5u l=1.35u
+XRXA7 RXA7 RXA8 VSS rppd w=0.5u l=1.35u
+XRXA8 RXA8 RXA9 VSS rppd w=0.5u l=1.35u
+XRXA9 RXA9 RXA10 VSS rppd w=0.5u l=1.35u
+XRXA10 RXA10 RXA11 VSS rppd w=0.5u l=1.35u
+XRXA11 RXA11 RXA12 VSS rppd w=0.5u l=1.35u
+XRXA12 RXA12 RXA13 VSS rppd w=0.5u l=1.35u
+XRXA13 RXA13 RXA14 VSS rppd w=0.5u l=1.35u
+XRXA14 RXA14 RXA15 VSS rppd w=0.5u l=1.35u
+XRXA15 RXA15 RXA16 VSS rppd w=0.5u l=1.35u
+XRXA16 RXA16 RXA17 VSS rppd w=0.5u l=1.35u
+XRXA17 RXA17 RXA18 VSS rppd w=0.5u l=1.35u
+XRXA18 RXA18 RXA19 VSS rppd w=0.5u l=1.35u
+XRXA19 RXA19 RXA20 VSS rppd w=0.5u l=1.35u
+XRXA20 RXA20 RXA21 VSS rppd w=0.5u l=1.35u
+XRXA21 RXA21 RXA22 VSS rppd w=0.5u l=1.35u
+XRXA22 RXA22 RXA23 VSS rppd w=0.5u l=1.35u
+XRXA23 RXA23 RXA24 VSS rppd w=0.5u l=1.35u
+XRXA24 RXA24 RXA25 VSS rppd w=0.5u l=1.35u
+XRXA25 RXA25 RXA26 VSS rppd w=0.5u l=1.35u
+XRXA26 RXA26 RXA27 VSS rppd w=0.5u l=1.35u
+XRXA27 RXA27 RXA28 VSS rppd w=0.5u l=1.35u
+XRXA28 RXA28 RXA29 VSS rppd w=0.5u l=1.35u
+XRXA29 RXA29 RXA30 VSS rppd w=0.5u l=1.35u
+XRXA30 RXA30 RXA31 VSS rppd w=0.5u l=1.35u
+XRXA31 RXA31 RXA32 VSS rppd w=0.5u l=1.35u
+XRXA32 RXA32 RXA33 VSS rppd w=0.5u l=1.35u
+XRXA33 RXA33 RXA34 VSS rppd w=0.5u l=1.35u
+XRXA34 RXA34 RXA35 VSS rppd w=0.5u l=1.35u
+XRXA35 RXA35 RXA36 VSS rppd w=0.5u l=1.35u
+XRXA36 RXA36 RXA37 VSS rppd w=0.5u l=1.35u
+XRXA37 RXA37 RXA38 VSS rppd w=0.5u l=1.35u
+XRXA38 RXA38 RXA39 VSS rppd w=0.5u l=1.35u
+XRXA39 RXA39 TOP_A VSS rppd w=0.5u l=1.35u
+XRXB0 SENSE_B RXB1 VSS rppd w=0.5u l=1.35u
+XRXB1 RXB1 RXB2 VSS rppd w=0.5u l=1.35u
+XRXB2 RXB2 RXB3 VSS rppd w=0.5u l=1.35u
+XRXB3 RXB3 RXB4 VSS rppd w=0.5u l=1.35u
+XRXB4 RXB4 RXB5 VSS rppd w=0.5u l=1.35u
+XRXB5 RXB5 RXB6 VSS rppd w=0.5u l=1.35u
+XRXB6 RXB6 RXB7 VSS rppd w=0.5u l=1.35u
+XRXB7 RXB7 RXB8 VSS rppd w=0.5u l=1.35u
+XRXB8 RXB8 RXB9 VSS rppd w=0.5u l=1.35u
+XRXB9 RXB9 RXB10 VSS rppd w=0.5u l=1.35u
+XRXB10 RXB10 RXB11 VSS rppd w=0.5u l=1.35u
+XRXB11 RXB11 RXB12 VSS rppd w=0.5u l=1.35u
+XRXB12 RXB12 RXB13 VSS rppd w=0.5u l=1.35u
+XRXB13 RXB13 RXB14 VSS rppd w=0.5u l=1.35u
+XRXB14 RXB14 RXB15 VSS rppd w=0.5u l=1.35u
+XRXB15 RXB15 RXB16 VSS rppd w=0.5u l=1.35u
+XRXB16 RXB16 RXB17 VSS rppd w=0.5u l=1.35u
+XRXB17 RXB17 RXB18 VSS rppd w=0.5u l=1.35u
+XRXB18 RXB18 RXB19 VSS rppd w=0.5u l=1.35u
+XRXB19 RXB19 RXB20 VSS rppd w=0.5u l=1.35u
+XRXB20 RXB20 RXB21 VSS rppd w=0.5u l=1.35u
+XRXB21 RXB21 RXB22 VSS rppd w=0.5u l=1.35u
+XRXB22 RXB22 RXB23 VSS rppd w=0.5u l=1.35u
+XRXB23 RXB23 RXB24 VSS rppd w=0.5u l=1.35u
+XRXB24 RXB24 RXB25 VSS rppd w=0.5u l=1.35u
+XRXB25 RXB25 RXB26 VSS rppd w=0.5u l=1.35u
+XRXB26 RXB26 RXB27 VSS rppd w=0.5u l=1.35u
+XRXB27 RXB27 RXB28 VSS rppd w=0.5u l=1.35u
+XRXB28 RXB28 RXB29 VSS rppd w=0.5u l=1.35u
+XRXB29 RXB29 RXB30 VSS rppd w=0.5u l=1.35u
+XRXB30 RXB30 RXB31 VSS rppd w=0.5u l=1.35u
+XRXB31 RXB31 RXB32 VSS rppd w=0.5u l=1.35u
+XRXB32 RXB32 RXB33 VSS rppd w=0.5u l=1.35u
+XRXB33 RXB33 RXB34 VSS rppd w=0.5u l=1.35u
+XRXB34 RXB34 RXB35 VSS rppd w=0.5u l=1.35u
+XRXB35 RXB35 RXB36 VSS rppd w=0.5u l=1.35u
+XRXB36 RXB36 RXB37 VSS rppd w=0.5u l=1.35u
+XRXB37 RXB37 RXB38 VSS rppd w=0.5u l=1.35u
+XRXB38 RXB38 RXB39 VSS rppd w=0.5u l=1.35u
+XRXB39 RXB39 TOP_B VSS rppd w=0.5u l=1.35u
 
 * capacitor reset, on the capacitor itself so that no residue waits on R_x
 XMRA TOP_A RST_A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
