@@ -47,12 +47,12 @@ XMCL VBPL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 * cascode gate to VSS, so no drain between a leg and its cascode floats
 XMCW VPCL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* string: R0, then segments 6 to 0 toward VSS; R_s is 45.1 kOhm at code 0
+* string: R0, then segments 6 to 0 toward VSS; R_s is 44.5 kOhm at code 0
 * R0 is one piece, so that R_x's contacts alone set the tc of R_s - R_x against the
 * comparator delay's drift; see the design notes
 * Ru = 237.5 Ohm is 0.53% of R_s at code 0; segments 0 to 3 share one length, so
 * their contact share and temperature coefficient match
-XR0 VREF N6 VSS rppd w=0.5u l=88.03u
+XR0 VREF N6 VSS rppd w=0.5u l=86.85u
 XRS6 N6 A6 VSS rppd w=0.5u l=29.31u
 XRS5 N5 A5 VSS rppd w=0.5u l=14.52u
 XRS4 N4 A4 VSS rppd w=0.5u l=7.125u

@@ -296,7 +296,8 @@ its coefficient, so that R_s - R_x rises with temperature as the delay falls.
 This is the fourth attempt on ``trim_temperature``: on the extracted core the
 frequency change from 27 C went from -2.27% and +0.55% to -1.21% and -1.05%
 (deck at typical, code 50), and a trial with 24 segments gave -1.47% and
--0.65%. R_x grew from 65 to 104 um of column, which the core's height took.
+-0.65%. R_x grew from 65 to 104 um of column (40 segments later, 117 um),
+which the core's height took.
 With these changes the trimmed error on the extracted core was 2.03% at
 typical, 2.71% at slow, 2.37% at fast and 3.06% at the ss-MOS, bcs-passives
 crossing (``trim`` at each corner, before the make-before-break change).
@@ -319,6 +320,49 @@ bias drew 178 nA, 155 nA of it through the L = 2 um cascode XMC2, whose body
 leaks with its gate at VSS (an operating point of the bias alone at ff, 125 C,
 1.32 V, with the device currents printed). A 2u/0.13u switch on EN between VBP
 and XMC2 cut the bias to 37 nA.
+
+Bias current kicked by the drawn lines
+-------------------------------------
+
+The first whole ``signoff run`` on the drawn core failed ``bias_startup`` at
+every corner (1451 to 1490 ns), although the bias settled within 0.2% of its
+target by 200 ns. In the copy with the running core, the unit current jumped by
+up to 11% at every CLK edge, so it was never within 2% for long. VBN ran on the
+comparator channel's track next to CHG_A and CHG_B, with 1.1 fF to each and
+0.65 fF to SET. A 2 pF capacitor on VBN cut the jumps only to 2.8% and slowed the
+start-up. VBN now lies between the VSS and VBC tracks with an empty track before
+the switching lines, so its coupling to them is gone from the extraction, the
+jumps are 1.4%, and start-up takes 143 ns from EN and 212 ns from the supply
+ramp at typical (a copy of ``bias`` at typical on the new extraction).
+
+Comparator offset and duty
+--------------------------
+
+The same run gave duty_slow 42.42 to 55.62% over 30 samples (sigma 2.67 points)
+at code 27, the code the slow corner trims to. Doubling the input pair had not
+helped enough, because the 1u/1u mirror load dominated the offset: with one
+square micron its threshold mismatch, referred to the input, was larger than
+the 8u/1u pair's. ``duty`` at slow, 30 samples on the extracted core:
+
+===================  ============  ==============  ============
+Mirror load          Duty          Sigma (points)  Delay, typ.
+===================  ============  ==============  ============
+1u/1u                42.42-55.62   2.67            13.6 ns
+4u/2u                46.84-53.10   1.39            18.9 ns
+2u/2u                46.17-53.25   1.79            17.7 ns
+===================  ============  ==============  ============
+
+The second stage follows the load (1.34u/2u at 2u/2u) so that the systematic
+offset stays nulled. 2u/2u was kept: 4u/2u costs another 1.2 ns of delay,
+which the trim range and the temperature balance pay for. Sigma under 1 point
+at slow is not met and is listed in ``signoff/pending``; the remaining spread
+is the comparator offset against a ramp swing (Vref - I R_x) of only about
+50 mV at slow and code 27.
+
+The longer delay moved the temperature curve to -1.57% and -0.51% (deck at
+typical). R0 went back to one piece (88.03 um) and R_x to 40 segments of
+1.35 um, whose contacts are 17% of R_x: -1.22% and -1.06% on the new
+extraction. This is the fifth record on ``trim_temperature``.
 
 Start-up judged against its own run
 -----------------------------------
