@@ -357,7 +357,7 @@ offset stays nulled. 2u/2u was kept: 4u/2u costs another 1.2 ns of delay,
 which the trim range and the temperature balance pay for. Sigma under 1 point
 at slow is not met and is listed in ``signoff/pending``; the remaining spread
 is the comparator offset against a ramp swing (Vref - I R_x) of only about
-50 mV at slow and code 27.
+50 mV at slow and the lowest trimmed code.
 
 The longer delay moved the temperature curve to -1.57% and -0.51% (deck at
 typical). R0 went back to one piece (88.03 um) and R_x to 40 segments of

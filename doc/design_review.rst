@@ -122,7 +122,7 @@ schematic.
    * - E1
      - Duty cycle is 0.2 points from its limit at slow, where nothing judges it (sigma 2.03 points).
      - high
-     - Input pair 8u/1u; duty is run at code 27, the lowest code a corner trims to.
+     - Input pair 8u/1u; duty is run at code 26, the lowest code a corner trims to.
      - Project rows ``duty_slow``, ``duty_fast`` and ``duty_sigma`` with 30 samples. Sigma under 1 point is listed in ``signoff/pending`` where it is not met.
    * - E2
      - A supply dip or slow ramp with EN high gives runt CLK pulses.
@@ -157,7 +157,7 @@ schematic.
    * - G2
      - Duty is judged at code 64, not at the code the part runs at.
      - high
-     - The duty bench runs at code 27.
+     - The duty bench runs at code 26.
      - ``duty`` rows at three corners.
    * - G3
      - Sense-node capacitance counts 2.5 to 5.5 times.
