@@ -15,13 +15,14 @@ XMT TAIL VBPC VDD VDD sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=14.04u p
 XMIP D1 INP TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 XMIN D2 INN TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
-* mirror load at gm/ID 12 (nmos_tt_27, L = 1u), diode on the INP side
-XMLD D1 D1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLO D2 D1 VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror load, diode on the INP side; 4u/2u, because a 1u/1u load's mismatch set
+* most of the offset
+XMLD D1 D1 VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=1.36p ps=6.04u pd=6.04u
+XMLO D2 D1 VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=1.36p ps=6.04u pd=6.04u
 
 * second stage at 4 x the diode current; XMS2 has the load's current density, so the
 * balanced first stage leaves no systematic offset
-XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=1.34u l=2u as=0.46p ad=0.46p ps=3.36u pd=3.36u
+XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=2.67u l=2u as=0.91p ad=0.91p ps=6.02u pd=6.02u
 XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output inverter, OUT rises when INP crosses INN; 4 x, because SET and RST run

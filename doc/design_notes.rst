@@ -364,6 +364,19 @@ typical). R0 went back to one piece (88.03 um) and R_x to 40 segments of
 1.35 um, whose contacts are 17% of R_x: -1.22% and -1.06% on the new
 extraction. This is the fifth record on ``trim_temperature``.
 
+Range after the longer delay
+----------------------------
+
+The longer comparator delay lowered range_high at slow to 5.02 MHz on the
+extracted core (``range@slow``), 4.6% clear of its 4.8 MHz. R0 was shortened
+again, to 44.2 kOhm (86.85 um), which gives 5.18 MHz there and 2.99 MHz for
+range_low at fast (``range@slow`` and ``range@fast``), both more than 5% clear,
+and a largest Vref step of 0.55% (``ladder@fast``). The slow corner now trims
+to code 26, where the duty bench runs, and its step is 0.98%. The trimmed error
+at slow moved from 1.81% to 2.18%: the search found 4.0226 MHz, half a step
+under its 4.04 MHz target, and the slow part drifts 2.73% from its trimmed
+frequency, so the rounding decides whether it stays within 2%.
+
 Start-up judged against its own run
 -----------------------------------
 
