@@ -3,7 +3,7 @@
 .include whole_circuit.inc
 
 * lowest code that a corner trims to (slow)
-.param b6=0 b5=0 b4=1 b3=1 b2=0 b1=1 b0=0
+.param b6=0 b5=0 b4=1 b3=0 b2=1 b1=1 b0=1
 
 .control
 set num_threads=1

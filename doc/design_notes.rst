@@ -296,7 +296,7 @@ its coefficient, so that R_s - R_x rises with temperature as the delay falls.
 This is the fourth attempt on ``trim_temperature``: on the extracted core the
 frequency change from 27 C went from -2.27% and +0.55% to -1.21% and -1.05%
 (deck at typical, code 50), and a trial with 24 segments gave -1.47% and
--0.65%. R_x grew from 65 to 104 um of column (40 segments later, 117 um),
+-0.65%. R_x grew from 65 to 104 um of column (132 um at 52 segments, below),
 which the core's height took.
 With these changes the trimmed error on the extracted core was 2.03% at
 typical, 2.71% at slow, 2.37% at fast and 3.06% at the ss-MOS, bcs-passives
@@ -352,30 +352,47 @@ Mirror load          Duty          Sigma (points)  Delay, typ.
 2u/2u                46.17-53.25   1.79            17.7 ns
 ===================  ============  ==============  ============
 
-The second stage follows the load (1.34u/2u at 2u/2u) so that the systematic
-offset stays nulled. 2u/2u was kept: 4u/2u costs another 1.2 ns of delay,
-which the trim range and the temperature balance pay for. Sigma under 1 point
-at slow is not met and is listed in ``signoff/pending``; the remaining spread
-is the comparator offset against a ramp swing (Vref - I R_x) of only about
-50 mV at slow and the lowest trimmed code.
+The second stage follows the load (2.67u/2u at 4u/2u) so that the systematic
+offset stays nulled. 2u/2u was kept first, but the whole ``signoff run`` of
+``.ci/run`` then read duty_slow at 46.76 to 56.20% at code 26 (sigma
+1.83 points), 0.2 points over, so the load is now 4u/2u. Sigma under 1 point at
+slow is not met and is listed in ``signoff/pending``; the remaining spread is
+the comparator offset against a ramp swing (Vref - I R_x) of only about 50 mV
+at slow and the lowest trimmed code.
 
-The longer delay moved the temperature curve to -1.57% and -0.51% (deck at
-typical). R0 went back to one piece (88.03 um) and R_x to 40 segments of
-1.35 um, whose contacts are 17% of R_x: -1.22% and -1.06% on the new
-extraction. This is the fifth record on ``trim_temperature``.
+Each longer delay moved the temperature curve, and the contact balance
+followed it (deck at typical, code 50, on each new extraction):
+
+==========================================  ================
+Change                                      -40 C / 125 C
+==========================================  ================
+2u/2u load, R_x in 32 segments, R0 in 4     -1.57% / -0.51%
+R0 in one piece, R_x in 40 segments         -1.22% / -1.06%
+4u/2u load, same resistors                  -1.51% / -0.44%
+R_x in 52 segments of 0.97 um               -1.12% / -1.04%
+==========================================  ================
+
+These are the fifth and sixth records on ``trim_temperature``. The contacts
+are now 22% of R_x, and R_x's column is 132 um.
 
 Range after the longer delay
 ----------------------------
 
 The longer comparator delay lowered range_high at slow to 5.02 MHz on the
-extracted core (``range@slow``), 4.6% clear of its 4.8 MHz. R0 was shortened
-again, to 44.2 kOhm (86.85 um), which gives 5.18 MHz there and 2.99 MHz for
-range_low at fast (``range@slow`` and ``range@fast``), both more than 5% clear,
-and a largest Vref step of 0.55% (``ladder@fast``). The slow corner now trims
-to code 26, where the duty bench runs, and its step is 0.98%. The trimmed error
-at slow moved from 1.81% to 2.18%: the search found 4.0226 MHz, half a step
-under its 4.04 MHz target, and the slow part drifts 2.73% from its trimmed
-frequency, so the rounding decides whether it stays within 2%.
+extracted core (``range@slow``, 2u/2u load), 4.6% clear of its 4.8 MHz. R0 was
+shortened again, to 44.2 kOhm (86.85 um). With the 4u/2u load that followed,
+range_high at slow is 5.04 MHz and range_low at fast 2.98 MHz (``range@slow``
+and ``range@fast``), both 5% clear, and the largest Vref step is 0.55%
+(``ladder@fast``). The slow corner now trims to code 23, where the duty bench
+runs, with a step of 0.90%.
+
+The trimmed error on the extracted core is then 1.06% at typical, 1.64% at slow
+and 1.41% at fast, and 2.11% at the ss-MOS, bcs-passives crossing (``trim`` at
+each corner). Between the two R0 values the slow corner moved from 1.81% to
+2.18% and back, because its part drifts 2.7% from its trimmed frequency and
+its step of 0.9 to 1% leaves up to half a step of rounding; whether it stays
+within 2% depends on where the search lands. ``duty`` at slow, code 23, gives
+46.38 to 53.11% over 30 samples (sigma 1.50 points).
 
 Start-up judged against its own run
 -----------------------------------

@@ -92,8 +92,8 @@ schematic.
    * - D3
      - Quantisation takes up to 0.6% of the stretch budget.
      - medium
-     - R0 shortened from 48.1 to 44.8 kOhm for range on the drawn core, which moves every corner's code up; the steps at the trimmed codes are about 0.95% at slow and 0.8% at typical.
-     - ``trim`` prints ``step_pct`` at every corner. Open against the G1 targets of 0.95% and 0.75% where they are exceeded (README).
+     - R0 shortened from 48.1 to 44.8 kOhm for range on the drawn core, which moves every corner's code up; the steps at the trimmed codes are 0.90% at slow, 0.82% at typical and 0.65% at fast.
+     - ``trim`` prints ``step_pct`` at every corner. Open at typical against the G1 target of 0.75% (``signoff/pending``).
    * - D4
      - bias_startup passes a bias that never starts.
      - high
@@ -122,7 +122,7 @@ schematic.
    * - E1
      - Duty cycle is 0.2 points from its limit at slow, where nothing judges it (sigma 2.03 points).
      - high
-     - Input pair 8u/1u; duty is run at code 26, the lowest code a corner trims to.
+     - Input pair 8u/1u; duty is run at code 23, the lowest code a corner trims to.
      - Project rows ``duty_slow``, ``duty_fast`` and ``duty_sigma`` with 30 samples. Sigma under 1 point is listed in ``signoff/pending`` where it is not met.
    * - E2
      - A supply dip or slow ramp with EN high gives runt CLK pulses.
@@ -157,7 +157,7 @@ schematic.
    * - G2
      - Duty is judged at code 64, not at the code the part runs at.
      - high
-     - The duty bench runs at code 26.
+     - The duty bench runs at code 23.
      - ``duty`` rows at three corners.
    * - G3
      - Sense-node capacitance counts 2.5 to 5.5 times.
