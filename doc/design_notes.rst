@@ -239,19 +239,19 @@ extracted 2 us run of the whole circuit at typical, code 64, took 15.9 s wall
 including 1.5 s of extraction, against 17.3 s on the schematic, on a loaded
 machine (a copy of ``run.sp`` with ``tran 0.5n 2u``), so the extracted benches
 fit the CI budget. Extracted capacitance against the schematic's old estimates
-(``signoff extract signoff/core.toml core``, first drawing):
+(``signoff extract signoff/core.toml core``, wiring capacitance only):
 
-========== ============ ================================
-Net        Estimate     Extracted
-========== ============ ================================
-SENSE_A/B  15 fF        12.5 and 12.6 fF (4.0 fF to VREF)
-TOP_A/B    20 fF        84.0 and 95.1 fF (15.3 fF between)
-VREF       10 fF        22.9 fF
-========== ============ ================================
+========== ============ ================================ ================================
+Net        Estimate     First drawing                    As drawn now
+========== ============ ================================ ================================
+SENSE_A/B  15 fF        12.5 and 12.6 fF (4.0 fF to VREF) 13.4 and 13.6 fF (4.1 fF to VREF)
+TOP_A/B    20 fF        84.0 and 95.1 fF (15.3 fF between) 81.0 and 96.6 fF (15.0 fF between)
+VREF       10 fF        22.9 fF                          23.6 fF
+========== ============ ================================ ================================
 
 The sense nodes came out below the estimate because each R_x top, its steering
 switch and its comparator input sit within about 15 um. TOP_A and TOP_B differ
-by 11 fF, 0.27% of C_t. The larger cost is inside the comparators: D2 and OUTB
+by 16 fF as drawn now, 0.4% of C_t, which the duty figure carries. The larger cost is inside the comparators: D2 and OUTB
 extract at 9 to 12 fF against the 2 to 3 fF assumed, so the comparator delay
 about doubled. The core bench's half-period at code 64 went from 133.5 to
 148.9 ns at typical, 161.3 to 182.2 ns at slow and 110.5 to 121.6 ns at fast
