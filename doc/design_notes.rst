@@ -256,7 +256,10 @@ extract at 9 to 12 fF against the 2 to 3 fF assumed, so the comparator delay
 about doubled. The core bench's half-period at code 64 went from 133.5 to
 148.9 ns at typical, 161.3 to 182.2 ns at slow and 110.5 to 121.6 ns at fast
 (``core`` of ``signoff/core.toml``, schematic and extracted, each corner fed
-with its own Vref and charge current at code 64).
+with its own Vref and charge current at code 64). As drawn now it goes from 141.9 to
+154.3 ns, 172.8 to 190.0 ns and 116.3 to 125.6 ns. That bench's slow run
+stalled for 30 minutes in one CI run without ``rshunt``, so
+``signoff/core.toml`` sets it too.
 
 range_high at slow fell to 4.45 MHz on the extracted core (``range@slow``),
 under its 4.8 MHz. A lumped-capacitor test on the schematic showed that a more
@@ -393,6 +396,33 @@ each corner). Between the two R0 values the slow corner moved from 1.81% to
 its step of 0.9 to 1% leaves up to half a step of rounding; whether it stays
 within 2% depends on where the search lands. ``duty`` at slow, code 23, gives
 46.38 to 53.11% over 30 samples (sigma 1.50 points).
+
+Schematic against extraction
+----------------------------
+
+The same design on its schematic and with the core extracted (``trim``,
+``range`` and ``duty``, each at its corner; the schematic runs with
+``--schematic``):
+
+================================  ==================  ==================
+Figure                            Schematic           Extracted core
+================================  ==================  ==================
+trimmed error, typical            1.91% (code 58)     1.06% (code 46)
+trimmed error, slow               not measured        1.64% (code 23)
+trimmed error, fast               2.01% (code 89)     1.41% (code 75)
+temp_pct, typical                 2.21%               1.20%
+supply_pct, typical               0.25%               0.74%
+range_high, slow                  5.92 MHz            5.04 MHz
+duty, slow, 30 samples            not run             46.38 to 53.11%
+================================  ==================  ==================
+
+The contact balance of R_x is set against the drawn comparator's delay, so on
+the schematic, where the delay is shorter, it overshoots, and the temperature
+term is the larger. The supply term is the drawn lines' logic delays. The
+schematic trim at slow stopped at -40 C and 1.2 V with "Timestep too small"
+on the EN node, and gave no figure; its other eight points were within
+-2.96% and +1.15%. The duty samples were not run on the schematic for this
+design.
 
 Start-up judged against its own run
 -----------------------------------
