@@ -503,11 +503,8 @@ rows judge the 0.25 V dip.
 Crossings
 ---------
 
-The crossings and the mismatch trim below were run on the schematic of the
-first cascode build, before the bias and ladder PMOS cascodes, the wider
-comparator, the drawn core and the power-down repair that the entries above
-describe. They show where that build stood; the rows of the current design are
-in the README.
+The crossings and the mismatch trim below were run on the current design, with
+the core extracted and the bias and ladder on their schematics.
 
 The specification's ranges allow corners that CI does not run. You run each
 block's shortest bench (``bias``, ``ladder``, ``pd``, ``run``, ``wake`` and
@@ -533,98 +530,98 @@ ff_wcs_hot      ff   1.32 V  125 C     wcs
 ==============  ===  ======  ========  ========
 
 The two tables below are written by ``make crossings``
-(``build/crossings/table.rst``) on the circuit with the skewed ready inverter,
-and take about 18 minutes on two cores. A row marked "only" names fewer corners
-in the specification and is shown for information. Values are on the
-schematic.
+(``build/crossings/table.rst``). On this design the run took 57 minutes, two
+corners at a time, on a machine that was running other simulations. A row
+marked "only" names fewer corners in the specification and is shown for
+information.
 
-=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
-Row                                Limit                      ss_cold_low            ss_cold_high          ss_hot_low             ss_hot_high            ff_hot_low            ss_bcs_cold  ss_bcs_hot  ff_wcs_cold            ff_wcs_hot
-=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
-ramp_start_a                       at least -1, at most 1     -0.1985 mV             -0.301 mV             -0.1931 mV             -0.293 mV              -0.2508 mV            -0.2413 mV   -0.2345 mV  -0.3228 mV             -0.3135 mV
-ramp_start_b                       at least -1, at most 1     -0.1979 mV             -0.3013 mV            -0.1929 mV             -0.2928 mV             -0.2513 mV            -0.2407 mV   -0.2346 mV  -0.323 mV              -0.313 mV
-power_down_entry                   at least 0.9               1                      1                     1                      1                      1                     1            1           1                      1
-oscillates_typical (typical only)  at least 3.2, at most 4.8  **2.968 MHz, missed**  **2.99 MHz, missed**  **2.932 MHz, missed**  **2.986 MHz, missed**  4.323 MHz             4.301 MHz    4.205 MHz   **3.032 MHz, missed**  **3.03 MHz, missed**
-oscillates                         at least 6                 8 edges                8 edges               8 edges                8 edges                12 edges              12 edges     12 edges    8 edges                8 edges
-range_high                         at least 4.8               5.277 MHz              5.344 MHz             5.34 MHz               5.454 MHz              7.796 MHz             7.519 MHz    7.538 MHz   5.472 MHz              5.549 MHz
-range_low                          at most 3.2                2.076 MHz              2.087 MHz             1.881 MHz              2.064 MHz              2.736 MHz             3.024 MHz    2.512 MHz   2.106 MHz              2.081 MHz
-vref_step                          at most 0.6                0.4931 %               0.4925 %              0.4878 %               0.4866 %               0.4963 %              0.5015 %     0.4959 %    0.5013 %               0.4953 %
-vref_in_range (slow only)          at least 0                 136.8 mV               142.8 mV              128 mV                 266.2 mV               109.4 mV              151.6 mV     92.84 mV    163.3 mV               294.3 mV
-wake_first_edge                    at most 1000               434.3 ns               471.9 ns              368.6 ns               371.1 ns               242 ns                280.4 ns     254.1 ns    473.7 ns               368.2 ns
-wake_settling                      at most 1                  0.003672 %             0.001633 %            0.003665 %             0.0007003 %            0.001281 %            4.338e-05 %  0.00363 %   0.001435 %             7.053e-06 %
-idd_run (typical only)             at most 140                26.55 uA               27.95 uA              54.95 uA               65.53 uA               76.48 uA              35.71 uA     67.14 uA    30.97 uA               72.24 uA
-idd_powerdown (fast only)          at most 500                0.693 nA               0.9373 nA             54.15 nA               59.72 nA               **515.4 nA, missed**  0.7506 nA    54.29 nA    5.596 nA               **552.5 nA, missed**
-bias_startup                       at most 500                205.8 ns               183.8 ns              221.5 ns               204.3 ns               185.6 ns              196.2 ns     205.6 ns    170.2 ns               189.2 ns
-bias_loop_gain                     at most 0.8                0.5346                 0.5322                0.4802                 0.4731                 0.4772                0.5436       0.4939      0.5095                 0.464
-=================================  =========================  =====================  ====================  =====================  =====================  ====================  ===========  ==========  =====================  ====================
-
-The second table holds every figure that the benches print.
+=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
+Row                                Limit                      ss_cold_low            ss_cold_high           ss_hot_low             ss_hot_high            ff_hot_low            ss_bcs_cold  ss_bcs_hot             ff_wcs_cold            ff_wcs_hot
+=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
+ramp_start_a                       at least -1, at most 1     -0.3589 mV             -0.538 mV              -0.3448 mV             -0.5209 mV             -0.4218 mV            -0.4336 mV   -0.4136 mV             -0.5464 mV             -0.529 mV
+ramp_start_b                       at least -1, at most 1     -0.3558 mV             -0.5363 mV             -0.3428 mV             -0.5201 mV             -0.4224 mV            -0.4316 mV   -0.4116 mV             -0.5467 mV             -0.5315 mV
+power_down_entry                   at least 0.9               1.006                  1.008                  0.9936                 0.9917                 1.001                 1.023        0.9997                 0.9998                 0.9903
+oscillates_typical (typical only)  at least 3.2, at most 4.8  **2.845 MHz, missed**  **2.872 MHz, missed**  **2.844 MHz, missed**  **2.876 MHz, missed**  4.301 MHz             4.172 MHz    4.138 MHz              **2.941 MHz, missed**  **2.942 MHz, missed**
+oscillates                         at least 6                 8 edges                8 edges                8 edges                8 edges                12 edges              12 edges     12 edges               8 edges                8 edges
+range_high                         at least 4.8               5.042 MHz              5.121 MHz              5.151 MHz              5.233 MHz              7.914 MHz             7.397 MHz    7.506 MHz              5.334 MHz              5.395 MHz
+range_low                          at most 3.2                1.994 MHz              2.008 MHz              1.969 MHz              1.996 MHz              2.932 MHz             2.923 MHz    2.827 MHz              2.04 MHz               2.019 MHz
+vref_step                          at most 0.6                0.5376 %               0.537 %                0.5331 %               0.5318 %               0.5435 %              0.547 %      0.5419 %               0.5508 %               0.5461 %
+vref_in_range (slow only)          at least 0                 91.92 mV               92.92 mV               **-12.56 mV, missed**  161.7 mV               **-26.2 mV, missed**  99.71 mV     **-51.94 mV, missed**  106.5 mV               222.8 mV
+wake_first_edge                    at most 1000               475.9 ns               514.7 ns               382.4 ns               393.5 ns               246.5 ns              307.8 ns     266.5 ns               514.7 ns               392.3 ns
+wake_settling                      at most 1                  0.001947 %             0.0008312 %            0.00209 %              0.0006 %               7.939e-06 %           0.003152 %   0.001669 %             0.0008442 %            0.0004202 %
+idd_run (typical only)             at most 140                29.59 uA               31.31 uA               69 uA                  71.92 uA               97.5 uA               39.45 uA     89.72 uA               35.6 uA                77.99 uA
+idd_powerdown (fast only)          at most 500                3.435 nA               4.219 nA               62.85 nA               71.26 nA               447.8 nA              3.465 nA     63.07 nA               11.14 nA               494.3 nA
+bias_startup                       at most 500                236.7 ns               **1471 ns, missed**    279.3 ns               230.2 ns               233.1 ns              223.8 ns     271.8 ns               **1480 ns, missed**    204.8 ns
+bias_loop_gain                     at most 0.8                0.5494                 0.5486                 0.5283                 0.5335                 0.5237                0.5607       0.5239                 0.5264                 0.5138
+=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
 
 ======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 Figure                  ss_cold_low  ss_cold_high  ss_hot_low   ss_hot_high  ff_hot_low   ss_bcs_cold  ss_bcs_hot   ff_wcs_cold  ff_wcs_hot
 ======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-run.ramp_start_a        -0.00019851  -0.00030104   -0.00019313  -0.000293    -0.00025081  -0.00024131  -0.00023449  -0.00032276  -0.00031347
-run.ramp_start_b        -0.00019786  -0.00030129   -0.00019295  -0.00029279  -0.00025134  -0.0002407   -0.00023459  -0.00032305  -0.00031299
-run.ramp_start_a_mv     -0.19851     -0.30104      -0.19313     -0.293       -0.25081     -0.24131     -0.23449     -0.32276     -0.31347
-run.ramp_start_b_mv     -0.19786     -0.30129      -0.19295     -0.29279     -0.25134     -0.2407      -0.23459     -0.32305     -0.31299
-run.f_mid_mhz           2.9681       2.9899        2.9318       2.9863       4.3233       4.3011       4.205        3.0315       3.0305
+run.ramp_start_a        -0.00035893  -0.00053797   -0.00034483  -0.00052085  -0.00042176  -0.00043356  -0.00041356  -0.00054643  -0.00052895
+run.ramp_start_b        -0.00035578  -0.00053632   -0.00034281  -0.00052013  -0.00042242  -0.00043155  -0.00041163  -0.00054667  -0.00053152
+run.ramp_start_a_mv     -0.35893     -0.53797      -0.34483     -0.52085     -0.42176     -0.43356     -0.41356     -0.54643     -0.52895
+run.ramp_start_b_mv     -0.35578     -0.53632      -0.34281     -0.52013     -0.42242     -0.43155     -0.41163     -0.54667     -0.53152
+run.f_mid_mhz           2.8449       2.8719        2.8436       2.8762       4.301        4.1724       4.138        2.9414       2.9418
 run.edges               8            8             8            8            12           12           12           8            8
-run.idd_ua              26.553       27.951        54.946       65.528       76.479       35.714       67.139       30.969       72.239
-run.duty_pct            49.942       49.967        49.936       49.956       49.933       49.908       49.902       49.975       49.968
-range.f_high_mhz        5.2769       5.3437        5.3395       5.4536       7.7958       7.5188       7.5379       5.4725       5.5487
-range.f_low_mhz         2.0764       2.0873        1.881        2.0642       2.7356       3.0239       2.5122       2.1065       2.0811
-ladder.step_min_pct     0.28719      0.28937       0.2794       0.28228      0.12115      0.20179      0.28024      0.26058      0.16619
-ladder.step_max_pct     0.49309      0.49246       0.48781      0.48662      0.4963       0.50154      0.49589      0.50128      0.49535
-ladder.step_7_8_pct     0.43966      0.44269       0.42884      0.43297      0.42273      0.44391      0.43062      0.43347      0.41489
-ladder.step_15_16_pct   0.4273       0.43023       0.45987      0.4647       0.38484      0.37221      0.41227      0.40508      0.41218
-ladder.step_31_32_pct   0.39612      0.39859       0.46377      0.4697       0.29612      0.28954      0.37346      0.34759      0.34285
-ladder.step_63_64_pct   0.34459      0.34665       0.43027      0.43923      0.12115      0.20179      0.31006      0.26058      0.16619
-ladder.vref_min_mv      136.84       142.84        315.1        371.8        364.28       151.63       317.97       163.29       413.74
-ladder.vref_max_mv      221          230.84        507.03       598.77       585.56       245.22       512.16       263.96       665.72
-ladder.range_low_mv     0            0             0            0            0            0            0            0            0
-ladder.range_high_mv    740          980           635          865          695          725          605          1000         960
-ladder.range_margin_mv  136.84       142.84        127.97       266.23       109.44       151.63       92.837       163.29       294.28
-wake.rise8              2.8027e-06   2.8231e-06    2.7663e-06   2.7251e-06   1.8712e-06   1.918e-06    1.9288e-06   2.7928e-06   2.6881e-06
-wake.fall8              2.9709e-06   2.9902e-06    2.9366e-06   2.8925e-06   1.9866e-06   2.0339e-06   2.0474e-06   2.9577e-06   2.853e-06
-wake.last_rise          2.8027e-06   2.8231e-06    2.7663e-06   2.7251e-06   1.8712e-06   1.918e-06    1.9288e-06   2.7928e-06   2.6881e-06
-wake.last_fall          2.9709e-06   2.9903e-06    2.9366e-06   2.8925e-06   1.9867e-06   2.034e-06    2.0474e-06   2.9577e-06   2.853e-06
-wake.last_high_ns       168.22       167.17        170.28       167.34       115.47       116          118.63       164.89       164.93
-wake.last_high_ratio    1.0001       1.0001        1.0001       1.0001       1.0001       1.0002       1.0002       1.0001       1.0001
-wake.first_edge_ns      434.3        471.88        368.62       371.11       242.01       280.41       254.07       473.69       368.19
-wake.period_error_pct   0.0036718    0.0016332     0.0036651    0.00070028   0.0012812    4.3378e-05   0.0036295    0.0014353    7.0534e-06
-wake.min_high_ns        168.26       167.11        170.32       167.28       115.49       116.04       118.66       164.85       164.89
-wake.min_low_ns         168.61       167.33        170.76       167.57       115.81       116.43       119.13       165.01       165.1
-wake.min_pulse_ratio    0.99883      0.99932       0.9987       0.99912      0.99863      0.99816      0.99796      0.99948      0.99936
-pd.idd_avg              -6.9297e-10  -9.373e-10    -5.4151e-08  -5.9718e-08  -5.1541e-07  -7.5056e-10  -5.4285e-08  -5.5958e-09  -5.5253e-07
-pd.clk_max              1.2317e-09   2.9758e-09    6.8065e-07   5.7197e-07   7.6826e-06   1.2317e-09   6.8065e-07   4.3239e-08   6.7599e-06
-pd.idd_na               0.69297      0.9373        54.151       59.718       515.41       0.75056      54.285       5.5958       552.53
-pd.clk_max_mv           1.2317e-06   2.9758e-06    0.00068065   0.00057197   0.0076826    1.2317e-06   0.00068065   4.3239e-05   0.0067599
-bias.bias_ua            2.6873       2.7667        5.4355       6.0141       7.418        3.5539       6.8822       2.957        6.3547
-bias.loop_gain          0.53456      0.53218       0.48017      0.47315      0.47719      0.5436       0.49389      0.5095       0.46398
-bias.final_en           2.6873e-06   2.7666e-06    5.4355e-06   6.0141e-06   7.418e-06    3.5539e-06   6.8822e-06   2.9569e-06   6.3546e-06
-bias.final_ramp         2.6873e-06   2.7667e-06    5.4357e-06   6.0141e-06   7.4168e-06   3.5539e-06   6.8822e-06   2.957e-06    6.3546e-06
-bias.startup_en_ns      125.75       111.25        147.25       136.25       122.75       117.25       131.75       104.25       129.75
-bias.startup_ramp_ns    205.75       183.75        221.54       204.31       185.55       196.25       205.59       170.25       189.25
-bias.startup_ns         205.75       183.75        221.54       204.31       185.55       196.25       205.59       170.25       189.25
+run.idd_ua              29.592       31.305        69.004       71.916       97.502       39.448       89.722       35.601       77.99
+run.duty_pct            49.822       49.927        49.813       49.906       49.84        49.713       49.704       49.975       49.96
+range.f_high_mhz        5.0416       5.1215        5.1506       5.233        7.9135       7.3972       7.5055       5.3341       5.3952
+range.f_low_mhz         1.9943       2.008         1.9687       1.9958       2.9316       2.9229       2.8274       2.0403       2.0191
+ladder.step_min_pct     0.3043       0.30581       0.29802      0.30034      0.11279      0.21803      0.29901      0.23059      0.090866
+ladder.step_max_pct     0.53761      0.53702       0.5331       0.53177      0.54352      0.54696      0.54185      0.55084      0.54607
+ladder.step_7_8_pct     0.47813      0.48087       0.46766      0.47164      0.46096      0.48286      0.46952      0.46688      0.44737
+ladder.step_15_16_pct   0.46349      0.46547       0.5004       0.50457      0.41706      0.40403      0.44854      0.4267       0.43263
+ladder.step_31_32_pct   0.42778      0.42809       0.5027       0.50697      0.3143       0.31341      0.4049       0.34853      0.33093
+ladder.step_63_64_pct   0.36974      0.36771       0.46396      0.46959      0.11279      0.21803      0.33484      0.23059      0.090866
+ladder.vref_min_mv      91.925       92.923        247.19       250.56       288.16       99.71        264.5        106.54       270.94
+ladder.vref_max_mv      153.68       155.41        412.56       418.34       481.2        166.94       441.94       178.31       452.22
+ladder.tail_middle      5.4396e-06   5.6379e-06    1.5384e-05   1.63e-05     2.1941e-05   7.2062e-06   1.9361e-05   6.108e-06    1.7717e-05
+ladder.tail_middle_ua   5.4396       5.6379        15.384       16.3         21.941       7.2062       19.361       6.108        17.717
+ladder.range_low_mv     0            0             155          60           180          0            290          0            25
+ladder.range_high_mv    365          500           400          580          455          355          390          545          675
+ladder.range_margin_mv  91.925       92.923        -12.562      161.66       -26.198      99.71        -51.936      106.54       222.78
+wake.rise8              2.9467e-06   2.9622e-06    2.8543e-06   2.8373e-06   1.8843e-06   1.9958e-06   1.9684e-06   2.9045e-06   2.7818e-06
+wake.fall8              3.1217e-06   3.1361e-06    3.0294e-06   3.0109e-06   2.0001e-06   2.1149e-06   2.0884e-06   3.0745e-06   2.9517e-06
+wake.last_rise          2.9467e-06   2.9622e-06    2.8543e-06   2.8373e-06   1.8843e-06   1.9958e-06   1.9684e-06   2.9045e-06   2.7818e-06
+wake.last_fall          3.1227e-06   3.1374e-06    3.0282e-06   3.0095e-06   2.0002e-06   2.1177e-06   2.0883e-06   3.0744e-06   2.9501e-06
+wake.last_high_ns       176.09       175.24        173.97       172.13       115.9        121.82       119.98       169.89       168.23
+wake.last_high_ratio    1.006        1.0077        0.99363      0.99173      1.0008       1.0232       0.99969      0.99975      0.99035
+wake.first_edge_ns      475.94       514.66        382.44       393.5        246.47       307.82       266.52       514.65       392.28
+wake.period_error_pct   0.0019474    0.00083119    0.0020904    0.00060005   7.939e-06    0.0031517    0.0016695    0.00084419   0.00042022
+wake.min_high_ns        175.12       173.85        175.17       173.51       115.88       119.14       120.11       169.9        169.83
+wake.min_low_ns         176.37       174.35        176.49       174.17       116.62       120.51       121.55       170.07       170.1
+wake.min_pulse_ratio    0.99642      0.99853       0.99624      0.99811      0.99679      0.99423      0.99404      0.99948      0.99919
+pd.idd_avg              -3.4347e-09  -4.2185e-09   -6.2853e-08  -7.1265e-08  -4.478e-07   -3.4646e-09  -6.3065e-08  -1.1143e-08  -4.9435e-07
+pd.clk_max              1.0779e-09   2.776e-09     6.8441e-07   5.7308e-07   7.6959e-06   1.0807e-09   6.8424e-07   4.1758e-08   6.7676e-06
+pd.idd_na               3.4347       4.2185        62.853       71.265       447.8        3.4646       63.065       11.143       494.35
+pd.clk_max_mv           1.0779e-06   2.776e-06     0.00068441   0.00057308   0.0076959    1.0807e-06   0.00068424   4.1758e-05   0.0067676
+bias.bias_ua            2.2806       2.2953        5.0142       5.0622       6.8446       2.9772       6.5438       2.4537       5.2586
+bias.bias_low_ua        2.2806       2.2806        5.0142       5.0142       6.8446       2.9772       6.5438       2.4426       5.2185
+bias.bias_high_ua       2.2953       2.2953        5.0622       5.0622       6.9078       2.9975       6.7189       2.4537       5.2586
+bias.bias_supply_pct    0.64428      0.64015       0.95765      0.94857      0.92303      0.68121      2.6746       0.45174      0.76119
+bias.loop_gain          0.5494       0.54859       0.52833      0.53347      0.52366      0.56067      0.52386      0.5264       0.5138
+bias.final_en           2.281e-06    2.2954e-06    5.0141e-06   5.0622e-06   6.8449e-06   2.9777e-06   6.5462e-06   2.4539e-06   5.2586e-06
+bias.final_ramp         2.2804e-06   2.292e-06     5.0146e-06   5.0626e-06   6.8313e-06   2.9763e-06   6.544e-06    2.438e-06    5.2587e-06
+bias.final_en_ua        2.281        2.2954        5.0141       5.0622       6.8449       2.9777       6.5462       2.4539       5.2586
+bias.final_ramp_ua      2.2804       2.292         5.0146       5.0626       6.8313       2.9763       6.544        2.438        5.2587
+bias.startup_en_ns      160.67       1375.9        208.49       163.75       170.71       148.28       201.71       1355         146.25
+bias.startup_ramp_ns    236.67       1471.4        279.32       230.15       233.11       223.78       271.75       1479.7       204.75
+bias.startup_ns         236.67       1471.4        279.32       230.15       233.11       223.78       271.75       1479.7       204.75
 ======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
-Every block works at every crossing, and every row without a corner list is
-met. The closest are range_low at ss_bcs_cold (3.024 MHz against at most
-3.2 MHz), range_high at ss_cold_low (5.277 MHz against at least 4.8 MHz) and
-vref_in_range at ss_bcs_hot (92.8 mV).
-
-The power-down row misses at ff_hot_low (515.4 nA) and ff_wcs_hot (552.5 nA),
-and it misses at the fast corner itself too (555.7 nA, ``pd`` at fast), so it
-is not a crossing effect. It was 558.2 nA before the ready inverter changed.
-Split by block at fast, the bias draws 225 nA, the latch 117 nA, the ladder
-86 nA and each comparator 64 nA. In the bias, 212 nA of it is the leakage of
-the 8u/0.5u cascode XMC2 from VBP, which the clamp XMCP feeds. With VBC held
-at VSS it is a wide, long-channel device across the supply, the case that
-"Power-down leakage of long NMOS" above describes. A short switch on EN in
-series with it, as M2 had before the cascode, would remove it.
-
-oscillates_typical misses at the ss and ff with wcs crossings, which is
-expected at the untrimmed code 64, and that row names typical only.
+Every block works at every crossing. Rows that hold at every corner are met
+everywhere but one: ``bias_startup`` at ss_cold_high (1471 ns) and ff_wcs_cold
+(1480 ns), both at -40 C. In both the bias settles at its target (final
+currents within 0.1% of the operating point), but the running core's edges
+still kick the unit current by more than 2% there, so the bench never sees it
+settled. It is listed in ``signoff/pending``. The closest of the rest are
+idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA) and range_high at
+ss_cold_low (5.04 MHz). vref_in_range, which the specification names at slow
+only, goes negative hot at ss_hot_low, ff_hot_low and ss_bcs_hot: there Vref
+rises to 412 to 481 mV, where the comparator tail current is more than 5% off
+its value at the middle of the Vref span. oscillates_typical misses at the ss
+and ff-with-wcs crossings, which is expected at the untrimmed code 64.
 
 Mismatch and trim
 -----------------
@@ -639,7 +636,8 @@ kit's mismatch sections (sg13_lv, rppd and cap_cmim) with seeds 1 to 5, and
 ``scripts/mc_trim.py`` runs ``scripts/trim_search.py`` on them with two
 processes and adds the drift from the trimmed frequency. It refuses a header
 without mismatch, so that a sample cannot quietly run at typical. The whole
-target takes about 11 minutes on two cores, and two runs gave the same figures.
+target took about 11 minutes on two cores for the first build, and two runs
+gave the same figures.
 
 The table below is written by ``make mc-trim`` (``build/mc-trim/table.rst``).
 error_pct is the worst error against 4.00 MHz over the nine points, and
@@ -648,17 +646,17 @@ drift_pct the worst change from the frequency found at 27 C and 1.2 V.
 ======  ====  ============  =========  =========
 Sample  code  f_search_mhz  error_pct  drift_pct
 ======  ====  ============  =========  =========
-1       51    3.9933        2.625      2.462
-2       52    4.0122        3.008      3.303
-3       50    4.0023        2.278      2.334
-4       53    4.0107        2.534      2.794
-5       50    4.0134        2.187      2.514
+1       46    4.0358        1.260      2.136
+2       49    4.0280        1.405      2.090
+3       45    4.0291        1.662      2.372
+4       48    4.0422        1.292      2.097
+5       40    4.0414        3.753      4.739
 ======  ====  ============  =========  =========
 
-Without mismatch the same search at typical finds code 50, 4.0064 MHz, an
-error of 2.181% and a drift of 2.34% (``trim`` at typical). Over the five
-samples the code moves from 50 to 53, the search lands within 0.34% of
-4.00 MHz, and the worst error rises to 3.008% (sample 2). Every sample has its
-worst point at 125 C and 1.08 V, as the part without mismatch does, so mismatch
-adds to the temperature and supply drift rather than moving it. The row is met
-on every sample, and the 2% stretch target is missed on all five.
+Without mismatch the same search at typical finds code 46, 4.0330 MHz, an
+error of 1.058% and a drift of 1.72% (``trim`` at typical, extracted core).
+Four samples stay within 1.7%. Sample 5 trims to code 40 and reaches 3.753%,
+with a drift of 4.74% from its trimmed frequency: mismatch does not trim out
+there, and it is the largest error of any run of this design. The row is met
+on every sample (limit 4%), and the 2% stretch target is missed on sample 5.
+The whole target took 50 minutes on two cores, on a loaded machine.
