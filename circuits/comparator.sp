@@ -22,7 +22,10 @@ XMLO D2 D1 VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=0.68p ad=1.36p ps=6.04u pd=6.0
 
 * second stage at 4 x the diode current; XMS2 has the load's current density, so the
 * balanced first stage leaves no systematic offset
-XMS2 OUTB D2 VSS VSS sg13_lv_nmos w=2.67u l=2u as=0.91p ad=0.91p ps=6.02u pd=6.02u
+XMS2 OUTB D2 S2 VSS sg13_lv_nmos w=2.67u l=2u as=0.91p ad=0.91p ps=6.02u pd=6.02u
+* cut XMS2 from VSS in power-down, where OUTB sits at VDD and its L = 2u body
+* leaked 72 nA at ff, 125 C
+XMS2E S2 EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2L OUTB VBPC VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output inverter, OUT rises when INP crosses INN; 4 x, because SET and RST run

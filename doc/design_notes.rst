@@ -324,6 +324,12 @@ leaks with its gate at VSS (an operating point of the bias alone at ff, 125 C,
 1.32 V, with the device currents printed). A 2u/0.13u switch on EN between VBP
 and XMC2 cut the bias to 37 nA.
 
+The 4u/2u comparator load that followed took the circuit back up to 494.6 nA
+at fast (``pd`` in the ``signoff run`` of ``.ci/run``), 1% under the limit: its
+second-stage device XMS2 is now 2.67u/2u, and with OUTB held at VDD each one
+leaked about 72 nA. A 2u/0.13u switch on EN under XMS2 brings the circuit to
+350 nA (``pd`` at fast).
+
 Bias current kicked by the drawn lines
 -------------------------------------
 

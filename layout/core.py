@@ -19,6 +19,7 @@ CMP_PAIR = (8.0, 1.0)
 CMP_LOAD = (4.0, 2.0)
 CMP_STAGE2 = (2.67, 2.0)
 CMP_STAGE2_LOAD = (4.0, 1.0)
+CMP_STAGE2_SWITCH = (2.0, 0.13)
 CMP_OUT_P = (2.4, 0.18)
 CMP_OUT_N = (1.2, 0.13)
 CMP_EN_P = (0.5, 0.18)
@@ -318,7 +319,8 @@ def comparator_rows(side):
         ("ptap1", "VSS"),
         dummy_n, diode, mirror, mirror, diode, dummy_n,
         ("nmos", CMP_CLAMP_N, a + "D2", a + "ENB", "VSS"),
-        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", "VSS"),
+        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", a + "S2"),
+        ("nmos", CMP_STAGE2_SWITCH, a + "S2", "ENI", "VSS"),
         ("nmos", CMP_OUT_N, out, a + "OUTB", "VSS"),
         ("ptap1", "VSS"),
         ("nmos", CMP_EN_N, a + "ENB", "ENI", "VSS"),
@@ -656,7 +658,7 @@ def main():
     lower_b, upper_b = comparator_rows("B")
     # VBN lies between VSS and VBC, away from the switching lines, whose edges kicked
     # the bias current by 11% through 1 fF each
-    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), None, ("A.ENB", "B.ENB"), "VSS",
+    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), None, ("A.S2", "B.S2"), ("A.ENB", "B.ENB"), "VSS",
               "VBN", "VBC", None, ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SET", "RST"), "VDD",
               ("A.VBPC", "B.VBPC"), None, ("A.OUTB", "B.OUTB"), None, ("A.TAIL", "B.TAIL"), "ENI", "VREF",
               ("SENSE_A", "SENSE_B")]
