@@ -20,7 +20,12 @@ the same run takes about 24 s, and the settled period moved by less than 0.01%
 (276.73 ns against 276.73 ns at 1.5 us, measured by hand on the same deck with
 0.1, 0.5, 1 and 2 ns steps). Every transient bench now uses 0.5 ns. A whole ``.ci/run`` on a clean clone with
 an empty HOME then took 445 s for ``make check`` (pytest and ``signoff run``) on
-8 cores, after the package installs.
+8 cores, after the package installs. With the drawn core, the duty rows at three
+corners, the ss-MOS, bcs-passives trim inside the slow trim run, the supply dip
+and ramp, the rule script and the two configurations run side by side, the
+whole ``.ci/run`` on a clean clone with an empty HOME took 1022 s for
+``make check`` on 8 cores with nothing else running, under the 30 minutes
+aimed at. ``signoff/pocket_tick.toml`` is the longer of the two.
 
 Power-down leakage of long NMOS
 -------------------------------
@@ -397,7 +402,9 @@ runs, with a step of 0.90%.
 
 The trimmed error on the extracted core is then 1.06% at typical, 1.64% at slow
 and 1.41% at fast, and 2.11% at the ss-MOS, bcs-passives crossing (``trim`` at
-each corner). Between the two R0 values the slow corner moved from 1.81% to
+each corner). After the power-down switch under XMS2 (Power-down after the cascodes) the
+``signoff run``
+of ``.ci/run`` reads 1.04%, 1.65% and 1.29%, and 2.26% at the crossing. Between the two R0 values the slow corner moved from 1.81% to
 2.18% and back, because its part drifts 2.7% from its trimmed frequency and
 its step of 0.9 to 1% leaves up to half a step of rounding; whether it stays
 within 2% depends on where the search lands. ``duty`` at slow, code 23, gives

@@ -82,7 +82,7 @@ schematic.
    * - D1
      - Trimmed error is mostly temperature, and it falls off hot (-1.89% at 125 C, typical).
      - high
-     - R0 in four pieces and R_x in 32 segments, so the contact shares of the string and R_x set the tc of R_s - R_x against the comparator delay's drift; the search aims 1% above 4.00 MHz.
+     - R_x in 52 segments, whose contacts set the tc of R_s - R_x against the drawn comparator delay's drift; the search aims 1% above 4.00 MHz.
      - Project row ``trim_temperature`` (typical) and the nine trim points at every corner. Not met: the delay and rppd's tc2 bend the same way (``signoff/pending``, three attempts in the design notes).
    * - D2
      - The bias current follows the supply (19% from 1.08 to 1.32 V).
@@ -122,7 +122,7 @@ schematic.
    * - E1
      - Duty cycle is 0.2 points from its limit at slow, where nothing judges it (sigma 2.03 points).
      - high
-     - Input pair 8u/1u; duty is run at code 23, the lowest code a corner trims to.
+     - Input pair 8u/1u and mirror load 4u/2u; duty is run at code 23, the lowest code a corner trims to.
      - Project rows ``duty_slow``, ``duty_fast`` and ``duty_sigma`` with 30 samples. Sigma under 1 point is listed in ``signoff/pending`` where it is not met.
    * - E2
      - A supply dip or slow ramp with EN high gives runt CLK pulses.
@@ -168,4 +168,4 @@ schematic.
      - CI would pass 30 minutes.
      - high
      - Trim points in parallel, the ss/bcs crossing inside the slow trim run, duty samples of 2 us, the two configurations side by side.
-     - The CI time is recorded in the design notes.
+     - ``make check`` took 1022 s in ``.ci/run`` on a clean clone (design notes, Simulation cost). Closed.

@@ -30,39 +30,47 @@ The core is drawn (`layout/core.py`, picture below) and passes the kit's DRC and
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone, on the schematic (no block is drawn yet). `scripts/results_table.py` wrote it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
+The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone. Every row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"). `scripts/results_table.py` wrote it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.63 |  |  | met, schematic |
-| oscillates | >= 6 | edges | 10 | 8 | 13 | met, schematic |
-| trimmed_error | <= 4 | % | 2.94 | 2.457 | 3.189 | met, schematic |
-| trimmed_error_stretch | <= 2 | % | 2.94 | 2.457 | 3.189 | missed, stretch, schematic |
-| range_high | >= 4.8 | MHz | 6.56 | 5.374 | 7.934 | met, schematic |
-| range_low | <= 3.2 | MHz | 2.522 | 2.092 | 3.03 | met, schematic |
-| vref_step | <= 0.6 | % | 0.494 | 0.4928 | 0.5008 | met, schematic |
-| vref_in_range | >= 0 | mV |  | 167.7 |  | met, schematic |
-| wake_first_edge | <= 1000 | ns | 253.5 | 363.9 | 179.9 | met, schematic |
-| wake_settling | <= 1 | % | 1.801e-06 | 0.002426 | 0.0002767 | met, schematic |
-| idd_run | <= 140 | uA | 48.42 |  |  | met, schematic |
-| idd_powerdown | <= 500 | nA |  |  | 292.1 | met, schematic |
-| duty | >= 44 and <= 56 | % | 47.8 to 53.75 (30) |  |  | met, schematic |
+| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.521 |  |  | met, core extracted |
+| oscillates | >= 6 | edges | 10 | 8 | 12 | met, core extracted |
+| trimmed_error | <= 4 | % | 1.044 | 1.647 | 1.291 | met, core extracted |
+| trimmed_error_stretch | <= 2 | % | 1.044 | 1.647 | 1.291 | met, core extracted |
+| range_high | >= 4.8 | MHz | 6.409 | 5.031 | 7.985 | met, core extracted |
+| range_low | <= 3.2 | MHz | 2.441 | 1.993 | 2.973 | met, core extracted |
+| vref_step | <= 0.6 | % | 0.5399 | 0.5381 | 0.5504 | met, core extracted |
+| vref_in_range | >= 0 | mV |  | 91.92 |  | met, core extracted |
+| wake_first_edge | <= 1000 | ns | 349 | 476.2 | 252.1 | met, core extracted |
+| wake_settling | <= 1 | % | 0.0004067 | 0.001869 | 0.0005675 | met, core extracted |
+| idd_run | <= 140 | uA | 52.62 |  |  | met, core extracted |
+| idd_powerdown | <= 500 | nA |  |  | 350.4 | met, core extracted |
+| duty | >= 44 and <= 56 | % | 47.18 to 51.87 (30) |  |  | met, core extracted |
 | model_agreement | <= 1.5 | % |  |  |  | pending, not built |
-| jitter | <= 0.1 | % | 0.2328 | 0.2373 | 0.246 | missed, stretch, schematic |
-| bias_startup | <= 500 | ns | 162.4 | 182.5 | 148.9 | met, schematic |
-| bias_loop_gain | <= 0.8 |  | 0.4679 | 0.4795 | 0.4701 | met, schematic |
+| jitter | <= 0.1 | % | 0.302 | 0.2886 | 0.3326 | missed, stretch, core extracted |
+| bias_startup | <= 500 | ns | 212.2 | 236.7 | 194.2 | met, core extracted |
+| bias_loop_gain | <= 0.8 |  | 0.5356 | 0.5494 | 0.528 | met, core extracted |
 | logic_bench | <= 0 |  |  |  |  | pending, not built |
 | logic_reset | <= 0 |  |  |  |  | pending, not built |
 | flow_violations | <= 0 |  |  |  |  | pending, not built |
 | flow_slack_slow | >= 0 | ns |  |  |  | pending, not built |
 | flow_slack_fast | >= 0 | ns |  |  |  | pending, not built |
-| ramp_start_a | >= -1 and <= 1 | mV | -0.2805 | -0.1985 | -0.3809 | met, schematic |
-| ramp_start_b | >= -1 and <= 1 | mV | -0.2802 | -0.1987 | -0.3806 | met, schematic |
-| power_down_entry | >= 0.9 |  | 1 | 1 | 1 | met, schematic |
-| wake_no_runt | >= 0.8 |  | 0.925 to 0.9996 (30) |  |  | met, schematic |
-| wake_first_edge_mismatch | <= 1000 | ns | 238.8 to 267.2 (30) |  |  | met, schematic |
+| ramp_start_a | >= -1 and <= 1 | mV | -0.4892 | -0.3595 | -0.6365 | met, core extracted |
+| ramp_start_b | >= -1 and <= 1 | mV | -0.4881 | -0.3558 | -0.6387 | met, core extracted |
+| power_down_entry | >= 0.9 |  | 1.002 | 1.006 | 1.001 | met, core extracted |
+| wake_no_runt | >= 0.8 |  | 0.9432 to 0.9985 (30) |  |  | met, core extracted |
+| wake_first_edge_mismatch | <= 1000 | ns | 291.5 to 328 (30) |  |  | met, core extracted |
+| duty_slow | >= 44 and <= 56 | % |  | 45.59 to 53.06 (30) |  | met, core extracted |
+| duty_fast | >= 44 and <= 56 | % |  |  | 48.38 to 51.02 (30) | met, core extracted |
+| duty_sigma | <= 1 | points | 0.9409 | 1.538 | 0.5355 | missed, pending, core extracted |
+| trim_supply | <= 0.4 | % | 0.765 | 1.255 | 0.443 | missed, pending, core extracted |
+| trim_temperature | <= 0.7 | % | 1.19 |  |  | missed, pending, core extracted |
+| trimmed_error_bcs_passives | <= 4 | % |  | 2.257 |  | met, core extracted |
+| supply_dip_pulse | >= 0.8 |  | 0.9974 | 0.9964 | 0.9983 | met, core extracted |
+| supply_ramp_pulse | >= 0.8 |  |  | 0.9964 | 0.9983 | met, core extracted |
 
-The jitter row is a stretch row that gates nothing. Its figures are estimates from `.noise` at 125 C, at each corner's process and supply, so the typical column is also at 125 C. The trimmed error is judged on the schematic until the core is drawn and extracted. Empty cells belong to rows that the specification names at one corner only.
+The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The jitter row is a stretch row that gates nothing; its figures are estimates from `.noise` at 125 C, at each corner's process and supply, so the typical column is also at 125 C. Empty cells belong to rows that name fewer corners. The duty rows run at code 23, the lowest code that a corner trims to. The crossings of the specification's ranges and five mismatch samples of the trim search are run outside CI (`make crossings`, `make mc-trim`); their tables, and the records of every design change, are in `doc/design_notes.rst`.
 
 ## Sign-off
 
