@@ -315,6 +315,26 @@ the curves sit low. The plan allows a fixed search target offset of up to 1%,
 and each corner's curve needs about +0.9 to +1.25% to centre, so the search now
 aims at 4.04 MHz. The errors are still taken against 4.00 MHz.
 
+Attempts on the supply term
+---------------------------
+
+The row ``trim_supply`` (at most 0.4% at every corner) is not met and is listed
+in ``signoff/pending``. Its records, each with its run above:
+
+1. The K = 4 branch and every VBN sink cascoded from VBC: 1.30% to 0.65% at
+   typical on the schematic (Supply term, second pass).
+2. PMOS cascodes on M3, M4 and every ladder leg, L = 2 um NMOS cascodes and a
+   1/4 VBC diode: 0.47% at typical and 0.28 to 0.83% over the corners on the
+   schematic; the unit current then moves under 1%.
+3. On the drawn core, 4 x comparator output inverters, 3 x switch drivers, a
+   latch row that keeps Q and QB short, and plain logic inverters in the
+   make-before-break delay: 1.37% to 0.83% at typical (Extracted delays).
+
+The ``signoff run`` of ``.ci/run`` reads 0.77%, 1.26% and 0.44% at typical,
+slow and fast. What is left is logic delay on VDD in the latch, the drivers
+and the comparator's second stage; a regulated rail for the core's logic and
+comparators is the remaining step, and a feedback amplifier of its own.
+
 Power-down after the cascodes
 -----------------------------
 
