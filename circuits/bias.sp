@@ -19,7 +19,7 @@ XM2d DM2 VBN SRC VSS sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 XMC2 DC2 VBC DM2 VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 XMCE VBP EN DC2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* R_b sets gm = 1/R_b scale; 5 uA per branch at tt, 27 C
+* R_b sets gm = 1/R_b scale; 3.8 uA per branch at tt, 27 C (bias bench)
 XRB SRC VSS VSS rppd w=0.5u l=27u
 * PMOS mirror at gm/ID 8 (pmos_tt_27, L = 2u), cascoded from VPC on both sides
 * M4's drain at VBN alone followed the supply and moved the current 3.6% from

@@ -7,11 +7,13 @@ XMSK SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKC VBPC VBC SNK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, 12 x the diode current; delay about 7.9 ns at typical, code 50; a faster
-* second stage loaded D2 more than it gained, and was slower
+* tail, 12 x the diode current; delay about 19 ns extracted at typical, code 50,
+* most of it in the drawn D2 and OUTB; a faster second stage loaded D2 more than it
+* gained
 XMT TAIL VBPC VDD VDD sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
-* input pair, 4u/1u each at gm/ID 12 (pmos_tt_27, L = 1u), for about 2.5 mV offset sigma
+* input pair, 8u/1u each in two fingers; the wider pair lowers the tail node, which
+* starved the tail at 125 C and 1.08 V
 XMIP D1 INP TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 XMIN D2 INN TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 

@@ -62,7 +62,8 @@ XMPRE DRDY ENI VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd
 XCRDY VDD DRDY cap_cmim w=18.2u l=18.2u
 XMRS DRDY VBN RSX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRE RSX ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* read DRDY at a low threshold (0.47 V at slow, 0.31 V at fast), because a dip to
+* read DRDY at a low threshold (0.47 V at slow, 0.31 V at fast, swept with a 0.22u
+* PMOS before the drawn row needed 0.3u), because a dip to
 * 0.25 V lifts DRDY back only to about 0.6 V, where latch_inv (0.56 V) holds for 15 ns
 XMRDP RDY DRDY VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMRDN RDY DRDY VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
