@@ -649,7 +649,8 @@ everywhere but one: ``bias_startup`` at ss_cold_high (1471 ns) and ff_wcs_cold
 currents within 0.1% of the operating point), but the running core's edges
 still kick the unit current by more than 2% there, so the bench never sees it
 settled. It is listed in ``signoff/pending``. The closest of the rest are
-idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA) and range_high at
+idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA, before the switch under
+XMS2 that Power-down after the cascodes describes; not run again since) and range_high at
 ss_cold_low (5.04 MHz). vref_in_range, which the specification names at slow
 only, goes negative hot at ss_hot_low, ff_hot_low and ss_bcs_hot: there Vref
 rises to 412 to 481 mV, where the comparator tail current is more than 5% off
