@@ -72,9 +72,15 @@ layout:
 	  $(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check gdstk
 	$(PYTHON_EXE) layout/core.py
 
-model-check datasheet:
+model-check:
 	@echo "make: '$@' is not built yet; see signoff/pending" >&2
 	@exit 1
+
+# Datasheet tables and plots from a signoff run's outputs
+RUN ?= build/signoff/pocket_tick
+RUN_LABEL ?=
+datasheet: $(STAMP)
+	$(PYTHON) scripts/datasheet.py --run $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
 
 clean:
 	rm -rf build

@@ -17,8 +17,8 @@ internal time step at 0.1 ns and ngspice wrote 30,881 points. That is 46 s for
 2 us, over the 30 s that the CI budget assumes. Saved nodes were already cut to
 CLK and the supply current, so the step was raised instead. With ``tran 0.5n``
 the same run takes about 24 s, and the settled period moved by less than 0.01%
-(276.73 ns against 276.73 ns at 1.5 us, measured by hand on the same deck with
-0.1, 0.5, 1 and 2 ns steps). Every transient bench now uses 0.5 ns. A whole ``.ci/run`` on a clean clone with
+(276.73 ns against 276.73 ns at 1.5 us, from the same deck run once at
+0.1, 0.5, 1 and 2 ns steps outside CI). Every transient bench now uses 0.5 ns. A whole ``.ci/run`` on a clean clone with
 an empty HOME then took 445 s for ``make check`` (pytest and ``signoff run``) on
 8 cores, after the package installs. With the drawn core, the duty rows at three
 corners, the ss-MOS, bcs-passives trim inside the slow trim run, the supply dip
@@ -32,7 +32,8 @@ Power-down leakage of long NMOS
 
 The first bias clamped VBP to VDD in power-down, which left 32 um of the K = 4
 NMOS (L = 2 um) with 1.32 V across it. At ff, 125 C that drew 0.70 uA from the
-bias alone (operating point of the bias with EN low, by hand). In this kit a
+bias alone (operating point of the bias with EN low, from a one-off deck that
+is not kept in the project). In this kit a
 long lv NMOS leaks more than a short one (27 nA/um at L = 2 um against 7 nA/um
 at L = 0.13 um, ff, 125 C, Vgs = 0, Vds = 1.32 V), so lengthening the devices
 made it worse. A short NMOS switch on EN now cuts M2 from VBP, and every VBN
@@ -78,7 +79,7 @@ The ladder bench at slow first found the comparator's input range starting at
 (1u/0.13u) did not carry the load's current density when the first stage was
 balanced. It is now 0.67u/1u, at the mirror load's density for 2/3 of its
 current, and the offset is under 1 mV at all three corners (DC sweep of one
-comparator on the bias, by hand). The range now reads 0 to 730 mV at slow
+comparator on the bias, from a one-off deck that is not kept in the project). The range now reads 0 to 730 mV at slow
 (``ladder`` at slow).
 
 Release before the bias is valid

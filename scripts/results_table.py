@@ -19,6 +19,60 @@ def limits_text(row):
     return " and ".join(parts)
 
 
+def read_rows(config_path):
+    """Rows of a configuration and its included limits, in file order."""
+    config = tomllib.loads(Path(config_path).read_text())
+    rows = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return rows, drawn
+
+
+def read_pending(path):
+    return {line.split()[0] for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
+def read_figures(values_path):
+    """Records of spec/values.csv, grouped by row."""
+    figures = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            figures.setdefault(record["row"], []).append(record)
+    if not figures:
+        raise ValueError(f"{values_path} holds no figures")
+    return figures
+
+
+def corner_cells(found):
+    cells = []
+    for corner in CORNERS:
+        at = [float(item["value"]) for item in found if item["where"].startswith(corner)]
+        if not at:
+            cells.append("")
+        elif len(at) == 1:
+            cells.append(f"{at[0]:.4g}")
+        else:
+            cells.append(f"{min(at):.4g} to {max(at):.4g} ({len(at)})")
+    return cells
+
+
+def status_text(row, found, pending, drawn, sources=None):
+    """Met or missed, and the netlist or view that the figure comes from."""
+    name = row["name"]
+    values = [float(item["value"]) for item in found]
+    if not values:
+        return "pending, not built" if f"pocket_tick:spec:{name}" in pending else "not measured"
+    low, high = min(values), max(values)
+    met = ("min" not in row or low >= row["min"]) and ("max" not in row or high <= row["max"])
+    status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed, pending")
+    if sources and name in sources:
+        return status + ", " + sources[name]
+    netlist = found[0]["netlist"]
+    if drawn and netlist == "schematic":
+        netlist = " and ".join(drawn) + " extracted"
+    return status + ", " + netlist
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
@@ -26,47 +80,20 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
 
-    # Read rows from the configuration and its included limits
-    config_path = Path(arguments.config)
-    config = tomllib.loads(config_path.read_text())
-    rows = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) + config.get("spec", [])
-    pending = {line.split()[0] for line in Path(arguments.pending).read_text().splitlines()
-               if line.strip() and not line.startswith("#")}
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-
-    # Collect figures per row and place
-    figures = {}
-    for record in csv.DictReader(open(arguments.values)):
-        figures.setdefault(record["row"], []).append(record)
+    # Read rows, pending items and figures
+    rows, drawn = read_rows(arguments.config)
+    pending = read_pending(arguments.pending)
+    figures = read_figures(arguments.values)
     print("generator: read figures for", len(figures), "rows", file=sys.stderr)
 
     # Print one line per row
     print("| Row | Limit | Unit | typical | slow | fast | Status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows:
-        name = row["name"]
-        found = figures.get(name, [])
-        cells = []
-        for corner in CORNERS:
-            at = [float(item["value"]) for item in found if item["where"].startswith(corner)]
-            if not at:
-                cells.append("")
-            elif len(at) == 1:
-                cells.append(f"{at[0]:.4g}")
-            else:
-                cells.append(f"{min(at):.4g} to {max(at):.4g} ({len(at)})")
-        values = [float(item["value"]) for item in found]
-        if not values:
-            status = "pending, not built" if f"pocket_tick:spec:{name}" in pending else "not measured"
-        else:
-            low, high = min(values), max(values)
-            met = ("min" not in row or low >= row["min"]) and ("max" not in row or high <= row["max"])
-            status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed, pending")
-            netlist = found[0]["netlist"]
-            if drawn and netlist == "schematic":
-                netlist = " and ".join(drawn) + " extracted"
-            status += ", " + netlist
-        print(f"| {name} | {limits_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+        found = figures.get(row["name"], [])
+        cells = corner_cells(found)
+        status = status_text(row, found, pending, drawn)
+        print(f"| {row['name']} | {limits_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     return 0
 
 

@@ -1,0 +1,209 @@
+pocket-tick datasheet
+=====================
+
+pocket-tick is a 4.00 MHz RC relaxation oscillator for IHP SG13G2, delivered
+as a hard macro with a 7-bit frequency trim. You trim it once in production at
+27 C and 1.2 V with the trim logic that comes with it, store the code in your
+chip's non-volatile memory, and load it at every power-up. It then holds its
+frequency from -40 to 125 C and from 1.08 to 1.32 V, and it gives a clean clock
+well within a microsecond of EN rising, so your chip can sleep between bursts.
+
+A constant-gm beta multiplier makes one unit current. Mirrors of that current
+set Vref across a trimmed rppd string and charge two 4 pF cap_cmim timing
+capacitors in turn, each under an rppd resistor R_x. Because the same current
+makes Vref and charges the capacitor, it cancels, and each half-period is
+
+.. code-block:: text
+
+   t_half = C_t (R_s(code) - R_x) + t_d
+
+where t_d is the comparator, latch and switch delay. A NOR SR latch steers the
+charge current and drives CLK, so the duty cycle is the ratio of the two
+half-periods. A higher code lengthens the string and lowers the frequency.
+
+Every figure on this page comes from simulation in ngspice 45 with the kit's
+models. The generated tables name the run that they were read from, and each
+row says whether its figure comes from the model, the schematic or the drawn
+core's extraction. The bias and the ladder are not drawn yet, so the figures
+labelled "core extracted" combine the extracted core with the bias and ladder
+schematics and their estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Load or drive
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - running current in the table below
+   * - VSS
+     - ground
+     - 0 V
+     -  
+   * - EN
+     - input
+     - CMOS, 0 V or VDD
+     - gate load only; characterised from a 1 kOhm source with 200 ps edges
+   * - TRIM[6:0]
+     - input
+     - CMOS, 0 V or VDD, binary code, TRIM[6] is the MSB
+     - gate load only; hold it static while EN is high, and keep it driven in power-down
+   * - CLK
+     - output
+     - CMOS, 0 V or VDD, low while EN is low
+     - characterised into 100 fF
+
+EN high runs the oscillator. The first CLK rising edge follows EN after the bias
+has started and a ready delay has run out, and every period from the fourth on
+is within 1% of the settled period. EN falling takes effect at the end of the
+CLK high phase in progress, so CLK never gives a runt pulse on entry to power-down.
+In power-down every bias line is clamped, both capacitors are shorted and CLK is
+held low.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply VDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 125 C
+   * - characterised corners
+     - typical (tt, 1.2 V, 27 C), slow (ss, wcs rppd and cap_cmim, 1.08 V, -40 C), fast (ff, bcs rppd and cap_cmim, 1.32 V, 125 C)
+   * - CLK load
+     - 100 fF as characterised
+   * - trim conditions
+     - 27 C and 1.2 V
+
+Production trim
+---------------
+
+The trim logic ``pocket_tick_trim`` (``logic/pocket_tick_trim.sv``) finds the
+code with a successive-approximation search. It counts CLK edges in a window of
+1024 cycles of a tester clock and compares the count with a target. With the
+default 1.000 MHz tester clock the window is 1.024 ms, one count is 0.024% of
+4.00 MHz, and the target is 4137 counts, which aims at 4.04 MHz. The aim sits
+1% above 4.00 MHz because a trimmed part loses frequency at both temperature
+ends and at low supply, so the offset centres the trimmed spread on 4.00 MHz.
+Every trimmed error on this page is still taken against 4.00 MHz.
+
+To trim a part:
+
+1. Hold it at 27 C and 1.2 V, and apply the tester clock to ``clk_ref``.
+2. Release ``rst_n`` and pulse ``start``. The logic raises ``busy`` and drives
+   ``en_osc`` (to EN) and ``code`` (to TRIM).
+3. The search sets the bits from the MSB down and keeps each one while the
+   count exceeds the target. A final window tests the next code up and keeps
+   the nearer of the two. About nine windows are counted, so a search takes
+   about 10 ms.
+4. When ``done`` rises, read ``code`` and ``error``. ``error`` means that no
+   count came back (a stopped oscillator) or that the counter overflowed
+   (above 8191 counts). Reject such a part.
+5. Store ``code`` in the chip's non-volatile memory. At every power-up, present
+   it on ``code_in`` and pulse ``load``.
+
+.. include:: datasheet/logic.rst
+
+Frequency
+---------
+
+Untrimmed spread
+~~~~~~~~~~~~~~~~
+
+The untrimmed frequency spreads with process, temperature and supply and
+with mismatch. The table gives the frequency at codes 0, 64 and 127 at each
+corner's own process, supply and temperature, and the spread of 30 fixed-seed
+mismatch samples at code 23 (the lowest code that a corner trims to, where the
+duty rows are judged).
+
+.. include:: datasheet/spread.rst
+
+.. image:: datasheet/frequency_code.png
+   :alt: frequency against trim code at three corners
+
+The curves are the model's frequency at every code, with parameters fitted on
+block simulations of the same corner. The points are the whole circuit on
+transistors with the core extracted (range and run benches).
+
+Trimmed error
+~~~~~~~~~~~~~
+
+Each corner is trimmed by the same search on transistors at 27 C and 1.2 V
+(trim bench), and its frequency is then taken at the nine points of -40, 27 and
+125 C and 1.08, 1.2 and 1.32 V. The table gives each point in MHz and the worst
+error against 4.00 MHz. The specification asks for 4% (2% as a stretch).
+
+.. include:: datasheet/trim.rst
+
+.. image:: datasheet/trimmed_temperature.png
+   :alt: trimmed frequency against temperature at three supplies
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet/supply.rst
+
+.. image:: datasheet/wake.png
+   :alt: CLK after EN rising at three corners
+
+The duty cycle is judged over 30 fixed-seed mismatch samples at each corner
+(rows ``duty``, ``duty_slow``, ``duty_fast`` and ``duty_sigma`` below).
+
+Jitter
+~~~~~~
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the period jitter is an estimate. The jitter bench takes each
+noise source from ``.noise`` at 125 C at the corner's process and supply, and
+turns it into timing noise at the comparator's decision with the ramp slope,
+the delay and the half-period measured in the same run. The table gives each
+term and the total in percent of the period.
+
+.. include:: datasheet/jitter.rst
+
+.. include:: datasheet/jitter_check.rst
+
+Every specification row
+-----------------------
+
+.. include:: datasheet/rows.rst
+
+Rows that are missed and still open are listed, with their best figure and
+reason, in ``signoff/pending``.
+
+Model
+-----
+
+``model/pocket_tick_model.sv`` is a real-number SystemVerilog model of the
+oscillator for your chip-level simulations. It has the pins ``en``,
+``trim[6:0]`` and ``clk``, and it takes the supply and temperature as real
+inputs ``vdd`` (V) and ``temp`` (C). Each half-period is a R_s(code, T) + b(T,
+VDD), and the first CLK edge comes t_wake after ``en`` rises. Its parameters
+for each corner are in ``model/params/``. They were fitted on block simulations
+of the same corner, with the core extracted, by the model bench (``make
+model-check``), which compares the model with the whole circuit on transistors
+at codes 0, 64 and 127 and at the nine trim points.
+
+.. include:: datasheet/model.rst
+
+Layout
+------
+
+.. image:: core_layout.png
+   :alt: drawn core
+
+The core (the two comparators, the latch and its drivers, the steering and
+reset switches, the R_x pair and the timing capacitors) is drawn from the kit's
+PCells and passes the kit's DRC and LVS. Its size is in the table of
+electrical characteristics. The bias and the ladder are not drawn yet.

@@ -20,3 +20,7 @@ These records are in the format that ngspice `wrdata` writes with `wr_singlescal
 `own_rules_layouts.py` draws the layouts for `tests/test_own_rules.py` with `klayout.db`, on a 1 nm grid, each with one top cell named `core`. No GDS is kept in the repository. Run `python3 tests/cases/own_rules_layouts.py FOLDER` to write them all for viewing.
 
 Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Cont and Metal1 are present. The LU.b cases place a small N+ area and its ties at set distances (19, 20 and 21 um straight across, at 45 degrees and at 22.5 degrees), a 30 um N+ row with ties at one or both ends, an untied tap, a tap in NWell and N+ in NWell. The spacing cases of each rule set the space 10 nm under, at and over the limit, the width 10 nm over and at the limit, and the run 100 nm under and over the limit, with the wide line on either side, two wide lines, unequal gaps in both orders, a thin line between two wide ones, and a notch between two blocks of one line.
+
+## Datasheet inputs
+
+`datasheet/` holds bench logs in the form that the trim bench prints, for `tests/test_datasheet.py`. `trim_command.log` has the nine points of code 49, with +1.000% at 27 C and 1.2 V and a worst point of -2.500% at 125 C and 1.32 V. `trim_missing_point.log` lacks that point, and `trim_garbled.log` has an unreadable value at 27 C and 1.08 V.
