@@ -72,7 +72,12 @@ layout:
 	  $(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check gdstk
 	$(PYTHON_EXE) layout/core.py
 
-model-check datasheet:
+# Model fit and check at every corner; copies the fitted parameter files to model/params
+model-check: $(STAMP) layout
+	signoff sim $(CONFIG) model --corner typical,slow,fast -j 1 --out build/model-check; \
+	  status=$$?; $(PYTHON) scripts/model_bench.py --install build/model-check/spec/model && exit $$status
+
+datasheet:
 	@echo "make: '$@' is not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -1,0 +1,225 @@
+"""Model fit tests."""
+
+import csv
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_bench
+from model_bench import ModelError, Parameters, Run
+from test_trim_search import write_record
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NS = 1e-9
+
+
+def synthetic_parameters():
+    return Parameters(
+        temps=(-40, 27, 125),
+        supplies=(1.08, 1.2, 1.32),
+        a_pf=[4.2, 4.0, 3.7, 4.1, 3.95],
+        b_ns=[-80.0, -90.0, -95.0, -85.0, -93.0],
+        ready_ns=[260.0, 220.0, 190.0, 215.0, 226.0],
+        rs_kohm=[(44 + 0.23 * code, 44.4 + 0.235 * code, 45.3 + 0.24 * code)
+                 for code in range(128)],
+    )
+
+
+def synthetic_runs(parameters, codes):
+    """Runs at the fit points whose half-periods and first edges follow the parameters."""
+    runs = {}
+    for code in codes:
+        for temp, vdd in model_bench.FIT_POINTS:
+            half = parameters.half_ns(code, temp, vdd)
+            runs[(code, temp, vdd)] = Run(0.5e9 / half, parameters.wake_ns(code, temp, vdd) * NS)
+    return runs
+
+
+# Arithmetic
+
+
+def test_quadratic_passes_through_a_known_parabola():
+    def parabola(x):
+        return 2 * x * x - 3 * x + 1
+
+    xs = (-40, 27, 125)
+    assert model_bench.quadratic(xs, [parabola(x) for x in xs], 5.0) == pytest.approx(36.0)
+    assert model_bench.quadratic(xs, [parabola(x) for x in xs], 27) == pytest.approx(parabola(27))
+
+
+def test_line_through_two_codes_in_either_order():
+    # 4 pF times 50 and 80 kOhm, less 100 ns
+    assert model_bench.fit_line(50.0, 100.0, 80.0, 220.0) == pytest.approx((4.0, -100.0))
+    assert model_bench.fit_line(80.0, 220.0, 50.0, 100.0) == pytest.approx((4.0, -100.0))
+    with pytest.raises(ModelError, match="both fit codes"):
+        model_bench.fit_line(50.0, 100.0, 50.0, 120.0)
+
+
+def test_surface_adds_the_supply_term_to_the_temperature_term():
+    parameters = synthetic_parameters()
+
+    # 3.7 at 125 C plus 3.95 at 1.32 V less 4.0 at the centre
+    assert parameters.surface(parameters.a_pf, 125, 1.32) == pytest.approx(3.65)
+    assert parameters.surface(parameters.b_ns, -40, 1.08) == pytest.approx(-75.0)
+    assert parameters.surface(parameters.b_ns, 27, 1.2) == pytest.approx(-90.0)
+
+
+def test_fit_recovers_known_parameters():
+    known = synthetic_parameters()
+    codes = model_bench.FIT_CODES[0]
+    fitted = model_bench.fit(synthetic_runs(known, codes), known.rs_kohm, codes)
+    assert fitted.a_pf == pytest.approx(known.a_pf, rel=1e-9)
+    assert fitted.b_ns == pytest.approx(known.b_ns, rel=1e-9)
+    assert fitted.ready_ns == pytest.approx(known.ready_ns, rel=1e-9)
+
+
+def test_half_period_is_half_of_the_period():
+    assert Run(4e6, 300 * NS).half_ns == pytest.approx(125.0)
+
+
+def test_stop_time_holds_three_rising_edges_with_margin():
+    # 300 ns to the first edge and two periods of 200 ns, after EN at 10 ns
+    expected = 10 * NS + model_bench.STOP_MARGIN * 700 * NS + model_bench.STOP_TAIL
+    assert model_bench.stop_time(100.0, 300.0) == pytest.approx(expected)
+
+
+def test_centre_estimate_interpolates_in_code():
+    codes = (16, 110)
+    runs = {(16, 27, 1.2): Run(0.5e9 / 100, 320 * NS), (110, 27, 1.2): Run(0.5e9 / 194, 410 * NS)}
+    half, wake = model_bench.centre_estimate(runs, codes)(63)
+    assert half == pytest.approx(147.0)
+    assert wake == pytest.approx(218.0 + 147.0)
+
+
+# Parameter file
+
+
+def test_parameter_file_round_trip(tmp_path):
+    known = synthetic_parameters()
+    path = tmp_path / "params.txt"
+    model_bench.write_parameters(path, known, ["first line", "second line"])
+    parameters, header = model_bench.read_parameters(path)
+    assert header[:2] == ["first line", "second line"]
+    assert parameters.a_pf == pytest.approx(known.a_pf)
+    assert parameters.rs_kohm[127] == pytest.approx(known.rs_kohm[127])
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [("model_garbled.params", "bad line 74"), ("model_incomplete.params", "1 codes"),
+     ("no_such_file.params", "cannot read")],
+)
+def test_bad_parameter_files_fail(name, message):
+    with pytest.raises(ModelError, match=message):
+        model_bench.read_parameters(CASES / name)
+
+
+def test_duplicate_key_fails(tmp_path):
+    text = (CASES / "model_known.params").read_text()
+    (tmp_path / "twice.params").write_text(text + "a_pf 1 2 3 4 5\n")
+    with pytest.raises(ModelError, match="bad line"):
+        model_bench.read_parameters(tmp_path / "twice.params")
+
+
+# String resistance
+
+
+def string_log(values):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for code, vref, iref in values:
+        lines += [f"const.code = {code:.10e}", f"op1.vref = {vref:.10e}", f"op1.iref = {iref:.10e}"]
+    return "\n".join(lines) + "\n@vdd[dc] = 1.2000000000e+00\n"
+
+
+def test_string_resistance_is_vref_over_iref():
+    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
+    rs_kohm = model_bench.parse_string(string_log(values))
+    assert rs_kohm[0] == pytest.approx(0.16 / 3.5e-6 / 1e3)
+    assert rs_kohm[127] == pytest.approx(0.287 / 3.5e-6 / 1e3)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda values: values[:-1], "not 384"),
+        (lambda values: values[:5] + [(5, -0.1, 3.5e-6)] + values[6:], "bad string values"),
+        (lambda values: values[:5] + [(4, 0.2, 3.5e-6)] + values[6:], "bad string values"),
+    ],
+)
+def test_bad_string_logs_fail(change, message):
+    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
+    with pytest.raises(ModelError, match=message):
+        model_bench.parse_string(string_log(change(values)))
+
+
+def test_probe_splits_the_string_top_from_vref():
+    text = (ROOT / "circuits" / "ladder.sp").read_text()
+    probe = model_bench.probe_ladder(text)
+    assert probe.startswith(".subckt ladder_probe ")
+    assert "VSTRING VREF STRING_TOP 0" in probe
+    assert "\nXR0 STRING_TOP N6 VSS rppd" in probe
+    with pytest.raises(ModelError, match="rppd resistors on VREF"):
+        model_bench.probe_ladder(text.replace("XR0 VREF N6", "XR0 VTOP N6"))
+
+
+# Records and figures
+
+
+def test_run_reads_frequency_and_first_edge(tmp_path):
+    write_record(tmp_path / "clk.txt", 250 * NS, 1.2e-6, first_rise=310 * NS)
+    run = model_bench.read_run(tmp_path / "clk.txt", 1.2, 1.2e-6)
+    assert run.frequency == pytest.approx(4e6, rel=1e-4)
+    assert run.first_edge == pytest.approx(300 * NS, rel=1e-3)
+
+
+def test_run_with_too_few_edges_asks_for_a_longer_run(tmp_path):
+    write_record(tmp_path / "clk.txt", 250 * NS, 0.85e-6, first_rise=310 * NS)
+    with pytest.raises(model_bench.trim.TooFewEdges):
+        model_bench.read_run(tmp_path / "clk.txt", 1.2, 0.85e-6)
+
+
+def test_truncated_run_fails(tmp_path):
+    write_record(tmp_path / "clk.txt", 250 * NS, 1.2e-6, first_rise=310 * NS)
+    with pytest.raises(ModelError, match="truncated"):
+        model_bench.read_run(tmp_path / "clk.txt", 1.2, 2.0e-6)
+
+
+def report_lines(tmp_path, errors):
+    """Figures of a report whose model is off by the given errors in percent at the twelve points."""
+    corner = (27, 1.2)
+    code = 46
+    points = [(value, *corner) for value in model_bench.COMPARED_CODES]
+    points += [(code, temp, vdd) for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32)]
+    runs, model = {}, {}
+    for value in range(128):
+        model[(value, *corner)] = Run(4e6, 300 * NS)
+    for point, error in zip(points, errors):
+        runs[point] = Run(4e6, 310 * NS)
+        model[point] = Run(4e6 * (1 + error / 100), 300 * NS)
+    lines = model_bench.report(tmp_path, synthetic_parameters(), model, runs, code, (16, 110),
+                               corner)
+    return dict(line.split(" = ") for line in lines)
+
+
+@pytest.mark.parametrize("errors", [[0.3, -0.5] + [0.1] * 10, [-0.5, 0.3] + [0.1] * 10,
+                                    [0.1] * 10 + [0.3, -0.5]])
+def test_error_is_the_worst_point_in_any_order(tmp_path, errors):
+    figures = report_lines(tmp_path, errors)
+    assert float(figures["error_pct"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(figures["t_wake_model_ns"]) == pytest.approx(300.0)
+    assert float(figures["t_wake_transistor_ns"]) == pytest.approx(310.0)
+
+
+def test_report_names_points_and_writes_tables(tmp_path):
+    figures = report_lines(tmp_path, [0.2] * 11 + [-0.4])
+    assert float(figures["error_c064_corner_pct"]) == pytest.approx(0.2, abs=1e-4)
+    assert float(figures["error_t125_v132_pct"]) == pytest.approx(-0.4, abs=1e-4)
+    assert float(figures["error_tm40_v108_pct"]) == pytest.approx(0.2, abs=1e-4)
+    assert float(figures["a_corner_pf"]) == pytest.approx(4.0)
+    with open(tmp_path / "nine_points.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 9 and rows[-1]["temp_c"] == "125" and rows[-1]["vdd_v"] == "1.32"
+    curve = np.loadtxt(tmp_path / "model_curve.csv", delimiter=",", skiprows=1)
+    assert curve.shape == (128, 2)
