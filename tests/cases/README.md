@@ -20,3 +20,9 @@ These records are in the format that ngspice `wrdata` writes with `wr_singlescal
 `own_rules_layouts.py` draws the layouts for `tests/test_own_rules.py` with `klayout.db`, on a 1 nm grid, each with one top cell named `core`. No GDS is kept in the repository. Run `python3 tests/cases/own_rules_layouts.py FOLDER` to write them all for viewing.
 
 Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Cont and Metal1 are present. The LU.b cases place a small N+ area and its ties at set distances (19, 20 and 21 um straight across, at 45 degrees and at 22.5 degrees), a 30 um N+ row with ties at one or both ends, an untied tap, a tap in NWell and N+ in NWell. The spacing cases of each rule set the space 10 nm under, at and over the limit, the width 10 nm over and at the limit, and the run 100 nm under and over the limit, with the wide line on either side, two wide lines, unequal gaps in both orders, a thin line between two wide ones, and a notch between two blocks of one line.
+
+## Model parameter files
+
+`model_known.params` is a parameter file of the real-number model with a known answer, written by `write_case_files` in `tests/test_model_icarus.py`. Its a is 4 pF at every point, its b is -90, -100 and -120 ns at -40, 27 and 125 C at 1.2 V and -95 and -110 ns at 1.08 and 1.32 V at 27 C, its ready delay is 210, 200, 180, 195 and 205 ns at the same points, and R_s is 49, 50 and 52 kOhm plus a quarter of a kOhm per code at -40, 27 and 125 C. At code 10, 27 C and 1.2 V the half-period is then exactly 110 ns and the first rising edge comes 310 ns after EN. `model_garbled.params` has a word in place of a number on line 74, and `model_incomplete.params` lacks code 127.
+
+`model_enable_tb.sv` runs the model on `model_known.params` and prints every clock edge: EN falls once in a high phase and once in a low phase, and the trim code changes in a high phase. It also prints `frequency_hz` with SCALE at 1 and at 2.
