@@ -16,6 +16,9 @@ module pocket_tick_model #(
   localparam int CODES = 128;
   localparam int POINTS = 5;
   localparam int CENTRE = 1;
+  localparam int SLOPE = 0;
+  localparam int OFFSET = 1;
+  localparam int READY = 2;
 
   // Fitted parameters
   // Each of a, b and the ready delay is known at five points: -40, 27 and 125 C at
@@ -24,9 +27,6 @@ module pocket_tick_model #(
   // R_s is quadratic in temperature through its three ladder runs at every code.
   real temp_points [0:2];
   real vdd_points [0:2];
-  localparam int SLOPE = 0;
-  localparam int OFFSET = 1;
-  localparam int READY = 2;
   real fitted [0:2][0:POINTS-1];
   real rs_kohm_cold [0:CODES-1];
   real rs_kohm_room [0:CODES-1];

@@ -589,6 +589,7 @@ def report(folder, parameters, model, runs, code, codes, corner):
 
 def install(runs_folder, target):
     """Copy each corner's fitted parameter file with a header naming its run."""
+    Path(target).mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
         source = Path(runs_folder) / corner / PARAMETER_FILE
         parameters, _ = read_parameters(source)

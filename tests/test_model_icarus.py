@@ -156,3 +156,18 @@ def test_bad_parameter_file_stops_the_model(tmp_path, name, message):
     assert message in done.stdout + done.stderr
     with pytest.raises(model_bench.ModelError, match="exited with code"):
         run_points(tmp_path, [(10, 27.0, 1.2)], CASES / name)
+
+
+# Committed parameter files
+
+
+@pytest.mark.parametrize("corner", model_bench.CORNERS)
+def test_committed_parameters_trim_near_the_aim(tmp_path, corner):
+    path = ROOT / "model" / "params" / f"{corner}.txt"
+    parameters, header = model_bench.read_parameters(path)
+    assert header[1].startswith("written by scripts/model_bench.py via make model-check")
+    grid = [(code, 27.0, 1.2) for code in range(128)]
+    results = run_points(tmp_path, grid, path)
+    frequencies = [results[point].frequency for point in grid]
+    assert all(later < earlier for earlier, later in zip(frequencies, frequencies[1:]))
+    assert min(abs(value / 4.04e6 - 1) for value in frequencies) < 0.006
