@@ -694,3 +694,65 @@ with a drift of 4.74% from its trimmed frequency: mismatch does not trim out
 there, and it is the largest error of any run of this design. The row is met
 on every sample (limit 4%), and the 2% stretch target is missed on sample 5.
 The whole target took 50 minutes on two cores, on a loaded machine.
+
+Real-number model
+-----------------
+
+``model/pocket_tick_model.sv`` computes each half-period as a R_s(code, T) +
+b(T, VDD) and puts the first rising edge a ready delay and one half-period
+after EN rises, because the latch is released into a ramp. A single wake-up
+delay per point would be off by up to 60 ns over the code range. The model bench
+(``model`` in ``signoff/pocket_tick.toml``, ``scripts/model_bench.py``) fits
+the parameters at each corner and writes them to a parameter file:
+
+- R_s is Vref / I_ref at every code, from operating points of the bias and a
+  copy of the ladder with a 0 V source in series with the top of the string, at
+  -40, 27 and 125 C and 1.2 V. Between these temperatures it is quadratic.
+- a and b come from whole-circuit runs (bias and ladder schematics, extracted
+  core) at codes 16 and 110, at -40, 27 and 125 C at 1.2 V and at 1.08 and
+  1.32 V at 27 C. Each half-period is half the mean period from the second
+  rising edge on. The ready delay is the first edge less that half-period,
+  averaged over both codes.
+- Between the five points, a, b and the ready delay are quadratic in
+  temperature at 1.2 V plus a quadratic supply term at 27 C, with no cross term.
+
+The bench then runs the model in Icarus at every code and the nine temperature
+and supply points, trims it with the trim search's own search at 4.04 MHz, and
+runs the whole circuit at codes 0, 64 and 127 at the corner and at the nine
+points of the model's trimmed code. ``make model-check`` runs it at the three
+corners and copies the fitted files to ``model/params``. The figures below come
+from ``make model-check`` on the extracted core. The error is f(model) /
+f(transistors) - 1 over the twelve points, and t_wake is taken at the corner's
+own temperature and supply and the trimmed code.
+
+======= ============ ======== ========= ============ ========================= ==========================
+Corner  Trimmed code a (pF)   b (ns)    Worst error  Worst point               t_wake, model / circuit
+======= ============ ======== ========= ============ ========================= ==========================
+typical 46           4.249    -110.46   0.211%       code 46, 125 C, 1.08 V    331.3 / 331.9 ns
+slow    23           4.650    -130.84   0.110%       code 23, 125 C, 1.08 V    432.0 / 428.4 ns
+fast    75           3.849    -91.52    0.404%       code 75, 125 C, 1.08 V    267.6 / 261.1 ns
+======= ============ ======== ========= ============ ========================= ==========================
+
+a and b are given at 27 C and 1.2 V. Every corner's worst point is 125 C and
+1.08 V, where the supply term differs from the one fitted at 27 C. The whole
+``make model-check`` took 5 min 4 s, with signoff running two corners at a time.
+
+The first run at typical took 5 min 10 s on a loaded machine, because the three
+string runs held every worker while the two 27 C runs that size the other runs
+waited. The 27 C runs now start first, the string runs share the third worker,
+and each other run is sized from them (or from the fitted model, at the nine
+points) with 8% margin, and lengthened by 1.6 times when it holds too few edges.
+
+The bench's Icarus testbench first handed the parameter file's path to the
+model through a string parameter of its own. Icarus 13 rejects a string
+parameter override whose value is another parameter ("Unable to bind
+variable"), and its ``-P`` option reaches only the top level, so the path now
+arrives as the macro ``MODEL_PARAMS``, which expands to a literal. A literal
+override of ``PARAMS`` works as it should.
+
+The planted fault ``reset_switch_weak`` draws both capacitor reset switches
+0.5u/2u instead of 2u/0.13u, which leaves a residue on each capacitor when its
+ramp starts. ``ramp_start_a`` reads 8.0, 1.04 and 52.8 mV at typical, slow and
+fast under it (``signoff run signoff/pocket_tick.toml --only faults``). The
+model bench at typical under the same patch fits a = 5.025 pF and b =
+-169.47 ns, trims to code 59, and reads an error of 4.19%.

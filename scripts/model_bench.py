@@ -316,7 +316,7 @@ def read_run(path, vdd, t_stop):
         waveform.check_complete(time, t_stop)
         rises = waveform.full_swing_edges(time, columns["v(clk)"], vdd, "rise")
     except waveform.WaveformError as error:
-        raise ModelError(str(error)) from None
+        raise trim.TrimError(str(error)) from None
     rises = rises[rises > trim.T_ENABLE]
     if rises.size < FROM_PERIOD + 1:
         raise trim.TooFewEdges(f"{rises.size} full-swing rising edges within {t_stop * 1e6:g} us")
@@ -330,28 +330,15 @@ def stop_time(half_ns, wake_ns):
 
 
 def transient(point, name, setup, t_stop):
-    folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        deck = folder / f"{name}.sp"
-        deck.write_text(trim.deck_text(point, setup.header, setup.netlist, setup.top, t_stop))
-        (folder / trim.RECORD).unlink(missing_ok=True)
-        try:
-            text = trim.run_ngspice(deck, folder, setup.environment)
-            trim.check_log(text, point)
-            run = read_run(folder / trim.RECORD, point.vdd, t_stop)
-        except trim.TooFewEdges as error:
-            if t_stop * STOP_GROWTH > LONGEST_STOP:
-                raise ModelError(f"{name}: {error}") from None
-            t_stop *= STOP_GROWTH
-            progress(f"{name}: {error}, rerun to {t_stop * 1e6:.2f} us")
-            continue
-        except (trim.TrimError, ModelError) as error:
-            raise ModelError(f"{name}: {error}") from None
-        progress(
-            f"{name}: {run.frequency / 1e6:.4f} MHz, first edge {run.first_edge * 1e9:.1f} ns"
-        )
-        return run
+    stops = [t_stop]
+    while stops[-1] * STOP_GROWTH <= LONGEST_STOP:
+        stops.append(stops[-1] * STOP_GROWTH)
+    try:
+        run = trim.simulate(point, name, setup, stops, read_run)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
+    progress(f"{name}: {run.frequency / 1e6:.4f} MHz, first edge {run.first_edge * 1e9:.1f} ns")
+    return run
 
 
 class Jobs:

@@ -209,23 +209,24 @@ def run_ngspice(deck, folder, environment):
     return text
 
 
-def simulate(point, name, setup):
+def simulate(point, name, setup, stops=(SHORT_STOP, LONG_STOP), read=record_frequency):
+    """read(record, vdd, t_stop) of the first run in stops that holds enough edges."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Lengthen the run once for a slow clock
-    for t_stop in (SHORT_STOP, LONG_STOP):
+    # Lengthen the run for a slow clock
+    for index, t_stop in enumerate(stops):
         deck = folder / f"{name}.sp"
         deck.write_text(deck_text(point, setup.header, setup.netlist, setup.top, t_stop))
         (folder / RECORD).unlink(missing_ok=True)
         try:
             text = run_ngspice(deck, folder, setup.environment)
             check_log(text, point)
-            return record_frequency(folder / RECORD, point.vdd, t_stop)
+            return read(folder / RECORD, point.vdd, t_stop)
         except TooFewEdges as error:
-            if t_stop == LONG_STOP:
+            if index == len(stops) - 1:
                 raise TrimError(f"{name}: {error}") from None
-            progress(f"{name}: {error}, rerun to {LONG_STOP * 1e6:g} us")
+            progress(f"{name}: {error}, rerun to {stops[index + 1] * 1e6:.3g} us")
         except TrimError as error:
             raise TrimError(f"{name}: {error}") from None
 

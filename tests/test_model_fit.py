@@ -8,7 +8,7 @@ import pytest
 
 import model_bench
 from model_bench import ModelError, Parameters, Run
-from test_trim_search import write_record
+from test_trim_search import fake_ngspice, fake_setup, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -182,8 +182,27 @@ def test_run_with_too_few_edges_asks_for_a_longer_run(tmp_path):
 
 def test_truncated_run_fails(tmp_path):
     write_record(tmp_path / "clk.txt", 250 * NS, 1.2e-6, first_rise=310 * NS)
-    with pytest.raises(ModelError, match="truncated"):
+    with pytest.raises(model_bench.trim.TrimError, match="truncated"):
         model_bench.read_run(tmp_path / "clk.txt", 1.2, 2.0e-6)
+
+
+def test_transient_lengthens_the_run_until_three_edges(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench.trim, "run_ngspice", fake_ngspice([600 * NS] * 3, calls))
+    point = model_bench.trim.Point(100, 27, 1.2)
+    run = model_bench.transient(point, "fit_100", fake_setup(tmp_path), 1.0e-6)
+    assert calls == pytest.approx([1.0e-6, 1.6e-6, 2.56e-6])
+    assert run.frequency == pytest.approx(1 / (600 * NS), rel=1e-6)
+    assert run.first_edge == pytest.approx(90 * NS, rel=1e-3)
+
+
+def test_transient_fails_past_the_longest_run(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench.trim, "run_ngspice", fake_ngspice([None] * 5, calls))
+    point = model_bench.trim.Point(100, 27, 1.2)
+    with pytest.raises(ModelError, match="fit_100"):
+        model_bench.transient(point, "fit_100", fake_setup(tmp_path), 1.0e-6)
+    assert calls[-1] <= model_bench.LONGEST_STOP < calls[-1] * model_bench.STOP_GROWTH
 
 
 def report_lines(tmp_path, errors):
