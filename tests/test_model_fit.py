@@ -242,3 +242,24 @@ def test_report_names_points_and_writes_tables(tmp_path):
     assert len(rows) == 9 and rows[-1]["temp_c"] == "125" and rows[-1]["vdd_v"] == "1.32"
     curve = np.loadtxt(tmp_path / "model_curve.csv", delimiter=",", skiprows=1)
     assert curve.shape == (128, 2)
+
+
+def test_install_copies_every_corner_with_its_run(tmp_path, capsys):
+    runs = tmp_path / "model-check" / "spec" / "model"
+    for corner in model_bench.CORNERS:
+        (runs / corner).mkdir(parents=True)
+        model_bench.write_parameters(runs / corner / "params.txt", synthetic_parameters(), ["bench copy"])
+        (runs / corner / "points.csv").write_text(
+            "point,code,temp_c,vdd_v,f_model_mhz,f_transistor_mhz,error_pct,t_wake_model_ns,"
+            "t_wake_transistor_ns\nc000_corner,0,27,1.2,6.4,6.41,-0.156,285.3,288.2\n"
+        )
+    assert model_bench.main(["--install", str(runs), "--to", str(tmp_path / "params")]) == 0
+    for corner in model_bench.CORNERS:
+        parameters, header = model_bench.read_parameters(tmp_path / "params" / f"{corner}.txt")
+        assert header[1] == f"written by scripts/model_bench.py via make model-check, from {runs / corner}"
+        assert parameters.b_ns == pytest.approx(synthetic_parameters().b_ns)
+    assert "-0.156" in capsys.readouterr().out
+
+
+def test_install_fails_without_a_corner(tmp_path):
+    assert model_bench.main(["--install", str(tmp_path), "--to", str(tmp_path / "params")]) == 1
