@@ -72,9 +72,10 @@ layout:
 	  $(PYTHON_EXE) -m pip install --quiet --no-cache-dir --disable-pip-version-check gdstk
 	$(PYTHON_EXE) layout/core.py
 
-model-check:
-	@echo "make: '$@' is not built yet; see signoff/pending" >&2
-	@exit 1
+# Model fit and check at every corner; copies the fitted parameter files to model/params
+model-check: $(STAMP) layout
+	signoff sim $(CONFIG) model --corner typical,slow,fast -j 1 --out build/model-check; \
+	  status=$$?; $(PYTHON) scripts/model_bench.py --install build/model-check/spec/model && exit $$status
 
 # Datasheet tables and plots from a signoff run's outputs
 RUN ?= build/signoff/pocket_tick
