@@ -202,6 +202,18 @@ def spread_table(spec):
                       "Code 23, 30 samples (MHz)", "Sample sigma"], table)
 
 
+def point_text(point):
+    """Words for a model bench point such as c000_corner or tm40_v108."""
+    match = re.fullmatch(r"c(\d{3})_corner", point)
+    if match:
+        return f"code {int(match.group(1))}, corner's own point"
+    match = re.fullmatch(r"t(m?)(\d+)_v(\d+)", point)
+    if not match:
+        raise DatasheetError(f"model point {point} cannot be read")
+    temp = -int(match.group(2)) if match.group(1) else int(match.group(2))
+    return f"trimmed code, {temp} C, {int(match.group(3)) / 100:g} V"
+
+
 def model_table(spec):
     table = []
     for corner in CORNERS:
@@ -212,9 +224,11 @@ def model_table(spec):
         if len(points) != 12:
             raise DatasheetError(f"{log} prints {len(points)} of the twelve compared points")
         worst = max(points, key=lambda point: abs(figures[f"error_{point}_pct"]))
-        table.append([corner, f"{figure(figures, 'error_pct', log):.3f} %", worst,
-                      f"{figure(figures, 'trimmed_code', log):.0f}"])
-    return rst_table(["Corner", "Worst model error", "At point", "Model's trimmed code"], table)
+        table.append([corner, f"{figure(figures, 'error_pct', log):.3f} %", point_text(worst),
+                      f"{figure(figures, 'code', log):.0f}",
+                      f"{figure(figures, 't_wake_model_ns', log):.0f} / {figure(figures, 't_wake_transistor_ns', log):.0f} ns"])
+    return rst_table(["Corner", "Worst model error", "At point", "Model's trimmed code",
+                      "First edge, model / transistors"], table)
 
 
 def jitter_table(spec):
@@ -258,10 +272,10 @@ def plot_frequency_code(spec, curves, out):
     figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         line, = axes.plot(range(128), curves[corner], label=f"{corner}, model")
-        ranges = printed_figures(bench_folder(spec, "range", corner) / "post.log")
-        run = printed_figures(bench_folder(spec, "run", corner) / "post.log")
-        axes.plot([0, 64, 127], [ranges["f_high_mhz"], run["f_mid_mhz"], ranges["f_low_mhz"]],
-                  "o", color=line.get_color(), label=f"{corner}, transistors")
+        log = bench_folder(spec, "model", corner) / "command.log"
+        figures = printed_figures(log)
+        points = [figure(figures, f"f_transistor_c{code:03d}_corner_mhz", log) for code in (0, 64, 127)]
+        axes.plot([0, 64, 127], points, "o", color=line.get_color(), label=f"{corner}, transistors")
     axes.axhline(TARGET_MHZ, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("trim code")
     axes.set_ylabel("frequency (MHz)")

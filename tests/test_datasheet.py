@@ -56,3 +56,11 @@ def test_model_curve_needs_every_code(tmp_path):
     (folder / "model_curve.csv").write_text("\n".join(rows) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="codes 0 to 127"):
         datasheet.model_curve(tmp_path / "spec", "fast")
+
+
+def test_model_points_read_as_words():
+    assert datasheet.point_text("c127_corner") == "code 127, corner's own point"
+    assert datasheet.point_text("tm40_v108") == "trimmed code, -40 C, 1.08 V"
+    assert datasheet.point_text("t125_v132") == "trimmed code, 125 C, 1.32 V"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.point_text("t27v120")
