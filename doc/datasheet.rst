@@ -134,7 +134,7 @@ duty rows are judged).
 
 The curves are the model's frequency at every code, with parameters fitted on
 block simulations of the same corner. The points are the whole circuit on
-transistors with the core extracted (range and run benches).
+transistors with the core extracted in the same model bench run.
 
 Trimmed error
 ~~~~~~~~~~~~~

@@ -650,9 +650,13 @@ everywhere but one: ``bias_startup`` at ss_cold_high (1471 ns) and ff_wcs_cold
 currents within 0.1% of the operating point), but the running core's edges
 still kick the unit current by more than 2% there, so the bench never sees it
 settled. It is listed in ``signoff/pending``. The closest of the rest are
-idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA, before the switch under
-XMS2 that Power-down after the cascodes describes; not run again since) and range_high at
-ss_cold_low (5.04 MHz). vref_in_range, which the specification names at slow
+idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA in the table, which was
+run before the switch under XMS2 that Power-down after the cascodes describes)
+and range_high at ss_cold_low (5.04 MHz). The pd bench alone was run again at
+all nine crossings after that switch (``signoff sim crossings/pocket_tick.toml
+pd`` at every crossing, core extracted): idd_powerdown now reads 350.2 nA at
+ff_wcs_hot, 314.5 nA at ff_hot_low, 42.1 to 48.8 nA at the ss hot crossings
+and 3.5 to 11.2 nA cold. vref_in_range, which the specification names at slow
 only, goes negative hot at ss_hot_low, ff_hot_low and ss_bcs_hot: there Vref
 rises to 412 to 481 mV, where the comparator tail current is more than 5% off
 its value at the middle of the Vref span. oscillates_typical misses at the ss
