@@ -693,7 +693,9 @@ Sample  code  f_search_mhz  error_pct  drift_pct
 ======  ====  ============  =========  =========
 
 Without mismatch the same search at typical finds code 46, 4.0330 MHz, an
-error of 1.058% and a drift of 1.72% (``trim`` at typical, extracted core).
+error of 1.058% and a drift of 1.72% (``trim`` at typical, extracted core, run
+before the comparator's second-stage power-down switch; the model bench's
+transistor run now reads 4.0279 MHz at code 46, 27 C and 1.2 V).
 Four samples stay within 1.7%. Sample 5 trims to code 40 and reaches 3.753%,
 with a drift of 4.74% from its trimmed frequency: mismatch does not trim out
 there, and it is the largest error of any run of this design. The row is met
