@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Trim logic bench"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTBENCH = "benches/pocket_tick_trim_tb.sv"
+SOURCES = ("logic/pocket_tick_trim.sv", "model/pocket_tick_model.sv")
+PARAMS = "model/params/{corner}.txt"
+CODES = 128
+AIM_KHZ = 4040
+
+# name, corner, temperature, supply, aim in kHz, placement, testbench case
+# A placement is a fractional code at which the aim falls once the model's
+# SCALE is set, "9mhz" for 9 MHz at code 127, or "4096" for exactly 4.00 MHz at
+# code 64. None keeps SCALE at 1.
+CASES = (
+    ("typical", "typical", 27, 1.2, AIM_KHZ, None, "search"),
+    ("slow", "slow", 27, 1.2, AIM_KHZ, None, "search"),
+    ("fast", "fast", 27, 1.2, AIM_KHZ, None, "search"),
+    ("slow_cold", "slow", -40, 1.08, AIM_KHZ, None, "search"),
+    ("fast_hot", "fast", 125, 1.32, AIM_KHZ, None, "search"),
+    ("fast_hot_code_0", "fast", 125, 1.32, 8000, None, "search"),
+    ("near_code_0", "typical", 27, 1.2, AIM_KHZ, 0.4, "search"),
+    ("above_code_0", "typical", 27, 1.2, AIM_KHZ, -0.5, "search"),
+    ("near_code_127", "typical", 27, 1.2, AIM_KHZ, 126.4, "search"),
+    ("below_code_127", "typical", 27, 1.2, AIM_KHZ, 127.5, "search"),
+    ("between_codes", "typical", 27, 1.2, AIM_KHZ, 50.5, "search"),
+    ("exact_4096", "typical", 27, 1.2, 4000, "4096", "search"),
+    ("overflow_9mhz", "typical", 27, 1.2, AIM_KHZ, "9mhz", "search"),
+    ("held_off", "typical", 27, 1.2, AIM_KHZ, None, "held_off"),
+    ("busy_start", "typical", 27, 1.2, AIM_KHZ, None, "busy_start"),
+    ("reset_phases", "typical", 27, 1.2, AIM_KHZ, None, "reset_phases"),
+    ("reset_stopping", "typical", 27, 1.2, AIM_KHZ, None, "reset_stopping"),
+    ("load", "typical", 27, 1.2, AIM_KHZ, None, "load"),
+)
+
+FREQUENCY_LINE = re.compile(r"^frequency (\d+) (\S+)$")
+RESULT_LINE = re.compile(r"^(pass|miss) (\S+) (\S+)(?: (.*))?$")
+UNKNOWN_LINE = re.compile(r"^reset_unknowns (\S+) (\d+)$")
+END_LINE = re.compile(r"^end (\S+) checks (\d+) misses (\d+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"logic_bench: {text}", flush=True)
+
+
+def parse_frequencies(text):
+    """Frequency in Hz at every code, from the probe case's output."""
+    frequencies = {}
+    for line in text.splitlines():
+        match = FREQUENCY_LINE.match(line.strip())
+        if line.startswith("frequency") and not match:
+            raise BenchError(f"garbled frequency line: {line!r}")
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"garbled frequency line: {line!r}") from None
+            if not math.isfinite(value) or value <= 0:
+                raise BenchError(f"model frequency {value} at code {match.group(1)}")
+            frequencies[int(match.group(1))] = value
+    missing = [code for code in range(CODES) if code not in frequencies]
+    if missing:
+        raise BenchError(f"probe gave no frequency at {len(missing)} codes, first {missing[0]}")
+    return frequencies
+
+
+def frequency_at(frequencies, position):
+    """Frequency at a fractional code, straight between codes and beyond the ends."""
+    lower = min(max(int(math.floor(position)), 0), CODES - 2)
+    step = frequencies[lower + 1] - frequencies[lower]
+    return frequencies[lower] + (position - lower) * step
+
+
+def scale_for(frequencies, placement, aim_khz):
+    """SCALE that puts the aim, 9 MHz or exactly 4.00 MHz where the placement says."""
+    if placement is None:
+        return 1.0
+    if placement == "9mhz":
+        return frequencies[CODES - 1] / 9.0e6
+    if placement == "4096":
+        return frequencies[64] / 4.0e6
+    return frequency_at(frequencies, placement) / (aim_khz * 1e3)
+
+
+def parse_run(text, case):
+    """Checks, misses and unknown output bits of one run."""
+    misses = []
+    checks = 0
+    unknowns = None
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        first = line.split(" ", 1)[0]
+        if first in ("pass", "miss"):
+            match = RESULT_LINE.match(line)
+            if not match or match.group(2) != case:
+                raise BenchError(f"garbled result line in {case}: {line!r}")
+            checks += 1
+            if match.group(1) == "miss":
+                misses.append(f"{case} {match.group(3)} {match.group(4) or ''}".strip())
+        elif first == "reset_unknowns":
+            match = UNKNOWN_LINE.match(line)
+            if not match or match.group(1) != case:
+                raise BenchError(f"garbled reset_unknowns line in {case}: {line!r}")
+            unknowns = int(match.group(2))
+        elif first == "end":
+            match = END_LINE.match(line)
+            if not match or match.group(1) != case:
+                raise BenchError(f"garbled end line in {case}: {line!r}")
+            if int(match.group(2)) != checks or int(match.group(3)) != len(misses):
+                raise BenchError(f"{case} printed {checks} checks but reports {match.group(2)}")
+            ended = True
+    if not ended:
+        raise BenchError(f"{case} did not reach its end")
+    if unknowns is None:
+        raise BenchError(f"{case} printed no reset_unknowns")
+    if checks == 0:
+        raise BenchError(f"{case} made no checks")
+    return checks, misses, unknowns
+
+
+def run_tool(command, log):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise BenchError(f"{command[0]} ended with status {result.returncode}: " + " | ".join(tail))
+    return result.stdout
+
+
+def build(out, name, corner, temp, vdd, aim_khz, scale):
+    image = out / f"{name}.vvp"
+    command = [
+        "iverilog", "-g2012", "-o", str(image),
+        f'-DMODEL_PARAMS="{PARAMS.format(corner=corner)}"',
+        f"-Ppocket_tick_trim_tb.SCALE={scale!r}",
+        f"-Ppocket_tick_trim_tb.AIM_KHZ={aim_khz}",
+        f"-Ppocket_tick_trim_tb.TEMP={float(temp)!r}",
+        f"-Ppocket_tick_trim_tb.VDD={float(vdd)!r}",
+        TESTBENCH, *SOURCES,
+    ]
+    run_tool(command, out / f"{name}.build.log")
+    return image
+
+
+def simulate(out, name, image, case):
+    return run_tool(["vvp", "-n", str(image), f"+case={case}"], out / f"{name}.log")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    parser.add_argument("--only", nargs="*", help="case names to run")
+    args = parser.parse_args()
+    out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    for path in (TESTBENCH, *SOURCES, *(PARAMS.format(corner=c) for c in ("typical", "slow", "fast"))):
+        if not (ROOT / path).is_file():
+            raise BenchError(f"missing {path}")
+
+    # Probe the model's frequencies for the placed cases
+    progress("probing the typical model at 27 C, 1.2 V")
+    image = build(out, "probe", "typical", 27, 1.2, AIM_KHZ, 1.0)
+    frequencies = parse_frequencies(simulate(out, "probe", image, "probe"))
+    progress(f"model: {frequencies[0] / 1e6:.4f} MHz at code 0, {frequencies[CODES - 1] / 1e6:.4f} MHz at code 127")
+
+    # Run every case
+    failures = []
+    unknowns = 0
+    for name, corner, temp, vdd, aim_khz, placement, case in CASES:
+        if args.only and name not in args.only:
+            continue
+        scale = scale_for(frequencies, placement, aim_khz) if corner == "typical" else 1.0
+        image = build(out, name, corner, temp, vdd, aim_khz, scale)
+        checks, misses, case_unknowns = parse_run(simulate(out, name, image, case), case)
+        failures += [f"{name}: {miss}" for miss in misses]
+        unknowns += case_unknowns
+        progress(f"{name}: {checks} checks, {len(misses)} misses, {case_unknowns} unknown output bits "
+                 f"({corner}, {temp} C, {vdd} V, aim {aim_khz} kHz, scale {scale:.6f})")
+
+    for miss in failures:
+        print(f"miss {miss}")
+    print(f"failures = {len(failures)}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic_bench: error: {error}", file=sys.stderr)
+        sys.exit(1)
