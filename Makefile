@@ -43,6 +43,15 @@ mc-trim: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Trim logic bench around the model, in Icarus
+.PHONY: logic flow
+logic:
+	$(PYTHON) scripts/logic_bench.py --out build/logic
+
+# Trim logic through the stock OpenROAD flow, then its route and slack figures
+flow:
+	$(PYTHON) scripts/flow_bench.py --out build/flow-bench
+
 # Own measurement of LU.b and the wide-line spacing rules
 .PHONY: rules
 rules: layout $(STAMP)
