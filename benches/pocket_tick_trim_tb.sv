@@ -11,16 +11,16 @@ module pocket_tick_trim_tb;
   parameter int  AIM_KHZ = 4040;
   parameter real TEMP    = 27.0;
   parameter real VDD     = 1.2;
+  parameter int  REF_KHZ = 1000;
 
-  localparam int  REF_KHZ       = 1000;
-  localparam real REF_HALF_NS   = 500.0;
-  localparam int  WINDOW        = 1024;
-  localparam longint WINDOW_PS  = 64'd1024 * 64'd1000000;
-  localparam int  TARGET        = (2 * AIM_KHZ * WINDOW + REF_KHZ) / (2 * REF_KHZ);
-  localparam int  FULL          = 8191;
-  localparam int  TIMEOUT       = 16;
-  localparam int  SEARCH_CYCLES = 12000;
-  localparam int  RUN_CYCLES    = 200000;
+  localparam real    REF_HALF_NS   = 500.0e3 / REF_KHZ;
+  localparam int     WINDOW        = (1024 * REF_KHZ + 500) / 1000;
+  localparam longint WINDOW_PS     = longint'(WINDOW) * (64'd1000000000 / REF_KHZ);
+  localparam int     TARGET        = (2 * AIM_KHZ * WINDOW + REF_KHZ) / (2 * REF_KHZ);
+  localparam int     FULL          = 8191;
+  localparam int     TIMEOUT       = (16 * REF_KHZ + 999) / 1000;
+  localparam int     SEARCH_CYCLES = 12 * WINDOW;
+  localparam int     RUN_CYCLES    = 200 * WINDOW;
 
   // Tester clock and controls
   logic       clk_ref = 1'b0;
@@ -366,7 +366,8 @@ module pocket_tick_trim_tb;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case= given");
-    $display("case %s target %0d scale %f aim %0d kHz temp %f vdd %f", case_name, TARGET, SCALE, AIM_KHZ, TEMP, VDD);
+    $display("case %s target %0d window %0d scale %f aim %0d kHz clk_ref %0d kHz temp %f vdd %f",
+             case_name, TARGET, WINDOW, SCALE, AIM_KHZ, REF_KHZ, TEMP, VDD);
 
     // Assert reset with the oscillator stopped
     #5 rst_n = 1'b0;

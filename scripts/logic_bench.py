@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,11 +17,11 @@ PARAMS = "model/params/{corner}.txt"
 CODES = 128
 AIM_KHZ = 4040
 
-# name, corner, temperature, supply, aim in kHz, placement, testbench case
 # A placement is a fractional code at which the aim falls once the model's
 # SCALE is set, "9mhz" for 9 MHz at code 127, or "4096" for exactly 4.00 MHz at
 # code 64. None keeps SCALE at 1.
-CASES = (
+Case = namedtuple("Case", "name corner temp vdd aim_khz placement case ref_khz", defaults=(1000,))
+CASES = tuple(Case(*row) for row in (
     ("typical", "typical", 27, 1.2, AIM_KHZ, None, "search"),
     ("slow", "slow", 27, 1.2, AIM_KHZ, None, "search"),
     ("fast", "fast", 27, 1.2, AIM_KHZ, None, "search"),
@@ -39,7 +40,9 @@ CASES = (
     ("reset_phases", "typical", 27, 1.2, AIM_KHZ, None, "reset_phases"),
     ("reset_stopping", "typical", 27, 1.2, AIM_KHZ, None, "reset_stopping"),
     ("load", "typical", 27, 1.2, AIM_KHZ, None, "load"),
-)
+    ("clk_ref_250khz", "typical", 27, 1.2, AIM_KHZ, None, "search", 250),
+    ("clk_ref_10mhz", "typical", 27, 1.2, AIM_KHZ, None, "search", 10000),
+))
 
 FREQUENCY_LINE = re.compile(r"^frequency (\d+) (\S+)$")
 RESULT_LINE = re.compile(r"^(pass|miss) (\S+) (\S+)(?: (.*))?$")
@@ -140,7 +143,7 @@ def run_tool(command, log):
     return result.stdout
 
 
-def build(out, name, corner, temp, vdd, aim_khz, scale):
+def build(out, name, corner, temp, vdd, aim_khz, scale, ref_khz=1000):
     image = out / f"{name}.vvp"
     command = [
         "iverilog", "-g2012", "-o", str(image),
@@ -149,6 +152,7 @@ def build(out, name, corner, temp, vdd, aim_khz, scale):
         f"-Ppocket_tick_trim_tb.AIM_KHZ={aim_khz}",
         f"-Ppocket_tick_trim_tb.TEMP={float(temp)!r}",
         f"-Ppocket_tick_trim_tb.VDD={float(vdd)!r}",
+        f"-Ppocket_tick_trim_tb.REF_KHZ={ref_khz}",
         TESTBENCH, *SOURCES,
     ]
     run_tool(command, out / f"{name}.build.log")
@@ -180,16 +184,17 @@ def main():
     # Run every case
     failures = []
     unknowns = 0
-    for name, corner, temp, vdd, aim_khz, placement, case in CASES:
-        if args.only and name not in args.only:
+    for item in CASES:
+        if args.only and item.name not in args.only:
             continue
-        scale = scale_for(frequencies, placement, aim_khz) if corner == "typical" else 1.0
-        image = build(out, name, corner, temp, vdd, aim_khz, scale)
-        checks, misses, case_unknowns = parse_run(simulate(out, name, image, case), case)
-        failures += [f"{name}: {miss}" for miss in misses]
+        scale = scale_for(frequencies, item.placement, item.aim_khz) if item.corner == "typical" else 1.0
+        image = build(out, item.name, item.corner, item.temp, item.vdd, item.aim_khz, scale, item.ref_khz)
+        checks, misses, case_unknowns = parse_run(simulate(out, item.name, image, item.case), item.case)
+        failures += [f"{item.name}: {miss}" for miss in misses]
         unknowns += case_unknowns
-        progress(f"{name}: {checks} checks, {len(misses)} misses, {case_unknowns} unknown output bits "
-                 f"({corner}, {temp} C, {vdd} V, aim {aim_khz} kHz, scale {scale:.6f})")
+        progress(f"{item.name}: {checks} checks, {len(misses)} misses, {case_unknowns} unknown output bits "
+                 f"({item.corner}, {item.temp} C, {item.vdd} V, aim {item.aim_khz} kHz, "
+                 f"clk_ref {item.ref_khz} kHz, scale {scale:.6f})")
 
     for miss in failures:
         print(f"miss {miss}")

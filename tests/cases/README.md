@@ -20,3 +20,30 @@ These records are in the format that ngspice `wrdata` writes with `wr_singlescal
 `own_rules_layouts.py` draws the layouts for `tests/test_own_rules.py` with `klayout.db`, on a 1 nm grid, each with one top cell named `core`. No GDS is kept in the repository. Run `python3 tests/cases/own_rules_layouts.py FOLDER` to write them all for viewing.
 
 Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Cont and Metal1 are present. The LU.b cases place a small N+ area and its ties at set distances (19, 20 and 21 um straight across, at 45 degrees and at 22.5 degrees), a 30 um N+ row with ties at one or both ends, an untied tap, a tap in NWell and N+ in NWell. The spacing cases of each rule set the space 10 nm under, at and over the limit, the width 10 nm over and at the limit, and the run 100 nm under and over the limit, with the wide line on either side, two wide lines, unequal gaps in both orders, a thin line between two wide ones, and a notch between two blocks of one line.
+
+## Logic bench outputs
+
+These are lines in the form that `benches/pocket_tick_trim_tb.sv` prints, read by `tests/test_logic_bench.py`. The three probe files are written by `write_case_files` in that test, from a frequency table that falls straight from 6.00 MHz at code 0 by 30 kHz a code. The run files are typed in.
+
+| File | Contents |
+|------|----------|
+| `logic_probe_linear.txt` | A probe run with a frequency at each of the 128 codes. |
+| `logic_probe_missing_code.txt` | The same run with code 77 left out. |
+| `logic_probe_infinite.txt` | The same run with an infinite frequency at code 90. |
+| `logic_run_clean.txt` | A search case with four passed checks and no unknown output bits. |
+| `logic_run_misses.txt` | A load case with two misses and two unknown output bits. |
+| `logic_run_truncated.txt` | The clean case cut off before its end line. |
+| `logic_run_miscounted.txt` | The clean case whose end line claims five checks. |
+| `logic_run_garbled.txt` | The clean case with a result line that names no case or check. |
+
+## Flow bench outputs
+
+| File | Contents |
+|------|----------|
+| `flow_route.log` | Three detailed-route passes that end with 14, 3 and 2 violations. |
+| `flow_route_no_count.log` | The same log without its violation counts. |
+| `flow_sta_hold_worse.txt` | OpenSTA's worst slacks with hold (0.463 ns) worse than setup (96.0869 ns). |
+| `flow_sta_setup_worse.txt` | Setup at -1.25 ns, worse than hold at 0.31 ns. |
+| `flow_sta_infinite.txt` | An infinite setup slack, as OpenSTA prints when no path is timed. |
+| `flow_sta_no_hold.txt` | A setup slack without a hold slack. |
+| `flow_sta_no_clocks.txt` | Slacks with no clock defined. |
