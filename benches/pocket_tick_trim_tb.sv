@@ -1,5 +1,6 @@
-`timescale 1ns/1ps
 // Trim search testbench
+
+`timescale 1ns/1ps
 
 `ifndef MODEL_PARAMS
 `define MODEL_PARAMS "model/params/typical.txt"
@@ -22,7 +23,7 @@ module pocket_tick_trim_tb;
   localparam int     SEARCH_CYCLES = 12 * WINDOW;
   localparam int     RUN_CYCLES    = 200 * WINDOW;
 
-  // Tester clock and controls
+  // Drive the tester clock and controls
   logic       clk_ref = 1'b0;
   logic       rst_n;
   logic       start = 1'b0;
@@ -38,7 +39,7 @@ module pocket_tick_trim_tb;
 
   always #(REF_HALF_NS) clk_ref = !clk_ref;
 
-  // Oscillator enable as the chip drives it
+  // Enable the oscillator as the chip does
   assign osc_en = !held_off && (en_osc || held_on);
 
   pocket_tick_model #(.PARAMS(`MODEL_PARAMS), .SCALE(SCALE)) oscillator (

@@ -694,3 +694,157 @@ with a drift of 4.74% from its trimmed frequency: mismatch does not trim out
 there, and it is the largest error of any run of this design. The row is met
 on every sample (limit 4%), and the 2% stretch target is missed on sample 5.
 The whole target took 50 minutes on two cores, on a loaded machine.
+
+Trim logic
+----------
+
+``logic/pocket_tick_trim.sv`` finds the trim code at test. It counts CLK over a
+window of 1024 clk_ref cycles (1.024 ms at the default 1.000 MHz), in which
+4.04 MHz gives 4137 counts and one count is 0.024%. The window, the target and
+the waits are set in clk_ref cycles from ``REF_KHZ``, so they keep their length
+in time at other tester clocks (the bench runs 250 kHz and 10 MHz as well). The default aim
+(``AIM_KHZ = 4040``) is the 1% offset that ``scripts/trim_search.py`` aims at,
+and ``AIM_KHZ = 4000`` gives a target of exactly 4096.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+clk_ref    in         tester clock, 1.000 MHz by default (``REF_KHZ``)
+rst_n      in         asynchronous reset, released through a synchroniser in
+                      each clock domain
+start      in         a rising edge starts a search, and is ignored while busy
+osc_clk    in         the oscillator's CLK
+load       in         takes ``code_in`` as the code while no search runs
+code_in    in         stored code for ``load``
+en_osc     out        oscillator enable, high from start until the last count
+                      is taken
+code       out        TRIM, the trial code during a search and the result after
+                      it; 64 after reset
+busy       out        high during a search
+done       out        high from the end of a search to the next start or reset
+error      out        set with done when a count passed 8191 or no count came
+                      back
+=========  =========  ==========================================================
+
+A start raises ``en_osc`` and waits 16 cycles, well past the 1 us wake-up. The
+search then sets the bits from the MSB down, starting from code 64, and keeps a
+bit when the count exceeds the target, because a higher code gives a lower
+frequency. That leaves the highest code still above the target. A final window
+counts code + 1 (none after code 127), and the nearer of the two is kept, with
+the lower code on a tie. If every bit was dropped, code 0 has not been counted,
+so it gets a window of its own first. Each window follows 4 cycles of settling
+on its new code, so a search takes at most nine windows and about 9.3 ms.
+``en_osc`` falls with ``done``, because the search owns the oscillator only
+while it counts, and the chip's own enable runs it at the trimmed code after
+that. The code is held until reset or the next start.
+
+Three things stop a search early or mark it:
+
+=================================  =================================================
+Event                              Result
+=================================  =================================================
+count passes 8191 in any window    the counter saturates, the search goes on, and
+                                   ``error`` is set with ``done``
+no count 16 cycles after a window  ``done`` and ``error``, ``en_osc`` low, code 64
+                                   (a stopped oscillator)
+start while busy                   ignored
+=================================  =================================================
+
+The window enable enters the oscillator domain through two flops, and the
+count returns by a toggle that crosses back through two flops. The count and its
+overflow flag are still from that toggle until the next window opens, so they
+are taken without synchronisers. The oscillator-domain flops are reset from
+rst_n at once and released through two osc_clk flops, because CLK runs on for
+up to half a period after ``en_osc`` falls. The tester domain has its own
+synchroniser too.
+
+Trim logic bench
+----------------
+
+``make logic`` (``scripts/logic_bench.py``, bench ``logic`` of
+``signoff/pocket_tick.toml``) builds ``benches/pocket_tick_trim_tb.sv`` with
+``iverilog -g2012`` once for each case and runs it with ``vvp``. The testbench
+drives the model from the logic's ``code`` and ``en_osc`` and computes its own
+reference from the model's ``frequency_hz`` at every code. A gated count of
+N periods can read floor(N) or ceil(N), so the reference takes every choice of
+the two in every window and accepts any code and error flag that one of them
+gives. The counts allow for the model's half-periods being delays at 1 ps.
+Each window is checked for its length (1024 cycles), a steady code, a trial
+code that the reference can reach in that window, and a count within one of
+the model's. The placed cases set the model's ``SCALE`` from a first run that
+prints the typical model's frequencies. Every case also counts unknown output
+bits while reset is asserted and after it is released, first with the
+oscillator stopped, and ``reset_unknowns`` is their sum. A case that misses
+stays in the run and is printed by name. A build error, a crash or a run past
+its cycle watchdog (12,000 clk_ref cycles a search, 200,000 a run) fails the
+bench.
+
+Trim logic flow
+---------------
+
+``make flow`` runs ``flow/run.sh``, which calls the stock OpenROAD flow's
+Makefile in ``$FLOW_HOME`` for ihp-sg13g2 with ``flow/config.mk`` and
+``flow/pocket_tick_trim.sdc`` and keeps every product under ``build/flow``,
+and then ``scripts/flow_bench.py`` (bench ``flow``), which reads the results.
+Synthesis reads the SystemVerilog through slang (``SYNTH_HDL_FRONTEND``). The
+flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a hold margin of 0.1 ns. The clock tree has clusters of 8 and a buffer
+distance of 100 um, the tracks lie on the cells' 0.48 um by 0.42 um grid on
+Metal1 to Metal5, and the global router's layer adjustment is 0.3.
+
+osc_clk is constrained at 10 MHz, above the 8 MHz that code 0 reaches at the
+fast corner, and clk_ref at 1 MHz. Every path between the two clocks is held to
+100 ns with no hold check, rst_n is a false path, and the synchronised resets
+are timed for recovery and removal in their own domains. The bench takes the
+last router pass's violation count from the route log, then times
+``6_final.odb`` with its extracted SPEF in OpenSTA, one corner at a time, with
+``set_timing_derate -early 0.95`` and ``-late 1.05``. The figure of each corner
+is the worse of its setup and hold slack, both of which include recovery and
+removal.
+
+===========================================  =========
+Figure (``flow`` at typical, run below)      Value
+===========================================  =========
+cells after synthesis (flops)                724 (93)
+cells after the flow, fill excluded          890
+die area                                     44,283 um2
+detailed-route violations                    0
+setup slack at slow                          95.879 ns
+hold slack at slow                           0.4598 ns
+setup slack at fast                          98.156 ns
+hold slack at fast                           0.0701 ns
+===========================================  =========
+
+The figures come from ``signoff sim signoff/pocket_tick.toml flow``, which took
+144 s on two threads (flow and both timing runs). An earlier run of the same
+flow on a busier machine took 257 s.
+
+The first flow run with a hold margin of 0.2 ns stopped in the clock-tree step
+with RSZ-0060 (maximum buffer count), after 154 hold buffers for 100 endpoints.
+The margin is 0.1 ns again, which leaves 0.070 ns at fast once the 5% derate
+is applied, because the derate moves the launch and capture clocks apart.
+
+Failures met in the logic bench
+-------------------------------
+
+Icarus cannot pass a string parameter of the testbench on to the model's
+``PARAMS`` (elaboration stops with "Unable to bind variable"), so the
+parameter file is given as the macro ``MODEL_PARAMS`` on the iverilog command
+line, and only the real-valued ``SCALE``, the temperature, the supply and the
+aim are overridden with ``-P``. A ``case`` statement on a string never matched
+in Icarus either, so the testbench picks its case with an ``if`` chain.
+
+The first reference added 0.5 ps to each half-period before a cast to an
+integer, which rounds already. Each period was then up to 1 ps long, and the
+exact-4096 case allowed 4095 as well as 4096. The extra rounding was removed,
+and that case now allows 4096 alone.
+
+A bench that judged only the final code passed a copy of the logic that keeps
+a bit at a count equal to the target (``>=`` in place of ``>``), because the
+exact-4096 case ends on code 64 either way. Each window's trial code is now
+checked against the codes that the reference reaches in that window, and that
+copy fails in seven checks. A copy whose counter wraps fails in 16 (the
+planted fault ``counter_wraps``), one that takes the farther code in the final
+choice in 23, one that counts no code 0 window in nine, and one that restarts
+on a start while busy in ten. These copies ran against a stand-in model with
+the model's interface.
