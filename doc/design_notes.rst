@@ -779,6 +779,46 @@ stays in the run and is printed by name. A build error, a crash or a run past
 its cycle watchdog (12,000 clk_ref cycles a search, 200,000 a run) fails the
 bench.
 
+The table below comes from ``make logic`` against the committed model and its
+parameter files (commit 47d2ed2). Every case passed:
+``failures = 0`` and ``reset_unknowns = 0`` over 20 cases and 808 checks, in
+45 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
+case names its corner's own temperature and supply. "Allowed" lists what the
+reference accepts.
+
+==================  =================================================  ============  ==========
+Case                Set-up                                             Result        Allowed
+==================  =================================================  ============  ==========
+typical             typical model                                      code 46       46
+slow                slow model                                         code 23       23
+fast                fast model                                         code 75       75
+slow_cold           slow model at -40 C, 1.08 V                        code 20       20
+fast_hot            fast model at 125 C, 1.32 V                        code 74       74
+fast_hot_code_0     fast model at 125 C, 1.32 V, aim 8000 kHz, so      code 0        0
+                    every bit drops; code 0 counts 8155
+near_code_0         aim between codes 0 and 1 (SCALE 1.576)            code 0        0
+above_code_0        aim above code 0                                   code 0        0
+near_code_127       aim between codes 126 and 127                      code 126      126
+below_code_127      aim below code 127, no final window                code 127      127
+between_codes       aim halfway between codes 50 and 51                code 50       50, 51
+exact_4096          ``AIM_KHZ = 4000``, 4.000 MHz at code 64           code 64       64
+overflow_9mhz       9 MHz at code 127, every count saturates           127, error    127
+held_off            oscillator never enabled                           done, error   time-out
+busy_start          four starts while busy                             code 46       46
+reset_phases        reset in a window, released at eight phases of a   all eight     46
+                    running CLK, then a new search                     found 46
+reset_stopping      reset in a CLK high phase, released while CLK is   code 46       46
+                    still high
+load                load when idle, while busy (ignored) and after     37, 46, 99    37, 46, 99
+                    a search, then reset
+clk_ref_250khz      typical model, 250 kHz tester clock                code 46       46
+clk_ref_10mhz       typical model, 10 MHz tester clock                 code 46       46
+==================  =================================================  ============  ==========
+
+In held_off, ``done`` and ``error`` rise 17 clk_ref cycles after the window
+closes (16 cycles of time-out and one to register them). In exact_4096 both
+windows at code 64 read exactly 4096, and the bit is dropped.
+
 Trim logic flow
 ---------------
 
