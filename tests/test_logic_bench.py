@@ -20,7 +20,10 @@ def linear_frequency(code):
 def write_case_files(directory):
     """Write the probe case files in tests/cases."""
     directory = Path(directory)
-    head = ["case probe target 4137 scale 1.000000 aim 4040 kHz temp 27.000000 vdd 1.200000"]
+    head = [
+        "# written by write_case_files in tests/test_logic_bench.py",
+        "case probe target 4137 window 1024 scale 1.000000 aim 4040 kHz clk_ref 1000 kHz temp 27.000000 vdd 1.200000",
+    ]
     tail = ["reset_unknowns probe 0", "end probe checks 0 misses 0"]
     rows = [f"frequency {code} {linear_frequency(code):.9e}" for code in range(128)]
 
