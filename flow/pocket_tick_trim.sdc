@@ -19,9 +19,10 @@ set_load 0.02 [all_outputs]
 set_false_path -from [get_ports rst_n]
 
 # Crossings
-# Every path between the clocks starts at a synchroniser input or at the count,
-# which is still for at least two clk_ref cycles before it is taken. Each is held
-# to one osc_clk period so that no bit arrives late, and has no hold check.
+# Every path between the clocks ends at a synchroniser's first flop or carries
+# the count, which is still for at least two clk_ref cycles before it is taken.
+# Each is held to one osc_clk period so that no count bit lags the others, and
+# none has a hold check.
 set_max_delay 100 -from [get_clocks osc_clk] -to [get_clocks clk_ref]
 set_max_delay 100 -from [get_clocks clk_ref] -to [get_clocks osc_clk]
 set_false_path -hold -from [get_clocks osc_clk] -to [get_clocks clk_ref]
