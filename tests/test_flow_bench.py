@@ -24,20 +24,20 @@ def test_router_log_without_count_fails():
 
 
 def test_worse_slack_is_taken_in_both_orders():
-    assert flow_bench.worst_slack(read_case("flow_sta_hold_worse.txt")) == (96.0869, 0.463, 0.463)
-    assert flow_bench.worst_slack(read_case("flow_sta_setup_worse.txt")) == (-1.25, 0.31, -1.25)
+    assert flow_bench.worst_slack(read_case("flow_sta_hold_worse.log")) == (96.0869, 0.463, 0.463)
+    assert flow_bench.worst_slack(read_case("flow_sta_setup_worse.log")) == (-1.25, 0.31, -1.25)
 
 
 def test_untimed_design_fails():
     with pytest.raises(BenchError, match="no path was timed"):
-        flow_bench.worst_slack(read_case("flow_sta_infinite.txt"))
+        flow_bench.worst_slack(read_case("flow_sta_infinite.log"))
 
 
 def test_missing_hold_slack_fails():
     with pytest.raises(BenchError, match="no worst min slack"):
-        flow_bench.worst_slack(read_case("flow_sta_no_hold.txt"))
+        flow_bench.worst_slack(read_case("flow_sta_no_hold.log"))
 
 
 def test_missing_clocks_fail():
     with pytest.raises(BenchError, match="0 clocks"):
-        flow_bench.worst_slack(read_case("flow_sta_no_clocks.txt"))
+        flow_bench.worst_slack(read_case("flow_sta_no_clocks.log"))

@@ -28,11 +28,11 @@ def write_case_files(directory):
     rows = [f"frequency {code} {linear_frequency(code):.9e}" for code in range(128)]
 
     # Write the full table, one with code 77 left out and one with an infinite value
-    (directory / "logic_probe_linear.txt").write_text("\n".join(head + rows + tail) + "\n")
+    (directory / "logic_probe_linear.log").write_text("\n".join(head + rows + tail) + "\n")
     short = rows[:77] + rows[78:]
-    (directory / "logic_probe_missing_code.txt").write_text("\n".join(head + short + tail) + "\n")
+    (directory / "logic_probe_missing_code.log").write_text("\n".join(head + short + tail) + "\n")
     infinite = rows[:90] + ["frequency 90 inf"] + rows[91:]
-    (directory / "logic_probe_infinite.txt").write_text("\n".join(head + infinite + tail) + "\n")
+    (directory / "logic_probe_infinite.log").write_text("\n".join(head + infinite + tail) + "\n")
 
 
 def read_case(name):
@@ -49,7 +49,7 @@ def test_case_files_are_current(tmp_path):
 
 
 def test_probe_gives_every_code():
-    frequencies = logic_bench.parse_frequencies(read_case("logic_probe_linear.txt"))
+    frequencies = logic_bench.parse_frequencies(read_case("logic_probe_linear.log"))
     assert len(frequencies) == 128
     assert frequencies[0] == pytest.approx(6.0e6, rel=1e-9)
     assert frequencies[127] == pytest.approx(2.19e6, rel=1e-9)
@@ -57,12 +57,12 @@ def test_probe_gives_every_code():
 
 def test_probe_missing_code_fails():
     with pytest.raises(BenchError, match="127 codes|1 codes"):
-        logic_bench.parse_frequencies(read_case("logic_probe_missing_code.txt"))
+        logic_bench.parse_frequencies(read_case("logic_probe_missing_code.log"))
 
 
 def test_probe_infinite_frequency_fails():
     with pytest.raises(BenchError, match="code 90"):
-        logic_bench.parse_frequencies(read_case("logic_probe_infinite.txt"))
+        logic_bench.parse_frequencies(read_case("logic_probe_infinite.log"))
 
 
 def test_probe_garbled_line_fails():
@@ -91,30 +91,30 @@ def test_scale_puts_the_aim_at_the_placement():
 
 
 def test_clean_run_counts_checks():
-    assert logic_bench.parse_run(read_case("logic_run_clean.txt"), "search") == (4, [], 0)
+    assert logic_bench.parse_run(read_case("logic_run_clean.log"), "search") == (4, [], 0)
 
 
 def test_misses_are_listed_by_name():
-    checks, misses, unknowns = logic_bench.parse_run(read_case("logic_run_misses.txt"), "load")
+    checks, misses, unknowns = logic_bench.parse_run(read_case("logic_run_misses.log"), "load")
     assert (checks, unknowns) == (3, 2)
     assert misses == ["load reset_values en_osc 0 code 64 busy 0 done 0 error x", "load code_held code 5 after 49"]
 
 
 def test_truncated_run_fails():
     with pytest.raises(BenchError, match="did not reach its end"):
-        logic_bench.parse_run(read_case("logic_run_truncated.txt"), "search")
+        logic_bench.parse_run(read_case("logic_run_truncated.log"), "search")
 
 
 def test_miscounted_run_fails():
     with pytest.raises(BenchError, match="printed 4 checks"):
-        logic_bench.parse_run(read_case("logic_run_miscounted.txt"), "search")
+        logic_bench.parse_run(read_case("logic_run_miscounted.log"), "search")
 
 
 def test_garbled_result_fails():
     with pytest.raises(BenchError, match="garbled"):
-        logic_bench.parse_run(read_case("logic_run_garbled.txt"), "search")
+        logic_bench.parse_run(read_case("logic_run_garbled.log"), "search")
 
 
 def test_other_case_fails():
     with pytest.raises(BenchError, match="garbled"):
-        logic_bench.parse_run(read_case("logic_run_clean.txt"), "load")
+        logic_bench.parse_run(read_case("logic_run_clean.log"), "load")

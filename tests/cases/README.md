@@ -27,14 +27,14 @@ These are lines in the form that `benches/pocket_tick_trim_tb.sv` prints, read b
 
 | File | Contents |
 |------|----------|
-| `logic_probe_linear.txt` | A probe run with a frequency at each of the 128 codes. |
-| `logic_probe_missing_code.txt` | The same run with code 77 left out. |
-| `logic_probe_infinite.txt` | The same run with an infinite frequency at code 90. |
-| `logic_run_clean.txt` | A search case with four passed checks and no unknown output bits. |
-| `logic_run_misses.txt` | A load case with two misses and two unknown output bits. |
-| `logic_run_truncated.txt` | The clean case cut off before its end line. |
-| `logic_run_miscounted.txt` | The clean case whose end line claims five checks. |
-| `logic_run_garbled.txt` | The clean case with a result line that names no case or check. |
+| `logic_probe_linear.log` | A probe run with a frequency at each of the 128 codes. |
+| `logic_probe_missing_code.log` | The same run with code 77 left out. |
+| `logic_probe_infinite.log` | The same run with an infinite frequency at code 90. |
+| `logic_run_clean.log` | A search case with four passed checks and no unknown output bits. |
+| `logic_run_misses.log` | A load case with two misses and two unknown output bits. |
+| `logic_run_truncated.log` | The clean case cut off before its end line. |
+| `logic_run_miscounted.log` | The clean case whose end line claims five checks. |
+| `logic_run_garbled.log` | The clean case with a result line that names no case or check. |
 
 ## Flow bench outputs
 
@@ -42,8 +42,8 @@ These are lines in the form that `benches/pocket_tick_trim_tb.sv` prints, read b
 |------|----------|
 | `flow_route.log` | Three detailed-route passes that end with 14, 3 and 2 violations. |
 | `flow_route_no_count.log` | The same log without its violation counts. |
-| `flow_sta_hold_worse.txt` | OpenSTA's worst slacks with hold (0.463 ns) worse than setup (96.0869 ns). |
-| `flow_sta_setup_worse.txt` | Setup at -1.25 ns, worse than hold at 0.31 ns. |
-| `flow_sta_infinite.txt` | An infinite setup slack, as OpenSTA prints when no path is timed. |
-| `flow_sta_no_hold.txt` | A setup slack without a hold slack. |
-| `flow_sta_no_clocks.txt` | Slacks with no clock defined. |
+| `flow_sta_hold_worse.log` | OpenSTA's worst slacks with hold (0.463 ns) worse than setup (96.0869 ns). |
+| `flow_sta_setup_worse.log` | Setup at -1.25 ns, worse than hold at 0.31 ns. |
+| `flow_sta_infinite.log` | An infinite setup slack, as OpenSTA prints when no path is timed. |
+| `flow_sta_no_hold.log` | A setup slack without a hold slack. |
+| `flow_sta_no_clocks.log` | Slacks with no clock defined. |
