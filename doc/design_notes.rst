@@ -855,9 +855,9 @@ setup slack at fast                          98.156 ns
 hold slack at fast                           0.0701 ns
 ===========================================  =========
 
-The figures come from ``signoff sim signoff/pocket_tick.toml flow``, which took
-144 s on two threads (flow and both timing runs). An earlier run of the same
-flow on a busier machine took 257 s.
+The figures come from ``signoff sim signoff/pocket_tick.toml flow``, which gave
+them twice, in 144 s and 197 s on two threads (flow and both timing runs). The
+first run of the flow alone, on a busier machine, took 257 s.
 
 The first flow run with a hold margin of 0.2 ns stopped in the clock-tree step
 with RSZ-0060 (maximum buffer count), after 154 hold buffers for 100 endpoints.
