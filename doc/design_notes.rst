@@ -763,3 +763,197 @@ ramp starts. ``ramp_start_a`` reads 8.0, 1.04 and 52.8 mV at typical, slow and
 fast under it (``signoff run signoff/pocket_tick.toml --only faults``). The
 model bench at typical under the same patch fits a = 5.025 pF and b =
 -169.47 ns, trims to code 59, and reads an error of 4.19%.
+
+Trim logic
+----------
+
+``logic/pocket_tick_trim.sv`` finds the trim code at test. It counts CLK over a
+window of 1024 clk_ref cycles (1.024 ms at the default 1.000 MHz), in which
+4.04 MHz gives 4137 counts and one count is 0.024%. The window, the target and
+the waits are set in clk_ref cycles from ``REF_KHZ``, so they keep their length
+in time at other tester clocks (the bench runs 250 kHz and 10 MHz as well). The default aim
+(``AIM_KHZ = 4040``) is the 1% offset that ``scripts/trim_search.py`` aims at,
+and ``AIM_KHZ = 4000`` gives a target of exactly 4096.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+clk_ref    in         tester clock, 1.000 MHz by default (``REF_KHZ``)
+rst_n      in         asynchronous reset, released through a synchroniser in
+                      each clock domain
+start      in         a rising edge starts a search, and is ignored while busy
+osc_clk    in         the oscillator's CLK
+load       in         takes ``code_in`` as the code while no search runs
+code_in    in         stored code for ``load``
+en_osc     out        oscillator enable, high from start until the last count
+                      is taken
+code       out        TRIM, the trial code during a search and the result after
+                      it; 64 after reset
+busy       out        high during a search
+done       out        high from the end of a search to the next start or reset
+error      out        set with done when a count passed 8191 or no count came
+                      back
+=========  =========  ==========================================================
+
+A start raises ``en_osc`` and waits 16 cycles, well past the 1 us wake-up. The
+search then sets the bits from the MSB down, starting from code 64, and keeps a
+bit when the count exceeds the target, because a higher code gives a lower
+frequency. That leaves the highest code still above the target. A final window
+counts code + 1 (none after code 127), and the nearer of the two is kept, with
+the lower code on a tie. If every bit was dropped, code 0 has not been counted,
+so it gets a window of its own first. Each window follows 4 cycles of settling
+on its new code, so a search takes at most nine windows and about 9.3 ms.
+``en_osc`` falls with ``done``, because the search owns the oscillator only
+while it counts, and the chip's own enable runs it at the trimmed code after
+that. The code is held until reset or the next start.
+
+Three things stop a search early or mark it:
+
+=================================  =================================================
+Event                              Result
+=================================  =================================================
+count passes 8191 in any window    the counter saturates, the search goes on, and
+                                   ``error`` is set with ``done``
+no count 16 cycles after a window  ``done`` and ``error``, ``en_osc`` low, code 64
+                                   (a stopped oscillator)
+start while busy                   ignored
+=================================  =================================================
+
+The window enable enters the oscillator domain through two flops, and the
+count returns by a toggle that crosses back through two flops. The count and its
+overflow flag are still from that toggle until the next window opens, so they
+are taken without synchronisers. The oscillator-domain flops are reset from
+rst_n at once and released through two osc_clk flops, because CLK runs on for
+up to half a period after ``en_osc`` falls. The tester domain has its own
+synchroniser too.
+
+Trim logic bench
+----------------
+
+``make logic`` (``scripts/logic_bench.py``, bench ``logic`` of
+``signoff/pocket_tick.toml``) builds ``benches/pocket_tick_trim_tb.sv`` with
+``iverilog -g2012`` once for each case and runs it with ``vvp``. The testbench
+drives the model from the logic's ``code`` and ``en_osc`` and computes its own
+reference from the model's ``frequency_hz`` at every code. A gated count of
+N periods can read floor(N) or ceil(N), so the reference takes every choice of
+the two in every window and accepts any code and error flag that one of them
+gives. The counts allow for the model's half-periods being delays at 1 ps.
+Each window is checked for its length (1024 cycles), a steady code, a trial
+code that the reference can reach in that window, and a count within one of
+the model's. The placed cases set the model's ``SCALE`` from a first run that
+prints the typical model's frequencies. Every case also counts unknown output
+bits while reset is asserted and after it is released, first with the
+oscillator stopped, and ``reset_unknowns`` is their sum. A case that misses
+stays in the run and is printed by name. A build error, a crash or a run past
+its cycle watchdog (12,000 clk_ref cycles a search, 200,000 a run) fails the
+bench.
+
+The table below comes from ``make logic`` against the committed model and its
+parameter files (commit 47d2ed2). Every case passed:
+``failures = 0`` and ``reset_unknowns = 0`` over 20 cases and 808 checks, in
+45 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
+case names its corner's own temperature and supply. "Allowed" lists what the
+reference accepts.
+
+==================  =================================================  ============  ==========
+Case                Set-up                                             Result        Allowed
+==================  =================================================  ============  ==========
+typical             typical model                                      code 46       46
+slow                slow model                                         code 23       23
+fast                fast model                                         code 75       75
+slow_cold           slow model at -40 C, 1.08 V                        code 20       20
+fast_hot            fast model at 125 C, 1.32 V                        code 74       74
+fast_hot_code_0     fast model at 125 C, 1.32 V, aim 8000 kHz, so      code 0        0
+                    every bit drops; code 0 counts 8155
+near_code_0         aim between codes 0 and 1 (SCALE 1.576)            code 0        0
+above_code_0        aim above code 0                                   code 0        0
+near_code_127       aim between codes 126 and 127                      code 126      126
+below_code_127      aim below code 127, no final window                code 127      127
+between_codes       aim halfway between codes 50 and 51                code 50       50, 51
+exact_4096          ``AIM_KHZ = 4000``, 4.000 MHz at code 64           code 64       64
+overflow_9mhz       9 MHz at code 127, every count saturates           127, error    127
+held_off            oscillator never enabled                           done, error   time-out
+busy_start          four starts while busy                             code 46       46
+reset_phases        reset in a window, released at eight phases of a   all eight     46
+                    running CLK, then a new search                     found 46
+reset_stopping      reset in a CLK high phase, released while CLK is   code 46       46
+                    still high
+load                load when idle, while busy (ignored) and after     37, 46, 99    37, 46, 99
+                    a search, then reset
+clk_ref_250khz      typical model, 250 kHz tester clock                code 46       46
+clk_ref_10mhz       typical model, 10 MHz tester clock                 code 46       46
+==================  =================================================  ============  ==========
+
+In held_off, ``done`` and ``error`` rise 17 clk_ref cycles after the window
+closes (16 cycles of time-out and one to register them). In exact_4096 both
+windows at code 64 read exactly 4096, and the bit is dropped.
+
+Trim logic flow
+---------------
+
+``make flow`` runs ``flow/run.sh``, which calls the stock OpenROAD flow's
+Makefile in ``$FLOW_HOME`` for ihp-sg13g2 with ``flow/config.mk`` and
+``flow/pocket_tick_trim.sdc`` and keeps every product under ``build/flow``,
+and then ``scripts/flow_bench.py`` (bench ``flow``), which reads the results.
+Synthesis reads the SystemVerilog through slang (``SYNTH_HDL_FRONTEND``). The
+flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+with a hold margin of 0.1 ns. The clock tree has clusters of 8 and a buffer
+distance of 100 um, the tracks lie on the cells' 0.48 um by 0.42 um grid on
+Metal1 to Metal5, and the global router's layer adjustment is 0.3.
+
+osc_clk is constrained at 10 MHz, above the 8 MHz that code 0 reaches at the
+fast corner, and clk_ref at 1 MHz. Every path between the two clocks is held to
+100 ns with no hold check, rst_n is a false path, and the synchronised resets
+are timed for recovery and removal in their own domains. The bench takes the
+last router pass's violation count from the route log, then times
+``6_final.odb`` with its extracted SPEF in OpenSTA, one corner at a time, with
+``set_timing_derate -early 0.95`` and ``-late 1.05``. The figure of each corner
+is the worse of its setup and hold slack, both of which include recovery and
+removal.
+
+===========================================  =========
+Figure (``flow`` at typical, run below)      Value
+===========================================  =========
+cells after synthesis (flops)                724 (93)
+cells after the flow, fill excluded          890
+die area                                     44,283 um2
+detailed-route violations                    0
+setup slack at slow                          95.879 ns
+hold slack at slow                           0.4598 ns
+setup slack at fast                          98.156 ns
+hold slack at fast                           0.0701 ns
+===========================================  =========
+
+The figures come from ``signoff sim signoff/pocket_tick.toml flow``, which gave
+them twice, in 144 s and 197 s on two threads (flow and both timing runs). The
+first run of the flow alone, on a busier machine, took 257 s.
+
+The first flow run with a hold margin of 0.2 ns stopped in the clock-tree step
+with RSZ-0060 (maximum buffer count), after 154 hold buffers for 100 endpoints.
+The margin is 0.1 ns again, which leaves 0.070 ns at fast once the 5% derate
+is applied, because the derate moves the launch and capture clocks apart.
+
+Failures met in the logic bench
+-------------------------------
+
+Icarus cannot pass a string parameter of the testbench on to the model's
+``PARAMS`` (elaboration stops with "Unable to bind variable"), so the
+parameter file is given as the macro ``MODEL_PARAMS`` on the iverilog command
+line, and only the real-valued ``SCALE``, the temperature, the supply and the
+aim are overridden with ``-P``. A ``case`` statement on a string never matched
+in Icarus either, so the testbench picks its case with an ``if`` chain.
+
+The first reference added 0.5 ps to each half-period before a cast to an
+integer, which rounds already. Each period was then up to 1 ps long, and the
+exact-4096 case allowed 4095 as well as 4096. The extra rounding was removed,
+and that case now allows 4096 alone.
+
+A bench that judged only the final code passed a copy of the logic that keeps
+a bit at a count equal to the target (``>=`` in place of ``>``), because the
+exact-4096 case ends on code 64 either way. Each window's trial code is now
+checked against the codes that the reference reaches in that window, and that
+copy fails in seven checks. A copy whose counter wraps fails in 16 (the
+planted fault ``counter_wraps``), one that takes the farther code in the final
+choice in 23, one that counts no code 0 window in nine, and one that restarts
+on a start while busy in ten. These copies ran against a stand-in model with
+the model's interface.

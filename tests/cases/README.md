@@ -30,3 +30,30 @@ Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Co
 `model_known.params` is a parameter file of the real-number model with a known answer, written by `write_case_files` in `tests/test_model_icarus.py`. Its a is 4 pF at every point, its b is -90, -100 and -120 ns at -40, 27 and 125 C at 1.2 V and -95 and -110 ns at 1.08 and 1.32 V at 27 C, its ready delay is 210, 200, 180, 195 and 205 ns at the same points, and R_s is 49, 50 and 52 kOhm plus a quarter of a kOhm per code at -40, 27 and 125 C. At code 10, 27 C and 1.2 V the half-period is then exactly 110 ns and the first rising edge comes 310 ns after EN. `model_garbled.params` has a word in place of a number on line 74, and `model_incomplete.params` lacks code 127.
 
 `model_enable_tb.sv` runs the model on `model_known.params` and prints every clock edge: EN falls once in a high phase and once in a low phase, and the trim code changes in a high phase. It also prints `frequency_hz` with SCALE at 1 and at 2.
+
+## Logic bench outputs
+
+These are lines in the form that `benches/pocket_tick_trim_tb.sv` prints, read by `tests/test_logic_bench.py`. The three probe files are written by `write_case_files` in that test, from a frequency table that falls straight from 6.00 MHz at code 0 by 30 kHz a code. The run files are typed in.
+
+| File | Contents |
+|------|----------|
+| `logic_probe_linear.log` | A probe run with a frequency at each of the 128 codes. |
+| `logic_probe_missing_code.log` | The same run with code 77 left out. |
+| `logic_probe_infinite.log` | The same run with an infinite frequency at code 90. |
+| `logic_run_clean.log` | A search case with four passed checks and no unknown output bits. |
+| `logic_run_misses.log` | A load case with two misses and two unknown output bits. |
+| `logic_run_truncated.log` | The clean case cut off before its end line. |
+| `logic_run_miscounted.log` | The clean case whose end line claims five checks. |
+| `logic_run_garbled.log` | The clean case with a result line that names no case or check. |
+
+## Flow bench outputs
+
+| File | Contents |
+|------|----------|
+| `flow_route.log` | Three detailed-route passes that end with 14, 3 and 2 violations. |
+| `flow_route_no_count.log` | The same log without its violation counts. |
+| `flow_sta_hold_worse.log` | OpenSTA's worst slacks with hold (0.463 ns) worse than setup (96.0869 ns). |
+| `flow_sta_setup_worse.log` | Setup at -1.25 ns, worse than hold at 0.31 ns. |
+| `flow_sta_infinite.log` | An infinite setup slack, as OpenSTA prints when no path is timed. |
+| `flow_sta_no_hold.log` | A setup slack without a hold slack. |
+| `flow_sta_no_clocks.log` | Slacks with no clock defined. |
