@@ -113,7 +113,57 @@ To trim a part:
 5. Store ``code`` in the chip's non-volatile memory. At every power-up, present
    it on ``code_in`` and pulse ``load``.
 
-.. include:: datasheet/logic.rst
+The trim logic's pins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk_ref
+     - input
+     - tester clock, 1.000 MHz by default (parameter ``REF_KHZ``)
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through a two-flop synchroniser in each clock domain
+   * - start
+     - input
+     - a rising edge starts a search; ignored while ``busy``
+   * - osc_clk
+     - input
+     - the oscillator's CLK
+   * - load
+     - input
+     - takes ``code_in`` as the code while no search runs; a start wins in the same cycle
+   * - code_in[6:0]
+     - input
+     - stored code for ``load``
+   * - en_osc
+     - output
+     - to EN: high from start until the last count is taken
+   * - code[6:0]
+     - output
+     - to TRIM: the trial code during a search and the result after it; 64 after reset and after a time-out
+   * - busy
+     - output
+     - high during a search
+   * - done
+     - output
+     - high from the end of a search to the next start or reset
+   * - error
+     - output
+     - set with ``done`` when a count passed 8191 or no count came back within 16 us of a window
+
+``en_osc`` falls with ``done``, so after the search your chip's own enable must
+drive EN. The parameters ``REF_KHZ`` and ``AIM_KHZ`` (default 4040) set the
+tester clock and the aim. The window, the target and the waits keep their
+length in time at another tester clock, so one count stays 0.024% of the aim.
+The testbench runs the search at 250 kHz, 1 MHz and 10 MHz.
+The logic is synthesisable and goes through the kit's stock OpenROAD flow with
+both clocks timed (rows ``flow_violations``, ``flow_slack_slow`` and
+``flow_slack_fast`` below).
 
 Frequency
 ---------
