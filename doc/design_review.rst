@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work started, and a second review of the
 plan added three cases (S1 to S3). The first build was then reviewed twice (D1
-to D8, E1 to E6), and the plan for the next work once more (G1 to G4). Each
+to D8, E1 to E6), and the plan for the next work once more (G1 to G5). Each
 finding below names the run or test that closes it. Runs are named as
 ``bench@corner`` of ``signoff/pocket_tick.toml``. R1 to S3 were simulated on the
 schematic. From D1 on, every run of ``signoff/pocket_tick.toml`` simulates the
@@ -42,13 +42,13 @@ schematic.
    * - R5
      - A model built from netlist values misses the ramp node's parasitics.
      - medium
-     - The model is to fit t_half = a R_s + b from core runs.
-     - Open: the model is not built yet (``signoff/pending``).
+     - The model fits t_half = a R_s + b from whole-circuit runs at codes 16 and 110, driven by the real ladder currents with the core extracted, and R_s from the ladder as Vref / I_ref at every code.
+     - ``model`` at every corner (``model_agreement``), with a = 4.25 pF at typical against the 4 pF drawn. Closed.
    * - R6
      - Trim logic edge cases (2^12 count, code 127, stopped oscillator, reset, start while busy).
      - medium
-     - As planned for the logic.
-     - Open: the trim logic is not built yet (``signoff/pending``).
+     - A 13-bit saturating counter with an overflow that sets ``error``, no final window above 127, a 16-cycle time-out with ``done`` and ``error``, a start while busy ignored, and code 0 counted when every bit is dropped.
+     - ``logic`` (``logic_bench``, ``logic_reset``): cases at the three corners' model parameters, an exact count of 4096, the oscillator held off, 9 MHz and every bit dropped; fault ``counter_wraps`` fails ``logic_bench``. Closed.
    * - R7
      - Vref noise alone takes the jitter budget.
      - low
@@ -77,8 +77,8 @@ schematic.
    * - S3
      - The model's temperature and supply terms have no data behind them and are never compared with transistors.
      - medium
-     - The model must take R_s(T) and b(T, VDD) from block runs at both temperature and supply ends, and its error figure must include the trim bench's nine points.
-     - Open: the model is not built yet; the rule stands in its pending row.
+     - The model takes R_s(code, T) at -40, 27 and 125 C and a, b and its ready delay at 27 C and 1.2 V and at both temperature and supply ends, and its error figure includes the nine points of the trimmed code.
+     - ``model`` at every corner: the worst point is 125 C and 1.08 V at each, a crossing that no fit point holds. Closed.
    * - D1
      - Trimmed error is mostly temperature, and it falls off hot (-1.89% at 125 C, typical).
      - high
@@ -169,3 +169,8 @@ schematic.
      - high
      - Trim points in parallel, the ss/bcs crossing inside the slow trim run, duty samples of 2 us, the two configurations side by side.
      - ``make check`` took 1022 s in ``.ci/run`` on a clean clone (design notes, Simulation cost). Closed.
+   * - G5
+     - The model stops at once and the oscillator-domain reset is released asynchronously, while CLK can run for up to 240 ns after EN falls.
+     - medium
+     - The model lets EN falling take effect at the end of a high phase; the logic resets its oscillator-domain flops from rst_n at once and releases them through two osc_clk flops; the SDC times recovery and removal.
+     - ``tests/test_model_icarus.py`` (EN falling in a high and in a low phase); ``logic`` releases rst_n at several phases of a running clock (case ``reset_phases``); ``flow`` times both clocks at slow and fast. Closed.
