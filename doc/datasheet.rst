@@ -182,8 +182,8 @@ duty rows are judged).
 .. image:: datasheet/frequency_code.png
    :alt: frequency against trim code at three corners
 
-The curves are the model's frequency at every code, with parameters fitted on
-block simulations of the same corner. The points are the whole circuit on
+The curves are the model's frequency at every code, with parameters fitted at
+the same corner. The points are the whole circuit on
 transistors with the core extracted in the same model bench run.
 
 Trimmed error
@@ -240,9 +240,11 @@ oscillator for your chip-level simulations. It has the pins ``en``,
 ``trim[6:0]`` and ``clk``, and it takes the supply and temperature as real
 inputs ``vdd`` (V) and ``temp`` (C). Each half-period is a R_s(code, T) + b(T,
 VDD), and the first CLK edge comes t_wake after ``en`` rises. Its parameters
-for each corner are in ``model/params/``. They were fitted on block simulations
-of the same corner, with the core extracted, by the model bench (``make
-model-check``), which compares the model with the whole circuit on transistors
+for each corner are in ``model/params/``. The model bench (``make
+model-check``) fits them at the same corner: R_s from the ladder's operating
+point at every code and three temperatures, and a, b and the first-edge delay
+from whole-circuit transients at two codes, with the core extracted, at 27 C
+and 1.2 V and at both temperature and supply ends. It then compares the model with the whole circuit on transistors
 at codes 0, 64 and 127 and at the nine trim points.
 
 .. include:: datasheet/model.rst
