@@ -19,15 +19,17 @@ module pocket_tick_model #(
   localparam int SLOPE = 0;
   localparam int OFFSET = 1;
   localparam int READY = 2;
+  localparam int RAMP = 3;
 
   // Fitted parameters
-  // Each of a, b and the ready delay is known at five points: -40, 27 and 125 C at
-  // 1.2 V, then 1.08 and 1.32 V at 27 C. Between them it is taken as quadratic in
-  // temperature at 1.2 V plus a quadratic supply term at 27 C, with no cross term.
-  // R_s is quadratic in temperature through its three ladder runs at every code.
+  // Each of a, b, the ready delay and ramp_k is known at five points: -40, 27 and
+  // 125 C at 1.2 V, then 1.08 and 1.32 V at 27 C. Between them it is taken as
+  // quadratic in temperature at 1.2 V plus a quadratic supply term at 27 C, with no
+  // cross term. R_s is quadratic in temperature through its three ladder runs at
+  // every code.
   real temp_points [0:2];
   real vdd_points [0:2];
-  real fitted [0:2][0:POINTS-1];
+  real fitted [0:3][0:POINTS-1];
   real rs_kohm_cold [0:CODES-1];
   real rs_kohm_room [0:CODES-1];
   real rs_kohm_hot [0:CODES-1];
@@ -38,7 +40,7 @@ module pocket_tick_model #(
     int    file, count, code, codes_read;
     string line, key, extra;
     real   value [0:POINTS-1];
-    bit    seen_temp, seen_vdd, seen_a, seen_b, seen_ready;
+    bit    seen_temp, seen_vdd, seen_a, seen_b, seen_ready, seen_ramp;
     bit    seen_code [0:CODES-1];
 
     if (loaded)
@@ -48,13 +50,19 @@ module pocket_tick_model #(
       $fatal(1, "pocket_tick_model: cannot open parameter file %s", PARAMS);
     for (int index = 0; index < CODES; index++)
       seen_code[index] = 1'b0;
-    {seen_temp, seen_vdd, seen_a, seen_b, seen_ready} = '0;
+    {seen_temp, seen_vdd, seen_a, seen_b, seen_ready, seen_ramp} = '0;
     codes_read = 0;
 
     while ($fgets(line, file)) begin
       key = "";
       if ($sscanf(line, "%s", key) < 1 || key.substr(0, 0) == "#")
         continue;
+
+      // Stop on a repeated key, which would otherwise override the first silently
+      if ((key == "temp_c" && seen_temp) || (key == "vdd_v" && seen_vdd)
+          || (key == "a_pf" && seen_a) || (key == "b_ns" && seen_b)
+          || (key == "ready_ns" && seen_ready) || (key == "ramp_k" && seen_ramp))
+        $fatal(1, "pocket_tick_model: %s: key '%s' given twice", PARAMS, key);
 
       if (key == "temp_c" || key == "vdd_v") begin
         count = $sscanf(line, "%s %f %f %f %s", key, value[0], value[1], value[2], extra);
@@ -67,16 +75,18 @@ module pocket_tick_model #(
         else seen_vdd = 1'b1;
       end
 
-      else if (key == "a_pf" || key == "b_ns" || key == "ready_ns") begin
+      else if (key == "a_pf" || key == "b_ns" || key == "ready_ns" || key == "ramp_k") begin
         count = $sscanf(line, "%s %f %f %f %f %f %s", key, value[0], value[1], value[2],
                         value[3], value[4], extra);
         if (count != POINTS + 1)
           $fatal(1, "pocket_tick_model: %s: bad line '%s'", PARAMS, line);
         for (int index = 0; index < POINTS; index++)
-          fitted[key == "a_pf" ? SLOPE : key == "b_ns" ? OFFSET : READY][index] = value[index];
+          fitted[key == "a_pf" ? SLOPE : key == "b_ns" ? OFFSET : key == "ready_ns" ? READY
+                 : RAMP][index] = value[index];
         if (key == "a_pf") seen_a = 1'b1;
         else if (key == "b_ns") seen_b = 1'b1;
-        else seen_ready = 1'b1;
+        else if (key == "ready_ns") seen_ready = 1'b1;
+        else seen_ramp = 1'b1;
       end
 
       else if (key == "rs_kohm") begin
@@ -97,7 +107,8 @@ module pocket_tick_model #(
     end
     $fclose(file);
 
-    if (!(seen_temp && seen_vdd && seen_a && seen_b && seen_ready) || codes_read != CODES)
+    if (!(seen_temp && seen_vdd && seen_a && seen_b && seen_ready && seen_ramp)
+        || codes_read != CODES)
       $fatal(1, "pocket_tick_model: %s is incomplete (%0d of %0d codes)", PARAMS,
              codes_read, CODES);
     loaded = 1'b1;
@@ -159,12 +170,23 @@ module pocket_tick_model #(
     return half_ns(int'(trim), temp, vdd);
   endfunction
 
+  function automatic real first_ramp_ns();
+    real ramp_k;
+    load_parameters();
+    ramp_k = surface(RAMP, temp, vdd);
+    if (!(ramp_k > 0.0))
+      $fatal(1, "pocket_tick_model: first ramp of %g half-periods at %g C, %g V", ramp_k, temp,
+             vdd);
+    return ramp_k * half_now();
+  endfunction
+
   initial load_parameters();
 
   // Oscillator
-  // The first rising edge comes t_wake = ready delay + one half-period after en rises,
-  // because the latch is released into a ramp. EN falling in a low phase stops the
-  // clock at once and in a high phase at the end of that phase, as ENI does.
+  // The first rising edge comes t_wake = ready delay + ramp_k half-periods after en
+  // rises, because the latch is released into a ramp. The circuit's first ramp is not
+  // a whole settled half-period, so ramp_k is fitted. EN falling in a low phase stops
+  // the clock at once and in a high phase at the end of that phase, as ENI does.
   initial clk = 1'b0;
 
   always begin
@@ -179,7 +201,7 @@ module pocket_tick_model #(
     disable wake_up;
     if (en === 1'b1) begin
       fork : first_ramp
-        #(half_now());
+        #(first_ramp_ns());
         @(negedge en);
       join_any
       disable first_ramp;

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "pocket_tick_model.sv"
 POINTS_BENCH = ROOT / "model" / "model_points_tb.sv"
 PARAMETER_FILE = "params.txt"
+COMMITTED = ROOT / "model" / "params"
 CORNERS = ("typical", "slow", "fast")
 
 CODES = 2**trim.BITS
@@ -37,9 +38,12 @@ FIT_POINTS = [(temp, trim.SEARCH_VDD) for temp in trim.CHECK_TEMPS] + [
     (trim.SEARCH_TEMP, vdd) for vdd in SUPPLY_ENDS
 ]
 
-# The period from the second rising edge on is settled to 0.002% after wake-up
-FROM_PERIOD = 2
-FIRST_STOP = 1.6e-6
+# Every run is timed over the same two periods from the trim bench's first
+# period on, because the second period after wake-up is still up to 0.09% long
+# at the fast corner and 125 C
+FIRST_PERIOD = trim.FIRST_PERIOD
+PERIODS = 2
+FIRST_STOP = 3.2e-6
 STOP_MARGIN = 1.08
 STOP_TAIL = 20e-9
 STOP_GROWTH = 1.6
@@ -71,6 +75,7 @@ class Parameters:
     a_pf: list
     b_ns: list
     ready_ns: list
+    ramp_k: list
     rs_kohm: list
 
     def surface(self, values, temp, vdd):
@@ -90,7 +95,10 @@ class Parameters:
         )
 
     def wake_ns(self, code, temp, vdd):
-        return self.surface(self.ready_ns, temp, vdd) + self.half_ns(code, temp, vdd)
+        """First rising edge after EN: the ready delay, then ramp_k half-periods."""
+        return self.surface(self.ready_ns, temp, vdd) + self.surface(
+            self.ramp_k, temp, vdd
+        ) * self.half_ns(code, temp, vdd)
 
 
 def progress(message):
@@ -125,36 +133,48 @@ def fit_line(rs_low, half_low, rs_high, half_high):
     return slope, half_low - slope * rs_low
 
 
+def fit_first_edge(run_low, run_high):
+    """Ready delay in ns and ramp_k of first edge = ready + ramp_k x half-period through two runs."""
+    if run_low.half_ns == run_high.half_ns:
+        raise ModelError(f"both fit codes have a half-period of {run_low.half_ns:g} ns")
+    ramp_k = (run_high.first_edge - run_low.first_edge) * 1e9 / (run_high.half_ns - run_low.half_ns)
+    return run_low.first_edge * 1e9 - ramp_k * run_low.half_ns, ramp_k
+
+
 def fit(runs, rs_kohm, codes, temps=trim.CHECK_TEMPS, supplies=trim.CHECK_SUPPLIES):
     """Parameters from runs[(code, temp, vdd)] at the fit points and R_s per code and temperature.
 
     rs_kohm[code] holds R_s at the three temperatures; the supply ends use the 27 C value.
     """
     low, high = codes
-    a_pf, b_ns, ready_ns = [], [], []
+    a_pf, b_ns, ready_ns, ramp_k = [], [], [], []
     for temp, vdd in FIT_POINTS:
         column = temps.index(temp)
         runs_low, runs_high = runs[(low, temp, vdd)], runs[(high, temp, vdd)]
         slope, offset = fit_line(
             rs_kohm[low][column], runs_low.half_ns, rs_kohm[high][column], runs_high.half_ns
         )
-        ready = [run.first_edge * 1e9 - run.half_ns for run in (runs_low, runs_high)]
+        ready, ramp = fit_first_edge(runs_low, runs_high)
         a_pf.append(slope)
         b_ns.append(offset)
-        ready_ns.append(sum(ready) / 2)
-    return Parameters(tuple(temps), tuple(supplies), a_pf, b_ns, ready_ns, rs_kohm)
+        ready_ns.append(ready)
+        ramp_k.append(ramp)
+    return Parameters(tuple(temps), tuple(supplies), a_pf, b_ns, ready_ns, ramp_k, rs_kohm)
 
 
 # Parameter file
 
+PARAMETER_KEYS = ("a_pf", "b_ns", "ready_ns", "ramp_k")
+
 
 def write_parameters(path, parameters, header):
     lines = [f"# {line}" for line in header]
-    lines.append("# a, b and the ready delay at -40, 27 and 125 C at 1.2 V, then 1.08 and 1.32 V at 27 C")
+    lines.append("# a, b, the ready delay and ramp_k at -40, 27 and 125 C at 1.2 V, then 1.08 and 1.32 V at 27 C")
     lines.append("# R_s per code at -40, 27 and 125 C; a R_s + b is the half-period in ns")
+    lines.append("# the first rising edge comes the ready delay plus ramp_k half-periods after EN")
     lines.append("temp_c " + " ".join(f"{value:g}" for value in parameters.temps))
     lines.append("vdd_v " + " ".join(f"{value:g}" for value in parameters.supplies))
-    for name in ("a_pf", "b_ns", "ready_ns"):
+    for name in PARAMETER_KEYS:
         lines.append(f"{name} " + " ".join(f"{value:.9g}" for value in getattr(parameters, name)))
     for code, values in enumerate(parameters.rs_kohm):
         lines.append(f"rs_kohm {code} " + " ".join(f"{value:.9g}" for value in values))
@@ -168,7 +188,7 @@ def read_parameters(path):
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error.strerror}") from None
     header, values, rs_kohm = [], {}, {}
-    sizes = {"temp_c": 3, "vdd_v": 3, "a_pf": 5, "b_ns": 5, "ready_ns": 5}
+    sizes = {"temp_c": 3, "vdd_v": 3, **{name: len(FIT_POINTS) for name in PARAMETER_KEYS}}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -201,9 +221,29 @@ def read_parameters(path):
         values["a_pf"],
         values["b_ns"],
         values["ready_ns"],
+        values["ramp_k"],
         [rs_kohm[code] for code in range(CODES)],
     )
     return parameters, header
+
+
+# Committed parameter files
+
+
+def committed_parameters(corner, folder=COMMITTED):
+    """The committed parameter file of a corner, which the logic bench reads."""
+    if corner not in CORNERS:
+        raise ModelError(f"no committed parameter file for corner {corner!r}, only for {', '.join(CORNERS)}")
+    parameters, _ = read_parameters(Path(folder) / f"{corner}.txt")
+    return parameters
+
+
+def params_drift_pct(fresh, committed):
+    """Worst |f(fresh) / f(committed) - 1| in percent over every code at the five fit points."""
+    return 100.0 * max(
+        abs(committed.half_ns(code, temp, vdd) / fresh.half_ns(code, temp, vdd) - 1.0)
+        for code in range(CODES) for temp, vdd in FIT_POINTS
+    )
 
 
 # String resistance from the ladder
@@ -282,7 +322,11 @@ def parse_string(text):
         names = [name for name, _ in values[index:index + 3]]
         if names != ["code", "vref", "iref"]:
             raise ModelError(f"values out of order in the log: {', '.join(names)}")
-        code, vref, iref = (float(value) for _, value in values[index:index + 3])
+        try:
+            code, vref, iref = (float(value) for _, value in values[index:index + 3])
+        except ValueError:
+            printed = ", ".join(f"{name} = {value}" for name, value in values[index:index + 3])
+            raise ModelError(f"unreadable string values in the log: {printed}") from None
         if code != round(code) or round(code) in rs_kohm or vref <= 0 or iref <= 0:
             raise ModelError(f"bad string values: code {code:g}, Vref {vref:g} V, I_ref {iref:g} A")
         rs_kohm[round(code)] = vref / iref / 1e3
@@ -310,7 +354,7 @@ def string_resistance(temp, setup, probe):
 
 
 def read_run(path, vdd, t_stop):
-    """Frequency from period FROM_PERIOD on and the first rising edge after EN."""
+    """Frequency over PERIODS periods from FIRST_PERIOD on, and the first rising edge after EN."""
     try:
         time, columns = waveform.load(path, "v(clk)")
         waveform.check_complete(time, t_stop)
@@ -318,14 +362,17 @@ def read_run(path, vdd, t_stop):
     except waveform.WaveformError as error:
         raise trim.TrimError(str(error)) from None
     rises = rises[rises > trim.T_ENABLE]
-    if rises.size < FROM_PERIOD + 1:
-        raise trim.TooFewEdges(f"{rises.size} full-swing rising edges within {t_stop * 1e6:g} us")
-    return Run(waveform.frequency_from(rises, FROM_PERIOD), float(rises[0] - trim.T_ENABLE))
+    needed = FIRST_PERIOD + PERIODS
+    if rises.size < needed:
+        raise trim.TooFewEdges(f"{rises.size} full-swing rising edges within {t_stop * 1e6:g} us, "
+                               f"not {needed}")
+    frequency = waveform.frequency_from(rises[:needed], FIRST_PERIOD)
+    return Run(frequency, float(rises[0] - trim.T_ENABLE))
 
 
 def stop_time(half_ns, wake_ns):
-    """Run length that holds FROM_PERIOD + 1 rising edges with margin."""
-    needed = wake_ns + 2 * FROM_PERIOD * half_ns
+    """Run length that holds FIRST_PERIOD + PERIODS rising edges with margin."""
+    needed = wake_ns + 2 * (FIRST_PERIOD + PERIODS - 1) * half_ns
     return trim.T_ENABLE + STOP_MARGIN * needed * 1e-9 + STOP_TAIL
 
 
@@ -390,11 +437,11 @@ def check_job(code, temp, vdd, setup, t_stop, corner=False):
 def centre_estimate(runs, codes):
     """Half-period and first edge per code, interpolated in code between the centre runs."""
     low, high = (runs[(code, *CENTRE)] for code in codes)
-    ready = 0.5 * (low.first_edge * 1e9 - low.half_ns + high.first_edge * 1e9 - high.half_ns)
+    ready, ramp_k = fit_first_edge(low, high)
 
     def estimate(code):
         half = low.half_ns + (high.half_ns - low.half_ns) * (code - codes[0]) / (codes[1] - codes[0])
-        return half, ready + half
+        return half, ready + ramp_k * half
 
     return estimate
 
@@ -451,6 +498,12 @@ def corner_point():
         raise ModelError("SIGNOFF_TEMP and SIGNOFF_VDD must give the corner's temperature and supply") from None
 
 
+def corner_name():
+    if "SIGNOFF_CORNER" not in os.environ:
+        raise ModelError("SIGNOFF_CORNER must name the corner")
+    return os.environ["SIGNOFF_CORNER"]
+
+
 def fit_and_trim(setup, runs, rs_kohm, codes):
     """Parameter file, the model at every code and the nine points, and its trimmed code."""
     parameters = fit(runs, rs_kohm, codes)
@@ -470,7 +523,7 @@ def fit_and_trim(setup, runs, rs_kohm, codes):
     return parameters, model, code
 
 
-def bench(setup, corner):
+def bench(setup, corner, committed):
     probe = setup.folder / "ladder_probe.spice"
     probe.write_text(probe_ladder(setup.netlist.read_text(encoding="utf-8")))
 
@@ -507,6 +560,8 @@ def bench(setup, corner):
                 break
         else:
             raise ModelError(f"the model trims to fit code {code} with every pair of fit codes")
+        drift = params_drift_pct(parameters, committed)
+        progress(f"committed parameters differ from this fit by up to {drift:.4f}% in frequency")
 
         # Trimmed code at the nine points
         runs.update(jobs.run([
@@ -516,10 +571,10 @@ def bench(setup, corner):
             if (code, temp, vdd) not in runs
         ]))
 
-    return report(setup.folder, parameters, model, runs, code, codes, corner)
+    return report(setup.folder, parameters, model, runs, code, codes, corner, drift)
 
 
-def report(folder, parameters, model, runs, code, codes, corner):
+def report(folder, parameters, model, runs, code, codes, corner, drift):
     points = [(label(value, *corner, corner=True), (value, *corner)) for value in COMPARED_CODES]
     points += [(label(code, temp, vdd), (code, temp, vdd))
                for temp in trim.CHECK_TEMPS for vdd in trim.CHECK_SUPPLIES]
@@ -567,6 +622,9 @@ def report(folder, parameters, model, runs, code, codes, corner):
         f"b_centre_ns = {parameters.b_ns[1]:.4f}",
         f"a_corner_pf = {parameters.surface(parameters.a_pf, *corner):.6f}",
         f"b_corner_ns = {parameters.surface(parameters.b_ns, *corner):.4f}",
+        f"ready_centre_ns = {parameters.ready_ns[1]:.3f}",
+        f"ramp_k_centre = {parameters.ramp_k[1]:.5f}",
+        f"params_drift_pct = {drift:.4f}",
     ]
     return lines
 
@@ -619,8 +677,11 @@ def parse_arguments(argv):
     parser.add_argument("--install", metavar="RUNS",
                         help="copy RUNS/CORNER/params.txt of every corner to --to and print "
                         "each corner's points, instead of running the bench")
-    parser.add_argument("--to", default=str(ROOT / "model" / "params"),
+    parser.add_argument("--to", default=str(COMMITTED),
                         help="folder for --install (default model/params)")
+    parser.add_argument("--committed", default=str(COMMITTED),
+                        help="folder of the committed parameter files that the fit is compared "
+                        "with (default model/params)")
     return parser.parse_args(argv)
 
 
@@ -631,8 +692,9 @@ def main(argv=None):
             summary(arguments.install)
             install(arguments.install, arguments.to)
             return 0
+        committed = committed_parameters(corner_name(), arguments.committed)
         setup = trim.prepare(arguments)
-        lines = bench(setup, corner_point())
+        lines = bench(setup, corner_point(), committed)
     except (ModelError, trim.TrimError, OSError) as error:
         progress(f"error: {error}")
         return 1

@@ -22,6 +22,7 @@ def synthetic_parameters():
         a_pf=[4.2, 4.0, 3.7, 4.1, 3.95],
         b_ns=[-80.0, -90.0, -95.0, -85.0, -93.0],
         ready_ns=[260.0, 220.0, 190.0, 215.0, 226.0],
+        ramp_k=[0.95, 0.96, 0.93, 0.97, 0.94],
         rs_kohm=[(44 + 0.23 * code, 44.4 + 0.235 * code, 45.3 + 0.24 * code)
                  for code in range(128)],
     )
@@ -73,24 +74,46 @@ def test_fit_recovers_known_parameters():
     assert fitted.a_pf == pytest.approx(known.a_pf, rel=1e-9)
     assert fitted.b_ns == pytest.approx(known.b_ns, rel=1e-9)
     assert fitted.ready_ns == pytest.approx(known.ready_ns, rel=1e-9)
+    assert fitted.ramp_k == pytest.approx(known.ramp_k, rel=1e-9)
+
+
+def test_first_edge_line_through_two_codes_in_either_order():
+    # 250 ns and 0.9 half-periods of 100 and 200 ns
+    low, high = Run(0.5e9 / 100, 340 * NS), Run(0.5e9 / 200, 430 * NS)
+    assert model_bench.fit_first_edge(low, high) == pytest.approx((250.0, 0.9))
+    assert model_bench.fit_first_edge(high, low) == pytest.approx((250.0, 0.9))
+    with pytest.raises(ModelError, match="both fit codes"):
+        model_bench.fit_first_edge(low, Run(0.5e9 / 100, 350 * NS))
+
+
+def test_wake_is_the_ready_delay_and_ramp_k_half_periods():
+    parameters = synthetic_parameters()
+    half = parameters.half_ns(40, 27, 1.2)
+    assert parameters.wake_ns(40, 27, 1.2) == pytest.approx(220.0 + 0.96 * half)
+
+    # ready 190 + 226 - 220 and ramp_k 0.93 + 0.94 - 0.96 at 125 C and 1.32 V
+    half = parameters.half_ns(40, 125, 1.32)
+    assert parameters.wake_ns(40, 125, 1.32) == pytest.approx(196.0 + 0.91 * half)
 
 
 def test_half_period_is_half_of_the_period():
     assert Run(4e6, 300 * NS).half_ns == pytest.approx(125.0)
 
 
-def test_stop_time_holds_three_rising_edges_with_margin():
-    # 300 ns to the first edge and two periods of 200 ns, after EN at 10 ns
-    expected = 10 * NS + model_bench.STOP_MARGIN * 700 * NS + model_bench.STOP_TAIL
+def test_stop_time_holds_six_rising_edges_with_margin():
+    # 300 ns to the first edge and five periods of 200 ns, after EN at 10 ns
+    assert model_bench.FIRST_PERIOD + model_bench.PERIODS == 6
+    expected = 10 * NS + model_bench.STOP_MARGIN * 1300 * NS + model_bench.STOP_TAIL
     assert model_bench.stop_time(100.0, 300.0) == pytest.approx(expected)
 
 
 def test_centre_estimate_interpolates_in_code():
+    # First edges 230 + 0.9 x 100 and 230 + 0.9 x 194 ns
     codes = (16, 110)
-    runs = {(16, 27, 1.2): Run(0.5e9 / 100, 320 * NS), (110, 27, 1.2): Run(0.5e9 / 194, 410 * NS)}
+    runs = {(16, 27, 1.2): Run(0.5e9 / 100, 320 * NS), (110, 27, 1.2): Run(0.5e9 / 194, 404.6 * NS)}
     half, wake = model_bench.centre_estimate(runs, codes)(63)
     assert half == pytest.approx(147.0)
-    assert wake == pytest.approx(218.0 + 147.0)
+    assert wake == pytest.approx(230.0 + 0.9 * 147.0)
 
 
 # Parameter file
@@ -102,25 +125,83 @@ def test_parameter_file_round_trip(tmp_path):
     model_bench.write_parameters(path, known, ["first line", "second line"])
     parameters, header = model_bench.read_parameters(path)
     assert header[:2] == ["first line", "second line"]
-    assert parameters.a_pf == pytest.approx(known.a_pf)
-    assert parameters.rs_kohm[127] == pytest.approx(known.rs_kohm[127])
+    for name in ("a_pf", "b_ns", "ready_ns", "ramp_k"):
+        assert getattr(parameters, name) == pytest.approx(getattr(known, name), rel=1e-8), name
+    assert np.array(parameters.rs_kohm) == pytest.approx(np.array(known.rs_kohm), rel=1e-8)
 
 
 @pytest.mark.parametrize(
     "name, message",
-    [("model_garbled.params", "bad line 74"), ("model_incomplete.params", "1 codes"),
-     ("no_such_file.params", "cannot read")],
+    [("model_garbled.params", "bad line 76"), ("model_incomplete.params", "1 codes"),
+     ("model_repeated.params", "bad line 140"), ("no_such_file.params", "cannot read")],
 )
 def test_bad_parameter_files_fail(name, message):
     with pytest.raises(ModelError, match=message):
         model_bench.read_parameters(CASES / name)
 
 
-def test_duplicate_key_fails(tmp_path):
+def test_file_without_ramp_k_fails(tmp_path):
     text = (CASES / "model_known.params").read_text()
-    (tmp_path / "twice.params").write_text(text + "a_pf 1 2 3 4 5\n")
-    with pytest.raises(ModelError, match="bad line"):
-        model_bench.read_parameters(tmp_path / "twice.params")
+    lines = [line for line in text.splitlines() if not line.startswith("ramp_k ")]
+    (tmp_path / "old.params").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="missing ramp_k"):
+        model_bench.read_parameters(tmp_path / "old.params")
+
+
+# Committed parameter files
+
+
+def shifted(parameters, shifts):
+    """A copy whose b is larger by shifts[index] ns at each fit point."""
+    b_ns = [value + shift for value, shift in zip(parameters.b_ns, shifts)]
+    return model_bench.Parameters(parameters.temps, parameters.supplies, parameters.a_pf, b_ns,
+                                  parameters.ready_ns, parameters.ramp_k, parameters.rs_kohm)
+
+
+def test_drift_of_a_scaled_file_is_its_scale():
+    # Both a and b 0.2% larger, so every half-period is 0.2% longer
+    fresh = synthetic_parameters()
+    committed = model_bench.Parameters(
+        fresh.temps, fresh.supplies, [1.002 * value for value in fresh.a_pf],
+        [1.002 * value for value in fresh.b_ns], fresh.ready_ns, fresh.ramp_k, fresh.rs_kohm)
+    assert model_bench.params_drift_pct(fresh, committed) == pytest.approx(0.2, abs=1e-9)
+    assert model_bench.params_drift_pct(fresh, fresh) == 0.0
+
+
+@pytest.mark.parametrize("shifts", [[0.3, 0, 0, 0, -0.1], [-0.1, 0, 0, 0, 0.3]])
+def test_drift_is_the_worst_point_and_code_in_either_order(shifts):
+    # The worst is the 0.3 ns shift over the shortest half-period at that point, code 0
+    fresh = synthetic_parameters()
+    point = model_bench.FIT_POINTS[shifts.index(0.3)]
+    expected = 100 * 0.3 / fresh.half_ns(0, *point)
+    drift = model_bench.params_drift_pct(fresh, shifted(fresh, shifts))
+    assert drift == pytest.approx(expected, rel=1e-9)
+
+
+def test_committed_file_of_a_corner_is_read(tmp_path):
+    model_bench.write_parameters(tmp_path / "slow.txt", synthetic_parameters(), ["committed"])
+    parameters = model_bench.committed_parameters("slow", tmp_path)
+    assert parameters.ramp_k == pytest.approx(synthetic_parameters().ramp_k)
+
+
+@pytest.mark.parametrize(
+    "corner, source, message",
+    [("typical", None, "cannot read"), ("typical", "model_garbled.params", "bad line 76"),
+     ("typical", "model_incomplete.params", "incomplete"), ("nominal", "model_known.params",
+                                                            "no committed parameter file")],
+)
+def test_missing_or_garbled_committed_file_fails(tmp_path, corner, source, message):
+    if source:
+        (tmp_path / f"{corner}.txt").write_text((CASES / source).read_text())
+    with pytest.raises(ModelError, match=message):
+        model_bench.committed_parameters(corner, tmp_path)
+
+
+def test_bench_stops_before_any_run_without_a_committed_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setattr(model_bench.trim, "prepare", lambda arguments: pytest.fail("bench ran"))
+    assert model_bench.main(["--committed", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 # String resistance
@@ -154,6 +235,13 @@ def test_bad_string_logs_fail(change, message):
         model_bench.parse_string(string_log(change(values)))
 
 
+def test_unreadable_string_value_fails():
+    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
+    text = string_log(values).replace("op1.iref = 3.5000000000e-06", "op1.iref = 3.5e-0x", 1)
+    with pytest.raises(ModelError, match="unreadable string values in the log: .*iref = 3.5e-0x"):
+        model_bench.parse_string(text)
+
+
 def test_probe_splits_the_string_top_from_vref():
     text = (ROOT / "circuits" / "ladder.sp").read_text()
     probe = model_bench.probe_ladder(text)
@@ -168,16 +256,26 @@ def test_probe_splits_the_string_top_from_vref():
 
 
 def test_run_reads_frequency_and_first_edge(tmp_path):
-    write_record(tmp_path / "clk.txt", 250 * NS, 1.2e-6, first_rise=310 * NS)
-    run = model_bench.read_run(tmp_path / "clk.txt", 1.2, 1.2e-6)
+    write_record(tmp_path / "clk.txt", 250 * NS, 2.0e-6, first_rise=310 * NS)
+    run = model_bench.read_run(tmp_path / "clk.txt", 1.2, 2.0e-6)
     assert run.frequency == pytest.approx(4e6, rel=1e-4)
     assert run.first_edge == pytest.approx(300 * NS, rel=1e-3)
 
 
+def test_run_is_timed_over_periods_4_and_5(tmp_path):
+    # Periods of 400, 300, 280, 251, 253 and 262.5 ns on; 4 and 5 average 252 ns
+    text = (CASES / "unequal_periods.txt").read_text().replace("v(xdut.clk)", "v(clk)", 1)
+    (tmp_path / "clk.txt").write_text(text)
+    run = model_bench.read_run(tmp_path / "clk.txt", 1.2, 2.8e-6)
+    assert run.frequency == pytest.approx(1 / (252 * NS), rel=1e-4)
+    assert run.first_edge == pytest.approx(90 * NS, rel=1e-3)
+
+
 def test_run_with_too_few_edges_asks_for_a_longer_run(tmp_path):
-    write_record(tmp_path / "clk.txt", 250 * NS, 0.85e-6, first_rise=310 * NS)
-    with pytest.raises(model_bench.trim.TooFewEdges):
-        model_bench.read_run(tmp_path / "clk.txt", 1.2, 0.85e-6)
+    # Five rising edges, one short of periods 4 and 5
+    write_record(tmp_path / "clk.txt", 250 * NS, 1.6e-6, first_rise=310 * NS)
+    with pytest.raises(model_bench.trim.TooFewEdges, match="5 full-swing rising edges"):
+        model_bench.read_run(tmp_path / "clk.txt", 1.2, 1.6e-6)
 
 
 def test_truncated_run_fails(tmp_path):
@@ -186,13 +284,13 @@ def test_truncated_run_fails(tmp_path):
         model_bench.read_run(tmp_path / "clk.txt", 1.2, 2.0e-6)
 
 
-def test_transient_lengthens_the_run_until_three_edges(tmp_path, monkeypatch):
+def test_transient_lengthens_the_run_until_six_edges(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(model_bench.trim, "run_ngspice", fake_ngspice([600 * NS] * 3, calls))
+    monkeypatch.setattr(model_bench.trim, "run_ngspice", fake_ngspice([400 * NS] * 3, calls))
     point = model_bench.trim.Point(100, 27, 1.2)
     run = model_bench.transient(point, "fit_100", fake_setup(tmp_path), 1.0e-6)
     assert calls == pytest.approx([1.0e-6, 1.6e-6, 2.56e-6])
-    assert run.frequency == pytest.approx(1 / (600 * NS), rel=1e-6)
+    assert run.frequency == pytest.approx(1 / (400 * NS), rel=1e-6)
     assert run.first_edge == pytest.approx(90 * NS, rel=1e-3)
 
 
@@ -218,7 +316,7 @@ def report_lines(tmp_path, errors):
         runs[point] = Run(4e6, 310 * NS)
         model[point] = Run(4e6 * (1 + error / 100), 300 * NS)
     lines = model_bench.report(tmp_path, synthetic_parameters(), model, runs, code, (16, 110),
-                               corner)
+                               corner, 0.0123)
     return dict(line.split(" = ") for line in lines)
 
 
@@ -237,6 +335,8 @@ def test_report_names_points_and_writes_tables(tmp_path):
     assert float(figures["error_t125_v132_pct"]) == pytest.approx(-0.4, abs=1e-4)
     assert float(figures["error_tm40_v108_pct"]) == pytest.approx(0.2, abs=1e-4)
     assert float(figures["a_corner_pf"]) == pytest.approx(4.0)
+    assert float(figures["ramp_k_centre"]) == pytest.approx(0.96)
+    assert float(figures["params_drift_pct"]) == pytest.approx(0.0123)
     with open(tmp_path / "nine_points.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 9 and rows[-1]["temp_c"] == "125" and rows[-1]["vdd_v"] == "1.32"

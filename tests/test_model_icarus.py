@@ -21,13 +21,14 @@ pytestmark = pytest.mark.skipif(
 
 
 def known_parameters():
-    """a = 4 pF, b and the ready delay per point, R_s = 50 + code/4 kOhm at 27 C."""
+    """a = 4 pF, b, the ready delay and ramp_k per point, R_s = 50 + code/4 kOhm at 27 C."""
     return Parameters(
         temps=(-40.0, 27.0, 125.0),
         supplies=(1.08, 1.2, 1.32),
         a_pf=[4.0] * 5,
         b_ns=[-90.0, -100.0, -120.0, -95.0, -110.0],
         ready_ns=[210.0, 200.0, 180.0, 195.0, 205.0],
+        ramp_k=[0.92, 0.9, 0.85, 0.86, 0.95],
         rs_kohm=[(49 + code / 4, 50 + code / 4, 52 + code / 4) for code in range(128)],
     )
 
@@ -45,6 +46,7 @@ def write_case_files(directory):
     (directory / "model_incomplete.params").write_text(
         text.replace("rs_kohm 127 80.75 81.75 83.75\n", "")
     )
+    (directory / "model_repeated.params").write_text(text + "a_pf 4.3 4.3 4.3 4.3 4.3\n")
 
 
 def compile_and_run(tmp_path, parameter_file, bench, arguments=()):
@@ -67,7 +69,8 @@ def run_points(tmp_path, points, parameter_file=KNOWN):
 
 def test_case_files_match_their_generator(tmp_path):
     write_case_files(tmp_path)
-    for name in ("model_known.params", "model_garbled.params", "model_incomplete.params"):
+    for name in ("model_known.params", "model_garbled.params", "model_incomplete.params",
+                 "model_repeated.params"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
@@ -86,20 +89,22 @@ def test_period_and_first_edge_at_the_centre(tmp_path):
     # Half-periods 4 x 52.5 - 100 = 110 ns and 4 x 81.75 - 100 = 227 ns
     assert results[(10, 27.0, 1.2)].frequency == pytest.approx(1e9 / 220, rel=1e-6)
     assert results[(127, 27.0, 1.2)].frequency == pytest.approx(1e9 / 454, rel=1e-6)
-    assert results[(10, 27.0, 1.2)].first_edge == pytest.approx(310e-9, abs=1e-12)
-    assert results[(127, 27.0, 1.2)].first_edge == pytest.approx(427e-9, abs=1e-12)
+
+    # First edges 200 + 0.9 x 110 ns and 200 + 0.9 x 227 ns
+    assert results[(10, 27.0, 1.2)].first_edge == pytest.approx(299e-9, abs=1e-12)
+    assert results[(127, 27.0, 1.2)].first_edge == pytest.approx(404.3e-9, abs=1e-12)
 
 
 def test_temperature_and_supply_terms_add(tmp_path):
     results = run_points(tmp_path, [(10, 125.0, 1.32), (127, -40.0, 1.08)])
 
-    # b = -120 - 110 + 100 and R_s = 54.5 kOhm; ready = 180 + 205 - 200
+    # b = -120 - 110 + 100 and R_s = 54.5 kOhm; ready = 180 + 205 - 200, ramp_k = 0.85 + 0.95 - 0.9
     assert results[(10, 125.0, 1.32)].frequency == pytest.approx(1e9 / 176, rel=1e-6)
-    assert results[(10, 125.0, 1.32)].first_edge == pytest.approx(273e-9, abs=1e-12)
+    assert results[(10, 125.0, 1.32)].first_edge == pytest.approx(264.2e-9, abs=1e-12)
 
-    # b = -90 - 95 + 100 and R_s = 80.75 kOhm; ready = 210 + 195 - 200
+    # b = -90 - 95 + 100 and R_s = 80.75 kOhm; ready = 210 + 195 - 200, ramp_k = 0.92 + 0.86 - 0.9
     assert results[(127, -40.0, 1.08)].frequency == pytest.approx(1e9 / 476, rel=1e-6)
-    assert results[(127, -40.0, 1.08)].first_edge == pytest.approx(443e-9, abs=1e-12)
+    assert results[(127, -40.0, 1.08)].first_edge == pytest.approx(414.44e-9, abs=1e-12)
 
 
 def test_python_evaluation_agrees_with_icarus(tmp_path):
@@ -119,15 +124,15 @@ def test_enable_falling_waits_for_the_end_of_a_high_phase(tmp_path):
     rises = [float(value) for value in re.findall(r"^rise (\S+)$", done.stdout, re.MULTILINE)]
     falls = [float(value) for value in re.findall(r"^fall (\S+)$", done.stdout, re.MULTILINE)]
 
-    # First run: EN falls at 380 ns, in the high phase from 320 ns
-    assert rises[0] == 320.0 and falls[0] == 430.0
+    # First run: EN falls at 380 ns, in the high phase from 309 ns
+    assert rises[0] == 309.0 and falls[0] == 419.0
 
-    # Second run: EN falls at 1460 ns, in the low phase from 1420 ns, so no edge at 1530 ns
-    assert rises[1] == 1310.0 and falls[1] == 1420.0
+    # Second run: EN falls at 1460 ns, in the low phase from 1409 ns, so no edge at 1519 ns
+    assert rises[1] == 1299.0 and falls[1] == 1409.0
 
-    # Third run: code 30 from the low phase at 3300 ns on, 130 ns a half-period
-    assert rises[2:] == [2310.0, 2530.0, 2750.0, 2970.0, 3190.0, 3430.0]
-    assert falls[2:] == [2420.0, 2640.0, 2860.0, 3080.0, 3300.0, 3560.0]
+    # Third run: code 30 from the low phase at 3289 ns on, 130 ns a half-period
+    assert rises[2:] == [2299.0, 2519.0, 2739.0, 2959.0, 3179.0, 3419.0]
+    assert falls[2:] == [2409.0, 2629.0, 2849.0, 3069.0, 3289.0, 3549.0]
     assert "clk 0" in done.stdout
 
 
@@ -147,6 +152,7 @@ def test_frequency_function_includes_scale(tmp_path):
     [
         ("model_garbled.params", "bad line"),
         ("model_incomplete.params", "incomplete"),
+        ("model_repeated.params", "key 'a_pf' given twice"),
         ("no_such_file.params", "cannot open"),
     ],
 )

@@ -26,15 +26,15 @@ module model_enable_tb;
     $display("frequency_hot %.6f", model.frequency_hz(10, 125.0, 1.32));
     $display("frequency_scaled %.6f", scaled.frequency_hz(10, 27.0, 1.2));
 
-    // EN falls in the first high phase, 320 to 430 ns
+    // EN falls in the first high phase, 309 to 419 ns
     #10 en = 1'b1;
     #370 en = 1'b0;
 
-    // EN falls in the second low phase, 1420 to 1530 ns
+    // EN falls in the second low phase, 1409 to 1519 ns
     #620 en = 1'b1;
     #460 en = 1'b0;
 
-    // Trim changes in the high phase from 3190 to 3300 ns and takes effect at 3300 ns
+    // Trim changes in the high phase from 3179 to 3289 ns and takes effect at 3289 ns
     #540 en = 1'b1;
     #1250 trim = 7'd30;
     #350 en = 1'b0;
