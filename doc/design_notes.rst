@@ -706,49 +706,110 @@ Real-number model
 -----------------
 
 ``model/pocket_tick_model.sv`` computes each half-period as a R_s(code, T) +
-b(T, VDD) and puts the first rising edge a ready delay and one half-period
-after EN rises, because the latch is released into a ramp. A single wake-up
-delay per point would be off by up to 60 ns over the code range. The model bench
-(``model`` in ``signoff/pocket_tick.toml``, ``scripts/model_bench.py``) fits
-the parameters at each corner and writes them to a parameter file:
+b(T, VDD) and puts the first rising edge a ready delay plus ramp_k
+half-periods after EN rises, because the latch is released into a ramp. A
+single wake-up delay per point would be off by up to 60 ns over the code range.
+The model bench (``model`` in ``signoff/pocket_tick.toml``,
+``scripts/model_bench.py``) fits the parameters at each corner and writes them
+to a parameter file:
 
 - R_s is Vref / I_ref at every code, from operating points of the bias and a
   copy of the ladder with a 0 V source in series with the top of the string, at
   -40, 27 and 125 C and 1.2 V. Between these temperatures it is quadratic.
 - a and b come from whole-circuit runs (bias and ladder schematics, extracted
   core) at codes 16 and 110, at -40, 27 and 125 C at 1.2 V and at 1.08 and
-  1.32 V at 27 C. Each half-period is half the mean period from the second
-  rising edge on. The ready delay is the first edge less that half-period,
-  averaged over both codes.
-- Between the five points, a, b and the ready delay are quadratic in
+  1.32 V at 27 C. Each half-period is half the mean of periods 4 and 5 after
+  EN, where the trim bench starts to count (its ``FIRST_PERIOD``). Every run of
+  the bench is timed over these two periods.
+- The ready delay and ramp_k are the line first edge = ready delay + ramp_k x
+  half-period through the two codes at each of the five points.
+- Between the five points, a, b, the ready delay and ramp_k are quadratic in
   temperature at 1.2 V plus a quadratic supply term at 27 C, with no cross term.
 
 The bench then runs the model in Icarus at every code and the nine temperature
 and supply points, trims it with the trim search's own search at 4.04 MHz, and
 runs the whole circuit at codes 0, 64 and 127 at the corner and at the nine
-points of the model's trimmed code. ``make model-check`` runs it at the three
-corners and copies the fitted files to ``model/params``. The figures below come
-from ``make model-check`` on the extracted core. The error is f(model) /
-f(transistors) - 1 over the twelve points, and t_wake is taken at the corner's
-own temperature and supply and the trimmed code.
+points of the model's trimmed code. The error is f(model) / f(transistors) - 1
+over these twelve points, and t_wake is taken at the corner's own temperature
+and supply and the trimmed code. The bench also reads the committed parameter
+file of its corner in ``model/params``, which the logic bench uses, and
+computes from the model's equations the worst \|f(fitted) / f(committed) - 1\|
+over every code at the five fit points (``params_drift_pct``). A missing or
+unreadable committed file stops the bench before its first run.
+``make model-check`` runs the bench at the three corners and then copies the
+fitted files to ``model/params``, so you must run it again after every circuit
+change.
+
+====================  ======================  =====  ================================================
+Row                   Figure                  Limit  Purpose
+====================  ======================  =====  ================================================
+model_agreement       ``error_pct``           1.5%   the specification's agreement
+model_agreement_aim   ``error_pct``           0.6%   holds the model to the 0.5% that it aims at
+model_params_current  ``params_drift_pct``    0.1%   the committed files match the circuit's own fit
+====================  ======================  =====  ================================================
+
+The figures below come from ``make model-check`` on the extracted core, with
+the bias and ladder schematics.
 
 ======= ============ ======== ========= ============ ========================= ==========================
 Corner  Trimmed code a (pF)   b (ns)    Worst error  Worst point               t_wake, model / circuit
 ======= ============ ======== ========= ============ ========================= ==========================
-typical 46           4.249    -110.46   0.211%       code 46, 125 C, 1.08 V    331.3 / 331.9 ns
-slow    23           4.650    -130.84   0.110%       code 23, 125 C, 1.08 V    432.0 / 428.4 ns
-fast    75           3.849    -91.52    0.404%       code 75, 125 C, 1.08 V    267.6 / 261.1 ns
+typical 46           4.249    -110.44   0.202%       code 46, 125 C, 1.08 V    332.0 / 331.9 ns
+slow    23           4.650    -130.82   0.116%       code 0, -40 C, 1.08 V     433.2 / 428.4 ns
+fast    75           3.849    -91.52    0.405%       code 75, 125 C, 1.08 V    266.9 / 261.1 ns
 ======= ============ ======== ========= ============ ========================= ==========================
 
-a and b are given at 27 C and 1.2 V. Every corner's worst point is 125 C and
-1.08 V, where the supply term differs from the one fitted at 27 C. The whole
-``make model-check`` took 5 min 4 s, with signoff running two corners at a time.
+a and b are given at 27 C and 1.2 V. At typical and fast the worst point is
+125 C and 1.08 V, where the supply term differs from the one fitted at 27 C.
+ramp_k at 27 C and 1.2 V is 0.957 at typical, 0.971 at slow and 0.937 at fast.
+The model's t_wake is within 0.3 ns of the circuit at the twelve points
+wherever temperature or supply stays at 27 C or 1.2 V. Where both are away
+from it, the model is off by 4.3 to 8.1 ns (8.07 ns at slow, 125 C and
+1.32 V), because the surface has no cross term.
+
+In the same run ``params_drift_pct`` read 0.104%, 0.084% and 0.130% at
+typical, slow and fast against the files committed before it, which were timed
+from period 2 on. The run then replaced them, so the committed files now match
+its fit exactly. A corner took 3 min 49 s (typical) to 4 min 21 s (fast) with
+three ngspice runs at a time, and the whole ``make model-check`` took
+12 min 21 s, one corner after another. ``make logic`` on the new files gives
+the same code in every case and passes all 808 checks of its 20 cases (code 0
+of fast_hot_code_0 now counts 8157).
 
 The first run at typical took 5 min 10 s on a loaded machine, because the three
 string runs held every worker while the two 27 C runs that size the other runs
 waited. The 27 C runs now start first, the string runs share the third worker,
 and each other run is sized from them (or from the fitted model, at the nine
 points) with 8% margin, and lengthened by 1.6 times when it holds too few edges.
+
+Earlier versions of the model and its bench had these faults:
+
+- The specification's 1.5% row passed a model with no supply term. A copy of
+  each fitted file whose 1.08 V and 1.32 V values of a, b and the ready delay
+  are those of 1.2 V still reads 0.730%, 0.918% and 0.721% at typical, slow and
+  fast (the twelve points of the run above, in Icarus), because the supply
+  term is small against 1.5%. The row ``model_agreement_aim`` fails that copy
+  at every corner. A copy without the temperature terms reads 3.05 to 4.75%.
+- Nothing compared the committed parameter files, which the logic bench reads,
+  with the fit of the same run, so a circuit change could leave them stale
+  without a failure. ``params_drift_pct`` and ``model_params_current`` now do.
+- Every frequency was timed from period 2, which is still 0.045% long at fast,
+  code 0, 125 C and 1.32 V and 0.094% long at 1.08 V (one-off runs that are
+  not kept in the project). The centre runs averaged periods 2 to 6 and the
+  other fit runs took period 2 alone, so the fit points did not share one
+  window. Every run now holds six rising edges and is timed over periods 4 and
+  5, and the two centre runs start at 3.2 us. The runs are about twice as long,
+  and a corner takes about 4 min against 1.5 to 1.8 min before.
+- The first edge was the ready delay plus one half-period, but the circuit's
+  first edge grows by only 0.957 half-periods over the code range at typical
+  (ramp_k above), so t_wake was 9.6 ns (3.2%) long at fast and code 127. With
+  ramp_k fitted it is 5.7 ns long there, and the rest is the missing cross
+  term.
+- The SystemVerilog model took a repeated key without a message, and the later
+  line set the frequency. It now stops with ``$fatal`` (case
+  ``tests/cases/model_repeated.params``).
+- A garbled number in the string runs' log raised a bare ``ValueError``. The
+  bench now stops with a message that quotes the code, vref and iref as read.
 
 The bench's Icarus testbench first handed the parameter file's path to the
 model through a string parameter of its own. Icarus 13 rejects a string
