@@ -247,13 +247,13 @@ machine (a copy of ``run.sp`` with ``tran 0.5n 2u``), so the extracted benches
 fit the CI budget. Extracted capacitance against the schematic's old estimates
 (``signoff extract signoff/core.toml core``, wiring capacitance only):
 
-========== ============ ================================ ================================
-Net        Estimate     First drawing                    As drawn now
-========== ============ ================================ ================================
-SENSE_A/B  15 fF        12.5 and 12.6 fF (4.0 fF to VREF) 13.4 and 13.6 fF (4.1 fF to VREF)
+========== ============ ================================== ==================================
+Net        Estimate     First drawing                      As drawn now
+========== ============ ================================== ==================================
+SENSE_A/B  15 fF        12.5 and 12.6 fF (4.0 fF to VREF)  13.4 and 13.6 fF (4.1 fF to VREF)
 TOP_A/B    20 fF        84.0 and 95.1 fF (15.3 fF between) 81.0 and 96.6 fF (15.0 fF between)
-VREF       10 fF        22.9 fF                          23.6 fF
-========== ============ ================================ ================================
+VREF       10 fF        22.9 fF                            23.6 fF
+========== ============ ================================== ==================================
 
 The sense nodes came out below the estimate because each R_x top, its steering
 switch and its comparator input sit within about 15 um. TOP_A and TOP_B differ
@@ -357,7 +357,7 @@ leaked about 72 nA. A 2u/0.13u switch on EN under XMS2 brings the circuit to
 350 nA (``pd`` at fast).
 
 Bias current kicked by the drawn lines
--------------------------------------
+--------------------------------------
 
 The first whole ``signoff run`` on the drawn core failed ``bias_startup`` at
 every corner (1451 to 1490 ns), although the bias settled within 0.2% of its
@@ -463,7 +463,7 @@ Start-up judged against its own run
 
 The bias bench timed start-up against each run's own final current, so a loop
 held near zero (8.5 nA) read 101.75 ns and passed, and its loop gain was read as
-1 - 1/|i|, which folds a gain of 1.5 to 0.5. The bench now takes the settled unit
+1 - 1/``|i|``, which folds a gain of 1.5 to 0.5. The bench now takes the settled unit
 current from an operating point of a third copy of the bias and ladder (with a
 node set on VBN), times both start-ups against that within 2%, and reads any
 copy below 0.5 uA as never started. The loop gain is 1 - i_inj / Re(i), and
