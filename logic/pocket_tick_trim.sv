@@ -18,12 +18,14 @@ module pocket_tick_trim #(
 );
 
   // Scale the window, target and waits with clk_ref
+  // The wake and time-out waits are 16 us, but never under 4 cycles, because a
+  // count or the oscillator's first edges need three clk_ref edges to cross.
   localparam int WINDOW  = (1024 * REF_KHZ + 500) / 1000;
   localparam int TARGET  = (2 * AIM_KHZ * WINDOW + REF_KHZ) / (2 * REF_KHZ);
-  localparam int TIMEOUT = (16 * REF_KHZ + 999) / 1000;
-  localparam int WAKE    = (16 * REF_KHZ + 999) / 1000;
+  localparam int TIMEOUT = ((16 * REF_KHZ + 999) / 1000 > 4) ? (16 * REF_KHZ + 999) / 1000 : 4;
+  localparam int WAKE    = TIMEOUT;
   localparam int SETTLE  = (4 * REF_KHZ + 999) / 1000;
-  localparam int TIMER_BITS = $clog2(WINDOW + 1);
+  localparam int TIMER_BITS = $clog2(((WINDOW > TIMEOUT) ? WINDOW : TIMEOUT) + 1);
   localparam logic [TIMER_BITS-1:0] WINDOW_LAST  = WINDOW - 1;
   localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST = TIMEOUT - 1;
   localparam logic [TIMER_BITS-1:0] WAKE_LAST    = WAKE - 1;
@@ -43,6 +45,11 @@ module pocket_tick_trim #(
   localparam logic [1:0] ZERO_PHASE  = 2'd1;
   localparam logic [1:0] FINAL_PHASE = 2'd2;
 
+  // Accept tester clocks of 20 kHz to 10 MHz
+  if (REF_KHZ < 20 || REF_KHZ > 10000) begin : ref_khz_out_of_range
+    $error("REF_KHZ must lie between 20 and 10000");
+  end
+
   // Release the tester-domain reset
   logic ref_reset_meta, ref_reset_n;
 
@@ -51,13 +58,17 @@ module pocket_tick_trim #(
     else        {ref_reset_n, ref_reset_meta} <= {ref_reset_meta, 1'b1};
 
   // Release the oscillator-domain reset
-  // The oscillator can still run for up to half a period after rst_n rises,
-  // so its flops leave reset only through two osc_clk stages.
+  // The domain is also cleared while en_osc is low, so no search starts from a
+  // count or window left by an earlier one. en_osc is a flop output, so the
+  // clear is free of glitches, and CLK can run on for up to half a period after
+  // either input falls, so the domain leaves the clear only through two osc_clk
+  // stages.
   logic osc_reset_meta, osc_reset_n;
+  wire  osc_clear_n = rst_n && en_osc;
 
-  always_ff @(posedge osc_clk or negedge rst_n)
-    if (!rst_n) {osc_reset_n, osc_reset_meta} <= 2'b00;
-    else        {osc_reset_n, osc_reset_meta} <= {osc_reset_meta, 1'b1};
+  always_ff @(posedge osc_clk or negedge osc_clear_n)
+    if (!osc_clear_n) {osc_reset_n, osc_reset_meta} <= 2'b00;
+    else              {osc_reset_n, osc_reset_meta} <= {osc_reset_meta, 1'b1};
 
   // Bring the window into the oscillator domain
   logic window;
@@ -95,6 +106,13 @@ module pocket_tick_trim #(
   always_ff @(posedge clk_ref or negedge ref_reset_n)
     if (!ref_reset_n) {ready_ref, ready_meta} <= 2'b00;
     else              {ready_ref, ready_meta} <= {ready_meta, ready_osc};
+
+  // Bring the released oscillator reset back as a sign of life
+  logic alive_meta, alive_ref;
+
+  always_ff @(posedge clk_ref or negedge ref_reset_n)
+    if (!ref_reset_n) {alive_ref, alive_meta} <= 2'b00;
+    else              {alive_ref, alive_meta} <= {alive_meta, osc_reset_n};
 
   // Hold the search state
   logic [2:0]            state;
@@ -160,9 +178,18 @@ module pocket_tick_trim #(
 
         // Let the oscillator wake, or settle on a new code
         // ready_seen is renewed as each window opens, so a toggle left over from
-        // a search cut short is never taken as this window's count.
+        // a search cut short is never taken as this window's count. An
+        // oscillator that has given no edges by the end of the wake wait ends
+        // the search there, with error.
         WAKING, SETTLING: begin
-          if (timer == 0) begin
+          if (timer == 0 && !alive_ref) begin
+            state  <= IDLE;
+            code   <= MID_CODE;
+            en_osc <= 1'b0;
+            busy   <= 1'b0;
+            done   <= 1'b1;
+            error  <= 1'b1;
+          end else if (timer == 0) begin
             state      <= COUNTING;
             timer      <= WINDOW_LAST;
             window     <= 1'b1;
