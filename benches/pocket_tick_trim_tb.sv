@@ -19,7 +19,8 @@ module pocket_tick_trim_tb;
   localparam longint WINDOW_PS     = longint'(WINDOW) * (64'd1000000000 / REF_KHZ);
   localparam int     TARGET        = (2 * AIM_KHZ * WINDOW + REF_KHZ) / (2 * REF_KHZ);
   localparam int     FULL          = 8191;
-  localparam int     TIMEOUT       = (16 * REF_KHZ + 999) / 1000;
+  localparam int     TIMEOUT       = (16 * REF_KHZ + 999) / 1000 > 4 ? (16 * REF_KHZ + 999) / 1000 : 4;
+  localparam int     WAKE          = TIMEOUT;
   localparam int     SEARCH_CYCLES = 12 * WINDOW;
   localparam int     RUN_CYCLES    = 200 * WINDOW;
 
@@ -31,10 +32,13 @@ module pocket_tick_trim_tb;
   logic [6:0] code_in = 7'd0;
   logic       held_off = 1'b0;
   logic       held_on = 1'b0;
+  logic       stand_in = 1'b0;
+  logic       stand_in_clk = 1'b0;
+  longint     stand_in_period [0:127];
   real        vdd = VDD;
   real        temp = TEMP;
 
-  logic       en_osc, busy, done, error, osc_clk, osc_en;
+  logic       en_osc, busy, done, error, osc_clk, osc_en, dut_clk;
   logic [6:0] code;
 
   always #(REF_HALF_NS) clk_ref = !clk_ref;
@@ -46,8 +50,23 @@ module pocket_tick_trim_tb;
     .en(osc_en), .trim(code), .vdd(vdd), .temp(temp), .clk(osc_clk)
   );
 
+  // Stand in for the oscillator with an exact period at every code
+  always begin
+    if (stand_in && osc_en) begin
+      stand_in_clk = 1'b1;
+      #(stand_in_period[code] / 2000.0);
+      stand_in_clk = 1'b0;
+      #(stand_in_period[code] / 2000.0);
+    end else begin
+      stand_in_clk = 1'b0;
+      @(stand_in or osc_en);
+    end
+  end
+
+  assign dut_clk = stand_in ? stand_in_clk : osc_clk;
+
   pocket_tick_trim #(.REF_KHZ(REF_KHZ), .AIM_KHZ(AIM_KHZ)) dut (
-    .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .osc_clk(osc_clk), .load(load),
+    .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .osc_clk(dut_clk), .load(load),
     .code_in(code_in), .en_osc(en_osc), .code(code), .busy(busy), .done(done), .error(error)
   );
 
@@ -101,6 +120,14 @@ module pocket_tick_trim_tb;
       period_ps = 2 * half_ps;
       low_count[c] = WINDOW_PS / period_ps;
       high_count[c] = low_count[c] + ((WINDOW_PS % period_ps) != 0);
+    end
+  endtask
+
+  // Count the stand-in over a window
+  task automatic stand_in_counts();
+    for (int c = 0; c < 128; c++) begin
+      low_count[c] = WINDOW_PS / stand_in_period[c];
+      high_count[c] = low_count[c] + ((WINDOW_PS % stand_in_period[c]) != 0);
     end
   endtask
 
@@ -253,18 +280,114 @@ module pocket_tick_trim_tb;
     rst_n = 1'b1;
   endtask
 
-  // Oscillator that never starts
-  task automatic held_off_case();
+  // Judge a search that ends without CLK
+  task automatic check_silent(input string name, input int started, input int ended, input int first);
+    check(name, done === 1'b1 && error === 1'b1 && busy === 1'b0 && en_osc === 1'b0 && code === 7'd64,
+          $sformatf("done %b error %b busy %b en_osc %b code %0d", done, error, busy, en_osc, code));
+    check({name, "_cycles"}, ended - started >= WAKE && ended - started <= WAKE + 2,
+          $sformatf("done %0d clk_ref cycles after start", ended - started));
+    check({name, "_windows"}, windows == first, $sformatf("%0d windows opened", windows - first));
+  endtask
+
+  // Stop the oscillator inside the second window and judge the time-out
+  task automatic stop_in_window(input string name);
     int closed;
-    held_off = 1'b1;
     pulse_start();
     @(negedge dut.window);
+    @(posedge dut.window);
+    repeat (500) @(posedge clk_ref);
+    held_off = 1'b1;
+    @(negedge dut.window);
     closed = cycles;
-    wait_done("timeout");
-    check("timeout", done === 1'b1 && error === 1'b1 && busy === 1'b0 && en_osc === 1'b0,
-          $sformatf("done %b error %b busy %b en_osc %b", done, error, busy, en_osc));
-    check("timeout_cycles", cycles - closed >= TIMEOUT && cycles - closed <= TIMEOUT + 2,
+    wait_done(name);
+    check(name, done === 1'b1 && error === 1'b1 && busy === 1'b0 && en_osc === 1'b0 && code === 7'd64,
+          $sformatf("done %b error %b busy %b en_osc %b code %0d", done, error, busy, en_osc, code));
+    check({name, "_cycles"}, cycles - closed >= TIMEOUT && cycles - closed <= TIMEOUT + 2,
           $sformatf("done %0d clk_ref cycles after the window", cycles - closed));
+  endtask
+
+  // Start with the oscillator held off, and let it go late
+  task automatic late_search(input string name, input int late_cycles);
+    int started, ended, first;
+    held_off = 1'b1;
+    first = windows;
+    pulse_start();
+    started = cycles;
+    fork
+      begin
+        repeat (late_cycles) @(posedge clk_ref);
+        held_off = 1'b0;
+      end
+      begin
+        wait_done(name);
+        ended = cycles;
+      end
+    join
+    check_silent(name, started, ended, first);
+  endtask
+
+  // Oscillator that never starts
+  task automatic held_off_case();
+    int started, first;
+    held_off = 1'b1;
+    first = windows;
+    pulse_start();
+    started = cycles;
+    wait_done("timeout");
+    check_silent("timeout", started, cycles, first);
+  endtask
+
+  // Oscillator that stops inside a window, then a clean search
+  task automatic stop_mid_case();
+    stop_in_window("stopped");
+    held_off = 1'b0;
+    repeat (20) @(posedge clk_ref);
+    search("after_stop");
+  endtask
+
+  // Oscillator that starts after the wake wait, then a clean search
+  task automatic late_start_case();
+    late_search("late", WAKE + 200);
+    repeat (20) @(posedge clk_ref);
+    search("after_late");
+  endtask
+
+  // Stop inside a window, a start whose oscillator wakes late, then a clean search
+  task automatic stop_late_case();
+    stop_in_window("stopped");
+    repeat (20) @(posedge clk_ref);
+    late_search("late", WAKE + 20);
+    repeat (20) @(posedge clk_ref);
+    search("after_late");
+  endtask
+
+  // Saturating search on a 10 MHz stand-in, then a clean one on the model
+  task automatic overflow_then_clean_case();
+    for (int c = 0; c < 128; c++) stand_in_period[c] = 100000;
+    stand_in = 1'b1;
+    monitor_on = 1'b0;
+    pulse_start();
+    wait_done("overflow");
+    check("overflow", done === 1'b1 && error === 1'b1 && code === 7'd127,
+          $sformatf("done %b error %b code %0d", done, error, code));
+    stand_in = 1'b0;
+    monitor_on = 1'b1;
+    window_cycles = 0;
+    repeat (20) @(posedge clk_ref);
+    search("after_overflow");
+  endtask
+
+  // Equal distances in the final choice
+  // The stand-in gives exactly 4096 counts at code 40 and 4000 at code 41,
+  // which lie 48 either side of the target of 4048 (AIM_KHZ = 3953).
+  task automatic tie_case();
+    if (REF_KHZ != 1000 || TARGET != 4048) $fatal(1, "tie needs clk_ref 1000 kHz and a target of 4048");
+    for (int c = 0; c < 128; c++) stand_in_period[c] = 250000 + 6000 * (c - 40);
+    stand_in_counts();
+    compute_reference();
+    stand_in = 1'b1;
+    search("result");
+    check("lower_code", code === 7'd40 && error === 1'b0, $sformatf("code %0d error %b", code, error));
   endtask
 
   // Starts while busy are ignored
@@ -391,6 +514,11 @@ module pocket_tick_trim_tb;
     else if (case_name == "reset_phases") reset_phases_case();
     else if (case_name == "reset_stopping") reset_stopping_case();
     else if (case_name == "load") load_case();
+    else if (case_name == "stop_mid") stop_mid_case();
+    else if (case_name == "late_start") late_start_case();
+    else if (case_name == "stop_late") stop_late_case();
+    else if (case_name == "overflow_then_clean") overflow_then_clean_case();
+    else if (case_name == "tie") tie_case();
     else $fatal(1, "unknown case %s", case_name);
 
     if (case_name != "probe" && checks == 0) $fatal(1, "case %s made no checks", case_name);

@@ -2,6 +2,7 @@
 """Trim logic bench"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -14,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = "benches/pocket_tick_trim_tb.sv"
 SOURCES = ("logic/pocket_tick_trim.sv", "model/pocket_tick_model.sv")
 PARAMS = "model/params/{corner}.txt"
+LOGIC = SOURCES[0]
+TOP = "pocket_tick_trim"
 CODES = 128
 AIM_KHZ = 4040
 
@@ -42,7 +45,23 @@ CASES = tuple(Case(*row) for row in (
     ("load", "typical", 27, 1.2, AIM_KHZ, None, "load"),
     ("clk_ref_250khz", "typical", 27, 1.2, AIM_KHZ, None, "search", 250),
     ("clk_ref_10mhz", "typical", 27, 1.2, AIM_KHZ, None, "search", 10000),
+    ("clk_ref_100khz", "typical", 27, 1.2, AIM_KHZ, None, "search", 100),
+    ("clk_ref_20khz", "typical", 27, 1.2, AIM_KHZ, None, "search", 20),
+    ("late_start", "fast", 27, 1.2, AIM_KHZ, None, "late_start"),
+    ("stop_late", "typical", 27, 1.2, AIM_KHZ, None, "stop_late"),
+    ("stop_mid_1mhz", "typical", 27, 1.2, AIM_KHZ, None, "stop_mid"),
+    ("stop_mid_10mhz", "typical", 27, 1.2, AIM_KHZ, None, "stop_mid", 10000),
+    ("overflow_then_clean", "typical", 27, 1.2, AIM_KHZ, None, "overflow_then_clean"),
+    ("tie", "typical", 27, 1.2, 3953, None, "tie"),
 ))
+
+# Each clock's flops and the synchronised reset that must clear them, less the
+# synchroniser's own two stages
+DOMAINS = {
+    "osc_clk": ("osc_reset_n", ("osc_reset_meta", "osc_reset_n")),
+    "clk_ref": ("ref_reset_n", ("ref_reset_meta", "ref_reset_n")),
+}
+RESET_PINS = {"$adff": "ARST", "$adffe": "ARST", "$aldff": "ALOAD", "$aldffe": "ALOAD"}
 
 FREQUENCY_LINE = re.compile(r"^frequency (\d+) (\S+)$")
 RESULT_LINE = re.compile(r"^(pass|miss) (\S+) (\S+)(?: (.*))?$")
@@ -134,6 +153,75 @@ def parse_run(text, case):
     return checks, misses, unknowns
 
 
+def netlist_flops(text, top=TOP):
+    """Clock, reset and reset polarity of each flop in a Yosys JSON netlist."""
+    try:
+        module = json.loads(text)["modules"][top]
+        ports = {name: port["bits"] for name, port in module["ports"].items()}
+        names = {}
+        for name, net in module["netnames"].items():
+            if not net.get("hide_name"):
+                for bit in net["bits"]:
+                    names.setdefault(bit, name)
+        flops = []
+        for cell in module["cells"].values():
+            kind = cell["type"]
+            if "dff" not in kind and "latch" not in kind:
+                continue
+            pins = cell["connections"]
+            register = names.get(pins["Q"][0], "unnamed")
+            clock = next((name for name, bits in ports.items() if bits == pins.get("CLK")), None)
+            pin = RESET_PINS.get(kind)
+            if pin is None or any(bit not in ("0", "1") for bit in pins.get("AD", [])):
+                flops.append((register, clock, None, None))
+                continue
+            reset = names.get(pins[pin][0], "unnamed")
+            active_low = int(cell["parameters"][f"{pin}_POLARITY"], 2) == 0
+            flops.append((register, clock, reset, active_low))
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise BenchError(f"unreadable netlist: {error!r}") from None
+    if not flops:
+        raise BenchError("the netlist holds no flops")
+    return flops
+
+
+def reset_failures(flops):
+    """Flops that leave reset other than through their own domain's synchroniser."""
+    failures = []
+    for register, clock, reset, active_low in flops:
+        if clock not in DOMAINS:
+            failures.append(f"structure: {register} is clocked by none of {', '.join(DOMAINS)}")
+            continue
+        wanted, stages = DOMAINS[clock]
+        if register in stages:
+            continue
+        if reset is None:
+            failures.append(f"structure: {register} ({clock}) has no asynchronous reset")
+        elif reset != wanted or not active_low:
+            level = "low" if active_low else "high"
+            failures.append(f"structure: {register} ({clock}) is reset by {reset} active {level}, not {wanted}")
+    for clock, (wanted, stages) in DOMAINS.items():
+        if not any(flop[1] == clock and flop[0] not in stages for flop in flops):
+            failures.append(f"structure: no {clock} flops besides the synchroniser")
+    return failures
+
+
+def check_structure(out):
+    """Read the logic with Yosys and check every flop's reset."""
+    netlist = out / "structure.json"
+    script = f"read_slang {LOGIC}; hierarchy -top {TOP}; proc; opt_clean; write_json {netlist}"
+    environment = dict(os.environ, TMPDIR="/tmp")
+    try:
+        result = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True,
+                                env=environment)
+    except FileNotFoundError:
+        raise BenchError("yosys is not installed") from None
+    (out / "structure.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not netlist.is_file():
+        raise BenchError(f"yosys ended with status {result.returncode}, log in {out / 'structure.log'}")
+    return reset_failures(netlist_flops(netlist.read_text()))
+
+
 def run_tool(command, log):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
@@ -181,8 +269,11 @@ def main():
     frequencies = parse_frequencies(simulate(out, "probe", image, "probe"))
     progress(f"model: {frequencies[0] / 1e6:.4f} MHz at code 0, {frequencies[CODES - 1] / 1e6:.4f} MHz at code 127")
 
+    # Check the reset of every flop
+    failures = check_structure(out)
+    progress(f"structure: {len(failures)} flops with the wrong reset")
+
     # Run every case
-    failures = []
     unknowns = 0
     for item in CASES:
         if args.only and item.name not in args.only:

@@ -1,5 +1,6 @@
 """Trim logic bench tests."""
 
+import json
 from pathlib import Path
 
 import pytest
@@ -33,6 +34,47 @@ def write_case_files(directory):
     (directory / "logic_probe_missing_code.log").write_text("\n".join(head + short + tail) + "\n")
     infinite = rows[:90] + ["frequency 90 inf"] + rows[91:]
     (directory / "logic_probe_infinite.log").write_text("\n".join(head + infinite + tail) + "\n")
+
+    # Write a netlist whose flops are reset as they should be, and one with rst_n on edges
+    (directory / "logic_netlist_clean.json").write_text(netlist_text("osc_reset_n"))
+    (directory / "logic_netlist_rst_n.json").write_text(netlist_text("rst_n"))
+
+
+def flop(q_bit, clock_bit, reset_bit, kind="$aldff", polarity="0"):
+    cell = {"type": kind, "parameters": {"CLK_POLARITY": "1"}, "connections": {"CLK": [clock_bit], "Q": [q_bit]}}
+    if kind == "$aldff":
+        cell["parameters"]["ALOAD_POLARITY"] = polarity
+        cell["connections"].update(ALOAD=[reset_bit], AD=["0"])
+    elif kind == "$adff":
+        cell["parameters"]["ARST_POLARITY"] = polarity
+        cell["connections"]["ARST"] = [reset_bit]
+    return cell
+
+
+def netlist(edges_reset="osc_reset_n", **edges_options):
+    """Yosys JSON netlist of two synchronisers, edges in osc_clk and state in clk_ref."""
+    bits = {"clk_ref": 2, "rst_n": 3, "osc_clk": 4, "ref_reset_meta": 5, "ref_reset_n": 6,
+            "osc_reset_meta": 7, "osc_reset_n": 8, "edges": 9, "state": 10}
+    cells = {
+        "ref_meta": flop(bits["ref_reset_meta"], bits["clk_ref"], bits["rst_n"]),
+        "ref_n": flop(bits["ref_reset_n"], bits["clk_ref"], bits["rst_n"]),
+        "osc_meta": flop(bits["osc_reset_meta"], bits["osc_clk"], bits["rst_n"]),
+        "osc_n": flop(bits["osc_reset_n"], bits["osc_clk"], bits["rst_n"]),
+        "edges": flop(bits["edges"], bits["osc_clk"], bits[edges_reset], **edges_options),
+        "state": flop(bits["state"], bits["clk_ref"], bits["ref_reset_n"], kind="$adff"),
+    }
+    return {
+        "creator": "written by write_case_files in tests/test_logic_bench.py",
+        "modules": {"pocket_tick_trim": {
+            "ports": {name: {"direction": "input", "bits": [bits[name]]} for name in ("clk_ref", "rst_n", "osc_clk")},
+            "cells": cells,
+            "netnames": {name: {"hide_name": 0, "bits": [bit]} for name, bit in bits.items()},
+        }},
+    }
+
+
+def netlist_text(edges_reset="osc_reset_n", **edges_options):
+    return json.dumps(netlist(edges_reset, **edges_options), indent=1) + "\n"
 
 
 def read_case(name):
@@ -118,3 +160,54 @@ def test_garbled_result_fails():
 def test_other_case_fails():
     with pytest.raises(BenchError, match="garbled"):
         logic_bench.parse_run(read_case("logic_run_clean.log"), "load")
+
+
+# Flop resets in the netlist
+
+
+def test_clean_netlist_passes():
+    flops = logic_bench.netlist_flops(read_case("logic_netlist_clean.json"))
+    assert ("edges", "osc_clk", "osc_reset_n", True) in flops
+    assert ("state", "clk_ref", "ref_reset_n", True) in flops
+    assert logic_bench.reset_failures(flops) == []
+
+
+def test_counter_reset_from_rst_n_fails():
+    failures = logic_bench.reset_failures(logic_bench.netlist_flops(read_case("logic_netlist_rst_n.json")))
+    assert failures == ["structure: edges (osc_clk) is reset by rst_n active low, not osc_reset_n"]
+
+
+def test_reset_from_the_other_domain_fails():
+    failures = logic_bench.reset_failures(logic_bench.netlist_flops(netlist_text("ref_reset_n")))
+    assert failures == ["structure: edges (osc_clk) is reset by ref_reset_n active low, not osc_reset_n"]
+
+
+def test_active_high_reset_fails():
+    failures = logic_bench.reset_failures(logic_bench.netlist_flops(netlist_text(polarity="1")))
+    assert failures == ["structure: edges (osc_clk) is reset by osc_reset_n active high, not osc_reset_n"]
+
+
+def test_flop_without_reset_fails():
+    failures = logic_bench.reset_failures(logic_bench.netlist_flops(netlist_text(kind="$dff")))
+    assert failures == ["structure: edges (osc_clk) has no asynchronous reset"]
+
+
+def test_domain_without_flops_fails():
+    design = netlist()
+    del design["modules"]["pocket_tick_trim"]["cells"]["state"]
+    failures = logic_bench.reset_failures(logic_bench.netlist_flops(json.dumps(design)))
+    assert failures == ["structure: no clk_ref flops besides the synchroniser"]
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(BenchError, match="unreadable netlist"):
+        logic_bench.netlist_flops(read_case("logic_netlist_clean.json")[:300])
+    with pytest.raises(BenchError, match="unreadable netlist"):
+        logic_bench.netlist_flops(json.dumps({"modules": {"other": {}}}))
+
+
+def test_netlist_without_flops_fails():
+    design = netlist()
+    design["modules"]["pocket_tick_trim"]["cells"] = {}
+    with pytest.raises(BenchError, match="no flops"):
+        logic_bench.netlist_flops(json.dumps(design))

@@ -46,6 +46,13 @@ These are lines in the form that `benches/pocket_tick_trim_tb.sv` prints, read b
 | `logic_run_miscounted.log` | The clean case whose end line claims five checks. |
 | `logic_run_garbled.log` | The clean case with a result line that names no case or check. |
 
+The two netlists are Yosys JSON netlists, written by `write_case_files` in the same test, which names itself in their `creator` field. Each holds the two reset synchronisers (`ref_reset_meta`, `ref_reset_n` on clk_ref and `osc_reset_meta`, `osc_reset_n` on osc_clk, all reset from rst_n), a clk_ref flop `state` reset by `ref_reset_n`, and an osc_clk flop `edges`.
+
+| File | Contents |
+|------|----------|
+| `logic_netlist_clean.json` | `edges` is reset by `osc_reset_n`, active low. |
+| `logic_netlist_rst_n.json` | `edges` is reset straight from rst_n. |
+
 ## Flow bench outputs
 
 | File | Contents |
