@@ -107,9 +107,9 @@ To trim a part:
    count exceeds the target. A final window tests the next code up and keeps
    the nearer of the two. About nine windows are counted, so a search takes
    about 10 ms.
-4. When ``done`` rises, read ``code`` and ``error``. ``error`` means that no
-   count came back (a stopped oscillator) or that the counter overflowed
-   (above 8191 counts). Reject such a part.
+4. When ``done`` rises, read ``code`` and ``error``. ``error`` means that CLK
+   did not start, that no count came back (a stopped oscillator) or that the
+   counter overflowed (above 8191 counts). Reject such a part.
 5. Store ``code`` in the chip's non-volatile memory. At every power-up, present
    it on ``code_in`` and pulse ``load``.
 
@@ -154,13 +154,16 @@ The trim logic's pins:
      - high from the end of a search to the next start or reset
    * - error
      - output
-     - set with ``done`` when a count passed 8191 or no count came back within 16 us of a window
+     - set with ``done`` when CLK gave no edges within 16 us of start, no count came back within 16 us of a window, or a count passed 8191
 
 ``en_osc`` falls with ``done``, so after the search your chip's own enable must
 drive EN. The parameters ``REF_KHZ`` and ``AIM_KHZ`` (default 4040) set the
-tester clock and the aim. The window, the target and the waits keep their
-length in time at another tester clock, so one count stays 0.024% of the aim.
-The testbench runs the search at 250 kHz, 1 MHz and 10 MHz.
+tester clock and the aim. ``REF_KHZ`` must lie between 20 and 10,000 (20 kHz
+to 10 MHz), and any other value stops elaboration with an error. The window,
+the target and the waits keep their length in time at another tester clock, so
+one count stays 0.024% of the aim. Both 16 us waits last at least 4 clk_ref
+cycles. The testbench runs the search at 20 kHz, 100 kHz, 250 kHz, 1 MHz and
+10 MHz, and the flow times clk_ref at 10 MHz.
 The logic is synthesisable and goes through the kit's stock OpenROAD flow with
 both clocks timed (rows ``flow_violations``, ``flow_slack_slow`` and
 ``flow_slack_fast`` below).

@@ -771,7 +771,9 @@ Trim logic
 window of 1024 clk_ref cycles (1.024 ms at the default 1.000 MHz), in which
 4.04 MHz gives 4137 counts and one count is 0.024%. The window, the target and
 the waits are set in clk_ref cycles from ``REF_KHZ``, so they keep their length
-in time at other tester clocks (the bench runs 250 kHz and 10 MHz as well). The default aim
+in time at other tester clocks. ``REF_KHZ`` must lie between 20 and 10,000, and
+elaboration stops with an error outside that range in both Icarus and Yosys.
+The bench runs 20 kHz, 100 kHz, 250 kHz and 10 MHz as well. The default aim
 (``AIM_KHZ = 4040``) is the 1% offset that ``scripts/trim_search.py`` aims at,
 and ``AIM_KHZ = 4000`` gives a target of exactly 4096.
 
@@ -788,44 +790,54 @@ code_in    in         stored code for ``load``
 en_osc     out        oscillator enable, high from start until the last count
                       is taken
 code       out        TRIM, the trial code during a search and the result after
-                      it; 64 after reset
+                      it; 64 after reset and after an error that ends a search
 busy       out        high during a search
 done       out        high from the end of a search to the next start or reset
-error      out        set with done when a count passed 8191 or no count came
-                      back
+error      out        set with done when CLK did not start, no count came back
+                      or a count passed 8191
 =========  =========  ==========================================================
 
-A start raises ``en_osc`` and waits 16 cycles, well past the 1 us wake-up. The
-search then sets the bits from the MSB down, starting from code 64, and keeps a
-bit when the count exceeds the target, because a higher code gives a lower
+A start raises ``en_osc`` and waits 16 us (16 cycles at 1 MHz, 160 at 10 MHz),
+well past the 1 us wake-up. If CLK has not given two edges by then, the search
+ends there with ``error``. Otherwise it sets the bits from the MSB down,
+starting from code 64, and keeps a bit when the count exceeds the target, because a higher code gives a lower
 frequency. That leaves the highest code still above the target. A final window
 counts code + 1 (none after code 127), and the nearer of the two is kept, with
 the lower code on a tie. If every bit was dropped, code 0 has not been counted,
-so it gets a window of its own first. Each window follows 4 cycles of settling
+so it gets a window of its own first. Each window follows 4 us of settling
 on its new code, so a search takes at most nine windows and about 9.3 ms.
+The final window always recounts a code that the bits already counted, because
+code + 1 is the trial at which the lowest dropped bit was tried. It is kept
+because the pocket-tick architecture (Trim logic) specifies it, and it costs
+about 1 ms a search.
 ``en_osc`` falls with ``done``, because the search owns the oscillator only
 while it counts, and the chip's own enable runs it at the trimmed code after
 that. The code is held until reset or the next start.
 
-Three things stop a search early or mark it:
+Four things stop a search early or mark it:
 
 =================================  =================================================
 Event                              Result
 =================================  =================================================
 count passes 8191 in any window    the counter saturates, the search goes on, and
                                    ``error`` is set with ``done``
-no count 16 cycles after a window  ``done`` and ``error``, ``en_osc`` low, code 64
-                                   (a stopped oscillator)
+no CLK edges 16 us after start     ``done`` and ``error``, ``en_osc`` low, code 64,
+                                   before any window opens
+no count 16 us after a window      ``done`` and ``error``, ``en_osc`` low, code 64
+                                   (an oscillator that stopped)
 start while busy                   ignored
 =================================  =================================================
 
 The window enable enters the oscillator domain through two flops, and the
 count returns by a toggle that crosses back through two flops. The count and its
 overflow flag are still from that toggle until the next window opens, so they
-are taken without synchronisers. The oscillator-domain flops are reset from
-rst_n at once and released through two osc_clk flops, because CLK runs on for
-up to half a period after ``en_osc`` falls. The tester domain has its own
-synchroniser too.
+are taken without synchronisers. The oscillator-domain flops are cleared at
+once while rst_n or ``en_osc`` is low and released through two osc_clk flops,
+because CLK runs on for up to half a period after ``en_osc`` falls. The
+released reset crosses back through two clk_ref flops and tells the tester
+domain that CLK is running. The tester domain has its own synchroniser too.
+Both the wake wait and the time-out are at least 4 clk_ref cycles, because a
+count or the first edges need three clk_ref edges to cross.
 
 Trim logic bench
 ----------------
@@ -845,8 +857,14 @@ prints the typical model's frequencies. Every case also counts unknown output
 bits while reset is asserted and after it is released, first with the
 oscillator stopped, and ``reset_unknowns`` is their sum. A case that misses
 stays in the run and is printed by name. A build error, a crash or a run past
-its cycle watchdog (12,000 clk_ref cycles a search, 200,000 a run) fails the
-bench.
+its cycle watchdog (12 windows a search, 200 a run) fails the bench.
+
+Two cases replace the model with a stand-in oscillator in the testbench, whose
+period is set exactly at every code, so that a count can be made exact. Before
+the cases run, the bench reads the logic into Yosys (``read_slang`` and
+``proc``) and checks from the netlist that every flop is reset by its own
+domain's synchronised reset (``osc_reset_n`` or ``ref_reset_n``), apart from
+the two stages of each synchroniser. Each flop that is not is a failure.
 
 The table below comes from ``make logic`` against the committed model and its
 parameter files (commit 47d2ed2). Every case passed:
@@ -855,38 +873,57 @@ parameter files (commit 47d2ed2). Every case passed:
 case names its corner's own temperature and supply. "Allowed" lists what the
 reference accepts.
 
-==================  =================================================  ============  ==========
-Case                Set-up                                             Result        Allowed
-==================  =================================================  ============  ==========
-typical             typical model                                      code 46       46
-slow                slow model                                         code 23       23
-fast                fast model                                         code 75       75
-slow_cold           slow model at -40 C, 1.08 V                        code 20       20
-fast_hot            fast model at 125 C, 1.32 V                        code 74       74
-fast_hot_code_0     fast model at 125 C, 1.32 V, aim 8000 kHz, so      code 0        0
-                    every bit drops; code 0 counts 8155
-near_code_0         aim between codes 0 and 1 (SCALE 1.576)            code 0        0
-above_code_0        aim above code 0                                   code 0        0
-near_code_127       aim between codes 126 and 127                      code 126      126
-below_code_127      aim below code 127, no final window                code 127      127
-between_codes       aim halfway between codes 50 and 51                code 50       50, 51
-exact_4096          ``AIM_KHZ = 4000``, 4.000 MHz at code 64           code 64       64
-overflow_9mhz       9 MHz at code 127, every count saturates           127, error    127
-held_off            oscillator never enabled                           done, error   time-out
-busy_start          four starts while busy                             code 46       46
-reset_phases        reset in a window, released at eight phases of a   all eight     46
-                    running CLK, then a new search                     found 46
-reset_stopping      reset in a CLK high phase, released while CLK is   code 46       46
-                    still high
-load                load when idle, while busy (ignored) and after     37, 46, 99    37, 46, 99
-                    a search, then reset
-clk_ref_250khz      typical model, 250 kHz tester clock                code 46       46
-clk_ref_10mhz       typical model, 10 MHz tester clock                 code 46       46
-==================  =================================================  ============  ==========
+===================  =================================================  ============  ==========
+Case                 Set-up                                             Result        Allowed
+===================  =================================================  ============  ==========
+typical              typical model                                      code 46       46
+slow                 slow model                                         code 23       23
+fast                 fast model                                         code 75       75
+slow_cold            slow model at -40 C, 1.08 V                        code 20       20
+fast_hot             fast model at 125 C, 1.32 V                        code 74       74
+fast_hot_code_0      fast model at 125 C, 1.32 V, aim 8000 kHz, so      code 0        0
+                     every bit drops; code 0 counts 8155
+near_code_0          aim between codes 0 and 1 (SCALE 1.576)            code 0        0
+above_code_0         aim above code 0                                   code 0        0
+near_code_127        aim between codes 126 and 127                      code 126      126
+below_code_127       aim below code 127, no final window                code 127      127
+between_codes        aim halfway between codes 50 and 51                code 50       50, 51
+exact_4096           ``AIM_KHZ = 4000``, 4.000 MHz at code 64           code 64       64
+overflow_9mhz        9 MHz at code 127, every count saturates           127, error    127
+held_off             oscillator never enabled                           done, error   no window
+busy_start           four starts while busy                             code 46       46
+reset_phases         reset in a window, released at eight phases of a   all eight     46
+                     running CLK, then a new search                     found 46
+reset_stopping       reset in a CLK high phase, released while CLK is   code 46       46
+                     still high
+load                 load when idle, while busy (ignored) and after     37, 46, 99    37, 46, 99
+                     a search, then reset
+clk_ref_250khz       typical model, 250 kHz tester clock                code 46       46
+clk_ref_10mhz        typical model, 10 MHz tester clock                 code 46       46
+clk_ref_100khz       typical model, 100 kHz tester clock                code 46       46
+clk_ref_20khz        typical model, 20 kHz tester clock                 code 46       46
+late_start           fast model, CLK held off until 200 cycles past     error, then   no window,
+                     the wake wait, then a search                       code 75       then 75
+stop_late            CLK stops 500 cycles into the second window, the   time-out,     64, no
+                     next start's CLK comes 20 cycles past the wake     error, then   window,
+                     wait, then a search                                code 46       then 46
+stop_mid_1mhz        CLK stops 500 cycles into the second window, then  time-out,     64, then 46
+                     a search                                           then 46
+stop_mid_10mhz       the same at a 10 MHz tester clock                  time-out,     64, then 46
+                                                                        then 46
+overflow_then_clean  stand-in at 10 MHz, every count saturates, then    127, error,   127, then 46
+                     the model                                          then 46
+tie                  stand-in with exactly 4096 counts at code 40 and   code 40       40
+                     4000 at code 41, target 4048 (``AIM_KHZ = 3953``)
+===================  =================================================  ============  ==========
 
-In held_off, ``done`` and ``error`` rise 17 clk_ref cycles after the window
-closes (16 cycles of time-out and one to register them). In exact_4096 both
-windows at code 64 read exactly 4096, and the bit is dropped.
+In held_off and in both late starts, ``done`` and ``error`` rise 17 clk_ref
+cycles after start (16 cycles of wake wait and one to register them) and no
+window opens. Every time-out leaves code 64, and ``done`` rises 17 cycles after
+the window closes at 1 MHz and 161 cycles at 10 MHz. In exact_4096 both
+windows at code 64 read exactly 4096, and the bit is dropped. In tie the final
+window at code 41 reads 48 under the target, exactly as far as code 40 reads
+above it, and code 40 is kept.
 
 Trim logic flow
 ---------------
@@ -902,9 +939,11 @@ distance of 100 um, the tracks lie on the cells' 0.48 um by 0.42 um grid on
 Metal1 to Metal5, and the global router's layer adjustment is 0.3.
 
 osc_clk is constrained at 10 MHz, above the 8 MHz that code 0 reaches at the
-fast corner, and clk_ref at 1 MHz. Every path between the two clocks is held to
-100 ns with no hold check, rst_n is a false path, and the synchronised resets
-are timed for recovery and removal in their own domains. The bench takes the
+fast corner, and clk_ref at 10 MHz, the fastest tester clock that ``REF_KHZ``
+accepts, with 20 ns input and output delays. Every path between the two clocks
+is held to 100 ns with no hold check, which covers ``en_osc`` to the clear of
+the oscillator domain's synchroniser. rst_n is a false path, and the
+synchronised resets are timed for recovery and removal in their own domains. The bench takes the
 last router pass's violation count from the route log, then times
 ``6_final.odb`` with its extracted SPEF in OpenSTA, one corner at a time, with
 ``set_timing_derate -early 0.95`` and ``-late 1.05``. The figure of each corner
@@ -912,21 +951,26 @@ is the worse of its setup and hold slack, both of which include recovery and
 removal.
 
 ===========================================  =========
-Figure (``flow`` at typical, run below)      Value
+Figure (``make flow``, run below)            Value
 ===========================================  =========
-cells after synthesis (flops)                724 (93)
-cells after the flow, fill excluded          890
-die area                                     44,283 um2
+cells after synthesis (flops)                734 (95)
+cells after the flow, fill excluded          871
+die area                                     45,401 um2
 detailed-route violations                    0
-setup slack at slow                          95.879 ns
-hold slack at slow                           0.4598 ns
-setup slack at fast                          98.156 ns
-hold slack at fast                           0.0701 ns
+setup slack at slow                          76.958 ns
+hold slack at slow                           0.4532 ns
+setup slack at fast                          78.620 ns
+hold slack at fast                           0.0769 ns
 ===========================================  =========
 
-The figures come from ``signoff sim signoff/pocket_tick.toml flow``, which gave
-them twice, in 144 s and 197 s on two threads (flow and both timing runs). The
-first run of the flow alone, on a busier machine, took 257 s.
+The figures come from ``make flow`` with clk_ref at 10 MHz, which took 268 s on
+two threads (flow and both timing runs). The worst setup path now runs from
+``start``, with its 20 ns input delay, into the timer, where it was an
+osc_clk path of about 96 ns with clk_ref at 1 MHz. The worst removal check is
+``osc_reset_n`` into the overflow flag (0.572 ns at slow), and ``en_osc``
+reaches the synchroniser's clear with 98.8 ns of its 100 ns to spare. Synthesis
+merges ``en_osc`` with ``busy``, which always carries the same value, so the
+clear still comes from one flop.
 
 The first flow run with a hold margin of 0.2 ns stopped in the clock-tree step
 with RSZ-0060 (maximum buffer count), after 154 hold buffers for 100 endpoints.
@@ -957,3 +1001,69 @@ planted fault ``counter_wraps``), one that takes the farther code in the final
 choice in 23, one that counts no code 0 window in nine, and one that restarts
 on a start while busy in ten. These copies ran against a stand-in model with
 the model's interface.
+
+Late oscillator start
+---------------------
+
+The first trim logic reset its oscillator-domain flops from rst_n alone, and
+nothing told the tester domain that CLK was running when a window opened. The
+time-out caught only an oscillator that was still stopped when the window
+closed. With CLK held off until 200 cycles into the first window (fast model,
+27 C), code 64 read 3599 against the model's 4476 to 4477, and the search ended
+on code 64 instead of 75 with ``error`` low. After a search that timed out, the
+window and counter flops stayed frozen with the window seen as open. A new
+start whose CLK woke 20 cycles into the first window then saw no window open,
+carried on from the old count (5808 against 3607 at code 64) and ended on code
+65 instead of 46, again without ``error``.
+
+The oscillator domain is now cleared while ``en_osc`` is low, as well as by
+rst_n, and its released reset comes back through two clk_ref flops. If it has
+not arrived by the end of the wake wait, the search ends with ``done``,
+``error`` and code 64 before a window opens. ``en_osc`` is a flop output, so
+the clear has no glitches. Its release reaches only the two synchroniser
+stages, on a path held by the 100 ns crossing constraint, and the synchronised
+reset is still timed for recovery and removal within osc_clk. The cases
+late_start and stop_late now end with ``error``, and the next search finds 75
+and 46. The first logic misses 11 checks in each of them, and 2 in held_off,
+which now expects no window. An oscillator that stops and starts again before a
+window closes still gives a short count without ``error``.
+
+Time-out at slow tester clocks
+------------------------------
+
+The time-out was ceil(16 ``REF_KHZ`` / 1000) cycles, which is 2 cycles at
+125 kHz and below. A count needs three clk_ref edges after the window closes,
+so every search timed out there (code 64 with ``error`` at 100 kHz and 20 kHz).
+The wake wait and the time-out now last at least 4 cycles, the timer is sized
+from the longer of the window and the time-out, and ``REF_KHZ`` is checked at
+elaboration to lie between 20 and 10,000. The SDC now sets clk_ref at 10 MHz,
+the top of that range, with 20 ns input and output delays, so the whole range
+is timed. Both slow clocks then find code 46.
+
+Logic bench gaps
+----------------
+
+Six wrong copies of the logic passed all 20 earlier cases, because no case
+checked the code after a time-out, started again after an error or an
+overflow, reached an exact tie, or stopped CLK inside a window at a fast tester
+clock, and nothing looked at how the flops are reset. The cases stop_mid,
+overflow_then_clean and tie and the netlist check were added. Against the
+present logic, each copy now fails the bench (``scripts/logic_bench.py`` on a
+copy of the project):
+
+===========================================  ====================================
+Copy                                         Result
+===========================================  ====================================
+time-out leaves the trial code               3 misses (code 32 after the time-out)
+start does not clear ``error``               5 misses
+upper code wins a tie                        2 misses (tie ends on code 41)
+``ready_seen`` renewed when the count is     8 misses (stop_mid_10mhz counts
+taken                                        short by one or two)
+window and counter flops reset from rst_n    6 netlist failures
+overflow not cleared as a window opens       passes
+===========================================  ====================================
+
+The last copy cannot fail, because the clear on ``en_osc`` now resets the
+overflow flag between searches and ``error`` holds it within one, so the copy
+behaves exactly as the logic does. Applied to the first logic, the same change
+fails overflow_then_clean.
