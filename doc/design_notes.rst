@@ -866,10 +866,10 @@ the cases run, the bench reads the logic into Yosys (``read_slang`` and
 domain's synchronised reset (``osc_reset_n`` or ``ref_reset_n``), apart from
 the two stages of each synchroniser. Each flop that is not is a failure.
 
-The table below comes from ``make logic`` against the committed model and its
-parameter files (commit 47d2ed2). Every case passed:
-``failures = 0`` and ``reset_unknowns = 0`` over 20 cases and 808 checks, in
-45 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
+The table below comes from ``make logic`` at commit 1ca3f35, against the model
+and its parameter files of commit 47d2ed2. The netlist check found no flop with
+the wrong reset, and every case passed: ``failures = 0`` and
+``reset_unknowns = 0`` over 28 cases and 1060 checks, in 63 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
 case names its corner's own temperature and supply. "Allowed" lists what the
 reference accepts.
 
