@@ -59,10 +59,9 @@ module pocket_tick_trim #(
 
   // Release the oscillator-domain reset
   // The domain is also cleared while en_osc is low, so no search starts from a
-  // count or window left by an earlier one. en_osc is a flop output, so the
-  // clear is free of glitches, and CLK can run on for up to half a period after
-  // either input falls, so the domain leaves the clear only through two osc_clk
-  // stages.
+  // count or window left by an earlier one. en_osc comes from a flop and has no
+  // glitches. CLK can run on for up to half a period after either input falls,
+  // which is why the domain leaves the clear only through two osc_clk stages.
   logic osc_reset_meta, osc_reset_n;
   wire  osc_clear_n = rst_n && en_osc;
 
@@ -179,8 +178,8 @@ module pocket_tick_trim #(
         // Let the oscillator wake, or settle on a new code
         // ready_seen is renewed as each window opens, so a toggle left over from
         // a search cut short is never taken as this window's count. An
-        // oscillator that has given no edges by the end of the wake wait ends
-        // the search there, with error.
+        // oscillator that has not given two edges by the end of the wake wait
+        // ends the search there, with error.
         WAKING, SETTLING: begin
           if (timer == 0 && !alive_ref) begin
             state  <= IDLE;

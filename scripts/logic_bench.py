@@ -209,6 +209,7 @@ def reset_failures(flops):
 def check_structure(out):
     """Read the logic with Yosys and check every flop's reset."""
     netlist = out / "structure.json"
+    netlist.unlink(missing_ok=True)
     script = f"read_slang {LOGIC}; hierarchy -top {TOP}; proc; opt_clean; write_json {netlist}"
     environment = dict(os.environ, TMPDIR="/tmp")
     try:
