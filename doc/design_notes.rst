@@ -866,10 +866,10 @@ the cases run, the bench reads the logic into Yosys (``read_slang`` and
 domain's synchronised reset (``osc_reset_n`` or ``ref_reset_n``), apart from
 the two stages of each synchroniser. Each flop that is not is a failure.
 
-The table below comes from ``make logic`` at commit 1ca3f35, against the model
+The table below comes from ``make logic`` at commit 0e98760, against the model
 and its parameter files of commit 47d2ed2. The netlist check found no flop with
 the wrong reset, and every case passed: ``failures = 0`` and
-``reset_unknowns = 0`` over 28 cases and 1060 checks, in 63 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
+``reset_unknowns = 0`` over 28 cases and 1060 checks, in 52 s on one core. The frequencies are the model's at 27 C and 1.2 V unless a
 case names its corner's own temperature and supply. "Allowed" lists what the
 reference accepts.
 
@@ -1066,4 +1066,5 @@ overflow not cleared as a window opens       passes
 The last copy cannot fail, because the clear on ``en_osc`` now resets the
 overflow flag between searches and ``error`` holds it within one, so the copy
 behaves exactly as the logic does. Applied to the first logic, the same change
-fails overflow_then_clean.
+fails overflow_then_clean. The planted fault ``counter_wraps`` now fails 17
+checks, 16 in overflow_9mhz and one in overflow_then_clean.
