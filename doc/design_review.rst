@@ -47,7 +47,7 @@ schematic.
    * - R6
      - Trim logic edge cases (2^12 count, code 127, stopped oscillator, reset, start while busy).
      - medium
-     - A 13-bit saturating counter with an overflow that sets ``error``, no final window above 127, a 16-cycle time-out with ``done`` and ``error``, a start while busy ignored, and code 0 counted when every bit is dropped.
+     - A 13-bit saturating counter with an overflow that sets ``error``, no final window above 127, a time-out of 16 us (16 clk_ref cycles at 1 MHz, at least 4) with ``done`` and ``error``, a search that ends with ``error`` when the oscillator never starts, a start while busy ignored, and code 0 counted when every bit is dropped.
      - ``logic`` (``logic_bench``, ``logic_reset``): cases at the three corners' model parameters, an exact count of 4096, the oscillator held off, 9 MHz and every bit dropped; fault ``counter_wraps`` fails ``logic_bench``. Closed.
    * - R7
      - Vref noise alone takes the jitter budget.
@@ -172,5 +172,5 @@ schematic.
    * - G5
      - The model stops at once and the oscillator-domain reset is released asynchronously, while CLK can run for up to 240 ns after EN falls.
      - medium
-     - The model lets EN falling take effect at the end of a high phase; the logic resets its oscillator-domain flops from rst_n at once and releases them through two osc_clk flops; the SDC times recovery and removal.
+     - The model lets EN falling take effect at the end of a high phase; the logic clears its oscillator-domain flops at once while rst_n or en_osc is low and releases them through two osc_clk flops; the SDC times recovery and removal.
      - ``tests/test_model_icarus.py`` (EN falling in a high and in a low phase); ``logic`` releases rst_n at several phases of a running clock (case ``reset_phases``); ``flow`` times both clocks at slow and fast. Closed.
