@@ -1,106 +1,292 @@
-* pocket-tick period jitter estimate from noise analysis
+* pocket-tick period jitter from noise analysis
 
 .include ../circuits/pocket_tick.sp
 .param vdd=1.2
 
-* supply and 1.2 V drivers through 1 kOhm, code 64
-VDD vdd 0 {vdd} ac 1
-VEN en_drive 0 {vdd}
-REN en_drive en 1k
-VHI code_high 0 {vdd}
-VLO code_low 0 0
-RT6 code_high trim6 1k
-RT5 code_low trim5 1k
-RT4 code_low trim4 1k
-RT3 code_low trim3 1k
-RT2 code_low trim2 1k
-RT1 code_low trim1 1k
-RT0 code_low trim0 1k
+* each corner at the code that it trims to, picked by its supply
+.param code = {vdd < 1.14 ? 23 : (vdd > 1.26 ? 75 : 46)}
+.param b6 = {floor(code/64)}
+.param b5 = {floor(code/32) - 2*floor(code/64)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b0 = {code - 2*floor(code/2)}
 
-* bias and ladder with both ramp comparators on VREF, at the crossing
-XBIAS vdd 0 en vbn vbc bias
-XLADDER vdd 0 en vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
-XCMPA vdd 0 en vbn vbc ramp vref out_a comparator
-XCMPB vdd 0 en vbn vbc vref vref out_b comparator
+* timing of the running circuit; the control block sets them from the transient
+.param t_ramp=100n t_window=15n t_half=125n c_t=4p r_x=33k
+
+* the noise network is fed only for the noise runs, because its delay lines
+* set breakpoints that stall the transient
+.param network=0
+
+* supply, EN and trim drivers through 1 kOhm
+VDD vdd 0 {vdd} ac 1
+VEN en_drive 0 pwl(0 0 10n 0 10.2n {vdd})
+REN en_drive en 1k
+VON en_fixed 0 {vdd}
+VT6 t6_drive 0 {b6*vdd}
+VT5 t5_drive 0 {b5*vdd}
+VT4 t4_drive 0 {b4*vdd}
+VT3 t3_drive 0 {b3*vdd}
+VT2 t2_drive 0 {b2*vdd}
+VT1 t1_drive 0 {b1*vdd}
+VT0 t0_drive 0 {b0*vdd}
+RT6 t6_drive trim6 1k
+RT5 t5_drive trim5 1k
+RT4 t4_drive trim4 1k
+RT3 t3_drive trim3 1k
+RT2 t2_drive trim2 1k
+RT1 t1_drive trim1 1k
+RT0 t0_drive trim0 1k
+
+* whole circuit with the drawn core, charge leg A through an ammeter
+XBIAS vdd 0 eni vbn vbc bias
+XLADDER vdd 0 eni vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_leg ich_b ladder
+VICHA ich_leg ich_a 0
+XCORE vdd 0 en vbn vbc vref ich_a ich_b clk eni core
+CLOAD clk 0 100f
+
+* noise copy: bias and ladder with the charge legs read as currents into fixed
+* drains; comparator A at its trip point against a quiet copy of Vref, so that
+* Vref noise is not counted again as the comparator's
+XNBIAS vdd 0 en_fixed nvbn nvbc bias
+XNLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 nvref leg_a leg_b ladder
+XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a comparator
+XCMPB vdd 0 en_fixed nvbn nvbc nvref nvref out_b comparator
 CLA out_a 0 5f
 CLB out_b 0 5f
-
-* ramp node held at the trip point; charge leg A read as a voltage, leg B into its cap
 VRAMP ramp 0 0.3 ac 1
-VCHA ich_a sense_a 0.15
-HCHA charge_noise 0 VCHA 1meg
-RCHA sense_a 0 1
-RCHB ich_b 0 30k
+VQUIET quiet_ref 0 0.3
+VCHA leg_a drain_a 0.15
+RCHA drain_a 0 1
+VCHB leg_b drain_b 0.15
+RCHB drain_b 0 1
+
+* quiet copy of the ladder: 1 F on its own mirror and cascode gates shorts the
+* noise that the legs share, so only each leg's own noise and the string's remain
+XQLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 qvref qleg_a qleg_b ladder
+CQGATE xqladder.vbpl 0 1
+CQCASC xqladder.vpcl 0 1
+VQCHA qleg_a qdrain_a 0.15
+RQCHA qdrain_a 0 1
+VQCHB qleg_b qdrain_b 0.15
+RQCHB qdrain_b 0 1
+
+* error at each comparator input, noiseless: Vref less R_x i_ch and the charge
+* that i_ch puts on C_t over the ramp, (q(t) - q(t - t_ramp)) / C_t.
+* Every input is AC-coupled so that the network sits at 0 V.
+BVR vref_dc 0 V={network}*v(nvref)
+CVR vref_dc vref_ac 1m
+RVR vref_ac 0 1meg noisy=0
+BIA ia_dc 0 V={network}*i(vcha)
+CIA ia_dc ia_ac 1m
+RIA ia_ac 0 1meg noisy=0
+BIB ib_dc 0 V={network}*i(vchb)
+CIB ib_dc ib_ac 1m
+RIB ib_ac 0 1meg noisy=0
+* the same inputs from the quiet copy
+BQVR qvref_dc 0 V={network}*v(qvref)
+CQVR qvref_dc qvref_ac 1m
+RQVR qvref_ac 0 1meg noisy=0
+BQIA qia_dc 0 V={network}*i(vqcha)
+CQIA qia_dc qia_ac 1m
+RQIA qia_ac 0 1meg noisy=0
+BQIB qib_dc 0 V={network}*i(vqchb)
+CQIB qib_dc qib_ac 1m
+RQIB qib_ac 0 1meg noisy=0
+BQA 0 qa I=v(ia_ac)
+CQA qa 0 {c_t}
+RQA qa 0 1e8 noisy=0
+EQA qa_in 0 qa 0 1
+TQA qa_in 0 qa_late 0 z0=1k td={t_ramp}
+RQAT qa_late 0 1k noisy=0
+BQB 0 qb I=v(ib_ac)
+CQB qb 0 {c_t}
+RQB qb 0 1e8 noisy=0
+EQB qb_in 0 qb 0 1
+TQB qb_in 0 qb_late 0 z0=1k td={t_ramp}
+RQBT qb_late 0 1k noisy=0
+BSA sense_a 0 V={r_x}*v(ia_ac) + v(qa) - v(qa_late)
+BSB sense_b 0 V={r_x}*v(ib_ac) + v(qb) - v(qb_late)
+BQQA 0 qqa I=v(qia_ac)
+CQQA qqa 0 {c_t}
+RQQA qqa 0 1e8 noisy=0
+EQQA qqa_in 0 qqa 0 1
+TQQA qqa_in 0 qqa_late 0 z0=1k td={t_ramp}
+RQQAT qqa_late 0 1k noisy=0
+BQQB 0 qqb I=v(qib_ac)
+CQQB qqb 0 {c_t}
+RQQB qqb 0 1e8 noisy=0
+EQQB qqb_in 0 qqb 0 1
+TQQB qqb_in 0 qqb_late 0 z0=1k td={t_ramp}
+RQQBT qqb_late 0 1k noisy=0
+BQSA qsense_a 0 V={r_x}*v(qia_ac) + v(qqa) - v(qqa_late)
+BQSB qsense_b 0 V={r_x}*v(qib_ac) + v(qqb) - v(qqb_late)
+
+* one period: crossing A now and crossing B half a period earlier share Vref,
+* so low-frequency Vref noise doubles while the part above 1/period adds as
+* the root of 2; the delay line makes both cases, and the bias noise common
+* to Vref and i_ch cancels as it does in the oscillator
+BEA all_a 0 V=v(vref_ac) - v(sense_a)
+BEB all_b 0 V=v(vref_ac) - v(sense_b)
+TPALL all_b 0 all_b_late 0 z0=1k td={t_half}
+RPALL all_b_late 0 1k noisy=0
+BPALL all_p 0 V=v(all_a) + v(all_b_late)
+EREF ref_b 0 qvref_ac 0 1
+TPREF ref_b 0 ref_b_late 0 z0=1k td={t_half}
+RPREF ref_b_late 0 1k noisy=0
+BPREF ref_p 0 V=v(qvref_ac) + v(ref_b_late)
+ECHB chg_b 0 qsense_b 0 -1
+TPCHG chg_b 0 chg_b_late 0 z0=1k td={t_half}
+RPCHG chg_b_late 0 1k noisy=0
+BPCHG chg_p 0 V=-v(qsense_a) + v(chg_b_late)
+
+* the comparator integrates its input over its decision time, so each period
+* error is averaged over t_window: (w(t) - w(t - t_window)) / t_window
+BWALL 0 wall I=v(all_p)*1e-3
+CWALL wall 0 {t_window*1e-3}
+RWALL wall 0 1e8 noisy=0
+EWALL wall_in 0 wall 0 1
+TWALL wall_in 0 wall_late 0 z0=1k td={t_window}
+RWALLT wall_late 0 1k noisy=0
+BOALL err_all 0 V=v(wall) - v(wall_late)
+BWREF 0 wref I=v(ref_p)*1e-3
+CWREF wref 0 {t_window*1e-3}
+RWREF wref 0 1e8 noisy=0
+EWREF wref_in 0 wref 0 1
+TWREF wref_in 0 wref_late 0 z0=1k td={t_window}
+RWREFT wref_late 0 1k noisy=0
+BOREF err_ref 0 V=v(wref) - v(wref_late)
+BWCHG 0 wchg I=v(chg_p)*1e-3
+CWCHG wchg 0 {t_window*1e-3}
+RWCHG wchg 0 1e8 noisy=0
+EWCHG wchg_in 0 wchg 0 1
+TWCHG wchg_in 0 wchg_late 0 z0=1k td={t_window}
+RWCHGT wchg_late 0 1k noisy=0
+BOCHG err_chg 0 V=v(wchg) - v(wchg_late)
 
 * rppd check: 10 kOhm fed by 1 uA, whose thermal noise must show
 XRTEST rtest 0 0 rppd w=0.5u l=19.3u
 ITEST 0 rtest 1u
 
-.nodeset v(vbn)=0.3
+.nodeset v(nvbn)=0.3
 
 .control
 set num_threads=1
 set norefvalue
 
-* put comparator A at its trip point
+* put comparator A of the noise copy at its trip point
 op
-let vref_op = v(vref)
-let ich_op = i(vcha)
 let r_test = v(rtest)/1u
 set r_test_s = "$&r_test"
-set vref_v = "$&vref_op"
-set ich_v = "$&ich_op"
-let sweep_low = vref_op - 10m
-let sweep_high = vref_op + 10m
+let vref_op = v(nvref)
+set vref_s = "$&vref_op"
+alter vquiet dc = $vref_s
+let sweep_low = v(nvref) - 10m
+let sweep_high = v(nvref) + 10m
 dc vramp $&sweep_low $&sweep_high 0.05m
 meas dc trip when v(xcmpa.outb)=0.6
-let trip_low = trip - 0.1m
-let trip_high = trip + 0.1m
-meas dc gain_lo find v(xcmpa.outb) when v(ramp)=trip_low
-meas dc gain_hi find v(xcmpa.outb) when v(ramp)=trip_high
-let cmp_gain = abs(gain_hi - gain_lo)/0.2m
 set trip_v = "$&trip"
-set gain_v = "$&cmp_gain"
 alter vramp dc = $trip_v
 
-* comparator: output noise at its decision node over its DC gain
-noise v(xcmpa.outb) vramp dec 20 100k 10g
-setplot noise2
-let v_comp = onoise_total/$gain_v
-set v_comp_s = "$&v_comp"
+* running circuit: ramp A after its third release
+save v(clk) v(vdd) v(vref) v(xcore.rst_a) v(xcore.rst_b) v(xcore.sense_a) v(xcore.top_a) v(xcore.xcmpa_outb) i(vicha)
+tran 0.5n 1.6u
+let half_vdd = 0.5*v(vdd)[0]
+meas tran release_a when v(xcore.rst_a)=$&half_vdd fall=3
+meas tran release_b when v(xcore.rst_b)=$&half_vdd fall=1 td=$&release_a
+meas tran crossing when v(xcore.sense_a)=v(vref) rise=1 td=$&release_a
+meas tran decision when v(xcore.xcmpa_outb)=$&half_vdd fall=1 td=$&crossing
+meas tran edge_1 when v(clk)=$&half_vdd rise=1 td=$&release_a
+meas tran edge_2 when v(clk)=$&half_vdd rise=2 td=$&release_a
+let slope_early = crossing - 2n
+let slope_late = crossing + 2n
+meas tran sense_early find v(xcore.sense_a) at=$&slope_early
+meas tran sense_late find v(xcore.sense_a) at=$&slope_late
+meas tran charge_current find i(vicha) at=$&crossing
+meas tran sense_at find v(xcore.sense_a) at=$&crossing
+meas tran top_at find v(xcore.top_a) at=$&crossing
+let period = edge_2 - edge_1
+let ramp_slope = (sense_late - sense_early)/4n
+let ramp_time = crossing - release_a
+let window = decision - crossing
+let ct_eff = charge_current/ramp_slope
+let rx_eff = (sense_at - top_at)/charge_current
+let period_ns = period*1e9
+let ramp_ns = ramp_time*1e9
+let delay_ns = (release_b - crossing)*1e9
+let decision_ns = window*1e9
+let slope_mv_ns = ramp_slope*1e-6
+let ct_pf = ct_eff*1e12
+let rx_kohm = rx_eff*1e-3
+let charge_ua = charge_current*1e6
+print period_ns ramp_ns delay_ns decision_ns slope_mv_ns ct_pf rx_kohm charge_ua
+set period_s = "$&period"
+set ramp_s = "$&ramp_time"
+set window_s = "$&window"
+set ct_s = "$&ct_eff"
+set rx_s = "$&rx_eff"
+set slope_s = "$&ramp_slope"
 
-* Vref noise from the mirror and R_s, above 100 kHz
-noise v(vref) vdd dec 20 100k 10g
+* noise network with this corner's own timing
+let half_period = period/2
+set half_s = "$&half_period"
+alterparam t_ramp = $ramp_s
+alterparam t_window = $window_s
+alterparam t_half = $half_s
+alterparam c_t = $ct_s
+alterparam r_x = $rx_s
+alterparam network = 1
+reset
+alter vquiet dc = $vref_s
+alter vramp dc = $trip_v
+
+* comparator: noise of the first stage referred to its input, averaged over the
+* decision time (sinc^2 weight), because it decides before it settles; each
+* half-period has its own comparator
+noise v(xcmpa.d2) vramp dec 20 20k 10g
+setplot noise1
+let sinc_w = sin(pi*frequency*$window_s)/(pi*frequency*$window_s)
+let cmp_cumulative = integ(inoise_spectrum^2*sinc_w^2)
+let cmp_sq = vecmax(cmp_cumulative)
+set cmp_sq_s = "$&cmp_sq"
+
+* Vref and charge current together, then each leg's and the string's own
+* noise alone from the quiet copy; the rest is the shared bias noise that is
+* left after it cancels
+noise v(err_all) vdd dec 20 20k 10g
 setplot noise4
+let v_all = onoise_total
+set v_all_s = "$&v_all"
+noise v(err_ref) vdd dec 20 20k 10g
+setplot noise6
 let v_ref = onoise_total
 set v_ref_s = "$&v_ref"
-
-* charge current noise up to 1/(2 t_half), integrated on C_t over a half-period
-noise v(charge_noise) vdd dec 20 100k 4meg
-setplot noise6
-let v_charge = onoise_total/1meg*125n/4.13p
-set v_charge_s = "$&v_charge"
+noise v(err_chg) vdd dec 20 20k 10g
+setplot noise8
+let v_chg = onoise_total
+set v_chg_s = "$&v_chg"
 
 * rppd thermal noise density at 1 MHz against 4kTR
 noise v(rtest) vdd lin 1 1meg 1meg
-setplot noise7
+setplot noise9
 let rppd_noise = mean(onoise_spectrum)
 set rppd_s = "$&rppd_noise"
 
-* combine at 125 C: each crossing adds its noise over the ramp slope, a period has two.
-* C_t = 4.13 pF and R_x = 33.4 kOhm are the core's effective values at typical.
-let slope = $ich_v/4.13p
-let v_ktc = sqrt(1.380649e-23*398.15/4.13p)
-let total = $v_comp_s^2 + $v_ref_s^2 + $v_charge_s^2 + v_ktc^2
-let t_ramp = ($vref_v - $ich_v*33.4k)/slope
-let period = 2*(t_ramp + 10n)
-let period_jitter_pct = sqrt(2*total)/slope/period*100
-let comparator_share_pct = $v_comp_s^2/total*100
-let vref_share_pct = $v_ref_s^2/total*100
-let charge_share_pct = $v_charge_s^2/total*100
-let reset_share_pct = v_ktc^2/total*100
-let comparator_gain = $gain_v
-let rppd_noise_ratio = $rppd_s^2/(4*1.380649e-23*398.15*$r_test_s)
-print period_jitter_pct comparator_share_pct vref_share_pct charge_share_pct reset_share_pct comparator_gain rppd_noise_ratio
+* each term in % of the period at 125 C; comparator, reset and R_x noise are
+* independent between the two half-periods
+let kt = 1.380649e-23*398.15
+let scale = 100/($slope_s*$period_s)
+let comparator_pct = sqrt(2*$cmp_sq_s)*scale
+let vref_pct = $v_ref_s*scale
+let charge_pct = $v_chg_s*scale
+let vref_charge_pct = $v_all_s*scale
+let bias_pct = sqrt(max(vref_charge_pct^2 - vref_pct^2 - charge_pct^2, 0))
+let reset_pct = sqrt(2*kt/$ct_s)*scale
+let rx_pct = sqrt(2*4*kt*$rx_s/(2*$window_s))*scale
+let period_jitter_pct = sqrt(comparator_pct^2 + vref_charge_pct^2 + reset_pct^2 + rx_pct^2)
+let rppd_noise_ratio = $rppd_s^2/(4*kt*$r_test_s)
+print comparator_pct vref_pct charge_pct bias_pct vref_charge_pct reset_pct rx_pct period_jitter_pct rppd_noise_ratio
 .endc
 .end
