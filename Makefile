@@ -31,7 +31,7 @@ trim: $(STAMP)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-$(CORNER)
 
 # Block benches at the crossings, outside CI
-.PHONY: crossings mc-trim
+.PHONY: crossings mc-trim jitter-check
 crossings: $(STAMP)
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
@@ -39,6 +39,10 @@ crossings: $(STAMP)
 mc-trim: $(STAMP)
 	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim; \
 	  status=$$?; $(PYTHON) scripts/mc_trim.py --table build/mc-trim && exit $$status
+
+# Seeded transient-noise run against the jitter bench's estimate, outside CI
+jitter-check: $(STAMP)
+	signoff sim jitter/pocket_tick.toml jitter_check --corner typical --out build/jitter-check
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests

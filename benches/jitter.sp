@@ -13,7 +13,7 @@
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b0 = {code - 2*floor(code/2)}
 
-* timing of the running circuit; the control block sets them from the transient
+* timing of the running circuit, set by the control block from the transient
 .param t_ramp=100n t_window=15n t_half=125n c_t=4p r_x=33k
 
 * the noise network is fed only for the noise runs, because its delay lines
@@ -47,9 +47,9 @@ VICHA ich_leg ich_a 0
 XCORE vdd 0 en vbn vbc vref ich_a ich_b clk eni core
 CLOAD clk 0 100f
 
-* noise copy: bias and ladder with the charge legs read as currents into fixed
-* drains; comparator A at its trip point against a quiet copy of Vref, so that
-* Vref noise is not counted again as the comparator's
+* Noise copy of the bias and ladder, with the charge legs read as currents
+* into fixed drains. Comparator A sits at its trip point against a quiet Vref,
+* so that Vref's noise is not counted again as the comparator's.
 XNBIAS vdd 0 en_fixed nvbn nvbc bias
 XNLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 nvref leg_a leg_b ladder
 XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a comparator
@@ -63,8 +63,8 @@ RCHA drain_a 0 1
 VCHB leg_b drain_b 0.15
 RCHB drain_b 0 1
 
-* quiet copy of the ladder: 1 F on its own mirror and cascode gates shorts the
-* noise that the legs share, so only each leg's own noise and the string's remain
+* Quiet copy of the ladder. 1 F on its own mirror and cascode gates shorts the
+* noise that the legs share, so only each leg's own noise and the string's remain.
 XQLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 qvref qleg_a qleg_b ladder
 CQGATE xqladder.vbpl 0 1
 CQCASC xqladder.vpcl 0 1
@@ -73,9 +73,12 @@ RQCHA qdrain_a 0 1
 VQCHB qleg_b qdrain_b 0.15
 RQCHB qdrain_b 0 1
 
-* error at each comparator input, noiseless: Vref less R_x i_ch and the charge
-* that i_ch puts on C_t over the ramp, (q(t) - q(t - t_ramp)) / C_t.
-* Every input is AC-coupled so that the network sits at 0 V.
+* Noiseless network for the period error. Each comparator sees Vref less
+* R_x i_ch and the charge that i_ch puts on C_t over the ramp,
+* (q(t) - q(t - t_ramp)) / C_t. The inputs are AC-coupled, so every node of
+* the network sits at 0 V.
+
+* inputs from the noise copy
 BVR vref_dc 0 V={network}*v(nvref)
 CVR vref_dc vref_ac 1m
 RVR vref_ac 0 1meg noisy=0
@@ -85,7 +88,8 @@ RIA ia_ac 0 1meg noisy=0
 BIB ib_dc 0 V={network}*i(vchb)
 CIB ib_dc ib_ac 1m
 RIB ib_ac 0 1meg noisy=0
-* the same inputs from the quiet copy
+
+* inputs from the quiet copy
 BQVR qvref_dc 0 V={network}*v(qvref)
 CQVR qvref_dc qvref_ac 1m
 RQVR qvref_ac 0 1meg noisy=0
@@ -95,6 +99,8 @@ RQIA qia_ac 0 1meg noisy=0
 BQIB qib_dc 0 V={network}*i(vqchb)
 CQIB qib_dc qib_ac 1m
 RQIB qib_ac 0 1meg noisy=0
+
+* sense voltages of the noise copy
 BQA 0 qa I=v(ia_ac)
 CQA qa 0 {c_t}
 RQA qa 0 1e8 noisy=0
@@ -109,6 +115,8 @@ TQB qb_in 0 qb_late 0 z0=1k td={t_ramp}
 RQBT qb_late 0 1k noisy=0
 BSA sense_a 0 V={r_x}*v(ia_ac) + v(qa) - v(qa_late)
 BSB sense_b 0 V={r_x}*v(ib_ac) + v(qb) - v(qb_late)
+
+* sense voltages of the quiet copy
 BQQA 0 qqa I=v(qia_ac)
 CQQA qqa 0 {c_t}
 RQQA qqa 0 1e8 noisy=0
@@ -124,47 +132,42 @@ RQQBT qqb_late 0 1k noisy=0
 BQSA qsense_a 0 V={r_x}*v(qia_ac) + v(qqa) - v(qqa_late)
 BQSB qsense_b 0 V={r_x}*v(qib_ac) + v(qqb) - v(qqb_late)
 
-* one period: crossing A now and crossing B half a period earlier share Vref,
-* so low-frequency Vref noise doubles while the part above 1/period adds as
-* the root of 2; the delay line makes both cases, and the bias noise common
-* to Vref and i_ch cancels as it does in the oscillator
+* A period holds crossing A and crossing B half a period earlier, and both
+* compare against Vref. The delay line doubles Vref's low-frequency noise,
+* adds the part above 1/period as the root of 2, and lets the bias noise that
+* Vref and i_ch share cancel as it does in the oscillator.
+
+* Vref and charge current together
 BEA all_a 0 V=v(vref_ac) - v(sense_a)
 BEB all_b 0 V=v(vref_ac) - v(sense_b)
 TPALL all_b 0 all_b_late 0 z0=1k td={t_half}
 RPALL all_b_late 0 1k noisy=0
 BPALL all_p 0 V=v(all_a) + v(all_b_late)
+
+* Vref alone, quiet copy
 EREF ref_b 0 qvref_ac 0 1
 TPREF ref_b 0 ref_b_late 0 z0=1k td={t_half}
 RPREF ref_b_late 0 1k noisy=0
 BPREF ref_p 0 V=v(qvref_ac) + v(ref_b_late)
+
+* charge current alone, quiet copy
 ECHB chg_b 0 qsense_b 0 -1
 TPCHG chg_b 0 chg_b_late 0 z0=1k td={t_half}
 RPCHG chg_b_late 0 1k noisy=0
 BPCHG chg_p 0 V=-v(qsense_a) + v(chg_b_late)
 
-* the comparator integrates its input over its decision time, so each period
-* error is averaged over t_window: (w(t) - w(t - t_window)) / t_window
-BWALL 0 wall I=v(all_p)*1e-3
-CWALL wall 0 {t_window*1e-3}
-RWALL wall 0 1e8 noisy=0
-EWALL wall_in 0 wall 0 1
-TWALL wall_in 0 wall_late 0 z0=1k td={t_window}
-RWALLT wall_late 0 1k noisy=0
-BOALL err_all 0 V=v(wall) - v(wall_late)
-BWREF 0 wref I=v(ref_p)*1e-3
-CWREF wref 0 {t_window*1e-3}
-RWREF wref 0 1e8 noisy=0
-EWREF wref_in 0 wref 0 1
-TWREF wref_in 0 wref_late 0 z0=1k td={t_window}
-RWREFT wref_late 0 1k noisy=0
-BOREF err_ref 0 V=v(wref) - v(wref_late)
-BWCHG 0 wchg I=v(chg_p)*1e-3
-CWCHG wchg 0 {t_window*1e-3}
-RWCHG wchg 0 1e8 noisy=0
-EWCHG wchg_in 0 wchg 0 1
-TWCHG wchg_in 0 wchg_late 0 z0=1k td={t_window}
-RWCHGT wchg_late 0 1k noisy=0
-BOCHG err_chg 0 V=v(wchg) - v(wchg_late)
+* The comparator acts as one pole until it decides, and the crossing reaches
+* its threshold about one time constant later, so each period error is
+* low-passed with a time constant equal to the decision time.
+BWALL 0 err_all I=v(all_p)*1e-3
+RWALL err_all 0 1k noisy=0
+CWALL err_all 0 {t_window/1k}
+BWREF 0 err_ref I=v(ref_p)*1e-3
+RWREF err_ref 0 1k noisy=0
+CWREF err_ref 0 {t_window/1k}
+BWCHG 0 err_chg I=v(chg_p)*1e-3
+RWCHG err_chg 0 1k noisy=0
+CWCHG err_chg 0 {t_window/1k}
 
 * rppd check: 10 kOhm fed by 1 uA, whose thermal noise must show
 XRTEST rtest 0 0 rppd w=0.5u l=19.3u
@@ -190,7 +193,8 @@ meas dc trip when v(xcmpa.outb)=0.6
 set trip_v = "$&trip"
 alter vramp dc = $trip_v
 
-* running circuit: ramp A after its third release
+* Running circuit, ramp A after its third release. xcmpa_outb is the drawn
+* core's name for comparator A's second-stage output.
 save v(clk) v(vdd) v(vref) v(xcore.rst_a) v(xcore.rst_b) v(xcore.sense_a) v(xcore.top_a) v(xcore.xcmpa_outb) i(vicha)
 tran 0.5n 1.6u
 let half_vdd = 0.5*v(vdd)[0]
@@ -242,19 +246,19 @@ reset
 alter vquiet dc = $vref_s
 alter vramp dc = $trip_v
 
-* comparator: noise of the first stage referred to its input, averaged over the
-* decision time (sinc^2 weight), because it decides before it settles; each
-* half-period has its own comparator
+* Comparator noise of the first stage, referred to its input and weighted by
+* the one pole of its decision time, not by its whole small-signal bandwidth,
+* because it decides long before it settles. Each half-period has its own.
 noise v(xcmpa.d2) vramp dec 20 20k 10g
 setplot noise1
-let sinc_w = sin(pi*frequency*$window_s)/(pi*frequency*$window_s)
-let cmp_cumulative = integ(inoise_spectrum^2*sinc_w^2)
+let weight = 1/(1 + (2*pi*frequency*$window_s)^2)
+let cmp_cumulative = integ(inoise_spectrum^2*weight)
 let cmp_sq = vecmax(cmp_cumulative)
 set cmp_sq_s = "$&cmp_sq"
 
-* Vref and charge current together, then each leg's and the string's own
-* noise alone from the quiet copy; the rest is the shared bias noise that is
-* left after it cancels
+* Vref and charge current together, then each leg's and the string's own noise
+* from the quiet copy. The rest is the shared bias noise that is left after it
+* cancels.
 noise v(err_all) vdd dec 20 20k 10g
 setplot noise4
 let v_all = onoise_total
@@ -274,8 +278,8 @@ setplot noise9
 let rppd_noise = mean(onoise_spectrum)
 set rppd_s = "$&rppd_noise"
 
-* each term in % of the period at 125 C; comparator, reset and R_x noise are
-* independent between the two half-periods
+* each term in % of the period at 125 C, where comparator, reset and R_x noise
+* are independent between the two half-periods
 let kt = 1.380649e-23*398.15
 let scale = 100/($slope_s*$period_s)
 let comparator_pct = sqrt(2*$cmp_sq_s)*scale
@@ -284,7 +288,7 @@ let charge_pct = $v_chg_s*scale
 let vref_charge_pct = $v_all_s*scale
 let bias_pct = sqrt(max(vref_charge_pct^2 - vref_pct^2 - charge_pct^2, 0))
 let reset_pct = sqrt(2*kt/$ct_s)*scale
-let rx_pct = sqrt(2*4*kt*$rx_s/(2*$window_s))*scale
+let rx_pct = sqrt(2*4*kt*$rx_s/(4*$window_s))*scale
 let period_jitter_pct = sqrt(comparator_pct^2 + vref_charge_pct^2 + reset_pct^2 + rx_pct^2)
 let rppd_noise_ratio = $rppd_s^2/(4*kt*$r_test_s)
 print comparator_pct vref_pct charge_pct bias_pct vref_charge_pct reset_pct rx_pct period_jitter_pct rppd_noise_ratio

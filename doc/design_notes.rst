@@ -694,3 +694,148 @@ with a drift of 4.74% from its trimmed frequency: mismatch does not trim out
 there, and it is the largest error of any run of this design. The row is met
 on every sample (limit 4%), and the 2% stretch target is missed on sample 5.
 The whole target took 50 minutes on two cores, on a loaded machine.
+
+Period jitter
+-------------
+
+The ``jitter`` bench estimates the RMS period jitter at 125 C, at each
+corner's process and supply, from ``.noise``. Each corner runs at the code
+that it trims to (46 at typical, 23 at slow and 75 at fast, picked in the deck
+by the supply). A 1.6 us transient of the whole circuit with the drawn core
+gives that corner's own constants: the period, the ramp time from the release
+of C_A to its crossing, the comparator's decision time (from the crossing to
+its second stage at half supply), the ramp slope at the crossing, the timing
+capacitance (charge current over slope) and R_x (its drop over the charge
+current). A copy of the bias and ladder with the comparators gives the noise,
+and a noiseless network of delay lines in the same deck turns it into period
+error:
+
+- Vref is compared at both crossings of a period, half a period apart, so its
+  low-frequency noise adds twice in amplitude, and the part above 1/period
+  adds as the root of two.
+- The charge current acts through R_x at the crossing and through its
+  integral over the ramp on C_t. The bias noise that Vref and the charge legs
+  share cancels below about 1/ramp time, as it does in the oscillator, because
+  the half-period follows the ratio of the two currents.
+- The comparator decides about 15 ns after the crossing, long before it
+  settles. Until then it acts as one pole, and the crossing reaches its
+  decision threshold about one time constant later, so the noise at its input
+  is low-passed with a time constant equal to the decision time, not over the
+  comparator's whole small-signal bandwidth.
+
+Each term is printed in % of the period. ``vref_pct`` and ``charge_pct`` come
+from a copy of the ladder whose mirror and cascode gates are held at AC ground
+by 1 F, so they carry only each leg's and the string's own noise.
+``bias_pct`` is the shared noise that is left after it cancels. Noise is
+integrated from 20 kHz, the lowest frequency that a record of 200 periods
+resolves, to 10 GHz. ``rppd_noise_ratio`` reads 1 at every corner, so rppd
+makes its thermal noise in ``.noise``.
+
+``jitter`` at the three corners (one ``signoff sim`` with
+``--corner typical,slow,fast -j 1``, 150 s on one core), an estimate from
+``.noise``:
+
+==================  =======  =======  =======
+Figure              typical  slow     fast
+==================  =======  =======  =======
+period_ns           250.80   251.06   249.46
+ramp_ns             108.23   104.66   110.36
+decision_ns         14.81    17.49    12.52
+slope_mv_ns         1.453    1.109    1.929
+ct_pf               4.074    4.456    3.695
+rx_kohm             32.21    34.84    29.56
+comparator_pct      0.0614   0.0784   0.0480
+vref_pct            0.0664   0.0787   0.0562
+charge_pct          0.0697   0.0840   0.0573
+bias_pct            0.0264   0.0329   0.0230
+reset_pct           0.0143   0.0178   0.0113
+rx_pct              0.0424   0.0531   0.0335
+period_jitter_pct   0.126    0.154    0.103
+==================  =======  =======  =======
+
+The first bench read 0.302%, 0.289% and 0.333% (``signoff run`` of
+``.ci/run``). It used the typical constants at every corner, added Vref as
+the root of two, and read the comparator's noise at its output over its DC
+gain. It also counted Vref twice: the comparator's other input sat on the live
+Vref, so the comparator's input-referred noise held Vref's noise as well
+(0.223% for the comparator alone, against 0.086% against a quiet Vref, at
+typical with a rectangular average over the decision time). The shared bias
+noise was counted once in Vref and once in the charge current, where it
+cancels (0.234% and 0.248% alone, 0.122% together, same run).
+
+The first cut of the repair averaged the comparator's input over a rectangular
+window of its decision time (noise bandwidth 1/(2T) against 1/(4T) for the
+pole) and read 0.161%, 0.197% and 0.129%. The transient cross-check below came
+out well under that, and the one-pole weight replaced it.
+
+The stretch row (at most 0.1%) is not met at any corner, and slow is the
+worst. No single term sets it. At slow the charge legs' own current noise
+(0.084%), Vref's own noise (0.079%) and the comparator's input noise (0.078%)
+lead, then R_x's thermal noise (0.053%), so each would have to fall by about a
+third. Every term is a noise voltage over the ramp slope, which is lowest at
+slow (1.11 mV/ns). A larger unit current with R_s and R_x lowered in proportion
+keeps Vref and the period and raises the slope, which lowers the comparator
+and R_x terms in proportion and the legs' own terms as the root of the
+current, for more supply current. Source degeneration of the ladder's PMOS
+legs with rppd lowers the legs' and the Vref leg's own current noise, for
+drain headroom at 1.08 V. A wider input pair at a higher tail current lowers
+the comparator's input noise, and adds capacitance on the sense nodes, which
+the range rows feel. None of these was tried.
+
+Two failures of the bench itself: with the noise network on nodes at tens of
+kV the transient stalled (not done after 11 minutes, against 23 s without the
+network), and once AC-coupled it stopped with "Timestep too small" at 1.14 us.
+The network is now fed only for the noise runs, through a parameter that an
+``alterparam`` sets after the transient, and the bench takes 35 to 50 s per
+corner.
+
+Transient-noise cross-check
+---------------------------
+
+``make jitter-check`` runs ``benches/jitter_check.sp`` through
+``jitter/pocket_tick.toml`` at typical and 125 C, outside CI. The deck sizes
+seeded ``trrandom`` sources from noise runs of the same blocks, then runs the
+whole circuit with the drawn core for 122 periods after 1 us, and
+``scripts/period_jitter.py`` prints the RMS of 120 periods with a 95%
+confidence interval. The interval takes the periods as independent Gaussian
+draws (chi-square with 119 degrees of freedom, about -11% and +15%).
+
+The sources are white and held for 2.5 ns:
+
+- One source in series with VREF stands for both comparators' input noise and
+  both R_x, because only one comparator decides at a time. Its density gives
+  the same variance through the decision-time pole as the comparator's own
+  spectrum, plus 4kT R_x (46.8 nV/rtHz).
+- Vref's own noise, the quiet ladder's density at 500 kHz (72.5 nV/rtHz)
+  through a pole at the frequency where it has fallen by 3 dB (5.64 MHz), is
+  also in series with VREF.
+- A current beside each charge leg carries the quiet leg's density at 1 MHz
+  (1.11 pA/rtHz).
+
+The shared bias noise, kT/C and the flicker noise below the sizing
+frequencies are not in the transient. A hold of 1 ns set a breakpoint every ns
+and took 224 s for 1.2 us, against 39 s with 2.5 ns, which lowers the noise
+through a 15 ns pole by about 3% in RMS. A 10 Ohm resistor before the VREF
+sources breaks the loop of capacitors and sources that stopped the first run
+with "Timestep too small" at EN. wrdata writes 15 digits, because at 10 the
+steps after a breakpoint printed as repeated times, which the record check of
+``scripts/waveform.py`` refuses.
+
+Both figures are estimates, at typical and 125 C:
+
+=====================================================  ===============================
+Estimate                                               Period jitter
+=====================================================  ===============================
+``.noise``, every term (``jitter`` at typical)         0.126%
+``.noise`` arithmetic on the transient's own sources   0.121% (computed)
+transient, 120 periods (``make jitter-check``)         0.0979% (95%: 0.0868 to 0.1121%)
+=====================================================  ===============================
+
+The computed line takes the three white sources above through the bench's
+network (pole, delay line, ramp integral and R_x) in a short numerical
+integration, so it differs from the transient only in how the circuit
+averages the noise. The transient reads 19% lower, just outside its interval,
+so the comparator averages its input over somewhat more than its decision time
+as the bench models it, and the ``.noise`` figure errs high. With the
+rectangular average of the first cut the same sources gave about 0.15%. The
+check took 19.8 minutes of one core.
