@@ -42,7 +42,7 @@ CLOAD clk 0 100f
 RVREF vref_leg vref_series 10
 VCMP vref_mid vref_series dc 0 trrandom(2 {hold} 0 {sigma_cmp} 0)
 
-* Vref's own noise: white through the pole that the noise run finds
+* Vref's own noise, white through the pole that the noise run finds
 EVREF vref vref_mid ref_noise 0 1
 VREFN ref_white 0 dc 0 trrandom(2 {hold} 0 {sigma_ref} 0)
 RREFN ref_white ref_noise 1k
@@ -88,7 +88,7 @@ meas dc trip when v(xcmpa.outb)=0.6
 set trip_v = "$&trip"
 alter vramp dc = $trip_v
 
-* quiet run: period, decision time and R_x
+* quiet run for the period, the decision time and R_x
 save v(clk) v(vdd) v(vref) v(xcore.rst_a) v(xcore.sense_a) v(xcore.top_a) v(xcore.xcmpa_outb)
 tran 0.5n 1.6u
 let half_vdd = 0.5*v(vdd)[0]
@@ -122,8 +122,8 @@ let rx = $rx_drop_s/$leg_s
 let cmp_density_sq = 4*$window_s*cmp_sq + 4*kt*rx
 set cmp_density_sq_s = "$&cmp_density_sq"
 
-* Vref's own noise: plateau at 500 kHz (point 28 of 20 a decade from 20 kHz)
-* and the frequency where it has fallen by 3 dB
+* Vref's own noise, its plateau at 500 kHz (point 28 at 20 a decade from
+* 20 kHz) and the frequency where it has fallen by 3 dB
 noise v(qvref) vdd dec 20 20k 10g
 setplot noise3
 let plateau = onoise_spectrum[28]
@@ -141,9 +141,9 @@ setplot noise5
 let leg_density = onoise_spectrum[34]
 set leg_density_s = "$&leg_density"
 
-* white sources held for 2.5 ns: one-sided density 2 sigma^2 hold. A hold of
-* 1 ns set a breakpoint every ns and ran six times slower; 2.5 ns lowers the
-* comparator's averaged noise by about 3% in RMS at a 15 ns decision time.
+* White sources held for 2.5 ns have a one-sided density of 2 sigma^2 hold. A
+* hold of 1 ns set a breakpoint every ns and ran six times slower, and 2.5 ns
+* lowers the noise through a 15 ns pole by only about 3% in RMS.
 let hold_time = 2.5n
 let sigma_cmp_v = sqrt($cmp_density_sq_s/(2*hold_time))
 let sigma_ref_v = $plateau_s/sqrt(2*hold_time)
@@ -159,8 +159,8 @@ set sigma_cmp_s = "$&sigma_cmp_v"
 set sigma_ref_s = "$&sigma_ref_v"
 set sigma_leg_s = "$&sigma_leg_a"
 
-* noisy run: 120 periods after 1 us, and two to spare; trrandom draws from the
-* run's own seed, so the run repeats
+* noisy run, 120 periods after 1 us and two to spare, with trrandom drawing
+* from the run's own seed
 let stop = 1u + 122*$period_s
 set stop_s = "$&stop"
 set hold_s = "$&hold_time"

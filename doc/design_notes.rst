@@ -773,10 +773,12 @@ worst. No single term sets it. At slow the charge legs' own current noise
 (0.084%), Vref's own noise (0.079%) and the comparator's input noise (0.078%)
 lead, then R_x's thermal noise (0.053%), so each would have to fall by about a
 third. Every term is a noise voltage over the ramp slope, which is lowest at
-slow (1.11 mV/ns). A larger unit current with R_s and R_x lowered in proportion
-keeps Vref and the period and raises the slope, which lowers the comparator
-and R_x terms in proportion and the legs' own terms as the root of the
-current, for more supply current. Source degeneration of the ladder's PMOS
+slow (1.11 mV/ns). A larger unit current at the same R_s, R_x and C_t keeps
+the period, because the current cancels, and raises Vref and the slope with
+it. That lowers the comparator and R_x terms in proportion and the legs' own
+terms as the root of the current, as far as the comparator's input range and
+the legs' headroom allow (Vref already reaches about 0.48 V at code 127 and
+125 C with ff MOS). Source degeneration of the ladder's PMOS
 legs with rppd lowers the legs' and the Vref leg's own current noise, for
 drain headroom at 1.08 V. A wider input pair at a higher tail current lowers
 the comparator's input noise, and adds capacitance on the sense nodes, which
@@ -786,7 +788,7 @@ Two failures of the bench itself: with the noise network on nodes at tens of
 kV the transient stalled (not done after 11 minutes, against 23 s without the
 network), and once AC-coupled it stopped with "Timestep too small" at 1.14 us.
 The network is now fed only for the noise runs, through a parameter that an
-``alterparam`` sets after the transient, and the bench takes 35 to 50 s per
+``alterparam`` sets after the transient, and the bench takes 35 to 65 s per
 corner.
 
 Transient-noise cross-check
