@@ -840,4 +840,6 @@ averages the noise. The transient reads 19% lower, just outside its interval,
 so the comparator averages its input over somewhat more than its decision time
 as the bench models it, and the ``.noise`` figure errs high. With the
 rectangular average of the first cut the same sources gave about 0.15%. The
-check took 19.8 minutes of one core.
+check took 17 to 20 minutes of one core. A second run gave the same figure to
+every digit, because the run's seed stays 1 (``--seed`` draws other samples
+only for rows that have them, and this row has none).
