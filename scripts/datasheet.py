@@ -17,6 +17,16 @@ TRIM_POINT = re.compile(r"^error_(m?\d+)c_(\d+)v_pct$")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (1.08, 1.2, 1.32)
 
+# Terms of the jitter bench, each in percent of the period
+JITTER_TERMS = (
+    ("comparator_pct", "Comparator"),
+    ("vref_pct", "Vref"),
+    ("charge_pct", "Charge legs"),
+    ("bias_pct", "Bias, after cancelling"),
+    ("reset_pct", "Reset (kT/C)"),
+    ("rx_pct", "R_x"),
+)
+
 # Where a row's figure comes from, where values.csv's netlist column does not say it
 SOURCES = {
     "model_agreement": "model against the whole circuit, core extracted",
@@ -232,21 +242,13 @@ def model_table(spec):
 
 
 def jitter_table(spec):
-    names = None
     table = []
     for corner in CORNERS:
         log = bench_folder(spec, "jitter", f"{corner}_temp_125") / "run.log"
         figures = printed_figures(log)
-        terms = sorted(name for name in figures if name.endswith("_jitter_pct") and name != "period_jitter_pct")
-        if not terms:
-            raise DatasheetError(f"{log} prints no jitter terms")
-        if names is None:
-            names = terms
-        elif terms != names:
-            raise DatasheetError(f"{log} prints other terms than the first corner")
-        table.append([corner] + [f"{figures[name]:.3f}" for name in names]
+        table.append([corner] + [f"{figure(figures, name, log):.4f}" for name, _ in JITTER_TERMS]
                      + [f"{figure(figures, 'period_jitter_pct', log):.3f}"])
-    header = ["Corner, 125 C"] + [name.replace("_jitter_pct", "") for name in names] + ["Total (%)"]
+    header = ["Corner, 125 C"] + [title for _, title in JITTER_TERMS] + ["Total"]
     return rst_table(header, table)
 
 

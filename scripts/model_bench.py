@@ -668,12 +668,7 @@ def parse_arguments(argv):
         description="Fit the real-number model from block runs at this corner, run it in "
         "Icarus, compare it with the whole circuit and print 'name = value' lines."
     )
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="work folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and options file (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="cell netlist file (default $SIGNOFF_NETLIST)")
+    trim.add_signoff_arguments(parser)
     parser.add_argument("--install", metavar="RUNS",
                         help="copy RUNS/CORNER/params.txt of every corner to --to and print "
                         "each corner's points, instead of running the bench")

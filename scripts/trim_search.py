@@ -391,17 +391,22 @@ def crossing_header(header, folder, passives):
     return path
 
 
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(
-        description="Find the trim code at 27 C and 1.2 V, then print the trimmed "
-        "frequency error over temperature and supply as 'name = value' lines."
-    )
+def add_signoff_arguments(parser):
+    """Work folder, header and netlist, from signoff's environment by default."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="work folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models and options file (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="cell netlist file (default $SIGNOFF_NETLIST)")
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="Find the trim code at 27 C and 1.2 V, then print the trimmed "
+        "frequency error over temperature and supply as 'name = value' lines."
+    )
+    add_signoff_arguments(parser)
     parser.add_argument("--crossing", action="append", default=[], metavar="CORNER:PASSIVES",
                         help="at this corner, also trim with the resistor and MIM sections "
                         "PASSIVES (bcs or wcs) and print those figures with the prefix "
