@@ -225,7 +225,15 @@ term and the total in percent of the period.
 
 .. include:: datasheet/jitter.rst
 
-.. include:: datasheet/jitter_check.rst
+A second estimate comes from a seeded transient-noise run at typical and
+125 C (``make jitter-check``, outside CI, on the same circuit with the core
+extracted). Random sources sized from the same ``.noise`` runs stand for the
+comparators, R_x, Vref and the charge legs, and the RMS of 120 periods gives
+0.098% (95% confidence 0.087 to 0.112%). The ``.noise`` estimate for the same
+corner read 0.126% when that run was made. The transient leaves out the shared
+bias noise, kT/C and flicker noise, so design with the ``.noise`` figure. Both
+are estimates, and the ``.noise`` figure misses the specification's 0.1%
+stretch target at every corner.
 
 Every specification row
 -----------------------
