@@ -112,13 +112,13 @@ schematic.
    * - D7
      - The jitter estimate's arithmetic.
      - medium
-     - Comes with the datasheet.
-     - Open: the jitter stretch row stays in ``signoff/pending``.
+     - Each corner's period, ramp, decision time, slope, C_t and R_x are measured in the same deck at its trimmed code; a noiseless network adds Vref over two crossings half a period apart (a factor 2 at low frequency) and lets the bias noise shared by Vref and the charge legs cancel; the comparator's input noise passes a pole at its own decision time.
+     - ``jitter`` prints each term at every corner; ``make jitter-check`` cross-checks typical at 125 C with seeded ``trrandom`` sources (0.098% against 0.126%). Closed; the stretch row itself stays unmet in ``signoff/pending``.
    * - D8
      - Tests and lists: worst-point pick in one order, crossings and kit-rule checks not listed.
      - low
      - Unequal errors in both orders in ``tests/test_trim_search.py``; ``make crossings``; ``rules/own_rules.py`` in ``make check``.
-     - pytest and ``make rules`` in CI. Closed. The README's wording comes with the datasheet.
+     - pytest and ``make rules`` in CI. The README now speaks to its reader and has ports tables, and the design notes name the run or one-off deck behind each figure. Closed.
    * - E1
      - Duty cycle is 0.2 points from its limit at slow, where nothing judges it (sigma 2.03 points).
      - high
