@@ -221,7 +221,10 @@ transient, so the period jitter is an estimate. The jitter bench takes each
 noise source from ``.noise`` at 125 C at the corner's process and supply, and
 turns it into timing noise at the comparator's decision with the ramp slope,
 the delay and the half-period measured in the same run. The table gives each
-term and the total in percent of the period.
+term and the total in percent of the period. The Vref, charge-leg and bias
+terms share the bias current, whose noise cancels in part between Vref and the
+charge current, so the bench combines them before it adds the rest in
+quadrature, and the total is not the root sum of the squares in the table.
 
 .. include:: datasheet/jitter.rst
 

@@ -25,7 +25,11 @@ corners, the ss-MOS, bcs-passives trim inside the slow trim run, the supply dip
 and ramp, the rule script and the two configurations run side by side, the
 whole ``.ci/run`` on a clean clone with an empty HOME took 1022 s for
 ``make check`` on 8 cores with nothing else running, under the 30 minutes
-aimed at. ``signoff/pocket_tick.toml`` is the longer of the two.
+aimed at. ``signoff/pocket_tick.toml`` is the longer of the two. With the
+model bench at three corners, the logic bench, the OpenROAD flow and two more
+planted faults, the same ``.ci/run`` at commit c9aab4f took 1381 s for
+``make check``, of which the spec check of ``signoff/pocket_tick.toml`` took
+1291 s and its faults 76 s.
 
 Power-down leakage of long NMOS
 -------------------------------

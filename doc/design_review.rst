@@ -168,7 +168,7 @@ schematic.
      - CI would pass 30 minutes.
      - high
      - Trim points in parallel, the ss/bcs crossing inside the slow trim run, duty samples of 2 us, the two configurations side by side.
-     - ``make check`` took 1022 s in ``.ci/run`` on a clean clone (design notes, Simulation cost). Closed.
+     - ``make check`` took 1022 s in ``.ci/run`` on a clean clone, and 1381 s once the model, logic and flow benches were added (design notes, Simulation cost). Closed.
    * - G5
      - The model stops at once and the oscillator-domain reset is released asynchronously, while CLK can run for up to 240 ns after EN falls.
      - medium

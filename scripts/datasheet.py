@@ -27,17 +27,6 @@ JITTER_TERMS = (
     ("rx_pct", "R_x"),
 )
 
-# Where a row's figure comes from, where values.csv's netlist column does not say it
-SOURCES = {
-    "model_agreement": "model against the whole circuit, core extracted",
-    "logic_bench": "trim logic around the model, Icarus",
-    "logic_reset": "trim logic, Icarus",
-    "flow_violations": "trim logic, stock OpenROAD flow",
-    "flow_slack_slow": "trim logic, stock OpenROAD flow",
-    "flow_slack_fast": "trim logic, stock OpenROAD flow",
-    "jitter": "estimate from .noise, core extracted",
-}
-
 
 class DatasheetError(Exception):
     """A run output that is missing or cannot be read."""
@@ -178,7 +167,7 @@ def rows_table(config, pending_path, values):
     for row in rows:
         found = figures.get(row["name"], [])
         cells = results_table.corner_cells(found)
-        status = results_table.status_text(row, found, pending, drawn, SOURCES)
+        status = results_table.status_text(row, found, pending, drawn, results_table.SOURCES)
         limit = results_table.limits_text(row).replace(">=", "at least").replace("<=", "at most")
         table.append([row["name"], limit, row.get("unit", "")] + cells + [status])
     return rst_table(["Row", "Limit", "Unit", "typical", "slow", "fast", "Status and source"], table)

@@ -9,6 +9,19 @@ from pathlib import Path
 
 CORNERS = ("typical", "slow", "fast")
 
+# Where a row's figure comes from, where values.csv's netlist column does not say it
+SOURCES = {
+    "model_agreement": "model against the whole circuit, core extracted",
+    "model_agreement_aim": "model against the whole circuit, core extracted",
+    "model_params_current": "committed model parameters against this run's fit",
+    "logic_bench": "trim logic around the model, Icarus",
+    "logic_reset": "trim logic, Icarus",
+    "flow_violations": "trim logic, stock OpenROAD flow",
+    "flow_slack_slow": "trim logic, stock OpenROAD flow",
+    "flow_slack_fast": "trim logic, stock OpenROAD flow",
+    "jitter": "estimate from .noise, core extracted",
+}
+
 
 def limits_text(row):
     parts = []
@@ -92,7 +105,7 @@ def main(argv=None):
     for row in rows:
         found = figures.get(row["name"], [])
         cells = corner_cells(found)
-        status = status_text(row, found, pending, drawn)
+        status = status_text(row, found, pending, drawn, SOURCES)
         print(f"| {row['name']} | {limits_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     return 0
 

@@ -1,10 +1,12 @@
 # pocket-tick
 
-pocket-tick is a 4.00 MHz trimmed RC relaxation oscillator, built as a hard macro in IHP SG13G2 from sg13_lv transistors, rppd resistors and cap_cmim capacitors. A constant-gm beta multiplier makes the unit current, whose gm tracks one rppd resistor. Mirrors of that current set Vref across a 7-bit trimmed rppd string and charge two 4 pF timing capacitors in turn. Each capacitor sits under an rppd resistor R_x, and its comparator senses the top of R_x, so each half-period is
+pocket-tick is a 4.00 MHz trimmed RC relaxation oscillator, built as a hard macro in IHP SG13G2 from sg13_lv transistors, rppd resistors and cap_cmim capacitors. You trim it once in production at 27 C and 1.2 V, and it then holds its frequency from -40 to 125 C and 1.08 to 1.32 V and gives a usable clock within a microsecond of EN rising. The datasheet, `doc/datasheet.rst`, is where you should start if you are designing it in.
+
+A constant-gm beta multiplier makes the unit current, whose gm tracks one rppd resistor. Mirrors of that current set Vref across a 7-bit trimmed rppd string and charge two 4 pF timing capacitors in turn. Each capacitor sits under an rppd resistor R_x, and its comparator senses the top of R_x, so each half-period is
 
     t_half = (R_s(code) - R_x) * C_t + t_d
 
-and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The trim is set once in production at 27 C and 1.2 V. The search aims at 4.04 MHz, 1% above the nominal frequency, because a trimmed part loses frequency at both temperature ends and at low supply; every error below is still taken against 4.00 MHz.
+and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The search aims at 4.04 MHz, 1% above the nominal frequency, because a trimmed part loses frequency at both temperature ends and at low supply; every error below is still taken against 4.00 MHz.
 
 ```
              EN                      TRIM[6:0]
@@ -22,15 +24,41 @@ and the current cancels. A NOR SR latch steers the charge current make-before-br
                               +--------------------------------------+
 ```
 
-ENI is the internal enable: it follows EN, but a falling EN waits for the end of a CLK high phase.
+ENI is the internal enable. It follows EN, but a falling EN waits for the end of a CLK high phase.
 
-The core is drawn (`layout/core.py`, picture below) and passes the kit's DRC and LVS in `signoff/core.toml`. Every bench of `signoff/pocket_tick.toml` simulates the core's extraction together with the bias and ladder schematics, which are not drawn yet.
+## Ports
 
-![core layout](doc/core_layout.png)
+The macro `pocket_tick` (`circuits/pocket_tick.sp`):
+
+| Port | Direction | Level | Load or drive |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | 52.6 uA running at typical, 350 nA in power-down at fast (run above) |
+| VSS | ground | 0 V | |
+| EN | input | CMOS, 0 V or VDD; high runs | gate load; characterised from 1 kOhm with 200 ps edges |
+| TRIM[6:0] | input | CMOS, 0 V or VDD; binary, MSB first; a higher code gives a lower frequency | gate load; hold static while running and keep driven in power-down |
+| CLK | output | CMOS, 0 V or VDD; low in power-down | characterised into 100 fF |
+
+The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`), which you place in your chip's digital part:
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| clk_ref | input | clock, 1.000 MHz by default (`REF_KHZ`) | tester clock; the window is 1024 of its cycles |
+| rst_n | input | active low, asynchronous | reset, released through two flops in each clock domain |
+| start | input | clk_ref domain | a rising edge starts a search; ignored while `busy` |
+| osc_clk | input | clock up to 10 MHz | the oscillator's CLK |
+| load | input | clk_ref domain | takes `code_in` as the code while no search runs |
+| code_in[6:0] | input | clk_ref domain | stored code for `load` |
+| en_osc | output | clk_ref domain | to EN: high from start until the last count is taken |
+| code[6:0] | output | clk_ref domain | to TRIM: the trial code during a search and the result after it; 64 after reset |
+| busy | output | clk_ref domain | high during a search |
+| done | output | clk_ref domain | high from the end of a search to the next start or reset |
+| error | output | clk_ref domain | set with `done` when a count passed 8191 or no count came back |
+
+The search takes about 9.3 ms at the default tester clock. The datasheet gives the production trim procedure.
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone. Every row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"). `scripts/results_table.py` wrote it from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
+The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone at commit c9aab4f, in which `make check` took 1381 s on 8 cores. Every circuit row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"). The model rows compare the model with that circuit, and the logic and flow rows come from Icarus and the stock OpenROAD flow. `scripts/results_table.py` wrote the table from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Unit | typical | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -47,15 +75,15 @@ The table below comes from the whole `signoff run signoff/pocket_tick.toml` that
 | idd_run | <= 140 | uA | 52.62 |  |  | met, core extracted |
 | idd_powerdown | <= 500 | nA |  |  | 350.4 | met, core extracted |
 | duty | >= 44 and <= 56 | % | 47.18 to 51.87 (30) |  |  | met, core extracted |
-| model_agreement | <= 1.5 | % |  |  |  | pending, not built |
-| jitter | <= 0.1 | % | 0.302 | 0.2886 | 0.3326 | missed, stretch, core extracted |
+| model_agreement | <= 1.5 | % | 0.2023 | 0.1164 | 0.4051 | met, model against the whole circuit, core extracted |
+| jitter | <= 0.1 | % | 0.1255 | 0.1537 | 0.1026 | missed, stretch, estimate from .noise, core extracted |
 | bias_startup | <= 500 | ns | 212.2 | 236.7 | 194.2 | met, core extracted |
 | bias_loop_gain | <= 0.8 |  | 0.5356 | 0.5494 | 0.528 | met, core extracted |
-| logic_bench | <= 0 |  |  |  |  | pending, not built |
-| logic_reset | <= 0 |  |  |  |  | pending, not built |
-| flow_violations | <= 0 |  |  |  |  | pending, not built |
-| flow_slack_slow | >= 0 | ns |  |  |  | pending, not built |
-| flow_slack_fast | >= 0 | ns |  |  |  | pending, not built |
+| logic_bench | <= 0 |  | 0 |  |  | met, trim logic around the model, Icarus |
+| logic_reset | <= 0 |  | 0 |  |  | met, trim logic, Icarus |
+| flow_violations | <= 0 |  | 0 |  |  | met, trim logic, stock OpenROAD flow |
+| flow_slack_slow | >= 0 | ns | 0.4532 |  |  | met, trim logic, stock OpenROAD flow |
+| flow_slack_fast | >= 0 | ns | 0.0769 |  |  | met, trim logic, stock OpenROAD flow |
 | ramp_start_a | >= -1 and <= 1 | mV | -0.4892 | -0.3595 | -0.6365 | met, core extracted |
 | ramp_start_b | >= -1 and <= 1 | mV | -0.4881 | -0.3558 | -0.6387 | met, core extracted |
 | power_down_entry | >= 0.9 |  | 1.002 | 1.006 | 1.001 | met, core extracted |
@@ -67,43 +95,53 @@ The table below comes from the whole `signoff run signoff/pocket_tick.toml` that
 | trim_supply | <= 0.4 | % | 0.765 | 1.255 | 0.443 | missed, pending, core extracted |
 | trim_temperature | <= 0.7 | % | 1.19 |  |  | missed, pending, core extracted |
 | trimmed_error_bcs_passives | <= 4 | % |  | 2.257 |  | met, core extracted |
+| model_agreement_aim | <= 0.6 | % | 0.2023 | 0.1164 | 0.4051 | met, model against the whole circuit, core extracted |
+| model_params_current | <= 0.1 | % | 0 | 0 | 0 | met, committed model parameters against this run's fit |
 | supply_dip_pulse | >= 0.8 |  | 0.9974 | 0.9964 | 0.9983 | met, core extracted |
 | supply_ramp_pulse | >= 0.8 |  |  | 0.9964 | 0.9983 | met, core extracted |
 
-The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The jitter row is a stretch row that gates nothing; its figures are estimates from `.noise` at 125 C, at each corner's process and supply, so the typical column is also at 125 C. Empty cells belong to rows that name fewer corners. The duty rows run at code 23, the lowest code that a corner trims to. The crossings of the specification's ranges and five mismatch samples of the trim search are run outside CI (`make crossings`, `make mc-trim`); their tables, and the records of every design change, are in `doc/design_notes.rst`.
+The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The jitter row is a stretch row that gates nothing. Its figures are estimates from `.noise` at 125 C, at each corner's process and supply and trimmed code, so the typical column is also at 125 C; a seeded transient-noise run at typical, 125 C gives 0.098% (`make jitter-check`, design notes, Transient-noise cross-check). Empty cells belong to rows that name fewer corners. The duty rows run at code 23, the lowest code that a corner trims to. Three rows are still missed after the attempts recorded in `doc/design_notes.rst`: the supply and temperature terms of the trimmed frequency and the duty spread at slow. The crossings of the specification's ranges and five mismatch samples of the trim search are run outside CI (`make crossings`, `make mc-trim`); their tables, and the records of every design change, are in `doc/design_notes.rst`. The four planted faults (`tests/faults/`) are each caught in the same run: `bias_clamp_held` fails `bias_startup`, `reset_switch_weak` fails `ramp_start_a`, `counter_wraps` fails `logic_bench`, and `cap_unit_on_top_b` fails LVS in `signoff/core.toml`.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs; it is installed on the build machine and is not part of the project. `make check` runs the tests, the project's own rule checks on the drawn core, and then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+`signoff` is a tool that this project needs. It is installed on the build machine and is not part of the project. `make check` runs the tests, the project's own rule checks on the drawn core, and then `signoff run` on every configuration in `signoff/`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core: `build/layout/core.gds` and `doc/core_layout.png` |
 | `make typical` | whole circuit at typical, code 64: frequency, edges and supply current |
 | `make corners` | the run, wake, pd and ladder benches at typical, slow and fast |
 | `make mc` | the 30 fixed-seed mismatch samples of the duty bench |
+| `make layout` | draws the core: `build/layout/core.gds` and `doc/core_layout.png` |
 | `make trim CORNER=slow` | the trim search and its nine temperature and supply points at one corner |
+| `make model-check` | fits the model at each corner, compares it with the transistors at twelve points each, and copies the fitted parameters to `model/params/` |
+| `make datasheet` | remakes the datasheet's tables and plots in `doc/datasheet/` from the outputs of a `signoff run` (`RUN=folder`, default `build/signoff/pocket_tick`) |
+| `make logic` | the trim logic's testbench and reset test in Icarus, around the model |
+| `make flow` | the trim logic through the stock OpenROAD flow, then its route violations and slack |
+| `make jitter-check` | the seeded transient-noise cross-check of the jitter estimate, outside CI |
 | `make rules` | the project's own LU.b and wide-line spacing checks on the drawn core (`rules/README.md`) |
 | `make crossings` | the block benches at the nine crossings of the specification's ranges, outside CI (about 18 minutes on two cores) |
 | `make mc-trim` | the trim search on five fixed-seed mismatch samples at typical, outside CI |
 | `make check` | pytest, the own rule checks, then `signoff run` on every configuration, side by side |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
 
-`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so they are all the set-up that a fresh machine needs beside the PDK under `PDK_ROOT`, ngspice and `signoff`. `make layout` writes `build/layout/core.gds` and `doc/core_layout.png` with `$PYTHON_EXE` (default `python3`), which needs the klayout module; it installs gdstk if it is missing. `make model-check` and `make datasheet` are not built yet and say so.
+`make typical` and `make check` install the Python packages that they use (`requirements.txt`), so beside the PDK under `PDK_ROOT`, ngspice, Icarus, the OpenROAD flow under `FLOW_HOME` and `signoff`, they are all the set-up that a fresh machine needs. `make layout` writes `build/layout/core.gds` and `doc/core_layout.png` with `$PYTHON_EXE` (default `python3`), which needs the klayout module, and it installs gdstk if it is missing. To run everything that CI runs, use `.ci/run` from the repository's root.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block: bias, ladder, comparator, latch, core, pocket_tick |
-| `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` and `signoff/core.toml` |
+| `benches/` | ngspice decks, one per bench of `signoff/pocket_tick.toml` and `signoff/core.toml`, and the trim logic's testbenches |
+| `logic/` | the trim logic |
+| `model/` | the real-number model and its per-corner parameter files |
+| `flow/` | the OpenROAD flow script, its configuration and its constraints |
 | `layout/` | the core's layout script |
-| `scripts/` | waveform measurement, the trim search, the crossings and mismatch trim runs, and this README's results table |
+| `scripts/` | waveform measurement, the trim search, the model and logic benches, the crossings and mismatch trim runs, the datasheet and this README's results table |
 | `rules/` | the project's own measurement of two of the kit's layout rules |
 | `sizing/` | gm/ID and delay tables and their generators |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `crossings/`, `mismatch/` | configurations for `make crossings` and `make mc-trim`, outside CI |
+| `crossings/`, `mismatch/`, `jitter/` | configurations for `make crossings`, `make mc-trim` and `make jitter-check`, outside CI |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review and the design notes |
+| `doc/` | the datasheet, the design review and the design notes |
