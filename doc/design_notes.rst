@@ -827,7 +827,11 @@ The planted fault ``reset_switch_weak`` draws both capacitor reset switches
 ramp starts. ``ramp_start_a`` reads 8.0, 1.04 and 52.8 mV at typical, slow and
 fast under it (``signoff run signoff/pocket_tick.toml --only faults``). The
 model bench at typical under the same patch fits a = 5.025 pF and b =
--169.47 ns, trims to code 59, and reads an error of 4.19%.
+-169.47 ns, trims to code 59, and reads an error of 4.19%. That model bench
+run was made before the repairs below (periods 4 and 5, the first-edge slope)
+and was not repeated after them. In the CI run at commit c9aab4f the fault
+failed its row again at all three corners, 1.04 to 52.8 mV (faults check of
+``signoff/pocket_tick.toml``).
 
 Trim logic
 ----------
