@@ -3,7 +3,9 @@
 .include ../circuits/pocket_tick.sp
 .param vdd=1.2
 
-* each corner at the code that it trims to, picked by its supply
+* each corner at the code that it trims to, picked by its supply; 46, 23 and 75
+* are the trim bench's codes, typed in because a deck cannot run the search, so
+* they must follow it
 .param code = {vdd < 1.14 ? 23 : (vdd > 1.26 ? 75 : 46)}
 .param b6 = {floor(code/64)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}

@@ -109,7 +109,9 @@ To trim a part:
    about 10 ms.
 4. When ``done`` rises, read ``code`` and ``error``. ``error`` means that CLK
    did not start, that no count came back (a stopped oscillator) or that the
-   counter overflowed (above 8191 counts). Reject such a part.
+   counter overflowed (above 8191 counts). Reject such a part. An oscillator
+   that stops and starts again inside one window is not flagged; it gives a
+   short count and a code that is too low.
 5. Store ``code`` in the chip's non-volatile memory. At every power-up, present
    it on ``code_in`` and pulse ``load``.
 

@@ -774,7 +774,8 @@ from it, the model is off by 4.3 to 8.1 ns (8.07 ns at slow, 125 C and
 In the same run ``params_drift_pct`` read 0.104%, 0.084% and 0.130% at
 typical, slow and fast against the files committed before it, which were timed
 from period 2 on. The run then replaced them, so the committed files now match
-its fit exactly. A corner took 3 min 49 s (typical) to 4 min 21 s (fast) with
+its fit exactly, and the CI run at commit c9aab4f read 0.0000% at every
+corner. A corner took 3 min 49 s (typical) to 4 min 21 s (fast) with
 three ngspice runs at a time, and the whole ``make model-check`` took
 12 min 21 s, one corner after another. ``make logic`` on the new files gives
 the same code in every case and passes all 808 checks of its 20 cases (code 0

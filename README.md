@@ -32,7 +32,7 @@ The macro `pocket_tick` (`circuits/pocket_tick.sp`):
 
 | Port | Direction | Level | Load or drive |
 |---|---|---|---|
-| VDD | supply | 1.08 to 1.32 V | 52.6 uA running at typical, 350 nA in power-down at fast (run above) |
+| VDD | supply | 1.08 to 1.32 V | 52.6 uA running at typical, 350 nA in power-down at fast (the CI run below, core extracted) |
 | VSS | ground | 0 V | |
 | EN | input | CMOS, 0 V or VDD; high runs | gate load; characterised from 1 kOhm with 200 ps edges |
 | TRIM[6:0] | input | CMOS, 0 V or VDD; binary, MSB first; a higher code gives a lower frequency | gate load; hold static while running and keep driven in power-down |
@@ -54,7 +54,7 @@ The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`), which you place
 | done | output | clk_ref domain | high from the end of a search to the next start or reset |
 | error | output | clk_ref domain | set with `done` when a count passed 8191 or no count came back |
 
-The search takes about 9.3 ms at the default tester clock. The datasheet gives the production trim procedure.
+A search takes at most nine windows, about 9.3 ms at the default tester clock (design notes, Trim logic). The datasheet gives the production trim procedure.
 
 ## Results
 
