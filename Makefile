@@ -16,32 +16,32 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
-typical: $(STAMP)
+typical: $(STAMP) layout
 	signoff sim $(CONFIG) run --corner typical --out build/typical
 
-corners: $(STAMP)
+corners: $(STAMP) layout
 	signoff sim $(CONFIG) run wake pd ladder --corner typical,slow,fast --out build/corners
 
-mc: $(STAMP)
+mc: $(STAMP) layout
 	signoff sim $(CONFIG) duty --corner typical --samples 30 --out build/mc
 
-trim: $(STAMP)
+trim: $(STAMP) layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-$(CORNER)
 
 # Block benches at the crossings, outside CI
 .PHONY: crossings mc-trim jitter-check
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
 # Trim search on five fixed-seed mismatch samples at typical, outside CI
-mc-trim: $(STAMP)
+mc-trim: $(STAMP) layout
 	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim; \
 	  status=$$?; $(PYTHON) scripts/mc_trim.py --table build/mc-trim && exit $$status
 
 # Seeded transient-noise run against the jitter bench's estimate, outside CI
-jitter-check: $(STAMP)
+jitter-check: $(STAMP) layout
 	signoff sim jitter/pocket_tick.toml jitter_check --corner typical --out build/jitter-check
 
 test: $(STAMP)

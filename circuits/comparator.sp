@@ -12,10 +12,10 @@ XMPD VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * gained
 XMT TAIL VBPC VDD VDD sg13_lv_pmos w=12u l=1u ng=4 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
-* input pair, 8u/1u each in two fingers; the wider pair lowers the tail node, which
-* starved the tail at 125 C and 1.08 V
-XMIP D1 INP TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-XMIN D2 INN TAIL VDD sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+* input pair, 8u/1u each in two fingers, in an n-well of its own tied to TAIL; with no
+* body effect the pair keeps its tail in saturation up to Vref hot at 1.08 V
+XMIP D1 INP TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+XMIN D2 INN TAIL TAIL sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * mirror load, diode on the INP side; 4u/2u, because a 1u/1u load's mismatch set
 * most of the offset
