@@ -35,9 +35,9 @@ trim: $(STAMP) layout
 crossings: $(STAMP) layout
 	$(PYTHON) scripts/crossings.py --out build/crossings
 
-# Trim search on five fixed-seed mismatch samples at typical, outside CI
+# Trim search on 16 fixed-seed mismatch samples at typical and 8 at slow, outside CI
 mc-trim: $(STAMP) layout
-	signoff sim mismatch/pocket_tick.toml trim_mc --corner typical --samples 5 -j 1 --out build/mc-trim; \
+	signoff sim mismatch/pocket_tick.toml trim_mc -j 1 --out build/mc-trim; \
 	  status=$$?; $(PYTHON) scripts/mc_trim.py --table build/mc-trim && exit $$status
 
 # Seeded transient-noise run against the jitter bench's estimate, outside CI

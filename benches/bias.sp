@@ -37,15 +37,15 @@ XCORER vramp 0 en_ramp vbnr vbcr vrefr icha_r ichb_r clkr enir core
 CLOADR clkr 0 100f
 
 * copy 3 for the loop gain and the supply sweep, on its own supply: bias and
-* ladder with both comparators on VBN, inputs at Vref and EN high, so that an
+* ladder with both comparators on VBN, zeroing on Vref with EN high, so that an
 * operating point exists
 VDDL vddl 0 {vdd}
 RENL vddl en_loop 1k
 RL6 vddl triml6 1k
 XBIASL vddl 0 en_loop vbnl vbcl bias
 XLADDERL vddl 0 en_loop vbnl vbcl triml6 0 0 0 0 0 0 vrefl ichl_a ichl_b ladder
-XCMPLA vddl 0 en_loop vbnl vbcl vrefl vrefl outl_a comparator
-XCMPLB vddl 0 en_loop vbnl vbcl vrefl vrefl outl_b comparator
+XCMPLA vddl 0 en_loop vbnl vbcl vrefl vrefl outl_a vddl comparator
+XCMPLB vddl 0 en_loop vbnl vbcl vrefl vrefl outl_b vddl comparator
 RCHLA ichl_a 0 20k
 RCHLB ichl_b 0 20k
 CLA outl_a 0 5f

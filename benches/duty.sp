@@ -11,7 +11,10 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 0.5n 2.0u
+
+* Stop at 1.8 us. The sixth rising edge at slow and code 23 comes at about
+* 1.65 us, and the duty needs two periods from the fourth.
+tran 0.5n 1.8u
 wrdata duty_clk.txt v(clk)
 .endc
 .end

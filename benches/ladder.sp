@@ -24,33 +24,26 @@ RT1 t1_drive trim1 1k
 RT0 t0_drive trim0 1k
 
 * bias and ladder, VREF loaded by both ramp comparators as in the core; the core itself
-* oscillates and has no operating point, so its comparators stand alone here
+* oscillates and has no operating point, so its comparators stand alone here, zeroing
+* as they do while the ready delay holds the core
 XBIAS vdd 0 en vbn vbc bias
 XLADDER vdd 0 en vbn vbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 vref ich_a ich_b ladder
-XLOADA vdd 0 en vbn vbc vref vref out_a comparator
-XLOADB vdd 0 en vbn vbc vref vref out_b comparator
+XLOADA vdd 0 en vbn vbc vref vref out_a vdd comparator
+XLOADB vdd 0 en vbn vbc vref vref out_b vdd comparator
 RCHA ich_a 0 20k
 RCHB ich_b 0 20k
 CLA out_a 0 5f
 CLB out_b 0 5f
 
-* comparators under test on the same bias, one driven 5 mV below and one 5 mV above a
-* swept common mode
+* comparator under test on its own supply, zeroing at a swept common mode: its first
+* stage then holds its INN-side gate at the common mode plus its offset. Its tail
+* current is its supply current less that of a second one whose inputs sit at VDD,
+* which cuts its pair off, and both second stages carry the same current.
 VCM common 0 0
-VBELOW below common -5m
-VABOVE above common 5m
-XCMPL vdd 0 en vbn vbc below common out_below comparator
-XCMPH vdd 0 en vbn vbc above common out_above comparator
-CCMPL out_below 0 5f
-CCMPH out_above 0 5f
-
-* tail current of a third comparator on its own supply, taken as its supply current
-* less that of a fourth whose inputs sit at VDD, which cuts its pair off; both
-* second stages are off, because each first stage leans the same way
 VDDT vddt 0 {vdd}
 VDDD vddd 0 {vdd}
-XCMPT vddt 0 en vbn vbc below common out_tail comparator
-XCMPD vddd 0 en vbn vbc vddd vddd out_idle comparator
+XCMPT vddt 0 en vbn vbc common common out_tail vddt comparator
+XCMPD vddd 0 en vbn vbc vddd vddd out_idle vddd comparator
 CCMPT out_tail 0 5f
 CCMPD out_idle 0 5f
 
@@ -120,17 +113,17 @@ let vref_min_mv = minimum(vr)*1000
 let vref_max_mv = maximum(vr)*1000
 print step_min_pct step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_63_64_pct vref_min_mv vref_max_mv
 
-* Comparator input range: the common-mode span over which both comparators decide
-* a 5 mV overdrive the right way with the tail current within 5% of its value at
-* the middle of the Vref span
+* Comparator input range: the common-mode span over which the zeroed first stage
+* balances within 20 mV of the common mode, so its pair and load still have gain, with
+* the tail current within 5% of its value at the middle of the Vref span
 dc vcm 0 1.0 0.005
-let half = v(vdd)/2
 let tail = i(vddd) - i(vddt)
 let middle = (vref_min_mv + vref_max_mv)/2000
 meas dc tail_middle find tail at=$&middle
 let tail_middle_ua = tail_middle*1e6
 let tail_error = abs(tail/tail_middle - 1)
-let right = (v(out_below) lt half) and (v(out_above) gt half) and (tail_error lt 0.05)
+let balance = abs(v(xcmpt.gn) - v(common))
+let right = (balance lt 0.02) and (tail_error lt 0.05)
 let range_low_mv = minimum(right*v(common) + (1 - right)*10)*1000
 let range_high_mv = maximum(right*v(common) - (1 - right)*10)*1000
 let range_margin_mv = vref_min_mv - range_low_mv

@@ -6,11 +6,11 @@
 .subckt core VDD VSS EN VBN VBC VREF ICH_A ICH_B CLK ENI
 
 * comparators
-XCMPA VDD VSS ENI VBN VBC SENSE_A VREF SET comparator
-XCMPB VDD VSS ENI VBN VBC SENSE_B VREF RST comparator
+XCMPA VDD VSS ENI VBN VBC SENSE_A VREF SET AZ_A comparator
+XCMPB VDD VSS ENI VBN VBC SENSE_B VREF RST AZ_B comparator
 
 * latch and drivers
-XLAT VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B latch
+XLAT VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B latch
 
 * steering, make-before-break from the latch, so no charge leg floats
 XMCA SENSE_A CHG_A ICH_A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,112 +20,41 @@ XMDB ICH_B DMP_B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * R_x under each sense node: t_half = (R_s - R_x) C_t, which widens the trim span.
 * 33 kOhm puts code 0 above 4.8 MHz at slow and code 127 below 3.2 MHz at fast.
-* Each is 52 segments, so its contacts (-950 ppm/K, 22% of R_x) take its coefficient
-* below the string's; R_s - R_x then rises with temperature as the comparator delay falls
-XRXA0 SENSE_A RXA1 VSS rppd w=0.5u l=0.97u
-XRXA1 RXA1 RXA2 VSS rppd w=0.5u l=0.97u
-XRXA2 RXA2 RXA3 VSS rppd w=0.5u l=0.97u
-XRXA3 RXA3 RXA4 VSS rppd w=0.5u l=0.97u
-XRXA4 RXA4 RXA5 VSS rppd w=0.5u l=0.97u
-XRXA5 RXA5 RXA6 VSS rppd w=0.5u l=0.97u
-XRXA6 RXA6 RXA7 VSS rppd w=0.5u l=0.97u
-XRXA7 RXA7 RXA8 VSS rppd w=0.5u l=0.97u
-XRXA8 RXA8 RXA9 VSS rppd w=0.5u l=0.97u
-XRXA9 RXA9 RXA10 VSS rppd w=0.5u l=0.97u
-XRXA10 RXA10 RXA11 VSS rppd w=0.5u l=0.97u
-XRXA11 RXA11 RXA12 VSS rppd w=0.5u l=0.97u
-XRXA12 RXA12 RXA13 VSS rppd w=0.5u l=0.97u
-XRXA13 RXA13 RXA14 VSS rppd w=0.5u l=0.97u
-XRXA14 RXA14 RXA15 VSS rppd w=0.5u l=0.97u
-XRXA15 RXA15 RXA16 VSS rppd w=0.5u l=0.97u
-XRXA16 RXA16 RXA17 VSS rppd w=0.5u l=0.97u
-XRXA17 RXA17 RXA18 VSS rppd w=0.5u l=0.97u
-XRXA18 RXA18 RXA19 VSS rppd w=0.5u l=0.97u
-XRXA19 RXA19 RXA20 VSS rppd w=0.5u l=0.97u
-XRXA20 RXA20 RXA21 VSS rppd w=0.5u l=0.97u
-XRXA21 RXA21 RXA22 VSS rppd w=0.5u l=0.97u
-XRXA22 RXA22 RXA23 VSS rppd w=0.5u l=0.97u
-XRXA23 RXA23 RXA24 VSS rppd w=0.5u l=0.97u
-XRXA24 RXA24 RXA25 VSS rppd w=0.5u l=0.97u
-XRXA25 RXA25 RXA26 VSS rppd w=0.5u l=0.97u
-XRXA26 RXA26 RXA27 VSS rppd w=0.5u l=0.97u
-XRXA27 RXA27 RXA28 VSS rppd w=0.5u l=0.97u
-XRXA28 RXA28 RXA29 VSS rppd w=0.5u l=0.97u
-XRXA29 RXA29 RXA30 VSS rppd w=0.5u l=0.97u
-XRXA30 RXA30 RXA31 VSS rppd w=0.5u l=0.97u
-XRXA31 RXA31 RXA32 VSS rppd w=0.5u l=0.97u
-XRXA32 RXA32 RXA33 VSS rppd w=0.5u l=0.97u
-XRXA33 RXA33 RXA34 VSS rppd w=0.5u l=0.97u
-XRXA34 RXA34 RXA35 VSS rppd w=0.5u l=0.97u
-XRXA35 RXA35 RXA36 VSS rppd w=0.5u l=0.97u
-XRXA36 RXA36 RXA37 VSS rppd w=0.5u l=0.97u
-XRXA37 RXA37 RXA38 VSS rppd w=0.5u l=0.97u
-XRXA38 RXA38 RXA39 VSS rppd w=0.5u l=0.97u
-XRXA39 RXA39 RXA40 VSS rppd w=0.5u l=0.97u
-XRXA40 RXA40 RXA41 VSS rppd w=0.5u l=0.97u
-XRXA41 RXA41 RXA42 VSS rppd w=0.5u l=0.97u
-XRXA42 RXA42 RXA43 VSS rppd w=0.5u l=0.97u
-XRXA43 RXA43 RXA44 VSS rppd w=0.5u l=0.97u
-XRXA44 RXA44 RXA45 VSS rppd w=0.5u l=0.97u
-XRXA45 RXA45 RXA46 VSS rppd w=0.5u l=0.97u
-XRXA46 RXA46 RXA47 VSS rppd w=0.5u l=0.97u
-XRXA47 RXA47 RXA48 VSS rppd w=0.5u l=0.97u
-XRXA48 RXA48 RXA49 VSS rppd w=0.5u l=0.97u
-XRXA49 RXA49 RXA50 VSS rppd w=0.5u l=0.97u
-XRXA50 RXA50 RXA51 VSS rppd w=0.5u l=0.97u
-XRXA51 RXA51 TOP_A VSS rppd w=0.5u l=0.97u
-XRXB0 SENSE_B RXB1 VSS rppd w=0.5u l=0.97u
-XRXB1 RXB1 RXB2 VSS rppd w=0.5u l=0.97u
-XRXB2 RXB2 RXB3 VSS rppd w=0.5u l=0.97u
-XRXB3 RXB3 RXB4 VSS rppd w=0.5u l=0.97u
-XRXB4 RXB4 RXB5 VSS rppd w=0.5u l=0.97u
-XRXB5 RXB5 RXB6 VSS rppd w=0.5u l=0.97u
-XRXB6 RXB6 RXB7 VSS rppd w=0.5u l=0.97u
-XRXB7 RXB7 RXB8 VSS rppd w=0.5u l=0.97u
-XRXB8 RXB8 RXB9 VSS rppd w=0.5u l=0.97u
-XRXB9 RXB9 RXB10 VSS rppd w=0.5u l=0.97u
-XRXB10 RXB10 RXB11 VSS rppd w=0.5u l=0.97u
-XRXB11 RXB11 RXB12 VSS rppd w=0.5u l=0.97u
-XRXB12 RXB12 RXB13 VSS rppd w=0.5u l=0.97u
-XRXB13 RXB13 RXB14 VSS rppd w=0.5u l=0.97u
-XRXB14 RXB14 RXB15 VSS rppd w=0.5u l=0.97u
-XRXB15 RXB15 RXB16 VSS rppd w=0.5u l=0.97u
-XRXB16 RXB16 RXB17 VSS rppd w=0.5u l=0.97u
-XRXB17 RXB17 RXB18 VSS rppd w=0.5u l=0.97u
-XRXB18 RXB18 RXB19 VSS rppd w=0.5u l=0.97u
-XRXB19 RXB19 RXB20 VSS rppd w=0.5u l=0.97u
-XRXB20 RXB20 RXB21 VSS rppd w=0.5u l=0.97u
-XRXB21 RXB21 RXB22 VSS rppd w=0.5u l=0.97u
-XRXB22 RXB22 RXB23 VSS rppd w=0.5u l=0.97u
-XRXB23 RXB23 RXB24 VSS rppd w=0.5u l=0.97u
-XRXB24 RXB24 RXB25 VSS rppd w=0.5u l=0.97u
-XRXB25 RXB25 RXB26 VSS rppd w=0.5u l=0.97u
-XRXB26 RXB26 RXB27 VSS rppd w=0.5u l=0.97u
-XRXB27 RXB27 RXB28 VSS rppd w=0.5u l=0.97u
-XRXB28 RXB28 RXB29 VSS rppd w=0.5u l=0.97u
-XRXB29 RXB29 RXB30 VSS rppd w=0.5u l=0.97u
-XRXB30 RXB30 RXB31 VSS rppd w=0.5u l=0.97u
-XRXB31 RXB31 RXB32 VSS rppd w=0.5u l=0.97u
-XRXB32 RXB32 RXB33 VSS rppd w=0.5u l=0.97u
-XRXB33 RXB33 RXB34 VSS rppd w=0.5u l=0.97u
-XRXB34 RXB34 RXB35 VSS rppd w=0.5u l=0.97u
-XRXB35 RXB35 RXB36 VSS rppd w=0.5u l=0.97u
-XRXB36 RXB36 RXB37 VSS rppd w=0.5u l=0.97u
-XRXB37 RXB37 RXB38 VSS rppd w=0.5u l=0.97u
-XRXB38 RXB38 RXB39 VSS rppd w=0.5u l=0.97u
-XRXB39 RXB39 RXB40 VSS rppd w=0.5u l=0.97u
-XRXB40 RXB40 RXB41 VSS rppd w=0.5u l=0.97u
-XRXB41 RXB41 RXB42 VSS rppd w=0.5u l=0.97u
-XRXB42 RXB42 RXB43 VSS rppd w=0.5u l=0.97u
-XRXB43 RXB43 RXB44 VSS rppd w=0.5u l=0.97u
-XRXB44 RXB44 RXB45 VSS rppd w=0.5u l=0.97u
-XRXB45 RXB45 RXB46 VSS rppd w=0.5u l=0.97u
-XRXB46 RXB46 RXB47 VSS rppd w=0.5u l=0.97u
-XRXB47 RXB47 RXB48 VSS rppd w=0.5u l=0.97u
-XRXB48 RXB48 RXB49 VSS rppd w=0.5u l=0.97u
-XRXB49 RXB49 RXB50 VSS rppd w=0.5u l=0.97u
-XRXB50 RXB50 RXB51 VSS rppd w=0.5u l=0.97u
-XRXB51 RXB51 TOP_B VSS rppd w=0.5u l=0.97u
+* Each is 16 segments, so its contacts (-950 ppm/K, 7% of R_x) set the coefficient of
+* R_s - R_x against the zeroed comparator's shorter delay drift
+
+XRXA0 SENSE_A RXA1 VSS rppd w=0.5u l=3.755u
+XRXA1 RXA1 RXA2 VSS rppd w=0.5u l=3.755u
+XRXA2 RXA2 RXA3 VSS rppd w=0.5u l=3.755u
+XRXA3 RXA3 RXA4 VSS rppd w=0.5u l=3.755u
+XRXA4 RXA4 RXA5 VSS rppd w=0.5u l=3.755u
+XRXA5 RXA5 RXA6 VSS rppd w=0.5u l=3.755u
+XRXA6 RXA6 RXA7 VSS rppd w=0.5u l=3.755u
+XRXA7 RXA7 RXA8 VSS rppd w=0.5u l=3.755u
+XRXA8 RXA8 RXA9 VSS rppd w=0.5u l=3.755u
+XRXA9 RXA9 RXA10 VSS rppd w=0.5u l=3.755u
+XRXA10 RXA10 RXA11 VSS rppd w=0.5u l=3.755u
+XRXA11 RXA11 RXA12 VSS rppd w=0.5u l=3.755u
+XRXA12 RXA12 RXA13 VSS rppd w=0.5u l=3.755u
+XRXA13 RXA13 RXA14 VSS rppd w=0.5u l=3.755u
+XRXA14 RXA14 RXA15 VSS rppd w=0.5u l=3.755u
+XRXA15 RXA15 TOP_A VSS rppd w=0.5u l=3.755u
+XRXB0 SENSE_B RXB1 VSS rppd w=0.5u l=3.755u
+XRXB1 RXB1 RXB2 VSS rppd w=0.5u l=3.755u
+XRXB2 RXB2 RXB3 VSS rppd w=0.5u l=3.755u
+XRXB3 RXB3 RXB4 VSS rppd w=0.5u l=3.755u
+XRXB4 RXB4 RXB5 VSS rppd w=0.5u l=3.755u
+XRXB5 RXB5 RXB6 VSS rppd w=0.5u l=3.755u
+XRXB6 RXB6 RXB7 VSS rppd w=0.5u l=3.755u
+XRXB7 RXB7 RXB8 VSS rppd w=0.5u l=3.755u
+XRXB8 RXB8 RXB9 VSS rppd w=0.5u l=3.755u
+XRXB9 RXB9 RXB10 VSS rppd w=0.5u l=3.755u
+XRXB10 RXB10 RXB11 VSS rppd w=0.5u l=3.755u
+XRXB11 RXB11 RXB12 VSS rppd w=0.5u l=3.755u
+XRXB12 RXB12 RXB13 VSS rppd w=0.5u l=3.755u
+XRXB13 RXB13 RXB14 VSS rppd w=0.5u l=3.755u
+XRXB14 RXB14 RXB15 VSS rppd w=0.5u l=3.755u
+XRXB15 RXB15 TOP_B VSS rppd w=0.5u l=3.755u
 
 * capacitor reset, on the capacitor itself so that no residue waits on R_x
 XMRA TOP_A RST_A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,37 +2,48 @@
 
 .subckt ladder VDD VSS EN VBN VBC TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF ICH_A ICH_B
 
-* sink from VBN, two bias units at I/2, outside the bias loop
+* sink from VBN, eight bias units at 2 I, outside the bias loop; the legs' gates hold
+* about 4 pF, and the diode needs this current to settle them before the ready delay ends
 XMSKa SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKb SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKc SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKd SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKe SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKf SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKg SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKh SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode holds the sink's drain against the supply, and cuts it in power-down
-XMSKC VBPL VBC SNK VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSKK VBPL VBC SNK VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
-* local PMOS diode, two 2u/4u units at gm/ID 8, gain 290 (pmos_tt_27, L = 4u), so the
-* legs hold their ratio while the charge legs' drains ramp
-XMPDa DPD VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDb DPD VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPDC VBPL VPCL DPD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* local PMOS diode at a higher current density than the legs; its absolute ratio to
+* the legs does not enter the half-period, only the legs' ratio to each other
+XMPDa DPD VBPL VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPDb DPD VBPL VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPDC VBPL VPCL DPD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
+
+* every leg unit is 4u/8u, four times the area of the first 2u/4u unit at the same
+* gm/ID, which halves the legs' current mismatch; the long L holds the legs' ratio
+* while the charge legs' drains ramp
 
 * Vref leg, four units, I_ref = 2 x sink current
-XMRa DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRb DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRc DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRd DR VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRa DR VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRb DR VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRc DR VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRd DR VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRK VREF VPCL DR VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * charge legs, same units as the Vref leg so that the current cancels
 * Every leg is cascoded from VPCL, because the Vref leg sits at Vref while the
 * charge legs ramp, and their ratio moved 0.17% from 1.08 to 1.32 V
-XMAa DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAb DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAc DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAd DA VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAa DA VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAb DA VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAc DA VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAd DA VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMAK ICH_A VPCL DA VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-XMBa DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBb DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBc DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBd DB VBPL VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBa DB VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBb DB VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBc DB VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBd DB VBPL VDD VDD sg13_lv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBK ICH_B VPCL DB VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.72u pd=10.72u
 
 * cascode gate: a narrow PMOS diode on one cascoded VBN unit

@@ -50,7 +50,20 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_nor3
 
-.subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B
+.subckt latch_window VDD VSS R VBN W
+* precharged while R is low, then one bias unit discharges CW; W is high until CW
+* passes the reading inverter's threshold
+XMPR DW R VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCW DW VSS cap_cmim w=5.8u l=5.8u
+XMSK DW VBN SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSE SKX R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP WB DW VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMRN WB DW VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMWP W WB VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMWN W WB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+.ends latch_window
+
+.subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
 
 * internal enable: EN falling waits for the end of a CLK high phase
 XENN VDD VSS EN Q ENIB latch_nor2
@@ -90,6 +103,17 @@ XPBD2 VDD VSS PBD1 PBD latch_dly
 XDBN VDD VSS RST_B PBD DBB latch_nor2
 XDB VDD VSS DBB DMP_B latch_drv
 XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
+
+* zeroing windows: each comparator zeros from its capacitor's reset for a bias-timed
+* interval, so the window follows the comparator's own settling, and both zero while
+* HOLD is high; the interval ends well before the shortest half-period (code 0, fast)
+XHLB VDD VSS HOLD HOLDB latch_inv
+XWA VDD VSS RST_A VBN WDA latch_window
+XZAN VDD VSS RST_A WDA ZAB latch_nand2
+XZA VDD VSS ZAB HOLDB AZ_A latch_nand2
+XWB VDD VSS RST_B VBN WDB latch_window
+XZBN VDD VSS RST_B WDB ZBB latch_nand2
+XZB VDD VSS ZBB HOLDB AZ_B latch_nand2
 
 * CLK buffer for 100 fF
 XCK1 VDD VSS Q CKB latch_inv

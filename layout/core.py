@@ -57,8 +57,8 @@ CT_UNIT = 25.8
 CT_GAP = 3.0
 
 # outputs; the picture is committed, and says in its comment chunk that this script made it
-OUT_GDS = "build/layout/core.gds"
-OUT_PNG = "doc/core_layout.png"
+OUT_GDS = os.environ.get("CORE_GDS", "build/layout/core.gds")
+OUT_PNG = os.environ.get("CORE_PNG", "doc/core_layout.png")
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
@@ -74,6 +74,8 @@ PAD = {"m1": (0.29, 0.5), "m2": (0.29, 0.5), "m3": (0.29, 0.5), "m4": (0.29, 0.5
 
 TRACK_PITCH = 0.5
 TILE_GAP = 0.3
+WELL_GAP = 3.2
+JOG_PITCH = 1.0
 SPINE_PITCH = 2.0
 MIDDLE_PITCH = 6.0
 DRDY_X = 3.0
@@ -157,12 +159,13 @@ def um(value):
 
 # Tiles: a device with its pins brought to one side, drawn in local coordinates
 class Tile:
-    def __init__(self, cell, width, height, pins, shapes):
+    def __init__(self, cell, width, height, pins, shapes, well=None):
         self.cell = cell
         self.width = width
         self.height = height
         self.pins = pins
         self.shapes = shapes
+        self.well = well
 
 
 def mos_tile(kind, size, d, g, s):
@@ -212,6 +215,8 @@ def place(tile, x0, y_ref, flip, mirror):
     def at(x, y):
         return (x0 + tile.width - x if mirror else x0 + x), (y_ref - y if flip else y_ref + y)
 
+    if tile.cell is None:
+        return []
     cell, dx, dy = tile.cell if isinstance(tile.cell, tuple) else (tile.cell, 0.0, 0.0)
     origin = at(dx, dy)
     rotation = math.pi if mirror else 0.0
@@ -226,17 +231,26 @@ def place(tile, x0, y_ref, flip, mirror):
 
 # Rows and channel: one row reaches the channel on Metal2, the other on Metal4, and each
 # net has a Metal3 track of its own, shared only with nets listed beside it
-def positions(tiles, x_start, keepout=()):
-    """Left edges from x_start rightwards, stepping over the spines in keepout."""
+def positions(groups, x_start, keepout=()):
+    """Left edges from x_start rightwards. Each group of tiles is placed whole at one pitch,
+    stepping over the spines in keepout, and tiles in different wells are WELL_GAP apart."""
     edges = []
     x = x_start
-    for tile in tiles:
-        hits = [k for k in keepout if x - 0.6 < k < x + tile.width + 0.6]
+    well = None
+    for group in groups:
+        if len({tile.well for tile in group}) > 1:
+            sys.exit("core.py: a group of tiles spans two wells")
+        if edges and group[0].well != well:
+            x += WELL_GAP - TILE_GAP
+        width = sum(tile.width + TILE_GAP for tile in group) - TILE_GAP
+        hits = [k for k in keepout if x - 0.6 < k < x + width + 0.6]
         while hits:
             x = max(hits) + 0.6
-            hits = [k for k in keepout if x - 0.6 < k < x + tile.width + 0.6]
-        edges.append(x)
-        x += tile.width + TILE_GAP
+            hits = [k for k in keepout if x - 0.6 < k < x + width + 0.6]
+        for tile in group:
+            edges.append(x)
+            x += tile.width + TILE_GAP
+        well = group[0].well
     return edges
 
 
@@ -259,10 +273,19 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
     for tile, x0, mirror in upper:
         pins["upper"] += place(tile, x0, y_up, True, mirror)
 
-    # well under the upper row
-    x_lo = min(x0 for _, x0, _ in upper) - 0.6
-    x_hi = max(x0 + tile.width for tile, x0, _ in upper) + 0.6
-    rect("nwell", x_lo, y_up - up_height - 0.31, x_hi, y_up + 0.31)
+    # wells under the upper row, one for each run of tiles on one well net
+    runs = []
+    for tile, x0, _ in sorted(upper, key=lambda entry: entry[1]):
+        if tile.cell is None:
+            continue
+        if runs and runs[-1][0] == tile.well:
+            runs[-1][2] = x0 + tile.width
+        else:
+            runs.append([tile.well, x0, x0 + tile.width])
+    for _, x0, x1 in runs:
+        rect("nwell", x0 - 0.6, y_up - up_height - 0.31, x1 + 0.6, y_up + 0.31)
+    x_lo = runs[0][1] - 0.6
+    x_hi = runs[-1][2] + 0.6
 
     # stubs and tracks
     spans = {net: list(extend.get(net, [])) for net in tracks}
@@ -310,14 +333,19 @@ def comparator_rows(side):
     minus = ("pmos", pair, a + "D2", "VREF", a + "TAIL")
     diode = ("nmos", load, a + "D1", a + "D1", "VSS")
     mirror = ("nmos", load, a + "D2", a + "D1", "VSS")
-    dummy_p = ("pmos", pair, "VDD", "VDD", "VDD")
+
+    # the pair's well is its tail, and its dummies are shorted to the tail, so that LVS drops them
+    dummy_p = ("pmos", pair, a + "TAIL", a + "TAIL", a + "TAIL")
     dummy_n = ("nmos", load, "VSS", "VSS", "VSS")
+    well_tap = ("ntap1", a + "TAIL")
     lower = [
         ("ptap1", "VSS"),
         ("nmos", STEER, sense, steer, charge),
         ("nmos", STEER, charge, dump, "VSS"),
         ("ptap1", "VSS"),
-        dummy_n, diode, mirror, mirror, diode, dummy_n,
+        group([dummy_n, diode, mirror, mirror, diode, dummy_n]),
+        ("ptap1", "VSS"),
+        channel(3),
         ("nmos", CMP_CLAMP_N, a + "D2", a + "ENB", "VSS"),
         ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", a + "S2"),
         ("nmos", CMP_STAGE2_SWITCH, a + "S2", "ENI", "VSS"),
@@ -329,9 +357,9 @@ def comparator_rows(side):
         ("ptap1", "VSS"),
     ]
     upper = [
-        ("ntap1", "VDD"), dummy_p, plus, minus, minus, plus, dummy_p,
+        group([well_tap, dummy_p, plus, minus, minus, plus, dummy_p, well_tap], a + "TAIL"),
         ("ntap1", "VDD"),
-    ] + [("pmos", tail, a + "TAIL", a + "VBPC", "VDD")] * CMP_TAIL_FINGERS + [
+        group([("pmos", tail, a + "TAIL", a + "VBPC", "VDD")] * CMP_TAIL_FINGERS),
         ("pmos", CMP_DIODE, a + "VBPC", a + "VBPC", "VDD"),
         ("pmos", CMP_STAGE2_LOAD, a + "OUTB", a + "VBPC", "VDD"),
         ("pmos", CMP_CLAMP_P, a + "OUTB", "ENI", "VDD"),
@@ -373,7 +401,6 @@ def latch_rows():
          [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
         inv("DRDY", "RDY", READY_READ_P, READY_READ_N),
         nand2("ENI", "RDY", "HOLD", "HLD.M"),
-        ([], [("nmos", RESET, "TOP_A", "RST_A", "VSS")]),
         nand2("RST_A", "PAD", "CHG_A", "CA.M", DRIVE_P, DRIVE_NAND_N),
         inv("DAB", "DMP_A", DRIVE_P, DRIVE_N),
         nor2("RST_A", "PAD", "DAB", "DAN.M"),
@@ -394,7 +421,6 @@ def latch_rows():
         nor2("RST_B", "PBD", "DBB", "DBN.M"),
         inv("DBB", "DMP_B", DRIVE_P, DRIVE_N),
         nand2("RST_B", "PBD", "CHG_B", "CB.M", DRIVE_P, DRIVE_NAND_N),
-        ([], [("nmos", RESET, "TOP_B", "RST_B", "VSS")]),
     ]
     taps = ([("ntap1", "VDD")], [("ptap1", "VSS")])
     columns = []
@@ -405,7 +431,7 @@ def latch_rows():
     return columns + [taps]
 
 
-def tiles(devices, ntap_offset=0.0):
+def tiles(devices, ntap_offset=0.0, well="VDD"):
     made = []
     for device in devices:
         if device[0] == "ptap1":
@@ -414,16 +440,51 @@ def tiles(devices, ntap_offset=0.0):
             made.append(tap_tile("ntap1", device[1], ntap_offset))
         else:
             made.append(mos_tile(*device))
+        if device[0] in ("pmos", "ntap1"):
+            made[-1].well = well
+    return made
+
+
+def group(devices, well="VDD"):
+    """Devices placed side by side at one pitch, with nothing between them."""
+    return ("group", well, devices)
+
+
+def channel(count):
+    """An empty slot in a row for count spines at JOG_PITCH."""
+    return ("channel", count)
+
+
+def row_groups(devices, ntap_offset=0.0):
+    made = []
+    for device in devices:
+        if device[0] == "group":
+            made.append(tiles(device[2], ntap_offset, device[1]))
+        elif device[0] == "channel":
+            slot = Tile(None, (device[1] - 1) * JOG_PITCH + 0.6, 0.0, [], [])
+            slot.spines = device[1]
+            made.append([slot])
+        else:
+            made.append(tiles([device], ntap_offset))
     return made
 
 
 # Halves of a mirrored row: lists from the axis outward, A on the left
 def mirrored_rows(a_devices, b_devices, gap, ntap_offset=0.0, keepout=()):
-    a_tiles = tiles(a_devices, ntap_offset)
-    b_tiles = tiles(b_devices, ntap_offset)
-    edges = positions(b_tiles, gap, keepout)
+    a_tiles = [tile for made in row_groups(a_devices, ntap_offset) for tile in made]
+    b_groups = row_groups(b_devices, ntap_offset)
+    b_tiles = [tile for made in b_groups for tile in made]
+    edges = positions(b_groups, gap, keepout)
+    if [tile.width for tile in a_tiles] != [tile.width for tile in b_tiles]:
+        sys.exit("core.py: the halves of a mirrored row differ")
     return ([(tile, x0, False) for tile, x0 in zip(b_tiles, edges)]
             + [(tile, -x0 - tile.width, True) for tile, x0 in zip(a_tiles, edges)])
+
+
+def channel_spines(row):
+    """Spine positions in the channel slots of a placed row, B side, from the axis outward."""
+    slots = sorted((x0, tile.spines) for tile, x0, flipped in row if tile.cell is None and not flipped)
+    return [x0 + 0.3 + k * JOG_PITCH for x0, count in slots for k in range(count)]
 
 
 def centred_columns(columns, ntap_offset=0.0, keepout=()):
@@ -461,30 +522,41 @@ def spine(x, ys, y_port=None):
 
 
 def capacitor_array(x0, y0):
-    """C_A and C_B units ABBA over BAAB in a ring of dummies; returns the two top-plate exits."""
+    """C_A and C_B units AABB over BBAA in a ring of dummies; returns the x of each capacitor's
+    risers and the height at which they leave the array. The plan keeps both centroids at the
+    centre, and the left-right mirror swaps A and B, so each capacitor's wiring is the mirror
+    image of the other's."""
     pitch = CT_UNIT + CT_GAP
-    plan = ["DDDDDD", "DBAABD", "DABBAD", "DDDDDD"]
+    plan = ["DDDDDD", "DAABBD", "DBBAAD", "DDDDDD"]
     unit = pcell("cmim", w=um(CT_UNIT), l=um(CT_UNIT))
     middle = CT_UNIT / 2
     x1 = x0 + 5 * pitch + CT_UNIT
     y1 = y0 + 3 * pitch + CT_UNIT
+    y_exit = y1 + 4.4
 
     def gap(index, origin):
         return origin + index * pitch + CT_UNIT + CT_GAP / 2
 
-    # each top plate leads to the gap beside it: A between the active rows, B outside them
-    lane = {("A", 1): 1, ("A", 2): 1, ("B", 1): 0, ("B", 2): 2}
-    branches = {0: [], 1: [], 2: []}
+    # each unit leads to the row gap on its outer side, where a lane of its own capacitor runs
+    # on that half, or else to the middle gap; each half of a capacitor has one riser
+    outer = {1: 0, 2: 2}
+    owner = {("left", 0): "A", ("left", 2): "B", ("right", 0): "B", ("right", 2): "A"}
+    risers = {("left", "A"): 0, ("left", "B"): 1, ("right", "A"): 3, ("right", "B"): 4}
+    lanes = {}
     for row, line in enumerate(plan):
         for column, kind in enumerate(line):
             ux, uy = x0 + column * pitch, y0 + row * pitch
             top.add(gdstk.Reference(unit, (snap(ux), snap(uy))))
             if kind in "AB":
-                index = lane[(kind, row)]
+                half = "left" if column < len(line) / 2 else "right"
+                index = outer[row] if owner[(half, outer[row])] == kind else 1
                 y_via = uy + (CT_UNIT - 1.25 if index == row else 1.25)
                 box("tv2", ux + middle, y_via, 0.9, 0.9)
                 rect("tm2", ux + middle - 1.0, y_via, ux + middle + 1.0, gap(index, y0))
-                branches[index].append(ux + middle)
+                net, xs = lanes.setdefault((half, index), (kind, []))
+                if net != kind:
+                    sys.exit(f"core.py: capacitor array: C_A and C_B meet on one lane ({half}, gap {index})")
+                xs.append(ux + middle)
                 continue
 
             # dummy top plate to the Metal5 ground plate, outward
@@ -500,18 +572,20 @@ def capacitor_array(x0, y0):
     # ground plate under the whole array
     rect("m5", x0 - 3.0, y0 - 3.0, x1 + 3.0, y1 + 3.0)
 
-    # lanes on TopMetal2 in the gaps, and an exit for each capacitor up a column gap
-    x_a, x_b = gap(0, x0), gap(4, x0)
-    y_exit = y1 + 7.0
-    for index, x_side in ((1, x_a), (0, x_b), (2, x_b)):
-        xs = branches[index] + [x_side]
+    # lanes on TopMetal2 in the row gaps, risers up the column gaps to a stack down to Metal4
+    bottoms = {}
+    for (half, index), (kind, xs) in lanes.items():
+        x_riser = gap(risers[(half, kind)], x0)
         y = gap(index, y0)
-        rect("tm2", min(xs) - 1.0, y - 1.0, max(xs) + 1.0, y + 1.0)
-    rect("tm2", x_a - 1.0, gap(1, y0), x_a + 1.0, y_exit)
-    rect("tm2", x_b - 1.0, gap(0, y0), x_b + 1.0, y_exit)
-    stack(x_a, y_exit, "m3", "tm2")
-    stack(x_b, y_exit, "m3", "tm2")
-    return {"TOP_A": (x_a, y_exit), "TOP_B": (x_b, y_exit), "ground": (x0 - 2.0, gap(1, y0)),
+        rect("tm2", min(xs + [x_riser]) - 1.0, y - 1.0, max(xs + [x_riser]) + 1.0, y + 1.0)
+        bottoms[(half, kind)] = min(y, bottoms.get((half, kind), y))
+    exits = {"A": [], "B": []}
+    for (half, kind), y in sorted(bottoms.items()):
+        x = gap(risers[(half, kind)], x0)
+        rect("tm2", x - 1.0, y, x + 1.0, y_exit)
+        stack(x, y_exit, "m4", "tm2")
+        exits[kind].append(x)
+    return {"exits": exits, "y_exit": y_exit, "ground": (x0 - 2.0, gap(1, y0)),
             "top": y1, "x": (x0 - 3.0, x1 + 3.0)}
 
 
@@ -531,7 +605,7 @@ def resistors(y_route):
         for head, foot in zip(heads[:-1], feet[1:]):
             rect("m1", x_centre - 0.15, head - 0.15, x_centre + 0.15, foot + 0.15)
         if role != "dummy":
-            stack(x_centre, y_route, "m1", "m3", pads=["m2", "m3"])
+            stack(x_centre, y_route, "m1", "m4", pads=["m2", "m3", "m4"])
             stack(x_centre, heads[-1], "m1", "m2", pads=["m2"])
             continue
 
@@ -605,11 +679,11 @@ def main():
     spine_x.update({net: edge + i * SPINE_PITCH for i, net in enumerate(right)})
     links = {net: [] for net in spine_x}
 
-    # switching nets and TOP straight under the array, shielded by its ground plate
+    # switching nets and TOP straight under the array, shielded by its ground plate; each TOP
+    # rises from its reset switch at an end of the latch row
     middle = {"SET": -MIDDLE_PITCH, "CHG_A": -2 * MIDDLE_PITCH, "DMP_A": -3 * MIDDLE_PITCH,
-              "TOP_A": -4 * MIDDLE_PITCH, "RST": MIDDLE_PITCH, "CHG_B": 2 * MIDDLE_PITCH,
-              "DMP_B": 3 * MIDDLE_PITCH, "TOP_B": 4 * MIDDLE_PITCH, "DRDY": DRDY_X}
-    crossing = {net: [] for net in middle}
+              "RST": MIDDLE_PITCH, "CHG_B": 2 * MIDDLE_PITCH, "DMP_B": 3 * MIDDLE_PITCH, "DRDY": DRDY_X}
+    crossing = {net: [] for net in list(middle) + ["TOP_A", "TOP_B"]}
     drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
 
     # ready capacitor at the bottom
@@ -620,13 +694,18 @@ def main():
     links["VDD"].append(y)
     crossing["DRDY"].append(ready["DRDY"][1])
 
-    # latch, drivers and reset switches
+    # latch and drivers, with the reset switches mirrored at the ends of the row
     print("core.py: drawing the latch")
     lower, upper = centred_columns(latch_rows(), 0.7, sorted(middle.values()))
+    reset_a, reset_b = tiles([("nmos", RESET, "TOP_A", "RST_A", "VSS"), ("nmos", RESET, "TOP_B", "RST_B", "VSS")])
+    x_reset = max(max(x0 + tile.width, -x0) for tile, x0, _ in lower + upper) + TILE_GAP
+    lower += [(reset_a, -x_reset - reset_a.width, True), (reset_b, x_reset, False)]
+    x_drain = x_reset + next(x for net, x, _ in reset_b.pins if net == "TOP_B")
+    middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
     order2 = ["VSS", "VBN", "EN", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
               "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", ("PAB", "PBB"), ("PAN.M", "PBN.M"),
               ("RST_A", "RST_B"), ("PAD1", "PBD1"), ("PAD", "PBD"), ("DAB", "DBB"), ("DAN.M", "DBN.M"),
-              "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), "TOP_A", "TOP_B", "CKB", "VDD",
+              "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), ("TOP_A", "TOP_B"), "CKB", "VDD",
               "CLK"]
     extend = {net: [spine_x[net]] for net in spine_x}
     extend.update({net: [x] for net, x in middle.items()})
@@ -644,13 +723,20 @@ def main():
     wire("m3", x, y, spine_x["VSS"], y)
     links["VSS"].append(y)
 
-    # R_x pair, its bottom ends on the top-plate exits
+    # R_x pair, its bottom ends on the top-plate risers: each capacitor's two risers are joined
+    # on Metal3 across the axis, TOP_B's at the exit and TOP_A's one step above
     print("core.py: drawing R_x")
-    y_route = array["TOP_A"][1]
+    y_exit = array["y_exit"]
+    y_route = array["top"] + 7.0
     y_head = resistors(y_route)
-    for net, x_rx in (("TOP_A", -1.0), ("TOP_B", 1.0)):
-        wire("m3", array[net][0], y_route, x_rx, y_route)
-        crossing[net].append(y_route)
+    for net, x_rx, y in (("TOP_A", -1.0, y_exit + 1.4), ("TOP_B", 1.0, y_exit)):
+        xs = array["exits"][net[-1]]
+        for x, y_end in [(x, y_exit) for x in xs] + [(x_rx, y_route)]:
+            wire("m4", x, y, x, y_end)
+            stack(x, y, "m3", "m4", pads=["m4"])
+        xs.append(middle[net])
+        rect("m3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+        crossing[net].append(y)
 
     # comparators and steering switches
     print("core.py: drawing the comparators")
@@ -666,12 +752,25 @@ def main():
     extend.update({net: [x] for net, x in middle.items()})
     extend.update({net: [x] for net, x in drops.items()})
     extend.update({"SENSE_A": [-1.0], "SENSE_B": [1.0]})
-    sense = block("comparators", y_head + 3.0, mirrored_rows(lower_a, lower_b, 2.0),
-                  mirrored_rows(upper_a, upper_b, 3.0, 1.5, [x for x in middle.values() if x > 0]),
-                  order1, extend, "upper")
+
+    # switching spines jog outward below the comparators and rise in a channel of the lower row,
+    # clear of the input pairs and the mirror loads
+    lower = mirrored_rows(lower_a, lower_b, 2.0)
+    channel_x = channel_spines(lower)
+    jogged = {}
+    for k, (net_a, net_b) in enumerate((("SET", "RST"), ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"))):
+        jogged[net_a] = (-channel_x[k], y_head + 2.0 + 0.6 * k)
+        jogged[net_b] = (channel_x[k], y_head + 2.0 + 0.6 * k)
+    extend.update({net: [x] for net, (x, _) in jogged.items()})
+    upper = mirrored_rows(upper_a, upper_b, 3.0, 1.5, channel_x)
+    sense = block("comparators", y_head + 3.0, lower, upper, order1, extend, "upper")
     for net in extend:
-        if net in sense["tracks"] and net not in drops and not net.startswith("SENSE"):
-            (links if net in links else crossing)[net].append(sense["tracks"][net])
+        if net in links and net in sense["tracks"]:
+            links[net].append(sense["tracks"][net])
+    for net, (x, y) in jogged.items():
+        crossing[net].append(y)
+        spine(x, [y, sense["tracks"][net]])
+        wire("m3", middle[net], y, x, y)
     for net, x in (("SENSE_A", -1.0), ("SENSE_B", 1.0)):
         y = sense["tracks"][net]
         wire("m2", x, y_head, x, y + 0.045)
