@@ -12,6 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 import trim_search as trim
 import waveform
 
@@ -24,6 +26,11 @@ CORNERS = ("typical", "slow", "fast")
 
 CODES = 2**trim.BITS
 COMPARED_CODES = (0, 64, 127)
+
+# Codes compared at both temperature ends at 1.2 V, beside the trimmed code and
+# its two neighbours
+END_POINTS = ((trim.CHECK_TEMPS[0], trim.SEARCH_VDD), (trim.CHECK_TEMPS[-1], trim.SEARCH_VDD))
+END_CODES = tuple(range(0, CODES, 16)) + (CODES - 1,)
 
 # Fit codes near the two-point Chebyshev nodes of the code range, so that the
 # line's error at both ends and in the middle stays alike; the second pair is
@@ -43,15 +50,39 @@ FIT_POINTS = [(temp, trim.SEARCH_VDD) for temp in trim.CHECK_TEMPS] + [
 # at the fast corner and 125 C
 FIRST_PERIOD = trim.FIRST_PERIOD
 PERIODS = 2
-FIRST_STOP = 3.2e-6
+CENTRE_MARGIN = 1.15
 STOP_MARGIN = 1.08
 STOP_TAIL = 20e-9
 STOP_GROWTH = 1.6
 LONGEST_STOP = 6e-6
-PROCESSES = 3
+
+# CI runs three at a time; MODEL_BENCH_PROCESSES or --processes lowers it on a shared machine
+PROCESSES = int(os.environ.get("MODEL_BENCH_PROCESSES", "3"))
 ICARUS_MINUTES = 5
 
 STRING_TOP = "VREF"
+
+# String runs: code 0 is held while the bias starts, then every code in turn,
+# each read at the end of its hold and checked against its value half a hold
+# earlier
+STRING_START = 1.0e-6
+STRING_HOLD = 100e-9
+STRING_EDGE = 1e-9
+STRING_SETTLED = 2e-4
+
+# The transient's longest time step is its print step, so a coarse step keeps the
+# run short; every code change still brings its own breakpoints
+STRING_STEP = 10e-9
+
+# R_s must rise with every code, by no more than twice the median step, and
+# lie within half a median step of the best sum of seven binary segments
+STEP_RATIO_MAX = 2.0
+SEGMENT_RESIDUAL_MAX = 0.5
+
+# Stepped runs: after a code change, the period in progress and STEP_SKIP
+# further periods are left out, and the next PERIODS periods are timed
+STEP_SKIP = 1
+STEP_EDGE = 0.2e-9
 
 
 class ModelError(Exception):
@@ -61,7 +92,7 @@ class ModelError(Exception):
 @dataclass(frozen=True)
 class Run:
     frequency: float
-    first_edge: float
+    first_edge: float = None
 
     @property
     def half_ns(self):
@@ -277,7 +308,32 @@ def probe_ladder(netlist_text):
     return "\n".join(lines) + "\n"
 
 
+def string_schedule():
+    """End of each code's hold in seconds, and the run's stop time."""
+    ends = [STRING_START + code * STRING_HOLD for code in range(CODES)]
+    return ends, ends[-1] + STRING_EDGE
+
+
+def trim_source(bit, changes, vdd, edge, node):
+    """PWL source of one trim bit that applies each (code, time) of changes, the first from time 0."""
+    level = (changes[0][0] >> bit) & 1
+    corners = [f"0 {level * vdd:g}"]
+    for code, time in changes[1:]:
+        new = (code >> bit) & 1
+        if new != level:
+            corners += [f"{time * 1e9:.4f}n {level * vdd:g}", f"{(time + edge) * 1e9:.4f}n {new * vdd:g}"]
+            level = new
+
+    # Wrap long sources onto continuation lines
+    rows = [" ".join(corners[index:index + 8]) for index in range(0, len(corners), 8)]
+    lines = [f"VT{bit} {node} 0 pwl({rows[0]}"] + [f"+ {row}" for row in rows[1:]]
+    lines[-1] += ")"
+    return lines
+
+
 def string_deck(temp, header, netlist, probe):
+    ends, t_stop = string_schedule()
+    changes = [(0, 0.0)] + [(code, ends[code - 1]) for code in range(1, CODES)]
     lines = [
         f"* pocket-tick string resistance over every code at {temp:g} C",
         "",
@@ -288,51 +344,101 @@ def string_deck(temp, header, netlist, probe):
         "",
         f".param vdd={trim.SEARCH_VDD:g}",
         "VDD vdd 0 {vdd}",
-        "VEN en 0 {vdd}",
+        f"VEN en 0 pwl(0 0 {trim.T_ENABLE * 1e9:g}n 0 {trim.T_ENABLE * 1e9 + 0.2:g}n {trim.SEARCH_VDD:g})",
     ]
-    lines += [f"VT{bit} t{bit} 0 0" for bit in reversed(range(trim.BITS))]
+    for bit in reversed(range(trim.BITS)):
+        lines += trim_source(bit, changes, trim.SEARCH_VDD, STRING_EDGE, f"t{bit}")
     terminals = " ".join(f"t{bit}" for bit in reversed(range(trim.BITS)))
     lines += [
         "XBIAS vdd 0 en vbn vbc bias",
         f"XLADDER vdd 0 en vbn vbc {terminals} vref ich_a ich_b ladder_probe",
         "RCHA ich_a 0 20k",
         "RCHB ich_b 0 20k",
-        ".nodeset v(vbn)=0.3",
         "",
         ".control",
         "set num_threads=1",
         "set norefvalue",
         "set numdgt=10",
+        "save v(vref) v.xladder.vstring#branch",
+        f"tran {STRING_STEP * 1e9:g}n {t_stop * 1e9:.4f}n",
     ]
-    for code in range(CODES):
-        lines += [f"alter vt{bit} dc = {level * trim.SEARCH_VDD:g}" for bit, level in trim.trim_bits(code)]
-        lines += ["op", f"let code = {code}", "let vref = v(vref)",
-                  "let iref = v.xladder.vstring#branch", "print code vref iref", "destroy"]
+
+    # Read each code at the end of its hold and half a hold earlier
+    for code, end in enumerate(ends):
+        for name, time in (("end", end), ("mid", end - 0.5 * STRING_HOLD)):
+            lines += [
+                f"meas tran vref_{name}_{code:03d} find v(vref) at={time * 1e9:.4f}n",
+                f"meas tran iref_{name}_{code:03d} find v.xladder.vstring#branch at={time * 1e9:.4f}n",
+            ]
     lines += ["print @vdd[dc]", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+STRING_VALUE = re.compile(r"^(vref|iref)_(end|mid)_(\d{3})\s*=\s*(\S+)", re.MULTILINE)
+
+
 def parse_string(text):
-    """R_s in kOhm per code from the printed code, vref and iref lines."""
-    values = re.findall(r"^(?:\S+\.)?(code|vref|iref) = (\S+)", text, re.MULTILINE)
-    if len(values) != 3 * CODES:
-        raise ModelError(f"{len(values)} code, vref and iref values in the log, not {3 * CODES}")
-    rs_kohm = {}
-    for index in range(0, len(values), 3):
-        names = [name for name, _ in values[index:index + 3]]
-        if names != ["code", "vref", "iref"]:
-            raise ModelError(f"values out of order in the log: {', '.join(names)}")
+    """R_s in kOhm per code from the vref and iref measures, each code settled."""
+    values = {}
+    for quantity, moment, code, value in STRING_VALUE.findall(text):
+        key = (quantity, moment, int(code))
+        if key in values:
+            raise ModelError(f"{quantity}_{moment}_{code} is measured twice in the log")
         try:
-            code, vref, iref = (float(value) for _, value in values[index:index + 3])
+            values[key] = float(value)
         except ValueError:
-            printed = ", ".join(f"{name} = {value}" for name, value in values[index:index + 3])
-            raise ModelError(f"unreadable string values in the log: {printed}") from None
-        if code != round(code) or round(code) in rs_kohm or vref <= 0 or iref <= 0:
-            raise ModelError(f"bad string values: code {code:g}, Vref {vref:g} V, I_ref {iref:g} A")
-        rs_kohm[round(code)] = vref / iref / 1e3
-    if sorted(rs_kohm) != list(range(CODES)):
-        raise ModelError("the log does not hold every code once")
-    return [rs_kohm[code] for code in range(CODES)]
+            raise ModelError(f"unreadable string value in the log: {quantity}_{moment}_{code} = {value}") from None
+    missing = [f"{quantity}_{moment}_{code:03d}" for code in range(CODES) for moment in ("end", "mid")
+               for quantity in ("vref", "iref") if (quantity, moment, code) not in values]
+    if missing:
+        raise ModelError(f"{len(missing)} string measures missing from the log, first {missing[0]}")
+
+    rs_kohm = []
+    for code in range(CODES):
+        resistance = {}
+        for moment in ("end", "mid"):
+            vref, iref = values[("vref", moment, code)], values[("iref", moment, code)]
+            if vref <= 0 or iref <= 0:
+                raise ModelError(f"bad string values at code {code}: Vref {vref:g} V, I_ref {iref:g} A")
+            resistance[moment] = vref / iref / 1e3
+        change = resistance["end"] / resistance["mid"] - 1.0
+        if abs(change) > STRING_SETTLED:
+            raise ModelError(
+                f"code {code} is not settled: R_s moved {100 * change:+.4f}% in the last half of its "
+                f"{STRING_HOLD * 1e9:g} ns hold, more than {100 * STRING_SETTLED:g}%")
+        rs_kohm.append(resistance["end"])
+    return rs_kohm
+
+
+def rs_irregularities(rs_kohm, temps=trim.CHECK_TEMPS):
+    """Codes where R_s does not rise by a regular step, one message each, at every temperature.
+
+    rs_kohm[code] holds R_s at each temperature. A step must be positive and at
+    most STEP_RATIO_MAX median steps, and every code must lie within
+    SEGMENT_RESIDUAL_MAX median steps of the least-squares sum of an offset and
+    seven binary segments, which leaves room for the segments' own mismatch.
+    """
+    table = np.array(rs_kohm, dtype=float)
+    codes = np.arange(CODES)
+    design = np.column_stack([np.ones(CODES)] + [(codes >> bit) & 1 for bit in range(trim.BITS)])
+    problems = []
+    for column, temp in enumerate(temps):
+        values = table[:, column]
+        steps = np.diff(values)
+        median = float(np.median(steps))
+        if not np.all(np.isfinite(values)) or median <= 0:
+            problems.append(f"{temp:g} C: R_s does not rise with code (median step {median:g} kOhm)")
+            continue
+        for code, step in enumerate(steps, start=1):
+            if step <= 0 or step > STEP_RATIO_MAX * median:
+                problems.append(f"{temp:g} C: step to code {code} is {step / median:.2f} median steps "
+                                f"({values[code - 1]:.4f} to {values[code]:.4f} kOhm)")
+        segments, *_ = np.linalg.lstsq(design, values, rcond=None)
+        residuals = (values - design @ segments) / median
+        for code in np.flatnonzero(np.abs(residuals) > SEGMENT_RESIDUAL_MAX):
+            problems.append(f"{temp:g} C: code {code} is {residuals[code]:+.2f} median steps off the "
+                            f"binary segments ({values[code]:.4f} kOhm)")
+    return problems
 
 
 def string_resistance(temp, setup, probe):
@@ -370,10 +476,78 @@ def read_run(path, vdd, t_stop):
     return Run(frequency, float(rises[0] - trim.T_ENABLE))
 
 
-def stop_time(half_ns, wake_ns):
+def stop_time(half_ns, wake_ns, margin=STOP_MARGIN):
     """Run length that holds FIRST_PERIOD + PERIODS rising edges with margin."""
     needed = wake_ns + 2 * (FIRST_PERIOD + PERIODS - 1) * half_ns
-    return trim.T_ENABLE + STOP_MARGIN * needed * 1e-9 + STOP_TAIL
+    return trim.T_ENABLE + margin * needed * 1e-9 + STOP_TAIL
+
+
+def step_schedule(first, codes, estimate, scale=1.0):
+    """(code, time) of every code change, the first code from time 0, and the stop time.
+
+    estimate(code) gives the half-period and the first edge in ns. Each later
+    code is held for the period in progress, STEP_SKIP periods and PERIODS
+    timed periods, with margin.
+    """
+    margin = scale * STOP_MARGIN
+    time = stop_time(*estimate(first), margin)
+    changes = [(first, 0.0)]
+    previous = estimate(first)[0]
+    for code in codes:
+        changes.append((code, time))
+        half = estimate(code)[0]
+        time += margin * 2 * (max(previous, half) + (STEP_SKIP + PERIODS) * half) * 1e-9 + STOP_TAIL
+        previous = half
+    return changes, time
+
+
+def read_stepped(path, vdd, t_stop, changes):
+    """Run of every code in changes: the first from EN as read_run, each later one after its change."""
+    try:
+        time, columns = waveform.load(path, "v(clk)")
+        waveform.check_complete(time, t_stop)
+        rises = waveform.full_swing_edges(time, columns["v(clk)"], vdd, "rise")
+    except waveform.WaveformError as error:
+        raise trim.TrimError(str(error)) from None
+    ends = [start for _, start in changes[1:]] + [t_stop]
+
+    # First code from EN
+    first = rises[(rises > trim.T_ENABLE) & (rises < ends[0])]
+    needed = FIRST_PERIOD + PERIODS
+    if first.size < needed:
+        raise trim.TooFewEdges(f"code {changes[0][0]}: {first.size} full-swing rising edges before "
+                               f"{ends[0] * 1e6:.4g} us, not {needed}")
+    runs = {changes[0][0]: Run(waveform.frequency_from(first[:needed], FIRST_PERIOD),
+                               float(first[0] - trim.T_ENABLE))}
+
+    # Later codes, past the period in progress and the skipped ones
+    needed = STEP_SKIP + PERIODS + 1
+    for (code, start), end in zip(changes[1:], ends[1:]):
+        window = rises[(rises > start) & (rises < end)]
+        if window.size < needed:
+            raise trim.TooFewEdges(f"code {code}: {window.size} full-swing rising edges from "
+                                   f"{start * 1e6:.4g} to {end * 1e6:.4g} us, not {needed}")
+        timed = window[STEP_SKIP:needed]
+        runs[code] = Run(PERIODS / float(timed[-1] - timed[0]))
+    return runs
+
+
+def stepped_deck(point, changes, setup, t_stop):
+    """The trim bench's deck with PWL trim sources that apply each code of changes in turn."""
+    deck = trim.deck_text(point, setup.header, setup.netlist, setup.top, t_stop)
+    drivers = trim.DRIVERS.read_text(encoding="utf-8")
+    for bit in range(trim.BITS):
+        source = rf"^VT{bit} t{bit}_drive 0 \{{b{bit}\*vdd\}}[ \t]*$"
+        lines = trim_source(bit, changes, point.vdd, STEP_EDGE, f"t{bit}_drive")
+        drivers, count = re.subn(source, "\n".join(lines), drivers, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError(f"{trim.DRIVERS} has {count} sources VT{bit} of the form {{b{bit}*vdd}}, not one")
+    include = f".include {trim.DRIVERS}\n"
+    if deck.count(include) != 1:
+        raise ModelError(f"the trim bench's deck does not include {trim.DRIVERS} once")
+    codes = " ".join(str(code) for code, _ in changes)
+    title = f"* pocket-tick trim codes {codes} in turn at {point.temp:g} C and {point.vdd:g} V\n"
+    return title + deck.split("\n", 1)[1].replace(include, drivers.rstrip("\n") + "\n")
 
 
 def transient(point, name, setup, t_stop):
@@ -386,6 +560,62 @@ def transient(point, name, setup, t_stop):
         raise ModelError(str(error)) from None
     progress(f"{name}: {run.frequency / 1e6:.4f} MHz, first edge {run.first_edge * 1e9:.1f} ns")
     return run
+
+
+def single(point, name, setup, t_stop):
+    return {(point.code, point.temp, point.vdd): transient(point, name, setup, t_stop)}
+
+
+def stepped(point, codes, name, setup, estimate):
+    """Runs at point.code from EN and then at each of codes in turn, lengthened once if short."""
+    if not codes:
+        return single(point, name, setup, stop_time(*estimate(point.code)))
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    for scale in (1.0, STOP_GROWTH):
+        changes, t_stop = step_schedule(point.code, codes, estimate, scale)
+        deck.write_text(stepped_deck(point, changes, setup, t_stop))
+        (folder / trim.RECORD).unlink(missing_ok=True)
+        try:
+            text = trim.run_ngspice(deck, folder, setup.environment)
+            trim.check_log(text, point)
+            found = read_stepped(folder / trim.RECORD, point.vdd, t_stop, changes)
+            break
+        except trim.TooFewEdges as error:
+            if scale != 1.0:
+                raise ModelError(f"{name}: {error}") from None
+            progress(f"{name}: {error}, rerun with every hold {STOP_GROWTH:g} times as long")
+        except trim.TrimError as error:
+            raise ModelError(f"{name}: {error}") from None
+
+    first = found[point.code]
+    progress(f"{name}: code {point.code} {first.frequency / 1e6:.4f} MHz, "
+             f"first edge {first.first_edge * 1e9:.1f} ns, then "
+             + ", ".join(f"code {code} {found[code].frequency / 1e6:.4f} MHz" for code in codes))
+    return {(code, point.temp, point.vdd): run for code, run in found.items()}
+
+
+def share_codes(carriers, codes, estimate):
+    """Codes split between the carrier codes' runs so that the runs are about as long.
+
+    The longest holds go first, each to the run that is shortest so far, and
+    each run then steps through its own codes in rising order.
+    """
+    length = {carrier: estimate(carrier)[1] + 2 * (FIRST_PERIOD + PERIODS) * estimate(carrier)[0]
+              for carrier in carriers}
+    shares = {carrier: [] for carrier in carriers}
+    for code in sorted(codes, key=lambda code: (-estimate(code)[0], code)):
+        carrier = min(carriers, key=lambda carrier: (length[carrier], carriers.index(carrier)))
+        shares[carrier].append(code)
+        length[carrier] += 2 * (STEP_SKIP + PERIODS + 1) * estimate(code)[0]
+    return {carrier: tuple(sorted(share)) for carrier, share in shares.items()}
+
+
+def end_codes(code):
+    """Codes compared at both temperature ends: every 16th, 127 and the trimmed code's neighbours."""
+    wanted = set(END_CODES) | {code - 1, code + 1}
+    return sorted(value for value in wanted if 0 <= value < CODES and value != code)
 
 
 class Jobs:
@@ -401,37 +631,58 @@ class Jobs:
         return batch
 
     def collect(self, batch):
+        """Every job's dictionary of results, merged."""
         results = {}
         try:
             for future in concurrent.futures.as_completed(batch):
-                results[batch[future]] = future.result()
+                results.update(future.result())
         except Exception:
-            for future in self.futures:
-                future.cancel()
+            self.cancel()
             raise
         return results
+
+    def cancel(self):
+        for future in self.futures:
+            future.cancel()
 
     def run(self, jobs):
         return self.collect(self.submit(jobs))
 
 
-def fit_jobs(codes, setup, estimate=None):
-    """The centre runs with a fixed length, or with an estimate the runs at the other fit points."""
+def centre_jobs(codes, setup, estimate, margin=STOP_MARGIN):
+    """Runs at the fit codes at 27 C and 1.2 V, sized from an estimate."""
+    return [((code, *CENTRE), single, (
+        trim.Point(code, *CENTRE), f"fit_{code:03d}_{label(code, *CENTRE)}", setup,
+        stop_time(*estimate(code), margin)
+    )) for code in codes]
+
+
+def fit_jobs(codes, setup, estimate, step=False):
+    """Runs at the fit codes at the other fit points; with step, the fit runs at both
+    temperature ends then step through the compared codes there."""
     jobs = []
-    for code in codes:
-        for temp, vdd in FIT_POINTS:
-            if (estimate is None) != ((temp, vdd) == CENTRE):
-                continue
-            t_stop = FIRST_STOP if estimate is None else stop_time(*estimate(code))
-            jobs.append(((code, temp, vdd), transient, (
-                trim.Point(code, temp, vdd), f"fit_{code:03d}_{label(code, temp, vdd)}", setup, t_stop
+    for temp, vdd in FIT_POINTS:
+        if (temp, vdd) == CENTRE:
+            continue
+        shares = {code: () for code in codes}
+        if step and (temp, vdd) in END_POINTS:
+            shares = share_codes(list(codes), [code for code in END_CODES if code not in codes], estimate)
+        for code in codes:
+            jobs.append(((code, temp, vdd), stepped, (
+                trim.Point(code, temp, vdd), shares[code], f"fit_{code:03d}_{label(code, temp, vdd)}",
+                setup, estimate
             )))
     return jobs
 
 
 def check_job(code, temp, vdd, setup, t_stop, corner=False):
     name = f"check_{label(code, temp, vdd, corner)}"
-    return ((code, temp, vdd), transient, (trim.Point(code, temp, vdd), name, setup, t_stop))
+    return ((code, temp, vdd), single, (trim.Point(code, temp, vdd), name, setup, t_stop))
+
+
+def committed_estimate(committed):
+    """Half-period and first edge per code at 27 C and 1.2 V from the committed parameters."""
+    return lambda code: (committed.half_ns(code, *CENTRE), committed.wake_ns(code, *CENTRE))
 
 
 def centre_estimate(runs, codes):
@@ -530,30 +781,36 @@ def bench(setup, corner, committed):
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         jobs = Jobs(pool)
 
-        # Start with the centre runs, which size the others, beside the string runs
+        # Start with the centre runs, sized from the committed parameters, beside the string runs
         codes = FIT_CODES[0]
-        progress(f"fit at codes {codes[0]} and {codes[1]}")
-        centre = jobs.submit(fit_jobs(codes, setup))
-        strings = jobs.submit([(temp, string_resistance, (temp, setup, probe))
+        progress(f"fit at codes {codes[0]} and {codes[1]}, {PROCESSES} ngspice runs at a time")
+        centre = jobs.submit(centre_jobs(codes, setup, committed_estimate(committed), CENTRE_MARGIN))
+        strings = jobs.submit([(temp, lambda temp: {temp: string_resistance(temp, setup, probe)}, (temp,))
                                for temp in trim.CHECK_TEMPS])
         runs = jobs.collect(centre)
         estimate = centre_estimate(runs, codes)
 
-        # Other fit points and the compared codes at the corner
+        # Other fit points, stepping on through the compared codes at both ends, and
+        # the compared codes at the corner
         later = jobs.submit(
-            fit_jobs(codes, setup, estimate)
+            fit_jobs(codes, setup, estimate, step=True)
             + [check_job(code, *corner, setup, stop_time(*estimate(code)), corner=True)
                for code in COMPARED_CODES]
         )
         resistance = jobs.collect(strings)
         rs_kohm = list(zip(*(resistance[temp] for temp in trim.CHECK_TEMPS)))
+        problems = rs_irregularities(rs_kohm)
+        if problems:
+            jobs.cancel()
+            raise ModelError(f"R_s is irregular in code at {len(problems)} places: "
+                             + "; ".join(problems[:4]))
         runs.update(jobs.collect(later))
 
         # Fit, and fit again at the next pair if the model trims to a fit code
         for attempt, codes in enumerate(FIT_CODES):
             if attempt:
                 progress(f"code {code} is a fit code, so fit again at codes {codes[0]} and {codes[1]}")
-                runs.update(jobs.run(fit_jobs(codes, setup)))
+                runs.update(jobs.run(centre_jobs(codes, setup, estimate)))
                 runs.update(jobs.run(fit_jobs(codes, setup, centre_estimate(runs, codes))))
             parameters, model, code = fit_and_trim(setup, runs, rs_kohm, codes)
             if code not in codes:
@@ -563,21 +820,42 @@ def bench(setup, corner, committed):
         drift = params_drift_pct(parameters, committed)
         progress(f"committed parameters differ from this fit by up to {drift:.4f}% in frequency")
 
-        # Trimmed code at the nine points
-        runs.update(jobs.run([
-            check_job(code, temp, vdd, setup, stop_time(parameters.half_ns(code, temp, vdd),
-                                                        parameters.wake_ns(code, temp, vdd)))
-            for temp in trim.CHECK_TEMPS for vdd in trim.CHECK_SUPPLIES
-            if (code, temp, vdd) not in runs
-        ]))
+        # Trimmed code at the nine points, stepping on to its neighbours at both ends,
+        # the longest runs first
+        trimmed = []
+        for temp, vdd in [(temp, vdd) for temp in trim.CHECK_TEMPS for vdd in trim.CHECK_SUPPLIES]:
+            later_codes = ()
+            if (temp, vdd) in END_POINTS:
+                later_codes = tuple(value for value in end_codes(code) if (value, temp, vdd) not in runs)
+            if (code, temp, vdd) in runs and not later_codes:
+                continue
+            trimmed.append(((code, temp, vdd), stepped, (
+                trim.Point(code, temp, vdd), later_codes, f"check_{label(code, temp, vdd)}", setup,
+                lambda value, temp=temp, vdd=vdd: (parameters.half_ns(value, temp, vdd),
+                                                   parameters.wake_ns(value, temp, vdd)),
+            )))
+        trimmed.sort(key=lambda job: -len(job[2][1]))
+        runs.update(jobs.run(trimmed))
 
     return report(setup.folder, parameters, model, runs, code, codes, corner, drift)
 
 
-def report(folder, parameters, model, runs, code, codes, corner, drift):
+def compared_points(code, corner):
+    """Name and (code, temp, vdd) of every compared point: the corner's codes, the nine
+    points of the trimmed code, then the codes at both temperature ends."""
     points = [(label(value, *corner, corner=True), (value, *corner)) for value in COMPARED_CODES]
     points += [(label(code, temp, vdd), (code, temp, vdd))
                for temp in trim.CHECK_TEMPS for vdd in trim.CHECK_SUPPLIES]
+    points += [(f"c{value:03d}_{label(value, temp, vdd)}", (value, temp, vdd))
+               for temp, vdd in END_POINTS for value in end_codes(code)]
+    return points
+
+
+def report(folder, parameters, model, runs, code, codes, corner, drift):
+    points = compared_points(code, corner)
+    missing = [name for name, point in points if point not in runs or point not in model]
+    if missing:
+        raise ModelError(f"no run for {len(missing)} compared points, first {missing[0]}")
     rows = []
     for name, point in points:
         f_model, f_transistor = model[point].frequency, runs[point].frequency
@@ -594,14 +872,17 @@ def report(folder, parameters, model, runs, code, codes, corner, drift):
         writer.writerow(["point", "code", "temp_c", "vdd_v", "f_model_mhz", "f_transistor_mhz",
                          "error_pct", "t_wake_model_ns", "t_wake_transistor_ns"])
         for name, point, f_model, f_transistor, error in rows:
+            # Codes reached by a step have no first edge of their own
+            first_edge = runs[point].first_edge
             writer.writerow([name, point[0], f"{point[1]:g}", f"{point[2]:g}",
                              f"{f_model / 1e6:.6f}", f"{f_transistor / 1e6:.6f}", f"{error:.4f}",
                              f"{model[point].first_edge * 1e9:.2f}",
-                             f"{runs[point].first_edge * 1e9:.2f}"])
+                             "" if first_edge is None else f"{first_edge * 1e9:.2f}"])
     with open(folder / "nine_points.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["temp_c", "vdd_v", "code", "f_model_mhz", "f_transistor_mhz", "error_pct"])
-        for name, point, f_model, f_transistor, error in rows[len(COMPARED_CODES):]:
+        nine = len(trim.CHECK_TEMPS) * len(trim.CHECK_SUPPLIES)
+        for name, point, f_model, f_transistor, error in rows[len(COMPARED_CODES):][:nine]:
             writer.writerow([f"{point[1]:g}", f"{point[2]:g}", point[0], f"{f_model / 1e6:.6f}",
                              f"{f_transistor / 1e6:.6f}", f"{error:.4f}"])
 
@@ -655,10 +936,10 @@ def summary(runs_folder):
         except OSError as error:
             raise ModelError(f"cannot read {path}: {error.strerror}") from None
         print(f"model-check: {corner}")
-        print(f"  {'point':<12} {'code':>4} {'f_model_mhz':>12} {'f_transistor_mhz':>17} "
+        print(f"  {'point':<16} {'code':>4} {'f_model_mhz':>12} {'f_transistor_mhz':>17} "
               f"{'error_pct':>9} {'t_wake_model_ns':>16} {'t_wake_transistor_ns':>21}")
         for row in rows:
-            print(f"  {row['point']:<12} {row['code']:>4} {row['f_model_mhz']:>12} "
+            print(f"  {row['point']:<16} {row['code']:>4} {row['f_model_mhz']:>12} "
                   f"{row['f_transistor_mhz']:>17} {row['error_pct']:>9} "
                   f"{row['t_wake_model_ns']:>16} {row['t_wake_transistor_ns']:>21}")
 
@@ -674,6 +955,8 @@ def parse_arguments(argv):
                         "each corner's points, instead of running the bench")
     parser.add_argument("--to", default=str(COMMITTED),
                         help="folder for --install (default model/params)")
+    parser.add_argument("--processes", type=int, default=PROCESSES,
+                        help="ngspice runs at a time (default $MODEL_BENCH_PROCESSES, or 3)")
     parser.add_argument("--committed", default=str(COMMITTED),
                         help="folder of the committed parameter files that the fit is compared "
                         "with (default model/params)")
@@ -681,7 +964,12 @@ def parse_arguments(argv):
 
 
 def main(argv=None):
+    global PROCESSES
     arguments = parse_arguments(argv)
+    if arguments.processes < 1:
+        progress(f"error: --processes {arguments.processes} is not a count of runs")
+        return 1
+    PROCESSES = arguments.processes
     try:
         if arguments.install:
             summary(arguments.install)

@@ -207,41 +207,6 @@ def test_bench_stops_before_any_run_without_a_committed_file(tmp_path, monkeypat
 # String resistance
 
 
-def string_log(values):
-    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
-    for code, vref, iref in values:
-        lines += [f"const.code = {code:.10e}", f"op1.vref = {vref:.10e}", f"op1.iref = {iref:.10e}"]
-    return "\n".join(lines) + "\n@vdd[dc] = 1.2000000000e+00\n"
-
-
-def test_string_resistance_is_vref_over_iref():
-    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
-    rs_kohm = model_bench.parse_string(string_log(values))
-    assert rs_kohm[0] == pytest.approx(0.16 / 3.5e-6 / 1e3)
-    assert rs_kohm[127] == pytest.approx(0.287 / 3.5e-6 / 1e3)
-
-
-@pytest.mark.parametrize(
-    "change, message",
-    [
-        (lambda values: values[:-1], "not 384"),
-        (lambda values: values[:5] + [(5, -0.1, 3.5e-6)] + values[6:], "bad string values"),
-        (lambda values: values[:5] + [(4, 0.2, 3.5e-6)] + values[6:], "bad string values"),
-    ],
-)
-def test_bad_string_logs_fail(change, message):
-    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
-    with pytest.raises(ModelError, match=message):
-        model_bench.parse_string(string_log(change(values)))
-
-
-def test_unreadable_string_value_fails():
-    values = [(code, 0.16 + 0.001 * code, 3.5e-6) for code in range(128)]
-    text = string_log(values).replace("op1.iref = 3.5000000000e-06", "op1.iref = 3.5e-0x", 1)
-    with pytest.raises(ModelError, match="unreadable string values in the log: .*iref = 3.5e-0x"):
-        model_bench.parse_string(text)
-
-
 def test_probe_splits_the_string_top_from_vref():
     text = (ROOT / "circuits" / "ladder.sp").read_text()
     probe = model_bench.probe_ladder(text)
@@ -304,16 +269,17 @@ def test_transient_fails_past_the_longest_run(tmp_path, monkeypatch):
 
 
 def report_lines(tmp_path, errors):
-    """Figures of a report whose model is off by the given errors in percent at the twelve points."""
+    """Figures of a report whose model is off by the given errors in percent at the first
+    points, and exact at the rest; codes at both ends come from stepped runs."""
     corner = (27, 1.2)
     code = 46
-    points = [(value, *corner) for value in model_bench.COMPARED_CODES]
-    points += [(code, temp, vdd) for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32)]
+    points = [point for _, point in model_bench.compared_points(code, corner)]
     runs, model = {}, {}
     for value in range(128):
         model[(value, *corner)] = Run(4e6, 300 * NS)
-    for point, error in zip(points, errors):
-        runs[point] = Run(4e6, 310 * NS)
+    for index, point in enumerate(points):
+        error = errors[index] if index < len(errors) else 0.0
+        runs[point] = Run(4e6, 310 * NS if index < 12 else None)
         model[point] = Run(4e6 * (1 + error / 100), 300 * NS)
     lines = model_bench.report(tmp_path, synthetic_parameters(), model, runs, code, (16, 110),
                                corner, 0.0123)
@@ -321,7 +287,8 @@ def report_lines(tmp_path, errors):
 
 
 @pytest.mark.parametrize("errors", [[0.3, -0.5] + [0.1] * 10, [-0.5, 0.3] + [0.1] * 10,
-                                    [0.1] * 10 + [0.3, -0.5]])
+                                    [0.1] * 10 + [0.3, -0.5], [0.1] * 33 + [-0.5],
+                                    [0.1] * 20 + [0.5] + [0.1] * 13])
 def test_error_is_the_worst_point_in_any_order(tmp_path, errors):
     figures = report_lines(tmp_path, errors)
     assert float(figures["error_pct"]) == pytest.approx(0.5, abs=1e-4)
@@ -330,8 +297,10 @@ def test_error_is_the_worst_point_in_any_order(tmp_path, errors):
 
 
 def test_report_names_points_and_writes_tables(tmp_path):
-    figures = report_lines(tmp_path, [0.2] * 11 + [-0.4])
+    figures = report_lines(tmp_path, [0.2] * 11 + [-0.4] + [0.0] * 21 + [0.3])
     assert float(figures["error_c064_corner_pct"]) == pytest.approx(0.2, abs=1e-4)
+    assert float(figures["error_c127_t125_v120_pct"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(figures["f_transistor_c045_tm40_v120_mhz"]) == pytest.approx(4.0)
     assert float(figures["error_t125_v132_pct"]) == pytest.approx(-0.4, abs=1e-4)
     assert float(figures["error_tm40_v108_pct"]) == pytest.approx(0.2, abs=1e-4)
     assert float(figures["a_corner_pf"]) == pytest.approx(4.0)
@@ -342,6 +311,21 @@ def test_report_names_points_and_writes_tables(tmp_path):
     assert len(rows) == 9 and rows[-1]["temp_c"] == "125" and rows[-1]["vdd_v"] == "1.32"
     curve = np.loadtxt(tmp_path / "model_curve.csv", delimiter=",", skiprows=1)
     assert curve.shape == (128, 2)
+    with open(tmp_path / "points.csv", newline="") as handle:
+        rows = {row["point"]: row for row in csv.DictReader(handle)}
+    assert len(rows) == 34
+    assert rows["t27_v120"]["t_wake_transistor_ns"] == "310.00"
+    assert rows["c127_t125_v120"]["t_wake_transistor_ns"] == ""
+
+
+def test_report_without_a_compared_run_fails(tmp_path):
+    corner = (27, 1.2)
+    points = [point for _, point in model_bench.compared_points(46, corner)]
+    model = {(value, *corner): Run(4e6, 300 * NS) for value in range(128)}
+    model.update({point: Run(4e6, 300 * NS) for point in points})
+    runs = {point: Run(4e6) for point in points[:-1]}
+    with pytest.raises(ModelError, match="no run for 1 compared points, first c127_t125_v120"):
+        model_bench.report(tmp_path, synthetic_parameters(), model, runs, 46, (16, 110), corner, 0.0)
 
 
 def test_install_copies_every_corner_with_its_run(tmp_path, capsys):

@@ -29,6 +29,8 @@ Every layout has a lone tied substrate tap at (-200, -200) um, so that Activ, Co
 
 `model_known.params` is a parameter file of the real-number model with a known answer, written by `write_case_files` in `tests/test_model_icarus.py`. Its a is 4 pF at every point, its b is -90, -100 and -120 ns at -40, 27 and 125 C at 1.2 V and -95 and -110 ns at 1.08 and 1.32 V at 27 C, its ready delay is 210, 200, 180, 195 and 205 ns and its ramp_k 0.92, 0.9, 0.85, 0.86 and 0.95 at the same points, and R_s is 49, 50 and 52 kOhm plus a quarter of a kOhm per code at -40, 27 and 125 C. At code 10, 27 C and 1.2 V the half-period is then exactly 110 ns and the first rising edge comes 200 + 0.9 x 110 = 299 ns after EN. `model_garbled.params` has a word in place of a number on line 76, `model_incomplete.params` lacks code 127, and `model_repeated.params` gives `a_pf` a second time on its last line.
 
+`model_false_code.params` is `model_known.params` with R_s at code 68 and -40 C raised from 66.0 to 66.6 kOhm, 2.4 steps above the line, as a false operating point of the ladder gave it at ff, -40 C (design review, H3). The R_s regularity check in `tests/test_model_steps.py` must reject it. It is written by `write_case_files` in that test.
+
 `model_enable_tb.sv` runs the model on `model_known.params` and prints every clock edge: EN falls once in a high phase and once in a low phase, and the trim code changes in a high phase. It also prints `frequency_hz` with SCALE at 1 and at 2.
 
 ## Logic bench outputs
