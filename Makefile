@@ -44,7 +44,7 @@ mc-trim: $(STAMP) layout
 jitter-check: $(STAMP) layout
 	signoff sim jitter/pocket_tick.toml jitter_check --corner typical --out build/jitter-check
 
-test: $(STAMP)
+test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests
 
 # Trim logic bench around the model, in Icarus

@@ -50,14 +50,23 @@ XCORE vdd 0 en vbn vbc vref ich_a ich_b clk eni core
 CLOAD clk 0 100f
 
 * Noise copy of the bias and ladder, with the charge legs read as currents
-* into fixed drains. Comparator A sits at its trip point against a quiet Vref,
-* so that Vref's noise is not counted again as the comparator's.
+* into fixed drains. Comparator A compares, at its trip point against a quiet
+* Vref, so that Vref's noise is not counted again as the comparator's. Its held
+* gates GN and G2 rest through noiseless 1 GOhm at the levels where comparator Z,
+* zeroing on the same quiet Vref, holds them; Z's own noise on GN and G2 is the
+* sample that each zeroing window stores.
 XNBIAS vdd 0 en_fixed nvbn nvbc bias
 XNLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 nvref leg_a leg_b ladder
-XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a comparator
-XCMPB vdd 0 en_fixed nvbn nvbc nvref nvref out_b comparator
+XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a 0 comparator
+XCMPB vdd 0 en_fixed nvbn nvbc nvref nvref out_b vdd comparator
+XCMPZ vdd 0 en_fixed nvbn nvbc quiet_ref quiet_ref out_z vdd comparator
+RGNA xcmpa.gn gn_level 1e9 noisy=0
+RG2A xcmpa.g2 g2_level 1e9 noisy=0
+VGN gn_level 0 0.3
+VG2 g2_level 0 0.4
 CLA out_a 0 5f
 CLB out_b 0 5f
+CLZ out_z 0 5f
 VRAMP ramp 0 0.3 ac 1
 VQUIET quiet_ref 0 0.3
 VCHA leg_a drain_a 0.15
@@ -188,10 +197,26 @@ set r_test_s = "$&r_test"
 let vref_op = v(nvref)
 set vref_s = "$&vref_op"
 alter vquiet dc = $vref_s
+op
+let gn_op = v(xcmpz.gn)
+let g2_op = v(xcmpz.g2)
+set gn_s = "$&gn_op"
+set g2_s = "$&g2_op"
+alter vgn dc = $gn_s
+alter vg2 dc = $g2_s
+
+* G2 is held, so the trip is where D2 comes back to its zeroing level, which the
+* zeroing loop sets equal to GN; the first stage's gain comes from the same sweep
 let sweep_low = v(nvref) - 10m
 let sweep_high = v(nvref) + 10m
 dc vramp $&sweep_low $&sweep_high 0.05m
-meas dc trip when v(xcmpa.outb)=0.6
+meas dc trip when v(xcmpa.d2)=$gn_s
+let trip_low = trip - 0.5m
+let trip_high = trip + 0.5m
+meas dc d2_low find v(xcmpa.d2) at=$&trip_low
+meas dc d2_high find v(xcmpa.d2) at=$&trip_high
+let stage_gain = (d2_high - d2_low)/1m
+set stage_gain_s = "$&stage_gain"
 set trip_v = "$&trip"
 alter vramp dc = $trip_v
 
@@ -246,6 +271,8 @@ alterparam r_x = $rx_s
 alterparam network = 1
 reset
 alter vquiet dc = $vref_s
+alter vgn dc = $gn_s
+alter vg2 dc = $g2_s
 alter vramp dc = $trip_v
 
 * Comparator noise of the first stage, referred to its input and weighted by
@@ -280,8 +307,20 @@ setplot noise9
 let rppd_noise = mean(onoise_spectrum)
 set rppd_s = "$&rppd_noise"
 
-* each term in % of the period at 125 C, where comparator, reset and R_x noise
-* are independent between the two half-periods
+* Offset store: the zeroing copy's noise on GN, and on G2 over the first stage's
+* gain, integrated over all frequencies, is what a window leaves behind; each
+* half-period starts from a fresh sample
+noise v(xcmpz.gn) vquiet dec 20 20k 10g
+setplot noise12
+let gn_store = onoise_total
+set gn_store_s = "$&gn_store"
+noise v(xcmpz.g2) vquiet dec 20 20k 10g
+setplot noise14
+let g2_store = onoise_total
+set g2_store_s = "$&g2_store"
+
+* each term in % of the period at 125 C, where comparator, offset store, reset and
+* R_x noise are independent between the two half-periods
 let kt = 1.380649e-23*398.15
 let scale = 100/($slope_s*$period_s)
 let comparator_pct = sqrt(2*$cmp_sq_s)*scale
@@ -291,8 +330,11 @@ let vref_charge_pct = $v_all_s*scale
 let bias_pct = sqrt(max(vref_charge_pct^2 - vref_pct^2 - charge_pct^2, 0))
 let reset_pct = sqrt(2*kt/$ct_s)*scale
 let rx_pct = sqrt(2*4*kt*$rx_s/(4*$window_s))*scale
-let period_jitter_pct = sqrt(comparator_pct^2 + vref_charge_pct^2 + reset_pct^2 + rx_pct^2)
+let store_mv = sqrt($gn_store_s^2 + ($g2_store_s/$stage_gain_s)^2)*1000
+let store_pct = sqrt(2)*store_mv*1e-3*scale
+let period_jitter_pct = sqrt(comparator_pct^2 + vref_charge_pct^2 + reset_pct^2 + rx_pct^2 + store_pct^2)
 let rppd_noise_ratio = $rppd_s^2/(4*kt*$r_test_s)
-print comparator_pct vref_pct charge_pct bias_pct vref_charge_pct reset_pct rx_pct period_jitter_pct rppd_noise_ratio
+print stage_gain
+print comparator_pct vref_pct charge_pct bias_pct vref_charge_pct reset_pct rx_pct store_mv store_pct period_jitter_pct rppd_noise_ratio
 .endc
 .end

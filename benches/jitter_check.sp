@@ -58,8 +58,14 @@ XNBIAS vdd 0 en_fixed nvbn nvbc bias
 XQLADDER vdd 0 en_fixed nvbn nvbc trim6 trim5 trim4 trim3 trim2 trim1 trim0 qvref qleg_a qleg_b ladder
 CQGATE xqladder.vbpl 0 1
 CQCASC xqladder.vpcl 0 1
-XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a comparator
+XCMPA vdd 0 en_fixed nvbn nvbc ramp quiet_ref out_a 0 comparator
+XCMPZ vdd 0 en_fixed nvbn nvbc quiet_ref quiet_ref out_z vdd comparator
+RGNA xcmpa.gn gn_level 1e9 noisy=0
+RG2A xcmpa.g2 g2_level 1e9 noisy=0
+VGN gn_level 0 0.3
+VG2 g2_level 0 0.4
 CLA out_a 0 5f
+CLZ out_z 0 5f
 VRAMP ramp 0 0.3 ac 1
 VQUIET quiet_ref 0 0.3
 VQCHA qleg_a qdrain_a 0.15
@@ -81,10 +87,17 @@ let leg_op = i(vqcha)
 set vref_s = "$&vref_op"
 set leg_s = "$&leg_op"
 alter vquiet dc = $vref_s
+op
+let gn_op = v(xcmpz.gn)
+let g2_op = v(xcmpz.g2)
+set gn_s = "$&gn_op"
+set g2_s = "$&g2_op"
+alter vgn dc = $gn_s
+alter vg2 dc = $g2_s
 let sweep_low = vref_op - 10m
 let sweep_high = vref_op + 10m
 dc vramp $&sweep_low $&sweep_high 0.05m
-meas dc trip when v(xcmpa.outb)=0.6
+meas dc trip when v(xcmpa.d2)=$gn_s
 set trip_v = "$&trip"
 alter vramp dc = $trip_v
 
@@ -109,6 +122,8 @@ set rx_drop_s = "$&rx_drop"
 * drop the saved list, which would leave the noise runs empty
 reset
 alter vquiet dc = $vref_s
+alter vgn dc = $gn_s
+alter vg2 dc = $g2_s
 alter vramp dc = $trip_v
 
 * comparator input noise through the one pole of its decision time, as the

@@ -12,8 +12,10 @@ XMSKe SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKf SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKg SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSKh SNK VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode holds the sink's drain against the supply, and cuts it in power-down
-XMSKK VBPL VBC SNK VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* cascode holds the sink's drain against the supply; its L = 2u body leaks even with
+* VBC at VSS, so a short switch on EN cuts it from VBPL in power-down
+XMSKK SKC VBC SNK VSS sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMSKN VBPL EN SKC VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * local PMOS diode at a higher current density than the legs; its absolute ratio to
 * the legs does not enter the half-period, only the legs' ratio to each other

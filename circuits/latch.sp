@@ -106,12 +106,14 @@ XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 
 * zeroing windows: each comparator zeros from its capacitor's reset for a bias-timed
 * interval, so the window follows the comparator's own settling, and both zero while
-* HOLD is high; the interval ends well before the shortest half-period (code 0, fast)
+* HOLD is high; the interval ends well before the shortest half-period (code 0, fast).
+* Each window runs on the other phase's enable, which is low while HOLD is high, so
+* DW stays precharged in power-down, where a floating DW drew 4 uA at ff, 125 C.
 XHLB VDD VSS HOLD HOLDB latch_inv
-XWA VDD VSS RST_A VBN WDA latch_window
+XWA VDD VSS PBB VBN WDA latch_window
 XZAN VDD VSS RST_A WDA ZAB latch_nand2
 XZA VDD VSS ZAB HOLDB AZ_A latch_nand2
-XWB VDD VSS RST_B VBN WDB latch_window
+XWB VDD VSS PAB VBN WDB latch_window
 XZBN VDD VSS RST_B WDB ZBB latch_nand2
 XZB VDD VSS ZBB HOLDB AZ_B latch_nand2
 

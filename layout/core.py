@@ -17,15 +17,21 @@ CMP_TAIL = (12.0, 1.0)
 CMP_TAIL_FINGERS = 4
 CMP_PAIR = (8.0, 1.0)
 CMP_LOAD = (4.0, 2.0)
-CMP_STAGE2 = (2.67, 2.0)
+CMP_STAGE2 = (2.0, 2.0)
 CMP_STAGE2_LOAD = (4.0, 1.0)
 CMP_STAGE2_SWITCH = (2.0, 0.13)
-CMP_OUT_P = (2.4, 0.18)
+CMP_OUT_P = (3.6, 0.18)
 CMP_OUT_N = (1.2, 0.13)
 CMP_EN_P = (0.5, 0.18)
 CMP_EN_N = (0.3, 0.13)
 CMP_CLAMP_P = (0.5, 0.13)
 CMP_CLAMP_N = (0.3, 0.13)
+CMP_INPUT_SWITCH = (0.5, 0.13)
+CMP_STORE_SWITCH = (0.3, 0.13)
+CMP_STORE_DUMMY = (0.15, 0.13)
+CMP_DELAY = (0.3, 2.0)
+CMP_STORE_CAP = 18.2
+CMP_COUPLING_CAP = 11.5
 
 # latch sizes
 LOGIC_P = (0.6, 0.18)
@@ -46,12 +52,17 @@ READY_READ_P = (0.3, 1.0)
 READY_READ_N = (2.0, 0.13)
 CLK_P = (2.4, 0.18)
 CLK_N = (1.2, 0.13)
+WINDOW_PRECHARGE = (0.5, 0.18)
+WINDOW_SINK = (2.0, 2.0)
+WINDOW_ENABLE = (0.5, 0.13)
+WINDOW_READ = (0.3, 0.5)
+WINDOW_CAP = 5.8
 
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)
 RESET = (2.0, 0.13)
-RX = (0.5, 0.97)
-RX_SEGMENTS = 52
+RX = (0.5, 3.755)
+RX_SEGMENTS = 16
 RX_GAP = 1.0
 CT_UNIT = 25.8
 CT_GAP = 3.0
@@ -76,9 +87,16 @@ TRACK_PITCH = 0.5
 TILE_GAP = 0.3
 WELL_GAP = 3.2
 JOG_PITCH = 1.0
+JOG_STEP = 0.6
 SPINE_PITCH = 2.0
-MIDDLE_PITCH = 6.0
+MIDDLE_X = 5.0
+MIDDLE_PITCH = 1.0
 DRDY_X = 3.0
+DW_X = 30.0
+
+# spines in the comparators' lower-row channel, from the axis outward: switching lines from
+# the latch, risers to the coupling capacitor, and lines from the sequencer below
+CHANNEL = ["SET", "CHG", "DMP", "AZ", "D2", "G2", "S1G", "AZB", "CL", "VDD", "VSS"]
 
 top = gdstk.Cell("core")
 pcells = {}
@@ -169,8 +187,11 @@ class Tile:
 
 
 def mos_tile(kind, size, d, g, s):
-    w, l = size
-    cell = pcell(kind, w=um(w), l=um(l))
+    width, l = size
+    cell = pcell(kind, w=um(width), l=um(l))
+
+    # a channel narrower than the contacts sits in the middle of a 0.3 um diffusion
+    w = max(width, 0.3)
     strips = sorted((p for p in cell.polygons if (p.layer, p.datatype) == LAYER["m1"]),
                     key=lambda p: p.bounding_box()[0][0])
     gate = next(p for p in cell.polygons if (p.layer, p.datatype) == LAYER["poly"])
@@ -201,13 +222,35 @@ def mos_tile(kind, size, d, g, s):
     return Tile(cell, x_pin + 0.45, w, pins, shapes)
 
 
+def joined_tile(parts, nets):
+    """Tiles side by side as one, with one stub, from the middle pad, for each net in nets; that
+    net's source and drain pads are joined by a Metal1 band along the channel edge."""
+    cells, shapes, pins = [], [], []
+    x = 0.0
+    for tile in parts:
+        cells.append((tile.cell, x, 0.0))
+        shapes += [(layer, x + sx, sy, w, h) for layer, sx, sy, w, h in tile.shapes]
+        pins += [(net, x + px, py) for net, px, py in tile.pins]
+        x += tile.width + TILE_GAP
+    height = max(tile.height for tile in parts)
+    for net in nets:
+        xs = [px for name, px, py in pins if name == net and py > 0]
+        if len(xs) > 1:
+            shapes.append(("m1", (min(xs) + max(xs)) / 2, height - 0.115, max(xs) - min(xs) + 0.29, 0.35))
+    kept = [pin for pin in pins if pin[0] not in nets or pin[2] < 0]
+    for net in nets:
+        pads = sorted((pin for pin in pins if pin[0] == net and pin[2] > 0), key=lambda pin: pin[1])
+        kept.append(pads[len(pads) // 2])
+    return Tile(cells, x - TILE_GAP, height, kept, shapes)
+
+
 def tap_tile(kind, net, offset=0.0):
     size = 0.78 if kind == "ptap1" else 1.0
     cell = pcell(kind, w=um(size), l=um(size))
     x = 0.3 + size / 2
     y = offset + size / 2
     shapes = [("v1", x, y, 0.19, 0.19), ("m2", x, y, 0.29, 0.5)]
-    return Tile((cell, 0.3, offset), size + 0.6, size, [(net, x, y)], shapes)
+    return Tile((cell, 0.3, offset), size + 0.6, offset + size, [(net, x, y)], shapes)
 
 
 def place(tile, x0, y_ref, flip, mirror):
@@ -217,12 +260,14 @@ def place(tile, x0, y_ref, flip, mirror):
 
     if tile.cell is None:
         return []
-    cell, dx, dy = tile.cell if isinstance(tile.cell, tuple) else (tile.cell, 0.0, 0.0)
-    origin = at(dx, dy)
     rotation = math.pi if mirror else 0.0
     reflect = flip != mirror
-    top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1])), rotation=rotation,
-                            x_reflection=reflect))
+    for cell, dx, dy in tile.cell if isinstance(tile.cell, list) else [(tile.cell, 0.0, 0.0)]:
+        if isinstance(cell, tuple):
+            cell, dx, dy = cell[0], dx + cell[1], dy + cell[2]
+        origin = at(dx, dy)
+        top.add(gdstk.Reference(cell, (snap(origin[0]), snap(origin[1])), rotation=rotation,
+                                x_reflection=reflect))
     for layer, x, y, width, height in tile.shapes:
         cx, cy = at(x, y)
         box(layer, cx, cy, width, height)
@@ -252,6 +297,12 @@ def positions(groups, x_start, keepout=()):
             x += tile.width + TILE_GAP
         well = group[0].well
     return edges
+
+
+def block_height(lower, upper, order):
+    low_height = max(tile.height for tile, _, _ in lower)
+    up_height = max(tile.height for tile, _, _ in upper)
+    return 1.0 + low_height + 0.7 + (len(order) - 1) * TRACK_PITCH + 0.7 + up_height + 1.0
 
 
 def block(name, y_bottom, lower, upper, order, extend, m4_row):
@@ -318,19 +369,20 @@ def block(name, y_bottom, lower, upper, order, extend, m4_row):
     print(f"core.py: block {name}: {len(pins['lower']) + len(pins['upper'])} pins on {len(order)} tracks")
     x_min = min(x0 for _, x0, _ in lower + upper)
     x_max = max(x0 + tile.width for tile, x0, _ in lower + upper)
-    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (min(x_lo, x_min), max(x_hi, x_max))}
+    return {"tracks": tracks, "top": y_up + 1.0, "bottom": y_bottom, "x": (min(x_lo, x_min), max(x_hi, x_max)),
+            "pins": pins, "y_up": y_up}
 
 
 # Device lists: (kind, size, drain, gate, source)
 def comparator_rows(side):
     a = side + "."
-    sense, out, steer, dump, charge = (("SENSE_A", "SET", "CHG_A", "DMP_A", "ICH_A") if side == "A"
-                                       else ("SENSE_B", "RST", "CHG_B", "DMP_B", "ICH_B"))
+    sense, out, steer, dump, charge, zero = (("SENSE_A", "SET", "CHG_A", "DMP_A", "ICH_A", "AZ_A") if side == "A"
+                                             else ("SENSE_B", "RST", "CHG_B", "DMP_B", "ICH_B", "AZ_B"))
     tail = (CMP_TAIL[0] / CMP_TAIL_FINGERS, CMP_TAIL[1])
     pair = (CMP_PAIR[0] / 2, CMP_PAIR[1])
     load = (CMP_LOAD[0] / 2, CMP_LOAD[1])
-    plus = ("pmos", pair, a + "D1", sense, a + "TAIL")
-    minus = ("pmos", pair, a + "D2", "VREF", a + "TAIL")
+    plus = ("pmos", pair, a + "D1", a + "GP", a + "TAIL")
+    minus = ("pmos", pair, a + "D2", a + "GN", a + "TAIL")
     diode = ("nmos", load, a + "D1", a + "D1", "VSS")
     mirror = ("nmos", load, a + "D2", a + "D1", "VSS")
 
@@ -338,18 +390,27 @@ def comparator_rows(side):
     dummy_p = ("pmos", pair, a + "TAIL", a + "TAIL", a + "TAIL")
     dummy_n = ("nmos", load, "VSS", "VSS", "VSS")
     well_tap = ("ntap1", a + "TAIL")
+
+    # the sense node touches only the steering switch and the input switch beside it
     lower = [
-        ("ptap1", "VSS"),
-        ("nmos", STEER, sense, steer, charge),
         ("nmos", STEER, charge, dump, "VSS"),
+        ("nmos", STEER, sense, steer, charge),
+        ("nmos", CMP_INPUT_SWITCH, a + "GP", a + "S1G", sense),
+        ("nmos", CMP_INPUT_SWITCH, "VREF", zero, a + "GP"),
+        ("ptap1", "VSS"),
+        joined([("nmos", CMP_STORE_SWITCH, a + "GN", zero, a + "D2"),
+                ("nmos", CMP_STORE_DUMMY, a + "GN", a + "AZB", a + "GN")], [a + "GN"]),
         ("ptap1", "VSS"),
         group([dummy_n, diode, mirror, mirror, diode, dummy_n]),
         ("ptap1", "VSS"),
-        channel(3),
+        channel(len(CHANNEL)),
         ("nmos", CMP_CLAMP_N, a + "D2", a + "ENB", "VSS"),
-        ("nmos", CMP_STAGE2, a + "OUTB", a + "D2", a + "S2"),
+        ("nmos", CMP_CLAMP_N, a + "OUTB", a + "ENB", "VSS"),
+        ("nmos", CMP_STORE_SWITCH, a + "OUTB", zero, a + "G2"),
+        ("nmos", CMP_STAGE2, a + "OUTB", a + "G2", a + "S2"),
         ("nmos", CMP_STAGE2_SWITCH, a + "S2", "ENI", "VSS"),
         ("nmos", CMP_OUT_N, out, a + "OUTB", "VSS"),
+        ("nmos", LOGIC_N, out, a + "CL", "VSS"),
         ("ptap1", "VSS"),
         ("nmos", CMP_EN_N, a + "ENB", "ENI", "VSS"),
         ("nmos", CMP_SINK_CASCODE, a + "VBPC", "VBC", a + "SNK"),
@@ -362,14 +423,40 @@ def comparator_rows(side):
         group([("pmos", tail, a + "TAIL", a + "VBPC", "VDD")] * CMP_TAIL_FINGERS),
         ("pmos", CMP_DIODE, a + "VBPC", a + "VBPC", "VDD"),
         ("pmos", CMP_STAGE2_LOAD, a + "OUTB", a + "VBPC", "VDD"),
-        ("pmos", CMP_CLAMP_P, a + "OUTB", "ENI", "VDD"),
-        ("pmos", CMP_OUT_P, out, a + "OUTB", "VDD"),
+        ("pmos", CMP_OUT_P, out, a + "OUTB", a + "OM"),
+        ("pmos", CMP_OUT_P, a + "OM", a + "CL", "VDD"),
         ("ntap1", "VDD"),
         ("pmos", CMP_CLAMP_P, a + "VBPC", "ENI", "VDD"),
         ("pmos", CMP_EN_P, a + "ENB", "ENI", "VDD"),
         ("ntap1", "VDD"),
     ]
-    return lower, upper
+
+    # switch sequence: slow delay chain, the input switch's NOR and the output clamp
+    vdd, vss = a + "VDD", a + "VSS"
+    chain = [zero, a + "AZB", a + "AZD1", a + "AZD1B", a + "AZD2"]
+    seq_lower = [("ptap1", vss)]
+    seq_upper = [("ntap1", vdd)]
+    for node, following in zip(chain, chain[1:]):
+        seq_lower.append(("nmos", CMP_DELAY, following, node, vss))
+        seq_upper.append(("pmos", CMP_DELAY, following, node, vdd))
+    seq_lower += [
+        ("ptap1", vss),
+        ("nmos", LOGIC_N, a + "S1G", zero, vss),
+        ("nmos", LOGIC_N, a + "S1G", a + "AZD1", vss),
+        ("nmos", LOGIC_N, a + "CLB", zero, vss),
+        ("nmos", LOGIC_N, a + "CLB", a + "AZD2", vss),
+        ("nmos", LOGIC_N, a + "CL", a + "CLB", vss),
+        ("ptap1", vss),
+    ]
+    seq_upper += [
+        ("pmos", LOGIC_P, a + "S1M", zero, vdd),
+        ("pmos", LOGIC_P, a + "S1G", a + "AZD1", a + "S1M"),
+        ("pmos", LOGIC_P, a + "CLM", zero, vdd),
+        ("pmos", LOGIC_P, a + "CLB", a + "AZD2", a + "CLM"),
+        ("pmos", LOGIC_P, a + "CL", a + "CLB", vdd),
+        ("ntap1", vdd),
+    ]
+    return lower, upper, [group(seq_lower, None)], [group(seq_upper, vdd)]
 
 
 def inv(a, y, p=LOGIC_P, n=LOGIC_N):
@@ -393,14 +480,26 @@ def nor3(a, b, c, y, mid1, mid2):
              ("nmos", LOGIC_N, y, c, "VSS")])
 
 
+def window(reset, dw, sink, read, level):
+    return [([("pmos", WINDOW_PRECHARGE, dw, reset, "VDD")],
+             [("nmos", WINDOW_SINK, dw, "VBN", sink), ("nmos", WINDOW_ENABLE, sink, reset, "VSS")]),
+            inv(dw, read, WINDOW_READ, WINDOW_READ),
+            inv(read, level)]
+
+
 def latch_rows():
     # Q and QB reach phase A, the enable and CLK on either side of the latch pair,
-    # so that their tracks stay short
-    gates = [
+    # so that their tracks stay short; each zeroing window sits at its own end
+    zero_a = [nand2("ZAB", "HOLDB", "AZ_A", "ZA.M"), nand2("RST_A", "WDA", "ZAB", "ZAN.M")]
+    zero_a += window("PBB", "DW_A", "SKX_A", "WB_A", "WDA")[::-1]
+    zero_b = window("PAB", "DW_B", "SKX_B", "WB_B", "WDB")
+    zero_b += [nand2("RST_B", "WDB", "ZBB", "ZBN.M"), nand2("ZBB", "HOLDB", "AZ_B", "ZB.M")]
+    gates = zero_a + [
         ([("pmos", READY_PRECHARGE, "DRDY", "ENI", "VDD")],
          [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
         inv("DRDY", "RDY", READY_READ_P, READY_READ_N),
         nand2("ENI", "RDY", "HOLD", "HLD.M"),
+        inv("HOLD", "HOLDB"),
         nand2("RST_A", "PAD", "CHG_A", "CA.M", DRIVE_P, DRIVE_NAND_N),
         inv("DAB", "DMP_A", DRIVE_P, DRIVE_N),
         nor2("RST_A", "PAD", "DAB", "DAN.M"),
@@ -421,7 +520,7 @@ def latch_rows():
         nor2("RST_B", "PBD", "DBB", "DBN.M"),
         inv("DBB", "DMP_B", DRIVE_P, DRIVE_N),
         nand2("RST_B", "PBD", "CHG_B", "CB.M", DRIVE_P, DRIVE_NAND_N),
-    ]
+    ] + zero_b
     taps = ([("ntap1", "VDD")], [("ptap1", "VSS")])
     columns = []
     for index, gate in enumerate(gates):
@@ -434,7 +533,9 @@ def latch_rows():
 def tiles(devices, ntap_offset=0.0, well="VDD"):
     made = []
     for device in devices:
-        if device[0] == "ptap1":
+        if device[0] == "joined":
+            made.append(joined_tile([mos_tile(*part) for part in device[1]], device[2]))
+        elif device[0] == "ptap1":
             made.append(tap_tile("ptap1", device[1]))
         elif device[0] == "ntap1":
             made.append(tap_tile("ntap1", device[1], ntap_offset))
@@ -443,6 +544,11 @@ def tiles(devices, ntap_offset=0.0, well="VDD"):
         if device[0] in ("pmos", "ntap1"):
             made[-1].well = well
     return made
+
+
+def joined(devices, nets):
+    """Devices drawn as one tile, with a single stub for each net in nets."""
+    return ("joined", devices, nets)
 
 
 def group(devices, well="VDD"):
@@ -632,6 +738,29 @@ def ready_capacitor(y0):
     return {"VDD": (x0 - 3.6, y), "DRDY": (DRDY_X, y0 + READY_CAP + 0.3), "top": y0 + READY_CAP + 0.6}
 
 
+def mim(x0, y0, size):
+    top.add(gdstk.Reference(pcell("cmim", w=um(size), l=um(size)), (snap(x0), snap(y0))))
+
+
+def top_lead(x, y, x_plate, y_plate, low):
+    """A TopMetal1 lead from a stack on metal low at (x, y) into a top plate at (x_plate, y_plate)."""
+    rect("tm1", min(x, x_plate) - 1.0, min(y, y_plate) - 1.0, max(x, x_plate) + 1.0, max(y, y_plate) + 1.0)
+    stack(x, y, low, "tm1")
+
+
+def window_capacitors(y0):
+    """CW of each zeroing window: DW on its top plate, led up to a spine, VSS on its bottom plate."""
+    ends = {}
+    for net, x in (("DW_A", -DW_X), ("DW_B", DW_X)):
+        x0 = x - WINDOW_CAP / 2
+        mim(x0, y0, WINDOW_CAP)
+        y_lead = y0 + WINDOW_CAP + 1.5
+        top_lead(x, y_lead, x, y0 + WINDOW_CAP / 2, "m3")
+        stack(x, y0 - 0.3, "m3", "m5")
+        ends[net] = y_lead
+    return ends, y0 - 0.3
+
+
 def tie_ring(x0, y0, x1, y1, width=0.6):
     """Substrate contact ring: Activ under pSD, a row of contacts and Metal1 along its middle."""
     sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
@@ -681,8 +810,10 @@ def main():
 
     # switching nets and TOP straight under the array, shielded by its ground plate; each TOP
     # rises from its reset switch at an end of the latch row
-    middle = {"SET": -MIDDLE_PITCH, "CHG_A": -2 * MIDDLE_PITCH, "DMP_A": -3 * MIDDLE_PITCH,
-              "RST": MIDDLE_PITCH, "CHG_B": 2 * MIDDLE_PITCH, "DMP_B": 3 * MIDDLE_PITCH, "DRDY": DRDY_X}
+    middle = {"SET": -MIDDLE_X, "CHG_A": -MIDDLE_X - MIDDLE_PITCH, "DMP_A": -MIDDLE_X - 2 * MIDDLE_PITCH,
+              "AZ_A": -MIDDLE_X - 3 * MIDDLE_PITCH, "RST": MIDDLE_X, "CHG_B": MIDDLE_X + MIDDLE_PITCH,
+              "DMP_B": MIDDLE_X + 2 * MIDDLE_PITCH, "AZ_B": MIDDLE_X + 3 * MIDDLE_PITCH, "DRDY": DRDY_X,
+              "DW_A": -DW_X, "DW_B": DW_X}
     crossing = {net: [] for net in list(middle) + ["TOP_A", "TOP_B"]}
     drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
 
@@ -694,6 +825,14 @@ def main():
     links["VDD"].append(y)
     crossing["DRDY"].append(ready["DRDY"][1])
 
+    # window capacitors beside it, grounded to the VSS spine
+    print("core.py: drawing the window capacitors")
+    leads, y_ground = window_capacitors(12.5)
+    for net, y in leads.items():
+        crossing[net].append(y)
+    wire("m3", DW_X, y_ground, spine_x["VSS"], y_ground)
+    links["VSS"].append(y_ground)
+
     # latch and drivers, with the reset switches mirrored at the ends of the row
     print("core.py: drawing the latch")
     lower, upper = centred_columns(latch_rows(), 0.7, sorted(middle.values()))
@@ -702,8 +841,10 @@ def main():
     lower += [(reset_a, -x_reset - reset_a.width, True), (reset_b, x_reset, False)]
     x_drain = x_reset + next(x for net, x, _ in reset_b.pins if net == "TOP_B")
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
-    order2 = ["VSS", "VBN", "EN", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
-              "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", ("PAB", "PBB"), ("PAN.M", "PBN.M"),
+    order2 = ["VSS", "VBN", ("DW_A", "DW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
+              ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"), "HOLDB",
+              "EN", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
+              "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PBB", ("PAN.M", "PBN.M"),
               ("RST_A", "RST_B"), ("PAD1", "PBD1"), ("PAD", "PBD"), ("DAB", "DBB"), ("DAN.M", "DBN.M"),
               "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), ("TOP_A", "TOP_B"), "CKB", "VDD",
               "CLK"]
@@ -740,37 +881,66 @@ def main():
 
     # comparators and steering switches
     print("core.py: drawing the comparators")
-    lower_a, upper_a = comparator_rows("A")
-    lower_b, upper_b = comparator_rows("B")
-    # VBN lies between VSS and VBC, away from the switching lines, whose edges kicked
-    # the bias current by 11% through 1 fF each
-    order1 = [("A.D1", "B.D1"), ("A.SNK", "B.SNK"), ("A.D2", "B.D2"), None, ("A.S2", "B.S2"), ("A.ENB", "B.ENB"), "VSS",
-              "VBN", "VBC", None, ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"), "ICH_A", "ICH_B", ("SET", "RST"), "VDD",
-              ("A.VBPC", "B.VBPC"), None, ("A.OUTB", "B.OUTB"), None, ("A.TAIL", "B.TAIL"), "ENI", "VREF",
-              ("SENSE_A", "SENSE_B")]
+    lower_a, upper_a, seq_lower_a, seq_upper_a = comparator_rows("A")
+    lower_b, upper_b, seq_lower_b, seq_upper_b = comparator_rows("B")
+
+    # The input and store switches' gate lines take the lowest tracks, so that their stubs beside
+    # the GN and GP stubs stay short, and the sense node lies just above them with CHG as its
+    # neighbour on both sides. GN and GP take the highest tracks, next to VREF and the upper row,
+    # so that only nodes that are back at their zeroing level when the comparator trips lie beside
+    # them. VBN lies between VSS and VBC, away from the switching lines, whose edges kicked the bias
+    # current by 11% through 1 fF each.
+    order1 = [("AZ_A", "AZ_B"), ("A.AZB", "B.AZB"), ("A.S1G", "B.S1G"), ("SENSE_A", "SENSE_B"),
+              ("CHG_A", "CHG_B"), "ICH_A", "ICH_B", ("DMP_A", "DMP_B"), ("SET", "RST"), ("A.CL", "B.CL"),
+              ("A.OM", "B.OM"),
+              ("A.S2", "B.S2"), ("A.ENB", "B.ENB"), "VSS", "VBN", "VBC", "ENI", ("A.SNK", "B.SNK"), "VDD",
+              ("A.OUTB", "B.OUTB"), ("A.VBPC", "B.VBPC"), ("A.G2", "B.G2"), ("A.D2", "B.D2"), ("A.D1", "B.D1"),
+              ("A.TAIL", "B.TAIL"), "VREF", ("A.GN", "B.GN"), ("A.GP", "B.GP")]
+    order3 = [("A.VSS", "B.VSS"), ("AZ_A", "AZ_B"), ("A.AZB", "B.AZB"), ("A.AZD1", "B.AZD1"),
+              ("A.AZD1B", "B.AZD1B"), ("A.AZD2", "B.AZD2"), ("A.S1G", "B.S1G"), ("A.S1M", "B.S1M"),
+              ("A.CLB", "B.CLB"), ("A.CLM", "B.CLM"), ("A.CL", "B.CL"), ("A.VDD", "B.VDD")]
     extend = {net: [spine_x[net]] for net in spine_x}
     extend.update({net: [x] for net, x in middle.items()})
     extend.update({net: [x] for net, x in drops.items()})
     extend.update({"SENSE_A": [-1.0], "SENSE_B": [1.0]})
 
     # switching spines jog outward below the comparators and rise in a channel of the lower row,
-    # clear of the input pairs and the mirror loads
+    # clear of the input pairs and the mirror loads; the sequencer's lines and D2 and G2 share it
     lower = mirrored_rows(lower_a, lower_b, 2.0)
-    channel_x = channel_spines(lower)
-    jogged = {}
-    for k, (net_a, net_b) in enumerate((("SET", "RST"), ("CHG_A", "CHG_B"), ("DMP_A", "DMP_B"))):
-        jogged[net_a] = (-channel_x[k], y_head + 2.0 + 0.6 * k)
-        jogged[net_b] = (channel_x[k], y_head + 2.0 + 0.6 * k)
-    extend.update({net: [x] for net, (x, _) in jogged.items()})
-    upper = mirrored_rows(upper_a, upper_b, 3.0, 1.5, channel_x)
-    sense = block("comparators", y_head + 3.0, lower, upper, order1, extend, "upper")
+    channel_x = dict(zip(CHANNEL, channel_spines(lower)))
+    side_nets = {"A": {"SET": "SET", "CHG": "CHG_A", "DMP": "DMP_A", "AZ": "AZ_A"},
+                 "B": {"SET": "RST", "CHG": "CHG_B", "DMP": "DMP_B", "AZ": "AZ_B"}}
+    risers = {}
+    for side, sign in (("A", -1), ("B", 1)):
+        for k, name in enumerate(CHANNEL):
+            net = side_nets[side].get(name, f"{side}.{name}")
+            risers[net] = sign * channel_x[name]
+    y_jog = y_head + 2.0
+    jogged = {net: (risers[net], y_jog + JOG_STEP * k)
+              for side in "AB" for k, net in enumerate(side_nets[side].values())}
+    extend.update({net: [x] for net, x in risers.items()})
+    upper = mirrored_rows(upper_a, upper_b, 3.0, 1.5, list(channel_x.values()))
+
+    # sequencers below the comparators, outside the ring, beyond the channel
+    seq_lower = mirrored_rows(seq_lower_a, seq_lower_b, channel_x["VSS"] + 2.0)
+    seq_upper = mirrored_rows(seq_upper_a, seq_upper_b, channel_x["VSS"] + 2.0, 0.7)
+    seq_bottom = y_head + 1.0 - block_height(seq_lower, seq_upper, order3)
+    sequencer = block("sequencers", seq_bottom, seq_lower, seq_upper, order3, extend, "upper")
+    # the last jog passes a step below the lower row's gate lines
+    y_bottom = y_jog + JOG_STEP * len(side_nets["A"]) + JOG_STEP
+    sense = block("comparators", y_bottom, lower, upper, order1, extend, "upper")
     for net in extend:
         if net in links and net in sense["tracks"]:
             links[net].append(sense["tracks"][net])
     for net, (x, y) in jogged.items():
         crossing[net].append(y)
-        spine(x, [y, sense["tracks"][net]])
+        ys = [y, sense["tracks"][net]] + ([sequencer["tracks"][net]] if net in sequencer["tracks"] else [])
+        spine(x, ys)
         wire("m3", middle[net], y, x, y)
+    for side in "AB":
+        for name in ("S1G", "AZB", "CL", "VDD", "VSS"):
+            net = f"{side}.{name}"
+            spine(risers[net], [sequencer["tracks"][net], sense["tracks"][name if name in ("VDD", "VSS") else net]])
     for net, x in (("SENSE_A", -1.0), ("SENSE_B", 1.0)):
         y = sense["tracks"][net]
         wire("m2", x, y_head, x, y + 0.045)
@@ -784,8 +954,42 @@ def main():
     tie_ring(*ring)
     stack(ring[0] + 0.3, sense["tracks"]["VSS"], "m1", "m3", pads=["m2"])
 
+    # offset store over each pair and coupling capacitor over the channel, just above the ring
+    print("core.py: drawing the zeroing capacitors")
+    y_up = sense["y_up"]
+    y_lead = y_up + 1.7
+    y_cap = y_up + 3.4
+    x_gn = min(x for net, x, _ in sense["pins"]["upper"] if net == "B.GN")
+    x_d2, x_g2 = channel_x["D2"], channel_x["G2"]
+    x_cc = x_d2 - 1.5
+    x_store = 3.6
+    if not x_store + 1.3 < x_gn < x_store + CMP_STORE_CAP - 1.3 or x_store + CMP_STORE_CAP + 1.8 > x_cc:
+        sys.exit(f"core.py: the zeroing capacitors miss their leads (GN at {x_gn:.2f} um, D2 at {x_d2:.2f} um)")
+    for side, sign in (("A", -1), ("B", 1)):
+        def at(x, size=0.0):
+            return x if sign > 0 else -x - size
+
+        mim(at(x_store, CMP_STORE_CAP), y_cap, CMP_STORE_CAP)
+        mim(at(x_cc, CMP_COUPLING_CAP), y_cap, CMP_COUPLING_CAP)
+
+        # GN from the pair's gate pin, D2 and G2 from their tracks
+        y_gate = y_up + 0.35
+        wire("m4", at(x_gn), y_gate, at(x_gn), y_lead)
+        top_lead(at(x_gn), y_lead, at(x_gn), y_cap + 1.5, "m4")
+        y_d2 = sense["tracks"][f"{side}.D2"]
+        wire("m4", at(x_d2), y_d2 - 0.045, at(x_d2), y_lead)
+        box("v3", at(x_d2), y_d2, 0.19, 0.19)
+        top_lead(at(x_d2), y_lead, at(x_d2), y_cap + 1.5, "m4")
+        y_g2 = sense["tracks"][f"{side}.G2"]
+        wire("m4", at(x_g2), y_g2 - 0.045, at(x_g2), y_cap + 1.0)
+        box("v3", at(x_g2), y_g2, 0.19, 0.19)
+        stack(at(x_g2), y_cap + 1.0, "m4", "m5")
+
+        # the store's bottom plate to the ring below it
+        stack(at(x_store + 1.0), ring[3] - 0.3, "m1", "m5", pads=["m2", "m3", "m4", "m5"])
+
     # ports on the top edge, in the schematic's order
-    y_top = ring[3] + 1.5
+    y_top = y_cap + CMP_STORE_CAP + 2.1
     for net in ports:
         if net in drops:
             x = drops[net]

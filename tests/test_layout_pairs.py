@@ -92,19 +92,26 @@ def report(path):
     found = gates(path)
     problems = []
     comparators = []
-    inn_wells = sorted({gate["well"] for gate in found if gate["gate"] and gate["gate"][1] == "VREF"},
-                       key=lambda well: min(g["x"] for g in found if g["well"] == well))
-    if len(inn_wells) != 2:
-        return [], [f"{len(inn_wells)} wells hold a gate on VREF, 2 expected"]
-    for side, well in zip("AB", inn_wells):
+
+    # the pair's well holds its dummies, which are the only gates in a well tied to their own diffusion
+    pair_wells = sorted({gate["well"] for gate in found if gate["well"] is not None and is_dummy(gate)},
+                        key=lambda well: min(g["x"] for g in found if g["well"] == well))
+    if len(pair_wells) != 2:
+        return [], [f"{len(pair_wells)} wells hold dummy gates, 2 expected"]
+
+    # a diode-connected gate outside the wells marks the load's D1
+    diode_nets = {gate["gate"] for gate in found if gate["well"] is None and gate["gate"] in gate["sides"]}
+    for side, well in zip("AB", pair_wells):
         name = f"comparator {side}"
 
-        # input pair: the six gates of the pair's own well
+        # input pair: the six gates of the pair's own well, INP on the side whose drain is D1
         pair = sorted((gate for gate in found if gate["well"] == well), key=lambda gate: gate["x"])
-        inn = [gate for gate in pair if gate["gate"][1] == "VREF"]
         dummies = [gate for gate in pair if is_dummy(gate)]
-        inp = [gate for gate in pair if gate not in inn and gate not in dummies]
-        if (len(pair), len(inp), len(inn), len(dummies)) != (6, 2, 2, 2):
+        active = [gate for gate in pair if gate not in dummies]
+        tails = set.intersection(*(gate["sides"] for gate in active)) if active else set()
+        inp = [gate for gate in active if (gate["sides"] - tails) & diode_nets]
+        inn = [gate for gate in active if gate not in inp]
+        if (len(pair), len(inp), len(inn), len(dummies)) != (6, 2, 2, 2) or len({g["gate"] for g in inn}) != 1:
             problems.append(f"{name}: pair well holds {len(pair)} gates, {len(inp)} on INP, {len(inn)} on INN "
                             f"and {len(dummies)} dummies; 6, 2, 2 and 2 expected")
             continue
@@ -112,7 +119,6 @@ def report(path):
             problems.append(f"{name}: pair dummies are not at the ends")
         if len({(gate["w"], gate["l"]) for gate in pair}) != 1:
             problems.append(f"{name}: pair tiles differ in size")
-        tails = set.intersection(*(gate["sides"] for gate in inp + inn))
         if len(tails) != 1:
             problems.append(f"{name}: pair devices share no single source")
             continue
