@@ -3,10 +3,10 @@
 .include ../circuits/pocket_tick.sp
 .param vdd=1.2
 
-* each corner at the code that it trims to, picked by its supply; 46, 23 and 75
+* each corner at the code that it trims to, picked by its supply; 51, 28 and 80
 * are the trim bench's codes, typed in because a deck cannot run the search, so
 * they must follow it
-.param code = {vdd < 1.14 ? 23 : (vdd > 1.26 ? 75 : 46)}
+.param code = {vdd < 1.14 ? 28 : (vdd > 1.26 ? 80 : 51)}
 .param b6 = {floor(code/64)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}

@@ -2,19 +2,25 @@
 
 .include ../circuits/pocket_tick.sp
 .param vdd=1.2
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 
-* supply and 1.2 V drivers through 1 kOhm
+* code 0 while the bias starts, then every code in turn for one hold each; a
+* transient rather than an operating point per code, because an operating point
+* can settle in a false state with no error
+.param t_first=1u t_hold=200n
+
+* supply, EN and trim drivers through 1 kOhm, 200 ps edges; EN is high from the
+* start, so that the input-range sweep below runs on the same bias; bit b toggles every
+* 2^b holds
 VDD vdd 0 {vdd}
 VEN en_drive 0 {vdd}
 REN en_drive en 1k
-VT6 t6_drive 0 {b6*vdd}
-VT5 t5_drive 0 {b5*vdd}
-VT4 t4_drive 0 {b4*vdd}
-VT3 t3_drive 0 {b3*vdd}
-VT2 t2_drive 0 {b2*vdd}
-VT1 t1_drive 0 {b1*vdd}
-VT0 t0_drive 0 {b0*vdd}
+VT6 t6_drive 0 pulse(0 {vdd} {t_first + 64*t_hold} 0.2n 0.2n {64*t_hold - 0.2n} {128*t_hold})
+VT5 t5_drive 0 pulse(0 {vdd} {t_first + 32*t_hold} 0.2n 0.2n {32*t_hold - 0.2n} {64*t_hold})
+VT4 t4_drive 0 pulse(0 {vdd} {t_first + 16*t_hold} 0.2n 0.2n {16*t_hold - 0.2n} {32*t_hold})
+VT3 t3_drive 0 pulse(0 {vdd} {t_first + 8*t_hold} 0.2n 0.2n {8*t_hold - 0.2n} {16*t_hold})
+VT2 t2_drive 0 pulse(0 {vdd} {t_first + 4*t_hold} 0.2n 0.2n {4*t_hold - 0.2n} {8*t_hold})
+VT1 t1_drive 0 pulse(0 {vdd} {t_first + 2*t_hold} 0.2n 0.2n {2*t_hold - 0.2n} {4*t_hold})
+VT0 t0_drive 0 pulse(0 {vdd} {t_first + t_hold} 0.2n 0.2n {t_hold - 0.2n} {2*t_hold})
 RT6 t6_drive trim6 1k
 RT5 t5_drive trim5 1k
 RT4 t4_drive trim4 1k
@@ -53,46 +59,24 @@ CCMPD out_idle 0 5f
 set num_threads=1
 set norefvalue
 
-* Vref at every code
+* Vref at the end of every hold, and its change over the hold's second half
 let vr = vector(128)
-let supply = 0
+let settle = vector(128)
+save v(vref)
+tran 2n 26.7u
 let code = 0
 while code < 128
-  let weight = 1
-  let bit = 0
-  while bit < 7
-    let level = floor(code/weight) - 2*floor(code/(2*weight))
-    if bit = 0
-      alterparam b0 = $&level
-    end
-    if bit = 1
-      alterparam b1 = $&level
-    end
-    if bit = 2
-      alterparam b2 = $&level
-    end
-    if bit = 3
-      alterparam b3 = $&level
-    end
-    if bit = 4
-      alterparam b4 = $&level
-    end
-    if bit = 5
-      alterparam b5 = $&level
-    end
-    if bit = 6
-      alterparam b6 = $&level
-    end
-    let weight = weight*2
-    let bit = bit + 1
-  end
-  reset
-  op
-  let vr[code] = v(vref)
-  let supply[0] = v(vdd)
-  destroy
+  let t_end = 1u + (code + 1)*200n - 2n
+  let t_mid = 1u + (code + 0.5)*200n
+  meas tran vref_end find v(vref) at=$&t_end
+  meas tran vref_mid find v(vref) at=$&t_mid
+  let vr[code] = vref_end
+  let settle[code] = abs(vref_end/vref_mid - 1)*100
   let code = code + 1
 end
+setplot const
+let settle_max_pct = maximum(settle)
+print settle_max_pct
 
 * code steps
 let step = vector(127)
@@ -116,6 +100,7 @@ print step_min_pct step_max_pct step_7_8_pct step_15_16_pct step_31_32_pct step_
 * Comparator input range: the common-mode span over which the zeroed first stage
 * balances within 20 mV of the common mode, so its pair and load still have gain, with
 * the tail current within 5% of its value at the middle of the Vref span
+save all
 dc vcm 0 1.0 0.005
 let tail = i(vddd) - i(vddt)
 let middle = (vref_min_mv + vref_max_mv)/2000

@@ -65,9 +65,16 @@ XMWN W WB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28
 
 .subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
 
-* internal enable: EN falling waits for the end of a CLK high phase
-XENN VDD VSS EN Q ENIB latch_nor2
-XENI VDD VSS ENIB ENI latch_inv
+* internal enable: EN rising takes effect at once, and EN low is taken into ENL only
+* while Q is high, so ENI falls with Q at the end of a high phase and never glitches
+* when EN falls just before SET; XMENC pulls ENLB up with the supply, so ENL powers
+* up low
+XENR VDD VSS EN QB ENR latch_nor2
+XENL VDD VSS ENR ENLB ENL latch_nor2
+XENLB VDD VSS EN ENL ENLB latch_nor2
+XMENC VDD ENLB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XENN VDD VSS ENL Q ENIB latch_nor2
+XENI VDD VSS ENIB ENI latch_drv
 
 * ready delay: a bias unit discharges CRDY, so release waits for the bias current.
 * CRDY hangs from VDD, so a supply dip or ramp with EN high re-arms the hold.

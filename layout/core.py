@@ -48,6 +48,7 @@ READY_PRECHARGE = (0.5, 0.18)
 READY_SINK = (2.0, 2.0)
 READY_ENABLE = (0.5, 0.13)
 READY_CAP = 18.2
+ENABLE_CAP = (2.0, 2.0)
 READY_READ_P = (0.3, 1.0)
 READY_READ_N = (2.0, 0.13)
 CLK_P = (2.4, 0.18)
@@ -61,8 +62,8 @@ WINDOW_CAP = 5.8
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)
 RESET = (2.0, 0.13)
-RX = (0.5, 3.755)
-RX_SEGMENTS = 16
+RX = (0.5, 1.52)
+RX_SEGMENTS = 36
 RX_GAP = 1.0
 CT_UNIT = 25.8
 CT_GAP = 3.0
@@ -507,8 +508,12 @@ def latch_rows():
         inv("RST_A", "PAD1", DELAY_P, DELAY_N),
         inv("PAB", "RST_A", DRIVE_P, DRIVE_N),
         nor2("Q", "HOLD", "PAB", "PAN.M"),
-        nor2("EN", "Q", "ENIB", "ENN.M"),
-        inv("ENIB", "ENI"),
+        nor2("EN", "QB", "ENR", "ENR.M"),
+        nor2("ENR", "ENLB", "ENL", "ENL.M"),
+        nor2("EN", "ENL", "ENLB", "ENLB.M"),
+        ([("pmos", ENABLE_CAP, "VDD", "ENLB", "VDD")], []),
+        nor2("ENL", "Q", "ENIB", "ENN.M"),
+        inv("ENIB", "ENI", DRIVE_P, DRIVE_N),
         nor3("RST", "HOLD", "QB", "Q", "Q.M1", "Q.M2"),
         nor2("SET", "Q", "QB", "QB.M"),
         inv("Q", "CKB"),
@@ -843,7 +848,7 @@ def main():
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
     order2 = ["VSS", "VBN", ("DW_A", "DW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
               ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"), "HOLDB",
-              "EN", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
+              "EN", "ENR", "ENR.M", "ENL", "ENL.M", "ENLB", "ENLB.M", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
               "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PBB", ("PAN.M", "PBN.M"),
               ("RST_A", "RST_B"), ("PAD1", "PBD1"), ("PAD", "PBD"), ("DAB", "DBB"), ("DAN.M", "DBN.M"),
               "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), ("TOP_A", "TOP_B"), "CKB", "VDD",

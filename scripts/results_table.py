@@ -20,6 +20,12 @@ SOURCES = {
     "flow_slack_slow": "trim logic, stock OpenROAD flow",
     "flow_slack_fast": "trim logic, stock OpenROAD flow",
     "jitter": "estimate from .noise, core extracted",
+    "vref_step": "bias, ladder and comparators on their schematics",
+    "vref_in_range": "bias, ladder and comparators on their schematics",
+    "vref_in_range_hot": "bias, ladder and comparators on their schematics",
+    "bias_loop_gain": "bias, ladder and comparators on their schematics",
+    "zeroed_threshold": "comparator on its schematic, with the bias and ladder",
+    "zeroed_threshold_drift": "comparator on its schematic, with the bias and ladder",
 }
 
 
