@@ -18,8 +18,8 @@ let settled_high = fall8 - rise8
 let t_next = rise8 + 0.5*settled_high
 set settled_text = "$&settled_high"
 let half_supply = v(vdd)[0]/2
-meas tran set8 when v(xdut.xcore.set)=$&half_supply rise=8
-set set_text = "$&set8"
+meas tran set5 when v(xdut.xcore.set)=$&half_supply rise=5
+set set_text = "$&set5"
 let supply = v(vdd)[0]
 set supply_text = "$&supply"
 save v(clk)
@@ -34,17 +34,20 @@ let last_high_ns = (last_fall - last_rise)*1e9
 let last_high_ratio = (last_fall - last_rise)/$settled_text
 print last_high_ns last_high_ratio
 
-* EN falling from 3 ns before the eighth SET to 1 ns after it, at slow alone, where
-* the gates are slowest; the last high pulse of each run against the settled one
+* EN falling from 3 ns before the fifth SET to 1 ns after it, at slow alone, where
+* the gates are slowest; the last high pulse of each run against the settled one,
+* each run stopped 600 ns after EN falls
 setplot const
 let sweep = vector(5)
 if $supply_text < 1.14
   let index = 0
   while index < 5
     let t_fall = $set_text + (index - 3)*1n
+    let t_stop = t_fall + 600n
+    set stop_text = "$&t_stop"
     alterparam en_fall = $&t_fall
     reset
-    tran 0.5n 3.2u
+    tran 0.5n $stop_text
     meas tran sweep_rise when v(clk)=0.54 rise=last
     meas tran sweep_fall when v(clk)=0.54 fall=last
     let sweep[index] = (sweep_fall - sweep_rise)/$settled_text

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work started, and a second review of the
 plan added three cases (S1 to S3). The first build was then reviewed twice (D1
-to D8, E1 to E6), and the plan for the next work once more (G1 to G5). Each
+to D8, E1 to E6), and the plan for the next work once more (G1 to G5). The
+built design with its drawn core, model, trim logic and datasheet was reviewed
+with short runs of its own (H1 to H12), and the plan for the zeroed
+comparators, the second range and the drawn macro once more (P1 to P5). Each
 finding below names the run or test that closes it. Runs are named as
 ``bench@corner`` of ``signoff/pocket_tick.toml``. R1 to S3 were simulated on the
 schematic. From D1 on, every run of ``signoff/pocket_tick.toml`` simulates the
@@ -174,3 +177,73 @@ schematic.
      - medium
      - The model lets EN falling take effect at the end of a high phase; the logic clears its oscillator-domain flops at once while rst_n or en_osc is low and releases them through two osc_clk flops; the SDC times recovery and removal.
      - ``tests/test_model_icarus.py`` (EN falling in a high and in a low phase); ``logic`` releases rst_n at several phases of a running clock (case ``reset_phases``); ``flow`` times both clocks at slow and fast. Closed.
+   * - H1
+     - Comparator offset and ladder leg mismatch come back as drift after trim: an error sigma of 0.6 to 0.8% at the temperature ends over mismatch samples, about 2.2 sigma to 4% at the ss-MOS, bcs-passives crossing.
+     - high
+     - Each comparator is zeroed while its capacitor is in reset: the first stage in unity gain onto a 0.5 pF store on its INN-side gate, and the second stage's trip point stored through a 0.2 pF coupling capacitor. The ladder's legs are four times the area (design notes, Offset out of the half-period and Ladder legs at four times the area).
+     - Sampled project row ``drift_sigma`` (10 samples at slow, at most 0.3%) and ``duty_sigma`` at every corner; ``make mc-trim`` (16 samples at typical and 8 at slow) was not run for this design.
+   * - H2
+     - Vref leaves the comparator's input range hot at 1.08 V: margins of -12.6 to -51.9 mV at the crossings.
+     - high
+     - The input pair sits in its own n-well tied to its tail. The range is now the common-mode span over which the zeroed first stage balances within 20 mV with its tail current within 5%.
+     - Project row ``vref_in_range_hot`` (``ladder`` at fast and 1.08 V, codes up to 88, eight above the highest trimmed code).
+   * - H3
+     - A false operating point of the ladder put the model 1.71% off at fast, -40 C, code 68.
+     - high
+     - R_s comes from a transient that steps every code; the model bench stops on an irregular string, and the ladder bench steps every code in one transient too.
+     - ``tests/test_model_steps.py`` on every committed parameter file; ``model`` compares 34 points, with every 16th code at -40 and 125 C. Closed.
+   * - H4
+     - ``make typical`` fails on a fresh clone, because nothing builds the drawn core first.
+     - high
+     - Every simulating target depends on ``layout``, and ``.ci/run`` runs ``make typical`` on its clean clone before ``make check``.
+     - ``.ci/run``. Closed.
+   * - H5
+     - Comparator B's input pair was placed at an uneven pitch, with its centroids 1.61 um apart.
+     - high
+     - Each pair and each mirror load is one group (dummy, A, B, B, A, dummy) at one pitch, with the spines kept out.
+     - ``tests/test_layout_pairs.py`` reads the GDS and checks centroids and pitch, and fails on the old pitch and on an AABB order. Closed.
+   * - H6
+     - The drawn core has no boundary, pin shapes or wide rails.
+     - medium
+     - Taken by the drawn macro, later work.
+     - Open, listed in ``signoff/pending``.
+   * - H7
+     - The EN gates break the kit's antenna rule, which the sign-off does not run.
+     - medium
+     - Taken by the drawn macro, later work.
+     - Open, listed in ``signoff/pending``.
+   * - H8
+     - TOP_A and TOP_B were wired differently (81 against 97 fF).
+     - medium
+     - The capacitor array is AABB over BBAA, so a left-right mirror swaps C_A and C_B, and the reset switches are mirrored.
+     - ``signoff extract signoff/core.toml core``: 85.8 and 86.6 fF, 0.8 fF apart (design notes, Drawn core). Closed.
+   * - H9
+     - EN falling 2 ns before SET glitched the internal enable.
+     - medium
+     - EN low is taken into a set-reset latch only while Q is high, and ENI, now driven, falls with Q; a MOS capacitor to VDD makes the latch power up disabled.
+     - Project row ``power_down_entry_sweep`` (``wake@slow``, EN falling from 3 ns before the fifth SET to 1 ns after it). Closed.
+   * - H10
+     - A search whose target lies outside the counts it reached ends without error.
+     - medium
+     - Taken by the second range's trim logic, later work.
+     - Open.
+   * - H11
+     - The search changes TRIM while EN is high, against the macro's pin rule.
+     - medium
+     - Taken by the second range's trim logic, later work.
+     - Open.
+   * - H12
+     - The datasheet hid the mismatch result and named its runs only in comments.
+     - medium
+     - Every generated table and figure has a caption with its run and source, the trimmed-error section shows the drift over mismatch beside the corners, and the trim logic is described once, in the datasheet.
+     - ``make datasheet``; ``tests/test_datasheet.py``. Closed.
+   * - P1
+     - A first stage zeroed in unity gain leaves (V_D1 - Vref) / (1 + A1), 3 to 7 mV that changes with temperature.
+     - high
+     - The second stage's trip point is stored through the coupling capacitor at D2's zeroing level, so that difference drops out.
+     - ``threshold`` at every corner and ``range`` at slow and fast with zeroing in place.
+   * - P2
+     - The zeroing window, its capacitor and its noise did not fit together.
+     - high
+     - The window is timed by a bias unit discharging 50 fF from the capacitor's reset, ends within the shortest half-period, and lasts until HOLD falls during the ready delay; the output stays clamped until D2 has left its zeroing level; the stored noise is in the jitter estimate.
+     - ``jitter`` prints ``store_pct``; ``range`` at code 0 at every corner.
