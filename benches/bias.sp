@@ -1,7 +1,6 @@
 * pocket-tick bias start-up and loop gain
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
 * copy 1: EN rises at 10 ns with the supply up
 VDD vdd 0 {vdd}

@@ -1,7 +1,6 @@
 * pocket-tick supply dip with EN held high
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 .param dip_start=0.7u dip_edge=100n dip_hold=200n dip_floor=0.25
 
 * supply: settled, then down to dip_floor and back with dip_edge ramps

@@ -1,10 +1,10 @@
 * pocket-tick bench drivers and CLK load
 
-.param vdd=1.2
 .param en_fall=1
 .param b6=1 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 
-* supply and 1.2 V drivers through 1 kOhm, 200 ps edges; EN rises at 10 ns
+* supply, and drivers at the supply through 1 kOhm with 200 ps edges; EN rises at 10 ns;
+* the corner sets vdd, so no bench defines it
 VDD vdd 0 {vdd}
 VEN en_drive 0 pwl(0 0 10n 0 10.2n {vdd} {en_fall} {vdd} {en_fall+0.2n} 0)
 REN en_drive en 1k

@@ -1,7 +1,6 @@
 * pocket-tick period jitter from noise analysis
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
 * each corner at the code that it trims to, picked by its supply; 51, 28 and 80
 * are the trim bench's codes, typed in because a deck cannot run the search, so

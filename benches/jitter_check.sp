@@ -1,7 +1,6 @@
 * pocket-tick period jitter from seeded transient noise
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
 * typical trims to code 51
 .param b6=0 b5=1 b4=1 b3=0 b2=0 b1=1 b0=1

@@ -1,7 +1,6 @@
 * pocket-tick Vref ladder over all codes and comparator input range
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
 * code 0 while the bias starts, then every code in turn for one hold each; a
 * transient rather than an operating point per code, because an operating point

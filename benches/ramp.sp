@@ -1,7 +1,6 @@
 * pocket-tick slow supply ramp with EN tied high
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 .param ramp_start=10n ramp_time=10u
 
 * supply ramps from 0 to vdd; EN and trim6 are tied to it through 1 kOhm

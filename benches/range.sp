@@ -1,9 +1,8 @@
 * pocket-tick trim range at codes 0 and 127
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
-* supply and 1.2 V drivers through 1 kOhm, 200 ps edges
+* supply, and drivers at the supply through 1 kOhm with 200 ps edges
 VDD vdd 0 {vdd}
 VEN en_drive 0 pwl(0 0 10n 0 10.2n {vdd})
 VHI code_high 0 {vdd}

@@ -1,7 +1,6 @@
 * pocket-tick zeroed comparator threshold against Vref
 
 .include ../circuits/pocket_tick.sp
-.param vdd=1.2
 
 * the corner's trimmed code, picked by its supply as in the jitter bench
 .param code = {vdd < 1.14 ? 28 : (vdd > 1.26 ? 80 : 51)}
@@ -49,7 +48,7 @@ XOTHER vdd 0 en vbn vbc vref vref other vdd comparator
 COUT out 0 50f
 COTHER other 0 50f
 
-* zeroing windows from a 1.2 V driver
+* zeroing windows from a driver at the supply
 VAZ az_drive 0 pwl(0 {vdd} {t_free1} {vdd} {t_free1+0.2n} 0 {t_zero2} 0 {t_zero2+0.2n} {vdd}
 + {t_free2} {vdd} {t_free2+0.2n} 0)
 RAZ az_drive az 1k

@@ -55,7 +55,7 @@ if $supply_text < 1.14
     let index = index + 1
   end
   let en_sweep_min_ratio = minimum(sweep)
-  print sweep en_sweep_min_ratio
+  print en_sweep_min_ratio
 end
 .endc
 .end
