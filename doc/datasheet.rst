@@ -19,7 +19,10 @@ makes Vref and charges the capacitor, it cancels, and each half-period is
 
 where t_d is the comparator, latch and switch delay. A NOR SR latch steers the
 charge current and drives CLK, so the duty cycle is the ratio of the two
-half-periods. A higher code lengthens the string and lowers the frequency.
+half-periods. A higher code lengthens the string and lowers the frequency. Each
+comparator is auto-zeroed while its own capacitor is held in reset, so its
+offset, which would otherwise come back as drift after trim, drops out of the
+half-period.
 
 Every figure on this page comes from simulation in ngspice 45 with the kit's
 models. The generated tables name the run that they were read from, and each
@@ -179,13 +182,12 @@ Untrimmed spread
 The untrimmed frequency spreads with process, temperature and supply and
 with mismatch. The table gives the frequency at codes 0, 64 and 127 at each
 corner's own process, supply and temperature, and the spread of 30 fixed-seed
-mismatch samples at code 23 (the lowest code that a corner trims to, where the
+mismatch samples at code 28 (the lowest code that a corner trims to, where the
 duty rows are judged).
 
 .. include:: datasheet/spread.rst
 
-.. image:: datasheet/frequency_code.png
-   :alt: frequency against trim code at three corners
+.. include:: datasheet/frequency_code_figure.rst
 
 The curves are the model's frequency at every code, with parameters fitted at
 the same corner. The points are the whole circuit on
@@ -201,19 +203,35 @@ error against 4.00 MHz. The specification asks for 4% (2% as a stretch).
 
 .. include:: datasheet/trim.rst
 
-.. image:: datasheet/trimmed_temperature.png
-   :alt: trimmed frequency against temperature at three supplies
+.. include:: datasheet/trimmed_temperature_figure.rst
+
+Mismatch moves each part's drift from its trimmed frequency. The drift bench
+runs 10 fixed-seed mismatch samples at slow at its trimmed code and gives each
+sample's frequency change from 27 C and 1.2 V to -40 C and 1.08 V and to 125 C
+and 1.08 V. The sigma of the larger change is held to 0.3% (row
+``drift_sigma``), so that a part several sigma out still keeps the nominal
+error within 4%.
+
+.. include:: datasheet/drift.rst
+
+The trim search itself on mismatch samples (``make mc-trim``, 16 samples at
+typical and 8 at slow, about 7 hours of CPU) was not run for this design, so no
+trimmed error over mismatch is given here. The 2% stretch target is missed at
+slow, whose worst point is 1.08 V at the temperature ends.
 
 Electrical characteristics
 --------------------------
 
 .. include:: datasheet/supply.rst
 
-.. image:: datasheet/wake.png
-   :alt: CLK after EN rising at three corners
+.. include:: datasheet/wake_figure.rst
 
 The duty cycle is judged over 30 fixed-seed mismatch samples at each corner
 (rows ``duty``, ``duty_slow``, ``duty_fast`` and ``duty_sigma`` below).
+EN may fall at any time: it is taken only during a CLK high phase, and the
+oscillator stops at the end of that phase. The wake bench drops EN from 3 ns
+before the comparator's decision to 1 ns after it at slow, and the last high
+pulse stays whole (row ``power_down_entry_sweep``).
 
 Jitter
 ~~~~~~
@@ -227,18 +245,21 @@ term and the total in percent of the period. The Vref, charge-leg and bias
 terms share the bias current, whose noise cancels in part between Vref and the
 charge current, so the bench combines them before it adds the rest in
 quadrature, and the total is not the root sum of the squares in the table.
+The offset store term is the noise that each zeroing window leaves on the
+stored gate, the first stage's own noise in unity gain integrated over all
+frequencies, plus the second stage's store divided by the first stage's gain.
+Each half-period starts from a fresh sample.
 
 .. include:: datasheet/jitter.rst
 
-A second estimate comes from a seeded transient-noise run at typical and
-125 C (``make jitter-check``, outside CI, on the same circuit with the core
-extracted). Random sources sized from the same ``.noise`` runs stand for the
-comparators, R_x, Vref and the charge legs, and the RMS of 120 periods gives
-0.098% (95% confidence 0.087 to 0.112%). The ``.noise`` estimate for the same
-corner read 0.126% when that run was made. The transient leaves out the shared
-bias noise, kT/C and flicker noise, so design with the ``.noise`` figure. Both
-are estimates, and the ``.noise`` figure misses the specification's 0.1%
-stretch target at every corner.
+A second estimate came from a seeded transient-noise run at typical and 125 C
+(``make jitter-check``, outside CI) on the design before its comparators were
+zeroed. Random sources sized from the same ``.noise`` runs stood for the
+comparators, R_x, Vref and the charge legs, and the RMS of 120 periods gave
+0.098% (95% confidence 0.087 to 0.112%) against 0.126% from ``.noise`` for the
+same corner then. That check was not run again for this design. The transient
+leaves out the shared bias noise, kT/C and flicker noise, so design with the
+``.noise`` figure, which is an estimate.
 
 Every specification row
 -----------------------
@@ -257,11 +278,13 @@ oscillator for your chip-level simulations. It has the pins ``en``,
 inputs ``vdd`` (V) and ``temp`` (C). Each half-period is a R_s(code, T) + b(T,
 VDD), and the first CLK edge comes t_wake after ``en`` rises. Its parameters
 for each corner are in ``model/params/``. The model bench (``make
-model-check``) fits them at the same corner: R_s from the ladder's operating
-point at every code and three temperatures, and a, b and the first-edge delay
-from whole-circuit transients at two codes, with the core extracted, at 27 C
-and 1.2 V and at both temperature and supply ends. It then compares the model with the whole circuit on transistors
-at codes 0, 64 and 127 and at the nine trim points.
+model-check``) fits them at the same corner: R_s from a transient of the ladder
+that steps through every code at three temperatures, and a, b and the
+first-edge delay from whole-circuit transients at two codes, with the core
+extracted, at 27 C and 1.2 V and at both temperature and supply ends. It then
+compares the model with the whole circuit on transistors at 34 points: codes 0,
+64 and 127, the nine trim points, and every 16th code with the trimmed code's
+neighbours at -40 and 125 C.
 
 .. include:: datasheet/model.rst
 

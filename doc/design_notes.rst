@@ -837,35 +837,12 @@ failed its row again at all three corners, 1.04 to 52.8 mV (faults check of
 Trim logic
 ----------
 
-``logic/pocket_tick_trim.sv`` finds the trim code at test. It counts CLK over a
-window of 1024 clk_ref cycles (1.024 ms at the default 1.000 MHz), in which
-4.04 MHz gives 4137 counts and one count is 0.024%. The window, the target and
-the waits are set in clk_ref cycles from ``REF_KHZ``, so they keep their length
-in time at other tester clocks. ``REF_KHZ`` must lie between 20 and 10,000, and
-elaboration stops with an error outside that range in both Icarus and Yosys.
-The bench runs 20 kHz, 100 kHz, 250 kHz and 10 MHz as well. The default aim
-(``AIM_KHZ = 4040``) is the 1% offset that ``scripts/trim_search.py`` aims at,
-and ``AIM_KHZ = 4000`` gives a target of exactly 4096.
-
-=========  =========  ==========================================================
-Port       Direction  Function
-=========  =========  ==========================================================
-clk_ref    in         tester clock, 1.000 MHz by default (``REF_KHZ``)
-rst_n      in         asynchronous reset, released through a synchroniser in
-                      each clock domain
-start      in         a rising edge starts a search, and is ignored while busy
-osc_clk    in         the oscillator's CLK
-load       in         takes ``code_in`` as the code while no search runs
-code_in    in         stored code for ``load``
-en_osc     out        oscillator enable, high from start until the last count
-                      is taken
-code       out        TRIM, the trial code during a search and the result after
-                      it; 64 after reset and after an error that ends a search
-busy       out        high during a search
-done       out        high from the end of a search to the next start or reset
-error      out        set with done when CLK did not start, no count came back
-                      or a count passed 8191
-=========  =========  ==========================================================
+``logic/pocket_tick_trim.sv`` finds the trim code at test. The datasheet
+(Production trim) describes its pins, parameters and the production procedure;
+these notes keep how it is built. The window, the target and the waits are set
+in clk_ref cycles from ``REF_KHZ``, so they keep their length in time at other
+tester clocks, and elaboration stops with an error outside 20 to 10,000 kHz in
+both Icarus and Yosys. ``AIM_KHZ = 4000`` gives a target of exactly 4096.
 
 A start raises ``en_osc`` and waits 16 us (16 cycles at 1 MHz, 160 at 10 MHz),
 well past the 1 us wake-up. If CLK has not given two edges by then, the search
@@ -1287,3 +1264,177 @@ rectangular average of the first cut the same sources gave about 0.15%. The
 check took 17 to 20 minutes of one core. A second run gave the same figure to
 every digit, because the run's seed stays 1 (``--seed`` draws other samples
 only for rows that have them, and this row has none).
+
+Offset out of the half-period
+-----------------------------
+
+Every voltage error at a comparator's input becomes a time error C_t V / I_ch,
+and the constant-gm current moves about 2.5 times from -40 to 125 C, so an
+offset that the trim removes at 27 C comes back as drift. Each comparator is
+therefore zeroed while its own capacitor is held in reset, and both are zeroed
+while the ready delay holds the core.
+
+The plan stored the offset at the second stage's input alone, with the first
+stage open and D2 settling on the coupling capacitor. That does not settle in
+time: D2 is the first stage's output node, about 1 MOhm, so with 0.1 pF on it
+the time constant is near 100 ns, against a window that must end within the
+shortest half-period (62 ns at code 0 and fast). The built scheme closes the
+first stage in unity gain instead and keeps the coupling capacitor:
+
+- While AZ is high, the pair's INP-side gate GP is taken off the sense node
+  (XSP) and tied to VREF (XSR), and D2 is tied to the INN-side gate GN (XSF),
+  which holds the result on XCAZ (0.5 pF). GN then sits at Vref plus the
+  offset of the pair and the load, and the loop settles with gm / C, which the
+  constant-gm bias holds nearly flat over temperature.
+- D2 reaches the second stage through XCC (0.2 pF), whose gate G2 is tied to
+  OUTB (XSG) while AZ is high. G2 then rests at the second stage's own trip
+  point, and that trip point corresponds to D2's zeroing level, so the
+  systematic difference between D2 and the load's diode voltage drops out
+  (the failure of a plain unity-gain zeroing in the plan's review).
+- When AZ falls, XSR, XSF and XSG open together. GP goes back to the sense
+  node two slow inverters later, so VREF and the sense node are never joined,
+  and OUT stays clamped two inverters more, until D2 has left its zeroing
+  level. A half-size dummy on GN takes back most of XSF's channel charge.
+
+The window starts when the comparator's capacitor is put in reset and ends
+when one bias unit has discharged 50 fF to the threshold of an inverter, so it
+scales with the unit current as the comparator's delays do. On the core bench
+with the first sizes (schematic, ideal charge currents and Vref at code 64)
+it lasted 36.7 ns at typical, 22 ns at fast and 57 ns at slow, against
+half-periods of 108 to 165 ns there, and the value stored on GN repeated from
+cycle to cycle within 0.1 mV. Each window runs on the other phase's enable
+(PBB for comparator A, PAB for B), which is low while HOLD is high.
+
+The zeroed threshold is measured by ``benches/threshold.sp``: after a zeroing
+window the sense input ramps through Vref at 0.01 and then, after a second
+window, at 0.02 mV/ns, through 1 kOhm, and the two trip levels are
+extrapolated to a static input. Through 33 kOhm the pair's kickback made the
+comparator chatter around its threshold, so the bench drives it stiffly. The
+bench runs the comparator alone on the schematic, with the bias and ladder at
+the corner's trimmed code, at -40, 27 and 125 C. Three attempts, at typical
+unless noted (the ff and ss lines ran at 1.2 V, see Benches at the corner's
+supply):
+
+=============================================  ====================  =========  =========
+Sizes                                          Threshold (mV),       Worst      Change
+                                               -40 / 27 / 125 C      (mV)       (mV)
+=============================================  ====================  =========  =========
+XCAZ 0.2 pF, XCC 0.1 pF, XMS2 1u/0.5u          -0.32 / -0.59 / -0.58 0.59       0.27
+same, without the dummy on GN                  -1.78 / -1.98 / -1.88 1.98       0.19
+XCAZ 0.5 pF, XCC 0.2 pF, XMS2 2u/2u (built)    -0.11 / -0.29 / -0.20 0.29       0.17
+built, ff, 1.2 V                               -0.52 / -0.63 / -0.56 0.63       0.11
+built, ss, 1.2 V                               +0.33 / +0.16 / +0.65 0.65       0.50
+built, with a third stage matched to XMS2      +1.37 / +1.19 / +1.17 1.37       0.21
+=============================================  ====================  =========  =========
+
+The single changes gave -0.05 / -0.33 / -0.36 mV (XCAZ 0.5 pF alone), -0.26 /
+-0.48 / -0.39 mV (XMS2 2u/2u alone) and -0.33 / -0.63 / -0.64 mV (XSG at
+0.15u). The threshold after zeroing is therefore held to 0.3 to 0.65 mV and
+its change over temperature to 0.11 to 0.5 mV, against the 0.1 mV and
+0.05 mV that the plan aims at. These are the three recorded attempts on the
+rows ``zeroed_threshold`` and ``zeroed_threshold_drift``, which stay in
+``signoff/pending``. The first stage's gain at its trip point (DC sweep of
+the compare phase with GN and G2 held at their zeroing levels, typical,
+code 46) is 21.9 at -40 C, 18.9 at 27 C and only 7.1 at 125 C, so what is left
+at the second stage, divided by that gain, is the likely remainder; a
+cascoded first stage is the next step. The error is common to both
+comparators, so the trim takes its 27 C part, and 0.5 mV of change is about
+0.1 to 0.2% of frequency.
+
+Ladder legs at four times the area
+----------------------------------
+
+Every Vref and charge leg unit is now 4u/8u, four times the area of the
+2u/4u unit at the same gm/ID, which halves the legs' current mismatch. Their
+gates hold about 4 pF on VBPL, and with the old two-unit sink the first whole
+circuit run at typical, code 46 (schematic) still had Vref at 83 mV 300 ns after
+EN, rising to 169 mV at 690 ns, so the frequency read 6.9 MHz. The sink is
+now eight bias units, and the local diode two 4u/2u devices at a higher
+current density; only the legs' ratio to each other enters the half-period. A
+transient of the bias and ladder at code 64 then has Vref within 0.67% of its
+final value 400 ns after EN and within 0.1% at 500 ns, against 0.55% and
+0.09% with the old legs (schematic, typical). The legs are one schematic
+device per unit, so the drawn ladder can place them common-centroid.
+
+Power-down after zeroing
+------------------------
+
+The first zeroed core drew 3.95 uA in power-down at fast, 125 C, 1.32 V
+(``pd`` deck copy, schematic), because each window's DW node floated at
+about 0.2 V and its reading inverter conducted. The windows now run on the
+other phase's enable, which is low while HOLD is high, so DW stays
+precharged: 576 nA. The ladder's larger sink cascode (8u/2u) leaked through
+its L = 2u body, as the bias's does, so a short switch on EN now cuts it from
+VBPL: 469 nA. OUTB is clamped to VSS rather than VDD in power-down, which puts
+XMS2's gate at VSS through XSG and leaves XMS2 and XMS2E both off: 454 nA, at
+the limit's 500 nA. The previous circuits gave 343 nA on the same deck.
+
+Temperature balance after zeroing
+---------------------------------
+
+The zeroed comparator is faster than the old one: at typical, code 46, the
+sense node had passed Vref by 5.4 mV when SET rose, against 12.8 mV before
+(whole circuit, schematic), so less of the delay falls when hot and the
+contact balance of R_x over-compensated. Whole-circuit runs at typical, code
+46, 1.2 V (schematic), frequency change from 27 C:
+
+=============================  ========  ========
+R_x segments                   -40 C     125 C
+=============================  ========  ========
+52 of 0.97 um (before)         +1.16%    -4.48%
+16 of 3.755 um (built)         -0.31%    -2.48%
+8 of 7.77 um                   -0.56%    -1.98%
+previous comparator, 52        +0.25%    -2.59%
+=============================  ========  ========
+
+R_x is now 16 segments, which also frees about 20 um of the core's height.
+
+Benches at the corner's supply
+------------------------------
+
+Every deck bench defined ``.param vdd=1.2`` (most of them through
+``benches/drivers.inc``), after the line with which signoff sets the corner's
+supply. ngspice takes the last definition of a parameter, so the deck benches
+ran at 1.2 V at the slow and fast corners too, and the crossings at 1.2 V at
+each of their supplies: the 1.08 V and 1.32 V of those runs were only the
+measurement scripts' thresholds. A debug copy of the wake deck at slow showed
+EN and the supply at 1.20 V. The trim, model and drift benches write their own
+decks with each point's supply and were not affected. No deck defines vdd now,
+so the corner's supply rules, and the figures of the deck benches at slow and
+fast before this change, including those of the crossings table above, are
+figures at 1.2 V.
+
+Input range hot at 1.08 V
+-------------------------
+
+Each comparator's input pair now sits in an n-well of its own, tied to its
+tail, so the pair has no body effect and its tail keeps its headroom up to a
+higher Vref. With zeroing, the range is the common-mode span over which the
+zeroed first stage balances within 20 mV of the common mode (its pair and load
+still have gain) with the tail current within 5% of its value at the middle of
+the Vref span. The ladder bench now steps every code in one transient (200 ns
+a code after 1 us at code 0), because an operating point per code can settle
+in a false state, and prints the margin over every code and over the codes up
+to 88, eight above the highest code that a corner trims to (fast, 80). The
+project row ``vref_in_range_hot`` holds the latter at fast and 1.08 V.
+
+``signoff sim crossings/pocket_tick.toml ladder`` at the nine crossings, at
+their own supplies (margins in mV):
+
+=============  ===========  ============  =============  =============
+Crossing       Vref (mV)    Range (mV)    Every code     Codes to 88
+=============  ===========  ============  =============  =============
+ss_cold_low    99 to 166    45 to 395     54.4           54.4
+ss_cold_high   101 to 168   45 to 540     55.5           55.5
+ss_hot_low     254 to 424   135 to 425    0.9            53.2
+ss_hot_high    258 to 430   135 to 630    122.5          122.5
+ff_hot_low     295 to 492   145 to 480    -12.1          48.9
+ss_bcs_cold    107 to 179   55 to 385     51.9           51.9
+ss_bcs_hot     270 to 451   200 to 405    -45.6          10.0
+ff_wcs_cold    116 to 193   40 to 615     75.6           75.6
+ff_wcs_hot     278 to 465   125 to 720    153.4          153.4
+=============  ===========  ============  =============  =============
+
+No margin is negative up to code 88. Hot at 1.08 V the range covers Vref up to
+about code 95 with ss MOS and bcs passives and up to about code 119 at ff, so
+codes above those are not usable there; no corner or crossing trims above 80.

@@ -57,7 +57,7 @@ WINDOW_PRECHARGE = (0.5, 0.18)
 WINDOW_SINK = (2.0, 2.0)
 WINDOW_ENABLE = (0.5, 0.13)
 WINDOW_READ = (0.3, 0.5)
-WINDOW_CAP = 5.8
+WINDOW_CAP = 4.5
 
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)

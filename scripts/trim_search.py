@@ -34,7 +34,7 @@ FIRST_PERIOD = 4
 SHORT_STOP = 1.8e-6
 LONG_STOP = 3.5e-6
 PROCESSES = 3
-RUN_MINUTES = 10
+RUN_MINUTES = 30
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RECORD = "clk.txt"
 

@@ -6,7 +6,7 @@ A constant-gm beta multiplier makes the unit current, whose gm tracks one rppd r
 
     t_half = (R_s(code) - R_x) * C_t + t_d
 
-and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. The search aims at 4.04 MHz, 1% above the nominal frequency, because a trimmed part loses frequency at both temperature ends and at low supply; every error below is still taken against 4.00 MHz.
+and the current cancels. A NOR SR latch steers the charge current make-before-break and drives CLK. Each comparator is auto-zeroed while its own capacitor is held in reset, so its offset does not come back as drift after trim. The search aims at 4.04 MHz, 1% above the nominal frequency, because a trimmed part loses frequency at both temperature ends and at low supply; every error below is still taken against 4.00 MHz.
 
 ```
              EN                      TRIM[6:0]
@@ -19,12 +19,13 @@ and the current cancels. A NOR SR latch steers the charge current make-before-br
    +---------^---------+   |  +----------------------------v---v----+
              | ENI         +->| core                                 |
              +----------------| R_x + C_A, R_x + C_B, reset switches,|--> CLK
-                              | two comparators, NOR latch, ready    |
-                              | delay, steering, CLK buffer          |
+                              | two auto-zeroed comparators, NOR     |
+                              | latch, ready delay, zeroing windows, |
+                              | steering, CLK buffer                 |
                               +--------------------------------------+
 ```
 
-ENI is the internal enable. It follows EN, but a falling EN waits for the end of a CLK high phase.
+ENI is the internal enable. It follows EN rising at once, but a falling EN is taken only during a CLK high phase and stops the oscillator at the end of that phase.
 
 ## Ports
 
@@ -38,23 +39,7 @@ The macro `pocket_tick` (`circuits/pocket_tick.sp`):
 | TRIM[6:0] | input | CMOS, 0 V or VDD; binary, MSB first; a higher code gives a lower frequency | gate load; hold static while running and keep driven in power-down |
 | CLK | output | CMOS, 0 V or VDD; low in power-down | characterised into 100 fF |
 
-The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`), which you place in your chip's digital part:
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| clk_ref | input | clock, 1.000 MHz by default (`REF_KHZ`) | tester clock; the window is 1024 of its cycles |
-| rst_n | input | active low, asynchronous | reset, released through two flops in each clock domain |
-| start | input | clk_ref domain | a rising edge starts a search; ignored while `busy` |
-| osc_clk | input | clock up to 10 MHz | the oscillator's CLK |
-| load | input | clk_ref domain | takes `code_in` as the code while no search runs |
-| code_in[6:0] | input | clk_ref domain | stored code for `load` |
-| en_osc | output | clk_ref domain | to EN: high from start until the last count is taken |
-| code[6:0] | output | clk_ref domain | to TRIM: the trial code during a search and the result after it; 64 after reset |
-| busy | output | clk_ref domain | high during a search |
-| done | output | clk_ref domain | high from the end of a search to the next start or reset |
-| error | output | clk_ref domain | set with `done` when a count passed 8191 or no count came back |
-
-A search takes at most nine windows, about 9.3 ms at the default tester clock (design notes, Trim logic). The datasheet gives the production trim procedure.
+The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`) goes in your chip's digital part. The datasheet (Production trim) gives its pins, its parameters and the production procedure.
 
 ## Results
 
@@ -122,7 +107,7 @@ The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MH
 | `make jitter-check` | the seeded transient-noise cross-check of the jitter estimate, outside CI |
 | `make rules` | the project's own LU.b and wide-line spacing checks on the drawn core (`rules/README.md`) |
 | `make crossings` | the block benches at the nine crossings of the specification's ranges, outside CI (about 18 minutes on two cores) |
-| `make mc-trim` | the trim search on five fixed-seed mismatch samples at typical, outside CI |
+| `make mc-trim` | the trim search on 16 fixed-seed mismatch samples at typical and 8 at slow, outside CI (about 7 hours on two cores) |
 | `make check` | pytest, the own rule checks, then `signoff run` on every configuration, side by side |
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` |
 
