@@ -670,7 +670,15 @@ Mismatch and trim
 -----------------
 
 ``make mc-trim`` runs the trim search and its nine temperature and supply
-points on five fixed-seed mismatch samples at typical. ``signoff sim`` draws
+points on 16 fixed-seed mismatch samples at typical and 8 at slow (rows
+``trimmed_error_mismatch`` and ``trimmed_error_mismatch_slow`` of
+``mismatch/pocket_tick.toml``, at most 4% on every sample), and writes each
+sample's corner, code, error and drift to ``build/mc-trim/table.rst``. One
+sample at typical took 24 minutes of CPU and 18 minutes on two cores on the
+design before its comparators were zeroed, so the whole target takes about 7
+hours, and it was not run for the zeroed design. The figures below are from
+the five-sample run of the design before the zeroed comparators.
+Earlier, the target ran five fixed-seed mismatch samples at typical. ``signoff sim`` draws
 samples only for rows that have them, and the trim bench's rows have none, so
 ``mismatch/pocket_tick.toml`` includes the sign-off configuration and adds a
 bench ``trim_mc`` with one sampled row (``trimmed_error_mismatch``, at most 4%
@@ -717,9 +725,13 @@ The model bench (``model`` in ``signoff/pocket_tick.toml``,
 ``scripts/model_bench.py``) fits the parameters at each corner and writes them
 to a parameter file:
 
-- R_s is Vref / I_ref at every code, from operating points of the bias and a
-  copy of the ladder with a 0 V source in series with the top of the string, at
-  -40, 27 and 125 C and 1.2 V. Between these temperatures it is quadratic.
+- R_s is Vref / I_ref at every code, from one transient per temperature of the
+  bias and a copy of the ladder with a 0 V source in series with the top of the
+  string, at -40, 27 and 125 C and 1.2 V. EN rises at 10 ns, code 0 is held to
+  1 us while the bias starts, and the TRIM sources then step through every code
+  with a hold of 100 ns. Vref and I_ref are read at the end of each hold and half
+  a hold earlier, and the bench stops if R_s moved by more than 0.02% between
+  the two. Between these temperatures R_s is quadratic.
 - a and b come from whole-circuit runs (bias and ladder schematics, extracted
   core) at codes 16 and 110, at -40, 27 and 125 C at 1.2 V and at 1.08 and
   1.32 V at 27 C. Each half-period is half the mean of periods 4 and 5 after
@@ -743,6 +755,33 @@ unreadable committed file stops the bench before its first run.
 ``make model-check`` runs the bench at the three corners and then copies the
 fitted files to ``model/params``, so you must run it again after every circuit
 change.
+
+R_s is not taken from an operating point per code, because an operating point
+can converge to a false state with no error. The ladder at ff, -40 C and code
+68 printed Vref = 0.15625 V, where a settled transient gives 0.154655 V, and
+this put the model 1.71% off the circuit at that code. At typical the
+transient agreed with the earlier operating points within 0.0021% at every
+code and temperature (model bench at one corner, the design before its
+comparators were zeroed), and each of its three runs takes about as long as
+the 128 operating points that it replaces. Before the fit, the bench checks
+that R_s rises by a regular step with code at every temperature: every step
+positive and at most twice the median step, and every code within half a
+median step of the least-squares sum of an offset and seven binary segments.
+The false code 68 sat 2.4 steps off. ``tests/test_model_steps.py`` runs the
+same check on every committed parameter file.
+
+The model is compared with the whole circuit at 34 points: codes 0, 64 and 127
+at the corner, the trimmed code at the nine points, and eleven codes at each
+of -40 C and 125 C at 1.2 V (every 16th code, code 127 and the trimmed code's
+two neighbours). Code 16 is a fit code, so the model matches the circuit there
+by construction. The codes at the temperature ends do not get runs of their
+own: the four fit runs at codes 16 and 110 at those points carry on after
+their fifth period and step the TRIM inputs through the other codes, and the
+trimmed code's runs there step on to its neighbours. After each change the
+period in progress and one more period are left out and the next two periods
+are timed; the first full period after a change was up to 0.34% long, and the
+next one within 0.002% of a run from EN. A run with too few edges in a hold is
+repeated once with every hold 1.6 times as long.
 
 ====================  ======================  =====  ================================================
 Row                   Figure                  Limit  Purpose
@@ -1297,13 +1336,25 @@ first stage in unity gain instead and keeps the coupling capacitor:
   level. A half-size dummy on GN takes back most of XSF's channel charge.
 
 The window starts when the comparator's capacitor is put in reset and ends
-when one bias unit has discharged 50 fF to the threshold of an inverter, so it
-scales with the unit current as the comparator's delays do. On the core bench
-with the first sizes (schematic, ideal charge currents and Vref at code 64)
-it lasted 36.7 ns at typical, 22 ns at fast and 57 ns at slow, against
-half-periods of 108 to 165 ns there, and the value stored on GN repeated from
-cycle to cycle within 0.1 mV. Each window runs on the other phase's enable
-(PBB for comparator A, PAB for B), which is low while HOLD is high.
+when bias units have discharged a small capacitor to the threshold of an
+inverter, so it scales with the unit current as the comparator's delays do.
+With one unit on 50 fF, on the core bench (schematic, ideal charge currents and
+Vref at code 64), it lasted 36.7 ns at typical, 22 ns at fast and 57 ns at
+slow, against half-periods of 108 to 165 ns there, and the value stored on GN
+repeated from cycle to cycle within 0.1 mV. Each window runs on the other
+phase's enable (PBB for comparator A, PAB for B), which is low while HOLD is
+high.
+
+The first ``make model-check`` on the extracted core put the model 4.96% off
+the circuit at code 0, -40 C, 1.2 V at typical, where the circuit ran at
+7.20 MHz, and 1.28% off at code 0, 27 C. A copy of the whole-circuit deck with
+the comparator's nodes saved (typical, -40 C, core extracted) showed why:
+the window lasted about 70 ns there, longer than code 0's half-period of about
+69 ns, so comparator A's AZ fell only when its own ramp began. It then started
+the ramp with D2 at 54 mV and OUTB at 0.46 V instead of near VSS and VDD, and
+its crossing-to-SET delay was 17.8 ns against 20.8 ns at code 16, which the
+model's line through codes 16 and 110 cannot follow. A window on 30 fF still
+lasted 54 ns there. The window now uses two bias units on 45 fF.
 
 The zeroed threshold is measured by ``benches/threshold.sp``: after a zeroing
 window the sense input ramps through Vref at 0.01 and then, after a second
@@ -1438,3 +1489,40 @@ ff_wcs_hot     278 to 465   125 to 720    153.4          153.4
 No margin is negative up to code 88. Hot at 1.08 V the range covers Vref up to
 about code 95 with ss MOS and bcs passives and up to about code 119 at ff, so
 codes above those are not usable there; no corner or crossing trims above 80.
+
+Drift over mismatch
+-------------------
+
+A part is trimmed once at 27 C and 1.2 V, so the drift from that frequency is
+what each part must hold, and mismatch moves it from part to part. The
+``drift`` bench (``scripts/drift.py``) runs every mismatch sample at its
+corner's trimmed code at 27 C and 1.2 V, at -40 C and 1.08 V, and at 125 C
+and 1.08 V, with the same sample header for all three points, so they share
+one draw. Each frequency is the mean of periods 4 and 5 after EN, and
+``drift_pct`` is the signed change at whichever end moved more. The row
+``drift_sigma`` holds its standard deviation over 10 samples at slow to 0.3%.
+The codes are typed in on the bench's command line (typical 51, slow 28,
+fast 80, from the trim bench) and must follow it after a circuit change.
+
+Four samples at slow, code 28, on the zeroed comparators with a window on
+50 fF (``signoff sim signoff/pocket_tick.toml drift --corner slow --samples 4``,
+core extracted) gave:
+
+======  ===========  =============  =============  =========
+Sample  27 C, 1.2 V  -40 C, 1.08 V  125 C, 1.08 V  drift_pct
+======  ===========  =============  =============  =========
+1       4.0950       -3.962%        -1.874%        -3.962
+2       4.1181       -3.539%        -2.002%        -3.539
+3       4.1001       -3.823%        -2.074%        -3.823
+4       4.1032       -3.998%        -1.435%        -3.998
+======  ===========  =============  =============  =========
+
+Their sigma is 0.21%. The earlier estimate for the unzeroed design was 0.8%
+cold and 0.67% hot at typical. The cold end moves most at slow, because the
+supply term there is largest (the trim bench's slow run: -1.6% from 1.2 to
+1.08 V at -40 C).
+
+The duty bench now stops at 1.8 us instead of 2.0 us. At slow and code 23 the
+sixth rising edge came at about 1.65 us, and the duty needs two periods from
+the fourth; on two samples at each of slow and typical every figure agreed
+with the 2.0 us run to 0.001 points or better.

@@ -843,9 +843,12 @@ def main():
     print("core.py: drawing the latch")
     lower, upper = centred_columns(latch_rows(), 0.7, sorted(middle.values()))
     reset_a, reset_b = tiles([("nmos", RESET, "TOP_A", "RST_A", "VSS"), ("nmos", RESET, "TOP_B", "RST_B", "VSS")])
-    x_reset = max(max(x0 + tile.width, -x0) for tile, x0, _ in lower + upper) + TILE_GAP
+    # keep each TOP spine outside every port spine, whose sets differ left and right
+    pin = next(x for net, x, _ in reset_b.pins if net == "TOP_B")
+    x_clear = max(abs(x) for x in spine_x.values()) + SPINE_PITCH
+    x_reset = max(max(max(x0 + tile.width, -x0) for tile, x0, _ in lower + upper) + TILE_GAP, x_clear - pin)
     lower += [(reset_a, -x_reset - reset_a.width, True), (reset_b, x_reset, False)]
-    x_drain = x_reset + next(x for net, x, _ in reset_b.pins if net == "TOP_B")
+    x_drain = x_reset + pin
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
     order2 = ["VSS", "VBN", ("DW_A", "DW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
               ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"), "HOLDB",
