@@ -1526,3 +1526,67 @@ The duty bench now stops at 1.8 us instead of 2.0 us. At slow and code 23 the
 sixth rising edge came at about 1.65 us, and the duty needs two periods from
 the fourth; on two samples at each of slow and typical every figure agreed
 with the 2.0 us run to 0.001 points or better.
+
+Drawn core with zeroed comparators
+----------------------------------
+
+Each comparator's input pair sits in an n-well of its own, tied to its tail by
+an ntap at each end, 2 um from the VDD well, with its dummies shorted to the
+tail so that LVS drops them. Each pair (dummy, A, B, B, A, dummy) is placed as
+one group at a pitch of 2.78 um, and each mirror load likewise at 3.78 um,
+with the switching spines kept out of both groups. Comparator B's pair first
+sat at steps of 6, 6, 6, 2.78 and 2.78 um, with its centroids 1.61 um apart;
+``tests/test_layout_pairs.py`` finds each pair and load from the drawn
+connectivity and checks that their centroids coincide within 0.01 um and that
+they sit at one pitch.
+
+The input switch XSP and the zeroing switches sit beside the steering switch,
+so each sense node reaches only R_x's top, the steering switch and XSP. The
+feedback switch and its half-size dummy are one tile with a single GN stub
+between the AZ and AZB gate lines, so that GN's couplings to the two lines
+(0.41 and 0.37 fF) nearly cancel. Each 0.5 pF store sits over its input pair,
+whose grounded Metal5 plate screens the pair, and the coupling capacitor
+beside it. The slow delay chain and the switch-sequence gates form a small
+block below each comparator, and each zeroing-window capacitor sits beside the
+ready capacitor.
+
+The timing capacitors are AABB over BBAA, so that a left-right mirror swaps
+C_A and C_B and each capacitor's TopMetal2 lanes and risers are the mirror
+image of the other's, and the reset switches are a mirrored pair at the ends
+of the latch row. When the latch row grew with the enable latch, the reset
+switches moved out over the port spines, and TOP_A picked up 13.8 fF from the
+EN spine against 2.8 fF from ENI on TOP_B (89.4 against 77.4 fF); the TOP
+spines are now kept outside every port spine. Extracted wiring capacitance
+(``signoff extract``, core as drawn now, 203.2 x 340.5 um):
+
+==========  ====================  ==================================
+Net         Before the zeroing    As drawn now
+==========  ====================  ==================================
+SENSE_A/B   13.4 and 13.6 fF      4.2 and 4.15 fF
+TOP_A/B     81.0 and 96.6 fF      77.8 and 77.3 fF (10.1 fF between)
+VREF        23.6 fF               12.7 fF
+GN, A/B     none                  10.75 and 10.78 fF
+GP, A/B     none                  10.26 fF each
+D2, A/B     about 10 fF           24.1 fF each
+G2, A/B     none                  15.35 fF each
+==========  ====================  ==================================
+
+The core is 11 um wider and 10 um taller than before. R_x is 36 segments of
+1.52 um per side, and its column is about 26 um taller than at 16 segments.
+
+Internal enable
+---------------
+
+ENI was EN or Q through a minimum inverter, so EN falling 2 ns before SET let
+ENI fall and rise again within a few ns, which clamped VBN and opened the
+string for that time. EN is now taken into a set-reset latch: EN high sets it
+at once, and EN low resets it only while Q is high, so ENI, the latch's output
+or Q through a driver, falls with Q at the end of a high phase and cannot
+glitch when EN falls in a low phase. A 2u/2u PMOS from the latch's other node to
+VDD pulls that node up with the supply, so the latch powers up reset with EN
+low. The wake bench at slow now drops EN from 3 ns before the fifth SET to
+1 ns after it; every run keeps the last high pulse whole, 1.073 of the
+settled high time at worst (``wake@slow``, core extracted, at 1.08 V). The last
+high pulse after EN falls is 7 to 9% longer than a settled one at slow, and a
+debug copy of the wake deck showed Vref sagging by about 6% in that phase; its
+cause was not found.
