@@ -791,8 +791,27 @@ model_agreement_aim   ``error_pct``           0.6%   holds the model to the 0.5%
 model_params_current  ``params_drift_pct``    0.1%   the committed files match the circuit's own fit
 ====================  ======================  =====  ================================================
 
-The figures below come from ``make model-check`` on the extracted core, with
-the bias and ladder schematics.
+The figures below come from ``make model-check`` on the extracted core with
+the zeroed comparators, with the bias and ladder schematics, over the 34
+compared points.
+
+======= ============ ======== ========= ============ ========================= ==========================
+Corner  Trimmed code a (pF)   b (ns)    Worst error  Worst point               t_wake, model / circuit
+======= ============ ======== ========= ============ ========================= ==========================
+typical 57           4.138    -115.67   1.416%       code 64, 125 C, 1.2 V     418.7 / 418.7 ns
+slow    34           4.541    -137.46   1.457%       code 34, -40 C, 1.08 V    489.1 / 487.2 ns
+fast    87           3.742    -95.18    1.244%       code 64, 125 C, 1.2 V     345.2 / 369.1 ns
+======= ============ ======== ========= ============ ========================= ==========================
+
+The model stays within the specification's 1.5% but not within the 0.6% that
+the row ``model_agreement_aim`` asks, which the unzeroed design met (0.20,
+0.12 and 0.41% in the table that follows, from the earlier run). The zeroed
+comparator trips when D2 comes back to its zeroing level, which follows Vref,
+so its delay and the first stage's gain move with the code and the
+temperature, and the half-period is no longer a line in R_s; the errors at
+the temperature ends change sign from one compared code to the next (at
+typical, 125 C: +0.75% at code 48 and -1.42% at code 64). The row is listed
+in ``signoff/pending``. Earlier run, before the zeroed comparators:
 
 ======= ============ ======== ========= ============ ========================= ==========================
 Corner  Trimmed code a (pF)   b (ns)    Worst error  Worst point               t_wake, model / circuit
@@ -802,7 +821,8 @@ slow    23           4.650    -130.82   0.116%       code 0, -40 C, 1.08 V     4
 fast    75           3.849    -91.52    0.405%       code 75, 125 C, 1.08 V    266.9 / 261.1 ns
 ======= ============ ======== ========= ============ ========================= ==========================
 
-a and b are given at 27 C and 1.2 V. At typical and fast the worst point is
+In both tables a and b are given at 27 C and 1.2 V. In the earlier run, at
+typical and fast the worst point is
 125 C and 1.08 V, where the supply term differs from the one fitted at 27 C.
 ramp_k at 27 C and 1.2 V is 0.957 at typical, 0.971 at slow and 0.937 at fast.
 The model's t_wake is within 0.3 ns of the circuit at the twelve points
@@ -1438,7 +1458,23 @@ R_x segments                   -40 C     125 C
 previous comparator, 52        +0.25%    -2.59%
 =============================  ========  ========
 
-R_x is now 16 segments, which also frees about 20 um of the core's height.
+On the extracted core the delays are longer and fall more when hot, so the
+balance moved back. The trim bench at the three corners with the window on
+50 fF gave, as change from 27 C at 1.2 V at typical:
+
+=============================  ========  ========  ====================
+R_x segments                   -40 C     125 C     Trimmed error
+=============================  ========  ========  ====================
+16 of 3.755 um                 -2.73%    +0.34%    2.50, 3.48, 1.30%
+36 of 1.52 um (built)          -2.03%    -0.77%    2.00, 2.91, 1.12%
+=============================  ========  ========  ====================
+
+(trimmed error at typical, slow and fast, and slow includes its 1.08 V point
+at -40 C). From these two runs a balance near 50 segments would centre the two
+ends at about -1.5%; it was not tried, because the worst points are set by the
+supply term at 1.08 V as much as by temperature. R_x is 36 segments. These
+seven records on ``trim_temperature`` since the first build leave it listed in
+``signoff/pending``.
 
 Benches at the corner's supply
 ------------------------------
@@ -1466,8 +1502,8 @@ still have gain) with the tail current within 5% of its value at the middle of
 the Vref span. The ladder bench now steps every code in one transient (200 ns
 a code after 1 us at code 0), because an operating point per code can settle
 in a false state, and prints the margin over every code and over the codes up
-to 88, eight above the highest code that a corner trims to (fast, 80). The
-project row ``vref_in_range_hot`` holds the latter at fast and 1.08 V.
+to eight above the highest code that a corner trims to. The project row
+``vref_in_range_hot`` holds the latter at fast and 1.08 V.
 
 ``signoff sim crossings/pocket_tick.toml ladder`` at the nine crossings, at
 their own supplies (margins in mV):
@@ -1486,9 +1522,14 @@ ff_wcs_cold    116 to 193   40 to 615     75.6           75.6
 ff_wcs_hot     278 to 465   125 to 720    153.4          153.4
 =============  ===========  ============  =============  =============
 
-No margin is negative up to code 88. Hot at 1.08 V the range covers Vref up to
-about code 95 with ss MOS and bcs passives and up to about code 119 at ff, so
-codes above those are not usable there; no corner or crossing trims above 80.
+No margin is negative up to code 88, the codes that the bench took when the
+highest trimmed code was 80. Hot at 1.08 V the range covers Vref up to about
+code 95 with ss MOS and bcs passives and up to about code 119 at ff (from the
+same runs' Vref steps), so codes above those are not usable there. After the
+zeroing window was shortened the corners trim to 57, 34 and 87, and the bench
+now takes codes up to 95; the crossings were not run again for it, and the
+ss MOS, bcs passives, hot case has about 0 mV left at code 95 by that
+estimate.
 
 Drift over mismatch
 -------------------
@@ -1501,11 +1542,12 @@ and 1.08 V, with the same sample header for all three points, so they share
 one draw. Each frequency is the mean of periods 4 and 5 after EN, and
 ``drift_pct`` is the signed change at whichever end moved more. The row
 ``drift_sigma`` holds its standard deviation over 10 samples at slow to 0.3%.
-The codes are typed in on the bench's command line (typical 51, slow 28,
-fast 80, from the trim bench) and must follow it after a circuit change.
+The codes are typed in on the bench's command line (typical 57, slow 34,
+fast 87, the model bench's trimmed codes after the last circuit change) and
+must follow the trim bench after a circuit change.
 
-Four samples at slow, code 28, on the zeroed comparators with a window on
-50 fF (``signoff sim signoff/pocket_tick.toml drift --corner slow --samples 4``,
+Four samples at slow, code 28 (its trimmed code then), on the zeroed
+comparators with a window of one unit on 50 fF (``signoff sim signoff/pocket_tick.toml drift --corner slow --samples 4``,
 core extracted) gave:
 
 ======  ===========  =============  =============  =========

@@ -186,7 +186,7 @@ schematic.
      - Vref leaves the comparator's input range hot at 1.08 V: margins of -12.6 to -51.9 mV at the crossings.
      - high
      - The input pair sits in its own n-well tied to its tail. The range is now the common-mode span over which the zeroed first stage balances within 20 mV with its tail current within 5%.
-     - Project row ``vref_in_range_hot`` (``ladder`` at fast and 1.08 V, codes up to 88, eight above the highest trimmed code).
+     - Project row ``vref_in_range_hot`` (``ladder`` at fast and 1.08 V, codes up to 95, eight above the highest trimmed code); the crossings table in the design notes (Input range hot at 1.08 V). Closed.
    * - H3
      - A false operating point of the ladder put the model 1.71% off at fast, -40 C, code 68.
      - high
@@ -216,7 +216,7 @@ schematic.
      - TOP_A and TOP_B were wired differently (81 against 97 fF).
      - medium
      - The capacitor array is AABB over BBAA, so a left-right mirror swaps C_A and C_B, and the reset switches are mirrored.
-     - ``signoff extract signoff/core.toml core``: 85.8 and 86.6 fF, 0.8 fF apart (design notes, Drawn core). Closed.
+     - ``signoff extract signoff/core.toml core``: 77.8 and 77.3 fF, 0.5 fF apart (design notes, Drawn core with zeroed comparators). Closed.
    * - H9
      - EN falling 2 ns before SET glitched the internal enable.
      - medium
