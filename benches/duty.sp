@@ -2,8 +2,8 @@
 
 .include whole_circuit.inc
 
-* lowest code that a corner trims to (slow, code 34)
-.param b6=0 b5=1 b4=0 b3=0 b2=0 b1=1 b0=0
+* lowest code that a corner trims to (slow, code 28)
+.param b6=0 b5=0 b4=1 b3=1 b2=1 b1=0 b0=0
 
 .control
 set num_threads=1

@@ -51,15 +51,12 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_nor3
 
 .subckt latch_window VDD VSS R VBN W
-* precharged while R is low, then two bias units discharge CW; W is high until CW
-* passes the reading inverter's threshold. With one unit and 50 fF the window
-* lasted about 70 ns at typical, -40 C (core extracted), longer than code 0's
-* half-period, and a comparator then began its ramp before it had left its zeroing
-* state, which shortened its delay by 3 ns
+* precharged while R is low, then one bias unit discharges CW; W is high until CW
+* passes the reading inverter's threshold. Two units on 45 fF left the zeroing
+* unsettled hot at 1.08 V, and a core at ss MOS and bcs passives did not start there
 XMPR DW R VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCW DW VSS cap_cmim w=5.5u l=5.5u
+XCW DW VSS cap_cmim w=5.8u l=5.8u
 XMSK DW VBN SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSK2 DW VBN SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSE SKX R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRP WB DW VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMRN WB DW VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u

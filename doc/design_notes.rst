@@ -1373,8 +1373,29 @@ the window lasted about 70 ns there, longer than code 0's half-period of about
 69 ns, so comparator A's AZ fell only when its own ramp began. It then started
 the ramp with D2 at 54 mV and OUTB at 0.46 V instead of near VSS and VDD, and
 its crossing-to-SET delay was 17.8 ns against 20.8 ns at code 16, which the
-model's line through codes 16 and 110 cannot follow. A window on 30 fF still
-lasted 54 ns there. The window now uses two bias units on 45 fF.
+model's line through codes 16 and 110 cannot follow. Three attempts on the
+window followed:
+
+1. One unit on 30 fF: it still lasted 54 ns there (same deck).
+2. Two units on 45 fF: 37 ns there, and the comparator left its zeroing state
+   before the ramp (D2 at 4.9 mV and OUTB at 1.17 V at its start), and
+   ``make model-check`` put the model within 1.42, 1.46 and 1.24% at the three
+   corners. But the whole signoff run of ``.ci/run`` on a clean clone at
+   commit b93efec then gave a trimmed error of 4.30% at typical and 4.39% at
+   fast, both at 125 C and 1.08 V, with the supply term grown to 2.9% and
+   2.0%, and at ss MOS with bcs passives the core gave no edge at all at
+   125 C and 1.08 V. The window there, shortest where the unit current is
+   largest, no longer let the zeroing settle.
+3. Back to one unit on 50 fF, which the trim bench had passed at every corner
+   (2.00, 2.91 and 1.12%), with the model rows ``model_agreement``,
+   ``model_agreement_aim`` and ``model_params_current`` listed as missed in
+   ``signoff/pending``.
+
+A bias-timed window spans the unit current's range over corners and
+temperature, about 3 to 1, while the zeroing loop settles with gm / C, which
+the constant-gm bias holds nearly flat, and the half-period follows R C. A
+window timed by an rppd resistor and a capacitor would follow both, and is the
+next step.
 
 The zeroed threshold is measured by ``benches/threshold.sp``: after a zeroing
 window the sense input ramps through Vref at 0.01 and then, after a second

@@ -57,7 +57,7 @@ WINDOW_PRECHARGE = (0.5, 0.18)
 WINDOW_SINK = (2.0, 2.0)
 WINDOW_ENABLE = (0.5, 0.13)
 WINDOW_READ = (0.3, 0.5)
-WINDOW_CAP = 5.5
+WINDOW_CAP = 5.8
 
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)
@@ -483,8 +483,7 @@ def nor3(a, b, c, y, mid1, mid2):
 
 def window(reset, dw, sink, read, level):
     return [([("pmos", WINDOW_PRECHARGE, dw, reset, "VDD")],
-             [("nmos", WINDOW_SINK, dw, "VBN", sink), ("nmos", WINDOW_SINK, dw, "VBN", sink),
-              ("nmos", WINDOW_ENABLE, sink, reset, "VSS")]),
+             [("nmos", WINDOW_SINK, dw, "VBN", sink), ("nmos", WINDOW_ENABLE, sink, reset, "VSS")]),
             inv(dw, read, WINDOW_READ, WINDOW_READ),
             inv(read, level)]
 
