@@ -24,6 +24,13 @@ comparator is auto-zeroed while its own capacitor is held in reset, so its
 offset, which would otherwise come back as drift after trim, drops out of the
 half-period.
 
+The generated tables on this page (``doc/datasheet/``) and the three plots
+were read from the CI run at commit c9aab4f, which simulated the design before
+its comparators were auto-zeroed. They have not been made again for the
+present design, because no whole sign-off run of it had finished when this
+page was written; ``make datasheet`` on a whole run remakes them, and the
+design notes give the present design's own figures with their runs.
+
 Every figure on this page comes from simulation in ngspice 45 with the kit's
 models. The generated tables name the run that they were read from, and each
 row says whether its figure comes from the model, the schematic or the drawn
@@ -182,12 +189,17 @@ Untrimmed spread
 The untrimmed frequency spreads with process, temperature and supply and
 with mismatch. The table gives the frequency at codes 0, 64 and 127 at each
 corner's own process, supply and temperature, and the spread of 30 fixed-seed
-mismatch samples at code 28 (the lowest code that a corner trims to, where the
+mismatch samples at the lowest code that a corner trims to (code 23 in the run
+that the table was read from, 28 now), where the
 duty rows are judged).
 
 .. include:: datasheet/spread.rst
 
-.. include:: datasheet/frequency_code_figure.rst
+.. figure:: datasheet/frequency_code.png
+
+   Frequency against code: the model's curve and the whole circuit with the
+   core extracted at codes 0, 64 and 127 (the CI run at commit c9aab4f, the
+   design before its comparators were zeroed).
 
 The curves are the model's frequency at every code, with parameters fitted at
 the same corner. The points are the whole circuit on
@@ -203,7 +215,11 @@ error against 4.00 MHz. The specification asks for 4% (2% as a stretch).
 
 .. include:: datasheet/trim.rst
 
-.. include:: datasheet/trimmed_temperature_figure.rst
+.. figure:: datasheet/trimmed_temperature.png
+
+   Trimmed frequency against temperature at each corner, whole circuit with
+   the core extracted (the CI run at commit c9aab4f, the design before its
+   comparators were zeroed).
 
 Mismatch moves each part's drift from its trimmed frequency. The drift bench
 runs 10 fixed-seed mismatch samples at slow at its trimmed code and gives each
@@ -212,7 +228,9 @@ and 1.08 V. The sigma of the larger change is held to 0.3% (row
 ``drift_sigma``), so that a part several sigma out still keeps the nominal
 error within 4%.
 
-.. include:: datasheet/drift.rst
+Four samples at slow, at its trimmed code 28 then, gave a largest change of
+-3.54 to -4.00% (sigma 0.21%), each at -40 C and 1.08 V (drift bench while
+designing, core extracted; design notes, Drift over mismatch).
 
 The trim search itself on mismatch samples (``make mc-trim``, 16 samples at
 typical and 8 at slow, about 7 hours of CPU) was not run for this design, so no
@@ -224,7 +242,10 @@ Electrical characteristics
 
 .. include:: datasheet/supply.rst
 
-.. include:: datasheet/wake_figure.rst
+.. figure:: datasheet/wake.png
+
+   CLK after EN rises at code 64, whole circuit with the core extracted (the
+   CI run at commit c9aab4f, the design before its comparators were zeroed).
 
 The duty cycle is judged over 30 fixed-seed mismatch samples at each corner
 (rows ``duty``, ``duty_slow``, ``duty_fast`` and ``duty_sigma`` below).

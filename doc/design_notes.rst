@@ -31,6 +31,19 @@ planted faults, the same ``.ci/run`` at commit c9aab4f took 1381 s for
 ``make check``, of which the spec check of ``signoff/pocket_tick.toml`` took
 1291 s and its faults 76 s.
 
+The zeroed design's benches cost more: the drift bench runs 10 samples of three
+whole-circuit points at slow, the wake bench five more runs at slow, the ladder
+bench a 27 us transient at each corner and once more at fast and 1.08 V, the
+threshold bench three temperatures at each corner, and the model bench 64 us
+of whole circuit per corner instead of 43 us. The whole run of ``.ci/run`` at
+commit b93efec had finished ``make typical`` (129 s), the tests and
+``signoff/core.toml`` and, after 28 minutes, only the run, wake, pd, range,
+ladder and trim benches and the typical duty samples of
+``signoff/pocket_tick.toml`` when it was stopped, so ``make check`` now takes
+well over the 30 minutes aimed at, and this stays in ``signoff/pending``.
+The duty bench's shorter record (1.8 us) and the ladder's single transient in
+place of 128 operating points are the cuts made so far.
+
 Power-down leakage of long NMOS
 -------------------------------
 
