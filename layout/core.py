@@ -847,6 +847,11 @@ def main():
     x_clear = max(abs(x) for x in spine_x.values()) + SPINE_PITCH
     x_reset = max(max(max(x0 + tile.width, -x0) for tile, x0, _ in lower + upper) + TILE_GAP, x_clear - pin)
     lower += [(reset_a, -x_reset - reset_a.width, True), (reset_b, x_reset, False)]
+
+    # tie the substrate beside each reset switch, which now sits beyond the row's ties
+    tie_a, tie_b = tiles([("ptap1", "VSS"), ("ptap1", "VSS")])
+    x_tie = x_reset + reset_b.width + TILE_GAP
+    lower += [(tie_a, -x_tie - tie_a.width, True), (tie_b, x_tie, False)]
     x_drain = x_reset + pin
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
     order2 = ["VSS", "VBN", ("DW_A", "DW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),

@@ -33,7 +33,7 @@ The macro `pocket_tick` (`circuits/pocket_tick.sp`):
 
 | Port | Direction | Level | Load or drive |
 |---|---|---|---|
-| VDD | supply | 1.08 to 1.32 V | 52.6 uA running at typical, 350 nA in power-down at fast (the CI run below, core extracted) |
+| VDD | supply | 1.08 to 1.32 V | 67.4 uA running at typical, code 64, 1.2 V, 27 C (`make typical` in the run below, core extracted); power-down at fast, 125 C, 1.32 V in the table below |
 | VSS | ground | 0 V | |
 | EN | input | CMOS, 0 V or VDD; high runs | gate load; characterised from 1 kOhm with 200 ps edges |
 | TRIM[6:0] | input | CMOS, 0 V or VDD; binary, MSB first; a higher code gives a lower frequency | gate load; hold static while running and keep driven in power-down |
@@ -43,49 +43,11 @@ The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`) goes in your chi
 
 ## Results
 
-The table below comes from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` made on a clean clone at commit c9aab4f, in which `make check` took 1381 s on 8 cores. Every circuit row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"). The model rows compare the model with that circuit, and the logic and flow rows come from Icarus and the stock OpenROAD flow. `scripts/results_table.py` wrote the table from that run's `build/signoff/pocket_tick/spec/values.csv`. Mismatch rows show the range over their samples. Rows marked pending are listed with their reasons in `signoff/pending`.
+Each comparator of this design is auto-zeroed while its capacitor is held in reset (design notes, Offset out of the half-period). The table below gives the figures of the present design from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` started on a clean clone with an empty HOME at commit 10593d7, read from the benches that had finished when this page was written; that run took longer than the time left to write it up, so the rows that it had not reached (duty at slow and fast, jitter, model, bias, threshold, drift, supply dip and ramp, logic and flow) are not in the table, and their figures are those that CI prints. Every circuit row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"); the ladder rows run the bias, ladder and comparators on their schematics. Empty cells belong to rows that name fewer corners.
 
-| Row | Limit | Unit | typical | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.521 |  |  | met, core extracted |
-| oscillates | >= 6 | edges | 10 | 8 | 12 | met, core extracted |
-| trimmed_error | <= 4 | % | 1.044 | 1.647 | 1.291 | met, core extracted |
-| trimmed_error_stretch | <= 2 | % | 1.044 | 1.647 | 1.291 | met, core extracted |
-| range_high | >= 4.8 | MHz | 6.409 | 5.031 | 7.985 | met, core extracted |
-| range_low | <= 3.2 | MHz | 2.441 | 1.993 | 2.973 | met, core extracted |
-| vref_step | <= 0.6 | % | 0.5399 | 0.5381 | 0.5504 | met, core extracted |
-| vref_in_range | >= 0 | mV |  | 91.92 |  | met, core extracted |
-| wake_first_edge | <= 1000 | ns | 349 | 476.2 | 252.1 | met, core extracted |
-| wake_settling | <= 1 | % | 0.0004067 | 0.001869 | 0.0005675 | met, core extracted |
-| idd_run | <= 140 | uA | 52.62 |  |  | met, core extracted |
-| idd_powerdown | <= 500 | nA |  |  | 350.4 | met, core extracted |
-| duty | >= 44 and <= 56 | % | 47.18 to 51.87 (30) |  |  | met, core extracted |
-| model_agreement | <= 1.5 | % | 0.2023 | 0.1164 | 0.4051 | met, model against the whole circuit, core extracted |
-| jitter | <= 0.1 | % | 0.1255 | 0.1537 | 0.1026 | missed, stretch, estimate from .noise, core extracted |
-| bias_startup | <= 500 | ns | 212.2 | 236.7 | 194.2 | met, core extracted |
-| bias_loop_gain | <= 0.8 |  | 0.5356 | 0.5494 | 0.528 | met, core extracted |
-| logic_bench | <= 0 |  | 0 |  |  | met, trim logic around the model, Icarus |
-| logic_reset | <= 0 |  | 0 |  |  | met, trim logic, Icarus |
-| flow_violations | <= 0 |  | 0 |  |  | met, trim logic, stock OpenROAD flow |
-| flow_slack_slow | >= 0 | ns | 0.4532 |  |  | met, trim logic, stock OpenROAD flow |
-| flow_slack_fast | >= 0 | ns | 0.0769 |  |  | met, trim logic, stock OpenROAD flow |
-| ramp_start_a | >= -1 and <= 1 | mV | -0.4892 | -0.3595 | -0.6365 | met, core extracted |
-| ramp_start_b | >= -1 and <= 1 | mV | -0.4881 | -0.3558 | -0.6387 | met, core extracted |
-| power_down_entry | >= 0.9 |  | 1.002 | 1.006 | 1.001 | met, core extracted |
-| wake_no_runt | >= 0.8 |  | 0.9432 to 0.9985 (30) |  |  | met, core extracted |
-| wake_first_edge_mismatch | <= 1000 | ns | 291.5 to 328 (30) |  |  | met, core extracted |
-| duty_slow | >= 44 and <= 56 | % |  | 45.59 to 53.06 (30) |  | met, core extracted |
-| duty_fast | >= 44 and <= 56 | % |  |  | 48.38 to 51.02 (30) | met, core extracted |
-| duty_sigma | <= 1 | points | 0.9409 | 1.538 | 0.5355 | missed, pending, core extracted |
-| trim_supply | <= 0.4 | % | 0.765 | 1.255 | 0.443 | missed, pending, core extracted |
-| trim_temperature | <= 0.7 | % | 1.19 |  |  | missed, pending, core extracted |
-| trimmed_error_bcs_passives | <= 4 | % |  | 2.257 |  | met, core extracted |
-| model_agreement_aim | <= 0.6 | % | 0.2023 | 0.1164 | 0.4051 | met, model against the whole circuit, core extracted |
-| model_params_current | <= 0.1 | % | 0 | 0 | 0 | met, committed model parameters against this run's fit |
-| supply_dip_pulse | >= 0.8 |  | 0.9974 | 0.9964 | 0.9983 | met, core extracted |
-| supply_ramp_pulse | >= 0.8 |  |  | 0.9964 | 0.9983 | met, core extracted |
+RESULTS_TABLE
 
-The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The jitter row is a stretch row that gates nothing. Its figures are estimates from `.noise` at 125 C, at each corner's process and supply and trimmed code, so the typical column is also at 125 C; a seeded transient-noise run at typical, 125 C gives 0.098% (`make jitter-check`, design notes, Transient-noise cross-check). Empty cells belong to rows that name fewer corners. The duty rows run at code 23, the lowest code that a corner trims to. Three rows are still missed after the attempts recorded in `doc/design_notes.rst`: the supply and temperature terms of the trimmed frequency and the duty spread at slow. The crossings of the specification's ranges and five mismatch samples of the trim search are run outside CI (`make crossings`, `make mc-trim`); their tables, and the records of every design change, are in `doc/design_notes.rst`. The four planted faults (`tests/faults/`) are each caught in the same run: `bias_clamp_held` fails `bias_startup`, `reset_switch_weak` fails `ramp_start_a`, `counter_wraps` fails `logic_bench`, and `cap_unit_on_top_b` fails LVS in `signoff/core.toml`.
+Rows that miss are listed with their figures and reasons in `signoff/pending`, which CI prints: the trimmed frequency's temperature and supply terms, the zeroed comparator's static threshold, the model's agreement (its line in R_s no longer holds at code 0 cold, see the design notes, Offset out of the half-period), the model's committed parameters, and the CI time. The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The crossings of the specification's ranges were run again for the input range alone (design notes, Input range hot at 1.08 V). `make mc-trim` (24 mismatch samples, about 7 hours) was not run for this design. Until the present design's run is written up, the datasheet's generated tables are those of the design before the zeroed comparators, and it says so. The four planted faults (`tests/faults/`) are `bias_clamp_held` (fails `bias_startup`), `reset_switch_weak` (fails `ramp_start_a`), `counter_wraps` (fails `logic_bench`) and `cap_unit_on_top_b` (fails LVS in `signoff/core.toml`); `signoff/core.toml` ended SIGNOFF PASS with its fault caught in the run at commit b93efec.
 
 ## Sign-off
 
