@@ -43,11 +43,24 @@ The trim logic `pocket_tick_trim` (`logic/pocket_tick_trim.sv`) goes in your chi
 
 ## Results
 
-Each comparator of this design is auto-zeroed while its capacitor is held in reset (design notes, Offset out of the half-period). The table below gives the figures of the present design from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` started on a clean clone with an empty HOME at commit 10593d7, read from the benches that had finished when this page was written; that run took longer than the time left to write it up, so the rows that it had not reached (duty at slow and fast, jitter, model, bias, threshold, drift, supply dip and ramp, logic and flow) are not in the table, and their figures are those that CI prints. Every circuit row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"); the ladder rows run the bias, ladder and comparators on their schematics. Empty cells belong to rows that name fewer corners.
+Each comparator of this design is auto-zeroed while its capacitor is held in reset (design notes, Offset out of the half-period). The table below gives the figures of the present design from the whole `signoff run signoff/pocket_tick.toml` that `.ci/run` started on a clean clone with an empty HOME at commit af2f9c8, read from the benches that had finished when this page was written (the run, wake, pd, range, ladder and trim benches as far as the table shows); that run took longer than the time left to write it up, so the rows that it had not reached (duty at slow and fast, jitter, model, bias, threshold, drift, supply dip and ramp, logic and flow) are not in the table, and their figures are those that CI prints. Every circuit row is simulated with the drawn core extracted and the bias and ladder on their schematics ("core extracted"); the ladder rows run the bias, ladder and comparators on their schematics. Empty cells belong to rows that name fewer corners.
 
-RESULTS_TABLE
+| Row | Limit | Unit | typical | slow | fast |
+|---|---|---|---|---|---|
+| oscillates_typical | >= 3.2 and <= 4.8 | MHz | 3.624 |  |  |
+| oscillates | >= 6 | edges | 10 | 8 | 12 |
+| idd_run | <= 140 | uA | 67.4 |  |  |
+| ramp_start_a | >= -1 and <= 1 | mV | -0.6501 | -0.4812 | -0.8549 |
+| range_high | >= 4.8 | MHz | 6.86 | 5.416 | 8.493 |
+| range_low | <= 3.2 | MHz | 2.502 |  | 3.065 |
+| vref_step | <= 0.6 | % | 0.5398 | 0.5374 | 0.5502 |
+| vref_in_range | >= 0 | mV |  | 54.4 |  |
+| wake_first_edge | <= 1000 | ns | 424.1 |  |  |
+| wake_settling | <= 1 | % | 0.003063 |  |  |
+| power_down_entry | >= 0.9 |  | 1.061 |  |  |
+| idd_powerdown | <= 500 | nA |  |  | 470.3 |
 
-Rows that miss are listed with their figures and reasons in `signoff/pending`, which CI prints: the trimmed frequency's temperature and supply terms, the zeroed comparator's static threshold, the model's agreement (its line in R_s no longer holds at code 0 cold, see the design notes, Offset out of the half-period), the model's committed parameters, and the CI time. The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz. The crossings of the specification's ranges were run again for the input range alone (design notes, Input range hot at 1.08 V). `make mc-trim` (24 mismatch samples, about 7 hours) was not run for this design. Until the present design's run is written up, the datasheet's generated tables are those of the design before the zeroed comparators, and it says so. The four planted faults (`tests/faults/`) are `bias_clamp_held` (fails `bias_startup`), `reset_switch_weak` (fails `ramp_start_a`), `counter_wraps` (fails `logic_bench`) and `cap_unit_on_top_b` (fails LVS in `signoff/core.toml`); `signoff/core.toml` ended SIGNOFF PASS with its fault caught in the run at commit b93efec.
+Rows that miss are listed with their figures and reasons in `signoff/pending`, which CI prints: the trimmed frequency's temperature and supply terms, the zeroed comparator's static threshold, the model's agreement (its line in R_s no longer holds at code 0 cold, see the design notes, Offset out of the half-period), the model's committed parameters, and the CI time. The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz; the trim bench had not finished in that run, and its run while designing, on this circuit before the enable latch and the TOP spine change, gave 2.00% at typical (code 51), 2.91% at slow (code 28) and 1.12% at fast (code 80), core extracted. The crossings of the specification's ranges were run again for the input range alone (design notes, Input range hot at 1.08 V). `make mc-trim` (24 mismatch samples, about 7 hours) was not run for this design. Until the present design's run is written up, the datasheet's generated tables are those of the design before the zeroed comparators, and it says so. The four planted faults (`tests/faults/`) are `bias_clamp_held` (fails `bias_startup`), `reset_switch_weak` (fails `ramp_start_a`), `counter_wraps` (fails `logic_bench`) and `cap_unit_on_top_b` (fails LVS in `signoff/core.toml`); `signoff/core.toml` ended SIGNOFF PASS with its fault caught in the run at commit b93efec.
 
 ## Sign-off
 
