@@ -61,8 +61,8 @@ XMCN2 CLB AZD2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd
 XMKP CL CLB VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMKN CL CLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* output NOR, OUT rises when INP crosses INN; wide, because SET and RST run 47 fF
-* across the capacitor array to the latch
+* output NOR, OUT rises when INP crosses INN; wide, because SET and RST run about
+* 66 fF across the capacitor array to the latch (extracted)
 XMOP1 OM CL VDD VDD sg13_lv_pmos w=3.6u l=0.18u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 XMOP2 OUT OUTB OM VDD sg13_lv_pmos w=3.6u l=0.18u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 XMON1 OUT OUTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u

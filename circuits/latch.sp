@@ -114,7 +114,9 @@ XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 
 * zeroing windows: each comparator zeros from its capacitor's reset for a bias-timed
 * interval, so the window follows the comparator's own settling, and both zero while
-* HOLD is high; the interval ends well before the shortest half-period (code 0, fast).
+* HOLD is high. At code 0, typical, -40 C the interval (about 70 ns extracted)
+* outlasts the half-period, and the comparator then starts its ramp from its zeroing
+* state; see the design notes.
 * Each window runs on the other phase's enable, which is low while HOLD is high, so
 * DW stays precharged in power-down, where a floating DW drew 4 uA at ff, 125 C.
 XHLB VDD VSS HOLD HOLDB latch_inv
