@@ -50,32 +50,70 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_nor3
 
-.subckt latch_window VDD VSS R VBN W
+.subckt latch_window VDD VSS EN R VBN VBC W
 * precharged while R is low, then one bias unit discharges CW; W is high until CW
 * passes the reading inverter's threshold. Two units on 45 fF left the zeroing
 * unsettled hot at 1.08 V, and a core at ss MOS and bcs passives did not start there
 XMPR DW R VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCW DW VSS cap_cmim w=5.8u l=5.8u
-XMSK DW VBN SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSE SKX R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the unit's source stays on VSS and a cascode holds its drain, so DW's 1.2 V swing
+* and the enable's edge stay off VBN: with DW on the unit's drain and the enable
+* under its source, each edge moved the bias current by 5%
+XMSE DW R SKY VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSC SKY VBCW SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSK SKX VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the cascode's gate is VBC through about 0.4 MOhm onto a 0.1 pF MOS capacitor (tau
+* about 50 ns), because SKY's edge on the cascode's gate kicked VBC by 35 mV and, through
+* VBC, the bias current by 6%; the long NMOS takes its gate from ENI, as its gate
+* current from VDD added 12 nA to the power-down current at ff, 125 C
+XMSR VBCW EN VBC VSS sg13_lv_nmos w=0.15u l=8u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMSCC VSS VBCW VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRP WB DW VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMRN WB DW VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMWP W WB VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMWN W WB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_window
 
-.subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
+.subckt latch VDD VSS EN VBN VBC SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
 
 * internal enable: EN rising takes effect at once, and EN low is taken into ENL only
 * while Q is high, so ENI falls with Q at the end of a high phase and never glitches
 * when EN falls just before SET; XMENC pulls ENLB up with the supply, so ENL powers
 * up low
 XENR VDD VSS EN QB ENR latch_nor2
-XENL VDD VSS ENR ENLB ENL latch_nor2
+XENL VDD VSS ENR ENLB ENTO ENL latch_nor3
 XENLB VDD VSS EN ENL ENLB latch_nor2
 XMENC VDD ENLB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XENN VDD VSS ENL Q ENIB latch_nor2
 XENI VDD VSS ENIB ENI latch_drv
+
+* stop timer: while EN is low and the bias runs, a starved bias unit discharges CT;
+* after about 1.5 us, three periods at code 127, ENTO clears ENL and, through
+* XMTH and RDY, raises HOLD, which clears Q: two latches, so a stop once begun runs to
+* its end. EN low thus stops an oscillator that has stalled in either phase, and with
+* EN low ENI high is no operating point, so a bench's first operating point is
+* power-down; one at slow, 125 C, 1.08 V had sat enabled and stalled. CT is held high
+* while EN is high and low in power-down, so it draws nothing in either.
+* the timer's inverters and its precharge switch sit off in power-down, so each is
+* a stack of two: single devices took the power-down current at ff, 125 C, 1.32 V
+* from 476 to 509 nA (schematic operating point), and L = 0.5u leaked more, not less
+XMXP ENX EN VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMXN ENX EN XNM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMXN2 XNM EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP ENT ENX TPM VDD sg13_lv_pmos w=0.3u l=0.18u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTP2 TPM ENX VDD VDD sg13_lv_pmos w=0.3u l=0.18u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* 0.3u/8u on VBN: about a thirtieth of a unit, so CT runs down in about 1.5 us at ss, 125 C
+XMTS ENT VBN TS VSS sg13_lv_nmos w=0.3u l=8u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTE TS ENX VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* CT to VSS in power-down; precharging it there instead, from ENI, let a stop in a low
+* phase undo itself, as ENI's first dip recharged CT
+XMTD1 ENT ENX TD VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTD2 TD ENIB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCT ENT VSS cap_cmim w=11.5u l=11.5u
+XMRP ENTO ENT VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMRN ENTO ENT RNM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMRN2 RNM ENT VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMTH DRDY ENT VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ready delay: a bias unit discharges CRDY, so release waits for the bias current.
 * CRDY hangs from VDD, so a supply dip or ramp with EN high re-arms the hold.
@@ -120,10 +158,10 @@ XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 * Each window runs on the other phase's enable, which is low while HOLD is high, so
 * DW stays precharged in power-down, where a floating DW drew 4 uA at ff, 125 C.
 XHLB VDD VSS HOLD HOLDB latch_inv
-XWA VDD VSS PBB VBN WDA latch_window
+XWA VDD VSS ENI PBB VBN VBC WDA latch_window
 XZAN VDD VSS RST_A WDA ZAB latch_nand2
 XZA VDD VSS ZAB HOLDB AZ_A latch_nand2
-XWB VDD VSS PAB VBN WDB latch_window
+XWB VDD VSS ENI PAB VBN VBC WDB latch_window
 XZBN VDD VSS RST_B WDB ZBB latch_nand2
 XZB VDD VSS ZBB HOLDB AZ_B latch_nand2
 

@@ -1666,3 +1666,91 @@ settled high time at worst (``wake@slow``, core extracted, at 1.08 V). The last
 high pulse after EN falls is 7 to 9% longer than a settled one at slow, and a
 debug copy of the wake deck showed Vref sagging by about 6% in that phase; its
 cause was not found.
+
+Stalled at an enabled operating point
+-------------------------------------
+
+In the whole signoff run at commit 628bfb8 the trim and model benches at slow
+and one duty sample at fast gave no edge at all. A debug copy of the model
+bench's check at slow, 125 C, 1.08 V, code 28 (core extracted) showed why: the
+first operating point had put the enable latch set with EN low (ENL high, so
+ENI high), with SENSE_A far above Vref and comparator A's coupling capacitor
+holding G2 at 0.11 V, below its trip point, so that SET never rose, no phase
+ended, and no comparator was zeroed again. With EN low that state was stable,
+because the latch takes EN low only while Q is high; a real part that stalled
+in either phase could not be stopped by EN either.
+
+A stop timer now clears it. While EN is low and the bias runs, a 0.3u/8u unit
+on VBN discharges a 0.2 pF capacitor; after about 1.5 us at ss, 125 C (three
+periods at code 127) its inverter clears the enable latch through a third NOR
+input and raises HOLD through the ready node, which clears Q. Both are
+latches, so a stop once begun runs to its end. With EN low, ENI high is now no
+operating point, so every bench starts from power-down; the same debug run
+oscillates from its first period. A latch-only deck at ss, 125 C with SET and
+RST held (stalled low and high phase) stops 1.5 us after EN falls. A first cut
+precharged the capacitor from ENI in power-down; in a stall in the low phase
+ENI's first dip recharged it and the stop undid itself, so the capacitor is
+held at VSS in power-down instead. Its two inverters sit with their NMOS off
+in power-down. With single devices and a 2 um precharge switch the extracted
+power-down current at ff, 125 C, 1.32 V rose from 470 to 508 nA. Operating
+points of the schematic at that corner (EN low) split the rise: the timer took
+5 nA and the window filters' long NMOS, gate at VDD, 28 nA through its gate.
+Lengthening the inverters' NMOS to 0.5 um raised the current (509 to 544 nA),
+because the longer device lacks the short channel's higher threshold. The
+timer's off devices are now stacks of two, and the filters' NMOS takes its gate
+from ENI, so it is off in power-down: 480 nA against 476 nA before the timer
+(schematic operating points).
+
+Bias current at the core's edges
+--------------------------------
+
+bias_startup failed at typical in that run (1490 ns, the whole window): the
+probe current jumped by +20% at every CLK edge. In the extracted core VBN's
+track in the latch block lay beside the zeroing windows' DW track (5.5 and
+6.7 fF), and each DW swings 1.2 V at every edge. Debug runs of the bias bench
+at typical (core extracted each time):
+
+============================================================  ==================
+Change                                                        Probe current after 500 ns
+============================================================  ==================
+as at 628bfb8                                                 3.58 to 4.54 uA
+VBN's track moved beside VSS (0.4 to 0.5 fF to DW now)        3.57 to 3.96 uA
+the window sinks' gates on an ideal source (diagnosis only)   3.75 to 3.84 uA
+window sinks cascoded from VBC, enable at the top             3.73 to 4.04 uA
+the cascodes' gate filtered from VBC (0.4 MOhm, 0.1 pF)       3.73 to 3.90 uA
+1 pF on VBN in the bias block                                 within 2 %
+============================================================  ==================
+
+The settled current is 3.79 uA. The window sink's own drain and source edges
+were the second cause, and the cascode moved the kick to VBC (35 mV), which
+reaches VBN through 25 fF of wiring, so the cascode's gate now takes VBC
+through a long NMOS onto a MOS capacitor. The last step of a few ns remained,
+about 3%, and a 1 pF MIM on VBN brings bias_startup to 359 ns at typical,
+444 ns at slow and 293 ns at fast (``signoff sim ... bias``, bias and ladder
+as schematics, core extracted). The capacitor belongs to the bias block, which
+is not drawn yet. The latch row now steps over the port spines where it
+reaches them, and with the timer and the windows' filters the core is
+289.5 x 347.5 um.
+
+Range at slow
+-------------
+
+range_high and range_low gave no figure at slow in that run: at code 127 the
+core runs at about 2 MHz at slow, 1.08 V, and its first edge comes at 640 ns,
+so the 2.6 us run held four rising edges where the measure from the fourth
+period needs five. The run is 3.2 us long now. No oscillator stopped.
+
+Supply dip at slow
+------------------
+
+supply_dip_pulse is missed at slow: after the 0.25 V dip the first CLK pulses
+are 20 and 23 ns (ratio 0.11; ``signoff sim ... dip --corner slow``, core
+extracted). A debug copy of the dip deck shows the cause: the dip re-arms the
+ready delay only partly, because DRDY, pushed below VSS as VDD falls, is
+clamped by its junctions, so it comes back at 0.56 V instead of VDD, and HOLD
+ends about 40 ns after the supply returns. Vref is then still at 0.15 to
+0.18 V, its ladder's 4 pF of leg gates not yet settled, so both comparators,
+zeroed on that low Vref, trip within 20 ns. The deck benches ran at 1.2 V at
+slow until the bench fix above, and the ladder's legs grew to four times their
+area in this design, so the miss is new. Not fixed; the next step is a hold
+that waits for the ladder itself, such as a leg replica against a bias unit.

@@ -58,6 +58,13 @@ WINDOW_SINK = (2.0, 2.0)
 WINDOW_ENABLE = (0.5, 0.13)
 WINDOW_READ = (0.3, 0.5)
 WINDOW_CAP = 5.8
+WINDOW_FILTER_R = (0.15, 8.0)
+WINDOW_FILTER_C = (4.0, 4.0)
+TIMER_PRECHARGE = (0.3, 0.18)
+TIMER_SINK = (0.3, 8.0)
+TIMER_SWITCH = (0.5, 0.13)
+TIMER_HOLD = (0.5, 0.18)
+TIMER_CAP = 11.5
 
 # core switches, R_x and timing capacitors
 STEER = (1.0, 0.13)
@@ -94,6 +101,7 @@ MIDDLE_X = 5.0
 MIDDLE_PITCH = 1.0
 DRDY_X = 3.0
 DW_X = 30.0
+ENT_X = 45.0
 
 # spines in the comparators' lower-row channel, from the axis outward: switching lines from
 # the latch, risers to the coupling capacitor, and lines from the sequencer below
@@ -482,8 +490,13 @@ def nor3(a, b, c, y, mid1, mid2):
 
 
 def window(reset, dw, sink, read, level):
+    cascode = sink.replace("SKX", "SKY")
+    gate = sink.replace("SKX", "VBCW")
     return [([("pmos", WINDOW_PRECHARGE, dw, reset, "VDD")],
-             [("nmos", WINDOW_SINK, dw, "VBN", sink), ("nmos", WINDOW_ENABLE, sink, reset, "VSS")]),
+             [("nmos", WINDOW_ENABLE, dw, reset, cascode), ("nmos", WINDOW_SINK, cascode, gate, sink),
+              ("nmos", WINDOW_SINK, sink, "VBN", "VSS")]),
+            ([], [("ptap1", "VSS"), ("nmos", WINDOW_FILTER_R, gate, "ENI", "VBC"),
+                  ("nmos", WINDOW_FILTER_C, "VSS", gate, "VSS"), ("ptap1", "VSS")]),
             inv(dw, read, WINDOW_READ, WINDOW_READ),
             inv(read, level)]
 
@@ -509,7 +522,15 @@ def latch_rows():
         inv("PAB", "RST_A", DRIVE_P, DRIVE_N),
         nor2("Q", "HOLD", "PAB", "PAN.M"),
         nor2("EN", "QB", "ENR", "ENR.M"),
-        nor2("ENR", "ENLB", "ENL", "ENL.M"),
+        ([("pmos", LOGIC_P, "ENX", "EN", "VDD")],
+         [("nmos", LOGIC_N, "ENX", "EN", "XNM"), ("nmos", LOGIC_N, "XNM", "EN", "VSS")]),
+        ([("pmos", TIMER_PRECHARGE, "ENT", "ENX", "TPM"), ("pmos", TIMER_PRECHARGE, "TPM", "ENX", "VDD"),
+          ("pmos", TIMER_HOLD, "DRDY", "ENT", "VDD")],
+         [("nmos", TIMER_SINK, "ENT", "VBN", "TS"), ("nmos", TIMER_SWITCH, "TS", "ENX", "VSS"),
+          ("nmos", TIMER_SWITCH, "ENT", "ENX", "TD"), ("nmos", TIMER_SWITCH, "TD", "ENIB", "VSS")]),
+        ([("pmos", LOGIC_P, "ENTO", "ENT", "VDD")],
+         [("nmos", LOGIC_N, "ENTO", "ENT", "RNM"), ("nmos", LOGIC_N, "RNM", "ENT", "VSS")]),
+        nor3("ENR", "ENLB", "ENTO", "ENL", "ENL.M1", "ENL.M2"),
         nor2("EN", "ENL", "ENLB", "ENLB.M"),
         ([("pmos", ENABLE_CAP, "VDD", "ENLB", "VDD")], []),
         nor2("ENL", "Q", "ENIB", "ENN.M"),
@@ -766,6 +787,17 @@ def window_capacitors(y0):
     return ends, y0 - 0.3
 
 
+def timer_capacitor(y0):
+    """CT of the stop timer: ENT on its top plate, led up to its spine, VSS on its bottom plate,
+    which is led up to the window capacitors' ground line at y_ground."""
+    x0 = ENT_X - TIMER_CAP / 2
+    mim(x0, y0, TIMER_CAP)
+    y_lead = y0 + TIMER_CAP + 1.5
+    top_lead(ENT_X, y_lead, ENT_X, y0 + TIMER_CAP / 2, "m3")
+    stack(ENT_X, y0 - 0.3, "m3", "m5")
+    return y_lead, y0 - 0.3
+
+
 def tie_ring(x0, y0, x1, y1, width=0.6):
     """Substrate contact ring: Activ under pSD, a row of contacts and Metal1 along its middle."""
     sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
@@ -807,7 +839,7 @@ def main():
 
     # quiet and port nets on spines beside the array, index 0 innermost
     edge = 5 * (CT_UNIT + CT_GAP) / 2 + CT_UNIT / 2 + 6.0
-    left = ["VBC", "VBN", "EN", "VSS", "VDD"]
+    left = ["VBC", "VBN", "VSS", "EN", "VDD"]
     right = ["CLK", "ENI"]
     spine_x = {net: -edge - i * SPINE_PITCH for i, net in enumerate(left)}
     spine_x.update({net: edge + i * SPINE_PITCH for i, net in enumerate(right)})
@@ -818,7 +850,7 @@ def main():
     middle = {"SET": -MIDDLE_X, "CHG_A": -MIDDLE_X - MIDDLE_PITCH, "DMP_A": -MIDDLE_X - 2 * MIDDLE_PITCH,
               "AZ_A": -MIDDLE_X - 3 * MIDDLE_PITCH, "RST": MIDDLE_X, "CHG_B": MIDDLE_X + MIDDLE_PITCH,
               "DMP_B": MIDDLE_X + 2 * MIDDLE_PITCH, "AZ_B": MIDDLE_X + 3 * MIDDLE_PITCH, "DRDY": DRDY_X,
-              "DW_A": -DW_X, "DW_B": DW_X}
+              "DW_A": -DW_X, "DW_B": DW_X, "ENT": ENT_X}
     crossing = {net: [] for net in list(middle) + ["TOP_A", "TOP_B"]}
     drops = {"VREF": 0.0, "ICH_A": 1.0, "ICH_B": 2.0}
 
@@ -835,12 +867,16 @@ def main():
     leads, y_ground = window_capacitors(12.5)
     for net, y in leads.items():
         crossing[net].append(y)
-    wire("m3", DW_X, y_ground, spine_x["VSS"], y_ground)
+    y_timer, y_foot = timer_capacitor(1.0)
+    crossing["ENT"] = [y_timer]
+    wire("m3", ENT_X, y_foot, ENT_X, y_ground)
+    wire("m3", ENT_X, y_ground, spine_x["VSS"], y_ground)
     links["VSS"].append(y_ground)
 
     # latch and drivers, with the reset switches mirrored at the ends of the row
     print("core.py: drawing the latch")
-    lower, upper = centred_columns(latch_rows(), 0.7, sorted(middle.values()))
+    # the row steps over the middle spines and, where it reaches them, the port spines
+    lower, upper = centred_columns(latch_rows(), 0.7, sorted(list(middle.values()) + list(spine_x.values())))
     reset_a, reset_b = tiles([("nmos", RESET, "TOP_A", "RST_A", "VSS"), ("nmos", RESET, "TOP_B", "RST_B", "VSS")])
     # keep each TOP spine outside every port spine, whose sets differ left and right
     pin = next(x for net, x, _ in reset_b.pins if net == "TOP_B")
@@ -854,9 +890,12 @@ def main():
     lower += [(tie_a, -x_tie - tie_a.width, True), (tie_b, x_tie, False)]
     x_drain = x_reset + pin
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
-    order2 = ["VSS", "VBN", ("DW_A", "DW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
-              ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"), "HOLDB",
-              "EN", "ENR", "ENR.M", "ENL", "ENL.M", "ENLB", "ENLB.M", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
+    # VBN takes the lowest track, beside VSS, and VBC lies between VSS and HOLDB, which is
+    # still while the core runs: beside DW, VBN took 6 fF from each window's 1.2 V swing and
+    # moved the bias current by 20% at every edge
+    order2 = ["VBN", "VSS", "VBC", "HOLDB", ("DW_A", "DW_B"), ("SKY_A", "SKY_B"), ("VBCW_A", "VBCW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
+              ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"),
+              "EN", "ENR", "ENR.M", "ENX", "XNM", "ENT", "TPM", "TS", "TD", "ENTO", "RNM", "ENL", "ENL.M1", "ENL.M2", "ENLB", "ENLB.M", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
               "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PBB", ("PAN.M", "PBN.M"),
               ("RST_A", "RST_B"), ("PAD1", "PBD1"), ("PAD", "PBD"), ("DAB", "DBB"), ("DAN.M", "DBN.M"),
               "DMP_A", "DMP_B", "CHG_A", "CHG_B", ("CA.M", "CB.M"), ("TOP_A", "TOP_B"), "CKB", "VDD",
