@@ -12,9 +12,10 @@ set wr_singlescale
 set wr_vecnames
 save v(clk)
 
-* Stop at 1.8 us. The sixth rising edge at slow and code 23 comes at about
-* 1.65 us, and the duty needs two periods from the fourth.
-tran 0.5n 1.8u
+* Stop at 2.2 us. The sixth rising edge at slow and code 28 comes at about
+* 1.9 us, the first edge being later since VBN carries 1 pF, and the duty needs
+* two periods from the fourth.
+tran 0.5n 2.2u
 wrdata duty_clk.txt v(clk)
 .endc
 .end

@@ -24,10 +24,12 @@ let supply = v(vdd)[0]
 set supply_text = "$&supply"
 save v(clk)
 
-* drop EN in the middle of the eighth CLK high phase
+* drop EN in the middle of the eighth CLK high phase, and run 1 us beyond it: a fixed
+* 3.2 us stop came before EN fell at slow once VBN carried 1 pF
 alterparam en_fall = $&t_next
+let t_stop_fall = t_next + 1u
 reset
-tran 0.5n 3.2u
+tran 0.5n $&t_stop_fall
 meas tran last_rise when v(clk)=0.6 rise=last
 meas tran last_fall when v(clk)=0.6 fall=last
 let last_high_ns = (last_fall - last_rise)*1e9

@@ -1686,8 +1686,9 @@ periods at code 127) its inverter clears the enable latch through a third NOR
 input and raises HOLD through the ready node, which clears Q. Both are
 latches, so a stop once begun runs to its end. With EN low, ENI high is now no
 operating point, so every bench starts from power-down; the same debug run
-oscillates from its first period. A latch-only deck at ss, 125 C with SET and
-RST held (stalled low and high phase) stops 1.5 us after EN falls. A first cut
+oscillates from its first period. A latch-only deck at ss, 125 C, 1.08 V, with
+VBN from an ideal source at 0.29 V while ENI is high and SET and RST held (a
+stall in the low and in the high phase), stops 1.4 and 1.6 us after EN falls. A first cut
 precharged the capacitor from ENI in power-down; in a stall in the low phase
 ENI's first dip recharged it and the stop undid itself, so the capacitor is
 held at VSS in power-down instead. Its two inverters sit with their NMOS off
@@ -1732,13 +1733,18 @@ is not drawn yet. The latch row now steps over the port spines where it
 reaches them, and with the timer and the windows' filters the core is
 289.5 x 347.5 um.
 
-Range at slow
--------------
+Run lengths at slow
+-------------------
 
 range_high and range_low gave no figure at slow in that run: at code 127 the
 core runs at about 2 MHz at slow, 1.08 V, and its first edge comes at 640 ns,
 so the 2.6 us run held four rising edges where the measure from the fourth
-period needs five. The run is 3.2 us long now. No oscillator stopped.
+period needs five. The run is 3.2 us long now. No oscillator stopped. With
+1 pF on VBN the first edge at slow comes later (648 ns at code 64 in
+``wake@slow``), so the wake bench's second run, which stopped at a fixed
+3.2 us, ended before EN fell (a negative last pulse, -1.02); it now runs 1 us
+beyond EN's fall. The duty run is 2.2 us long instead of 1.8 us, as its sixth
+rising edge at slow, code 28, now comes at about 1.9 us.
 
 Supply dip at slow
 ------------------

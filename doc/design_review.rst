@@ -6,7 +6,9 @@ plan added three cases (S1 to S3). The first build was then reviewed twice (D1
 to D8, E1 to E6), and the plan for the next work once more (G1 to G5). The
 built design with its drawn core, model, trim logic and datasheet was reviewed
 with short runs of its own (H1 to H12), and the plan for the zeroed
-comparators, the second range and the drawn macro once more (P1 to P5). Each
+comparators, the second range and the drawn macro once more (P1 to P5). The
+whole signoff run of the zeroed design (commit 628bfb8) found three more (C1 to
+C3). Each
 finding below names the run or test that closes it. Runs are named as
 ``bench@corner`` of ``signoff/pocket_tick.toml``. R1 to S3 were simulated on the
 schematic. From D1 on, every run of ``signoff/pocket_tick.toml`` simulates the
@@ -247,3 +249,18 @@ schematic.
      - high
      - The window is timed by a bias unit discharging 50 fF from the capacitor's reset, ends within the shortest half-period, and lasts until HOLD falls during the ready delay; the output stays clamped until D2 has left its zeroing level; the stored noise is in the jitter estimate.
      - ``jitter`` prints ``store_pct``; ``range`` at code 0 at every corner.
+   * - C1
+     - With EN low, an operating point had the enable latch set and comparator A's coupling capacitor below its trip point, so the core sat enabled and stalled; EN low could not stop a stalled core.
+     - high
+     - A stop timer on a starved bias unit clears the enable latch and Q about 1.5 us after EN falls while the bias runs, so that ENI high with EN low is no operating point.
+     - The model check at ``slow``, 125 C, 1.08 V, code 28 (debug copy) oscillates; a latch-only deck stalled in each phase stops; ``trim``, ``model`` and ``duty`` in the whole run.
+   * - C2
+     - Each core edge moved the bias current by 20%, through VBN's track beside the windows' DW lines and the window sinks' own edges, so ``bias_startup`` read the whole window.
+     - high
+     - VBN's track beside VSS, window sinks cascoded from a filtered VBC, 1 pF on VBN in the bias block.
+     - ``bias@typical``, ``bias@slow``, ``bias@fast`` (359, 444 and 293 ns). Closed.
+   * - C3
+     - After the 0.25 V dip at slow, HOLD ends while Vref is still low, and the first CLK pulses are 20 ns.
+     - high
+     - Not fixed; a hold that waits for the ladder (design notes, Supply dip at slow).
+     - ``supply_dip_pulse`` (``dip@slow``), pending. Open.
