@@ -1760,3 +1760,21 @@ zeroed on that low Vref, trip within 20 ns. The deck benches ran at 1.2 V at
 slow until the bench fix above, and the ladder's legs grew to four times their
 area in this design, so the miss is new. Not fixed; the next step is a hold
 that waits for the ladder itself, such as a leg replica against a bias unit.
+
+Whole run after the stop timer
+------------------------------
+
+The clean-clone ``.ci/run`` at commit d283e12 (97 minutes, 88 of them in
+``signoff run signoff/pocket_tick.toml``) reached every row: the trim, model
+and duty benches oscillated at every corner and sample, bias_startup and
+power-down met at every corner, and the planted clamp fault was caught. Its
+trimmed errors are 2.54, 3.87 and 1.75 % at typical, slow and fast (codes 48,
+25 and 78), and 3.54 % at the ss-MOS, bcs-passives crossing. Three rows missed
+that had not missed before, and none was analysed in the time left:
+ramp_start_a and ramp_start_b at fast (-1.08 mV against 1 mV, -0.85 mV in the
+run at af2f9c8), the zeroed threshold (3.42 mV at typical, 5.48 mV at slow,
+against 0.29 mV at typical before), and drift_sigma (0.44 % at slow over 10
+samples, at the typed-in code 28 while the search now lands on 25). The first
+edge at slow moved from about 540 to 648 ns with 1 pF on VBN, and the
+threshold bench's bias may not have settled when it measures; that is a guess
+to check first, not a finding.
