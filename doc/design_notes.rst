@@ -1775,6 +1775,12 @@ ramp_start_a and ramp_start_b at fast (-1.08 mV against 1 mV, -0.85 mV in the
 run at af2f9c8), the zeroed threshold (3.42 mV at typical, 5.48 mV at slow,
 against 0.29 mV at typical before), and drift_sigma (0.44 % at slow over 10
 samples, at the typed-in code 28 while the search now lands on 25). The first
-edge at slow moved from about 540 to 648 ns with 1 pF on VBN, and the
-threshold bench's bias may not have settled when it measures; that is a guess
-to check first, not a finding.
+edge at slow moved from about 540 to 648 ns with 1 pF on VBN. One debug run
+of the threshold bench at typical (schematic bias, ladder and comparators)
+moved both zeroing windows 500 ns later: the first ramp's error fell from
++1.36 to +1.93 mV to -0.07 to -0.12 mV over the three temperatures, while the
+second's stayed at +0.47 to +0.75 mV, and the extrapolated threshold became
+-0.67 to -0.89 mV (3.42 mV in the committed bench). So the bench's first
+window, which closes at 500 ns, now ends before the bias has settled with
+1 pF on VBN, and the bench needs a later window; the rest of the rise over
+the 0.29 mV before was not analysed.

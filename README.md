@@ -90,7 +90,7 @@ Each comparator of this design is auto-zeroed while its capacitor is held in res
 | supply_dip_pulse | >= 0.8 |  | 0.8632 | 0.1059 | 0.996 | missed, pending, core extracted |
 | supply_ramp_pulse | >= 0.8 |  |  | 0.9876 | 0.9935 | met, core extracted |
 
-Rows that miss are listed with their figures and reasons in `signoff/pending`, which CI prints: the trimmed frequency's temperature and supply terms, the zeroed comparator's static threshold, which rose in this run for a cause not yet analysed, the model's agreement and its committed parameters (fitted on an earlier circuit), the drift over mismatch at slow, the reset level at fast, the supply dip at slow, and the CI time. The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz; the trim search lands on codes 48, 25 and 78 at typical, slow and fast, and the benches that take a typed-in code (drift, duty, jitter, threshold) still run at 51, 28 and 80. `make mc-trim` (24 mismatch samples, about 7 hours) was not run for this design. The datasheet's generated tables are those of the design before the zeroed comparators, and it says so. The four planted faults (`tests/faults/`) are `bias_clamp_held` (fails `bias_startup`, caught in that run), `reset_switch_weak` (fails `ramp_start_a`; pending, as that row misses without it), `counter_wraps` (fails `logic_bench`, caught) and `cap_unit_on_top_b` (fails LVS in `signoff/core.toml`, caught; `signoff/core.toml` ended SIGNOFF PASS in that run).
+Rows that miss are listed with their figures and reasons in `signoff/pending`, which CI prints: the trimmed frequency's temperature and supply terms, the zeroed comparator's static threshold, which rose in this run partly because the threshold bench's first zeroing window now ends before the bias settles (design notes, Whole run after the stop timer), the model's agreement and its committed parameters (fitted on an earlier circuit), the drift over mismatch at slow, the reset level at fast, the supply dip at slow, and the CI time. The trimmed error is judged against 4.00 MHz after a search that aims at 4.04 MHz; the trim search lands on codes 48, 25 and 78 at typical, slow and fast, and the benches that take a typed-in code (drift, duty, jitter, threshold) still run at 51, 28 and 80. `make mc-trim` (24 mismatch samples, about 7 hours) was not run for this design. The datasheet's generated tables are those of the design before the zeroed comparators, and it says so. The four planted faults (`tests/faults/`) are `bias_clamp_held` (fails `bias_startup`, caught in that run), `reset_switch_weak` (fails `ramp_start_a`; pending, as that row misses without it), `counter_wraps` (fails `logic_bench`, caught) and `cap_unit_on_top_b` (fails LVS in `signoff/core.toml`, caught; `signoff/core.toml` ended SIGNOFF PASS in that run).
 
 ## Sign-off
 
