@@ -63,7 +63,7 @@ XMSE DW R SKY VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XMSC SKY VBCW SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSK SKX VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the cascode's gate is VBC through about 0.4 MOhm onto a 0.1 pF MOS capacitor (tau
-* about 50 ns), because SKY's edge on the cascode's gate kicked VBC by 35 mV and, through
+* about 50 ns, a square-law estimate at tt, 27 C, not simulated), because SKY's edge on the cascode's gate kicked VBC by 35 mV and, through
 * VBC, the bias current by 6%; the long NMOS takes its gate from ENI, as its gate
 * current from VDD added 12 nA to the power-down current at ff, 125 C
 XMSR VBCW EN VBC VSS sg13_lv_nmos w=0.15u l=8u as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -102,7 +102,8 @@ XMXN ENX EN XNM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.
 XMXN2 XNM EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMTP ENT ENX TPM VDD sg13_lv_pmos w=0.3u l=0.18u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMTP2 TPM ENX VDD VDD sg13_lv_pmos w=0.3u l=0.18u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-* 0.3u/8u on VBN: about a thirtieth of a unit, so CT runs down in about 1.5 us at ss, 125 C
+* 0.3u/8u on VBN: about a thirtieth of a unit, so CT runs down in about 1.5 us at ss,
+* 125 C (a latch-only deck with VBN at 0.29 V; not run at the other corners)
 XMTS ENT VBN TS VSS sg13_lv_nmos w=0.3u l=8u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMTE TS ENX VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * CT to VSS in power-down; precharging it there instead, from ENI, let a stop in a low

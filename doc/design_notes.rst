@@ -1686,14 +1686,17 @@ periods at code 127) its inverter clears the enable latch through a third NOR
 input and raises HOLD through the ready node, which clears Q. Both are
 latches, so a stop once begun runs to its end. With EN low, ENI high is now no
 operating point, so every bench starts from power-down; the same debug run
-oscillates from its first period. A latch-only deck at ss, 125 C, 1.08 V, with
+oscillates from its first period (a working tree before the timer's final
+sizes, core extracted). A latch-only deck at ss, 125 C, 1.08 V, with
 VBN from an ideal source at 0.29 V while ENI is high and SET and RST held (a
 stall in the low and in the high phase), stops 1.4 and 1.6 us after EN falls. A first cut
 precharged the capacitor from ENI in power-down; in a stall in the low phase
 ENI's first dip recharged it and the stop undid itself, so the capacitor is
 held at VSS in power-down instead. Its two inverters sit with their NMOS off
 in power-down. With single devices and a 2 um precharge switch the extracted
-power-down current at ff, 125 C, 1.32 V rose from 470 to 508 nA. Operating
+power-down current at ff, 125 C, 1.32 V rose from 470 to 508 nA (``pd@fast``
+on working trees before commit 5632793); it is 473.5 nA in the clean-clone run
+at commit d283e12. Operating
 points of the schematic at that corner (EN low) split the rise: the timer took
 5 nA and the window filters' long NMOS, gate at VDD, 28 nA through its gate.
 Lengthening the inverters' NMOS to 0.5 um raised the current (509 to 544 nA),
@@ -1726,9 +1729,10 @@ The settled current is 3.79 uA. The window sink's own drain and source edges
 were the second cause, and the cascode moved the kick to VBC (35 mV), which
 reaches VBN through 25 fF of wiring, so the cascode's gate now takes VBC
 through a long NMOS onto a MOS capacitor. The last step of a few ns remained,
-about 3%, and a 1 pF MIM on VBN brings bias_startup to 359 ns at typical,
-444 ns at slow and 293 ns at fast (``signoff sim ... bias``, bias and ladder
-as schematics, core extracted). The capacitor belongs to the bias block, which
+about 3%, and a 1 pF MIM on VBN brings bias_startup to 374 ns at typical,
+464 ns at slow and 306 ns at fast in the clean-clone ``.ci/run`` at commit
+d283e12 (bias and ladder as schematics, core extracted); the debug runs in the
+table were made on working trees between commits 628bfb8 and 5632793. The capacitor belongs to the bias block, which
 is not drawn yet. The latch row now steps over the port spines where it
 reaches them, and with the timer and the windows' filters the core is
 289.5 x 347.5 um.
@@ -1741,7 +1745,7 @@ core runs at about 2 MHz at slow, 1.08 V, and its first edge comes at 640 ns,
 so the 2.6 us run held four rising edges where the measure from the fourth
 period needs five. The run is 3.2 us long now. No oscillator stopped. With
 1 pF on VBN the first edge at slow comes later (648 ns at code 64 in
-``wake@slow``), so the wake bench's second run, which stopped at a fixed
+``wake@slow``, core extracted, in the clean-clone run at commit d283e12), so the wake bench's second run, which stopped at a fixed
 3.2 us, ended before EN fell (a negative last pulse, -1.02); it now runs 1 us
 beyond EN's fall. The duty run is 2.2 us long instead of 1.8 us, as its sixth
 rising edge at slow, code 28, now comes at about 1.9 us.
@@ -1750,8 +1754,9 @@ Supply dip at slow
 ------------------
 
 supply_dip_pulse is missed at slow: after the 0.25 V dip the first CLK pulses
-are 20 and 23 ns (ratio 0.11; ``signoff sim ... dip --corner slow``, core
-extracted). A debug copy of the dip deck shows the cause: the dip re-arms the
+are 20 and 23 ns (ratio 0.11; ``signoff sim ... dip --corner slow`` on a
+working tree before commit 5632793, core extracted; 0.106 in the clean-clone
+run at commit d283e12). A debug copy of the dip deck shows the cause: the dip re-arms the
 ready delay only partly, because DRDY, pushed below VSS as VDD falls, is
 clamped by its junctions, so it comes back at 0.56 V instead of VDD, and HOLD
 ends about 40 ns after the supply returns. Vref is then still at 0.15 to

@@ -258,7 +258,7 @@ schematic.
      - Each core edge moved the bias current by 20%, through VBN's track beside the windows' DW lines and the window sinks' own edges, so ``bias_startup`` read the whole window.
      - high
      - VBN's track beside VSS, window sinks cascoded from a filtered VBC, 1 pF on VBN in the bias block.
-     - ``bias@typical``, ``bias@slow``, ``bias@fast`` (359, 444 and 293 ns). Closed.
+     - ``bias@typical``, ``bias@slow``, ``bias@fast`` (374, 464 and 306 ns in the clean-clone run at commit d283e12). Closed.
    * - C3
      - After the 0.25 V dip at slow, HOLD ends while Vref is still low, and the first CLK pulses are 20 ns.
      - high

@@ -472,6 +472,11 @@ def inv(a, y, p=LOGIC_P, n=LOGIC_N):
     return [("pmos", p, y, a, "VDD")], [("nmos", n, y, a, "VSS")]
 
 
+def inv_stacked(a, y, mid):
+    """Inverter whose NMOS is a stack of two, for an output that sits high in power-down."""
+    return [("pmos", LOGIC_P, y, a, "VDD")], [("nmos", LOGIC_N, y, a, mid), ("nmos", LOGIC_N, mid, a, "VSS")]
+
+
 def nand2(a, b, y, mid, p=LOGIC_P, n=NAND_N):
     return ([("pmos", p, y, a, "VDD"), ("pmos", p, y, b, "VDD")],
             [("nmos", n, y, a, mid), ("nmos", n, mid, b, "VSS")])
@@ -522,14 +527,12 @@ def latch_rows():
         inv("PAB", "RST_A", DRIVE_P, DRIVE_N),
         nor2("Q", "HOLD", "PAB", "PAN.M"),
         nor2("EN", "QB", "ENR", "ENR.M"),
-        ([("pmos", LOGIC_P, "ENX", "EN", "VDD")],
-         [("nmos", LOGIC_N, "ENX", "EN", "XNM"), ("nmos", LOGIC_N, "XNM", "EN", "VSS")]),
+        inv_stacked("EN", "ENX", "XNM"),
         ([("pmos", TIMER_PRECHARGE, "ENT", "ENX", "TPM"), ("pmos", TIMER_PRECHARGE, "TPM", "ENX", "VDD"),
           ("pmos", TIMER_HOLD, "DRDY", "ENT", "VDD")],
          [("nmos", TIMER_SINK, "ENT", "VBN", "TS"), ("nmos", TIMER_SWITCH, "TS", "ENX", "VSS"),
           ("nmos", TIMER_SWITCH, "ENT", "ENX", "TD"), ("nmos", TIMER_SWITCH, "TD", "ENIB", "VSS")]),
-        ([("pmos", LOGIC_P, "ENTO", "ENT", "VDD")],
-         [("nmos", LOGIC_N, "ENTO", "ENT", "RNM"), ("nmos", LOGIC_N, "RNM", "ENT", "VSS")]),
+        inv_stacked("ENT", "ENTO", "RNM"),
         nor3("ENR", "ENLB", "ENTO", "ENL", "ENL.M1", "ENL.M2"),
         nor2("EN", "ENL", "ENLB", "ENLB.M"),
         ([("pmos", ENABLE_CAP, "VDD", "ENLB", "VDD")], []),
