@@ -14,6 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/pocket_tick.toml"
 OUT = "build/crossings"
 BENCHES = ("bias", "ladder", "pd", "run", "wake", "range")
+
+# The trim search runs at 27 C and 1.2 V and checks its own nine points, so one crossing
+# stands for each pairing of MOS and passives that the corners leave out. Fast MOS with
+# slow passives trims near code 30, where a zeroing window once outlasted the half-period.
+TRIMMED = {"ff_wcs_cold": ("trim",)}
 MAX_JOBS = 2
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
@@ -52,6 +57,10 @@ def read_config(path):
 
 
 # Runs
+
+
+def corner_benches(corner):
+    return BENCHES + TRIMMED.get(corner, ())
 
 
 def run_corner(config, corner, benches, out):
@@ -206,11 +215,13 @@ def main(argv=None):
     results = {}
     if arguments.collect:
         progress(f"collecting {len(crossings)} crossings from {out}")
-        results = {corner: read_log(out / f"{corner}.log", corner, BENCHES) for corner in crossings}
+        results = {corner: read_log(out / f"{corner}.log", corner, corner_benches(corner))
+                   for corner in crossings}
     else:
-        progress(f"{len(crossings)} crossings, benches {' '.join(BENCHES)}, {arguments.jobs} at once")
+        progress(f"{len(crossings)} crossings, benches {' '.join(BENCHES)}, {arguments.jobs} at once; "
+                 + "; ".join(f"{corner} adds {' '.join(extra)}" for corner, extra in TRIMMED.items()))
         with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            futures = {pool.submit(run_corner, arguments.config, corner, BENCHES, out): corner
+            futures = {pool.submit(run_corner, arguments.config, corner, corner_benches(corner), out): corner
                        for corner in crossings}
             for future in concurrent.futures.as_completed(futures):
                 corner = futures[future]

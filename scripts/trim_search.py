@@ -174,6 +174,17 @@ def record_frequency(path, vdd, t_stop):
     return waveform.frequency_from(rises, FIRST_PERIOD)
 
 
+def record_clock(path, vdd, t_stop):
+    """Frequency and duty cycle in percent, both from period FIRST_PERIOD on."""
+    frequency = record_frequency(path, vdd, t_stop)
+    try:
+        time, columns = waveform.load(path, "v(clk)")
+        duty = waveform.duty_cycle(time, columns["v(clk)"], vdd, FIRST_PERIOD, t_from=T_ENABLE)
+    except waveform.WaveformError as error:
+        raise TrimError(str(error)) from None
+    return frequency, duty
+
+
 # Simulation
 
 
@@ -293,29 +304,36 @@ def check_points(code):
 
 
 def check(code, setup):
+    """Frequency and duty cycle at each check point, as two lists in point order."""
     points = check_points(code)
-    frequencies = {}
+    clocks = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = {
-            pool.submit(simulate, point, f"check_{point.label}", setup): point
+            pool.submit(simulate, point, f"check_{point.label}", setup, read=record_clock): point
             for point in points
         }
         try:
             for future in concurrent.futures.as_completed(futures):
                 point = futures[future]
-                frequencies[point] = future.result()
+                clocks[point] = future.result()
+                frequency, duty = clocks[point]
                 progress(
-                    f"{point.temp:g} C {point.vdd:g} V -> {frequencies[point] / 1e6:.4f} MHz, "
-                    f"error {error_pct(frequencies[point]):+.3f} %"
+                    f"{point.temp:g} C {point.vdd:g} V -> {frequency / 1e6:.4f} MHz, "
+                    f"error {error_pct(frequency):+.3f} %, duty {duty:.2f} %"
                 )
         except TrimError:
             for future in futures:
                 future.cancel()
             raise
-    return [(point, frequencies[point]) for point in points]
+    return [(point, clocks[point][0]) for point in points], [clocks[point][1] for point in points]
 
 
-def figures(code, f_search, runs, checked, step_pct=None, prefix=""):
+def farthest_duty(duties):
+    """The duty cycle farthest from 50%, with its sign."""
+    return max(duties, key=lambda duty: abs(duty - 50.0))
+
+
+def figures(code, f_search, runs, checked, step_pct=None, prefix="", duties=None):
     errors = [(f"error_{point.label}_pct", error_pct(frequency)) for point, frequency in checked]
     by_point = {(point.temp, point.vdd): frequency for point, frequency in checked}
     centre = by_point[(SEARCH_TEMP, SEARCH_VDD)]
@@ -337,6 +355,8 @@ def figures(code, f_search, runs, checked, step_pct=None, prefix=""):
     lines.append(f"supply_pct = {supply_pct:.3f}")
     if step_pct is not None:
         lines.append(f"step_pct = {step_pct:.3f}")
+    if duties is not None:
+        lines.append(f"duty_pct = {farthest_duty(duties):.3f}")
     lines.append(f"search_runs = {runs}")
     return [prefix + line for line in lines]
 
@@ -350,8 +370,8 @@ def trim(setup, prefix=""):
         SEARCH_TARGET_HZ,
     )
     progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz, step {step_pct:.3f} %")
-    checked = check(code, setup)
-    return figures(code, f_search, runs, checked, step_pct, prefix)
+    checked, duties = check(code, setup)
+    return figures(code, f_search, runs, checked, step_pct, prefix, duties)
 
 
 # Setup

@@ -44,3 +44,9 @@ def test_tables_mark_rows_with_fewer_corners(tmp_path):
 def test_missing_log_counts_as_missing_benches(tmp_path):
     result = crossings.read_log(tmp_path / "none.log", "ss_hot_low", ("bias",))
     assert result["missing"] == ["bias"]
+
+
+def test_trim_runs_only_at_its_crossing():
+    assert crossings.corner_benches("ff_wcs_cold") == crossings.BENCHES + ("trim",)
+    assert crossings.corner_benches("ff_wcs_hot") == crossings.BENCHES
+    assert crossings.corner_benches("ss_cold_low") == crossings.BENCHES

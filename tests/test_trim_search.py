@@ -18,12 +18,13 @@ NS = 1e-9
 # Synthetic inputs
 
 
-def write_record(path, period, t_stop, first_rise=100 * NS, edge=0.2 * NS, step=0.1 * NS):
-    """A wrdata file of a clock with rising edges from first_rise on, or flat low."""
+def write_record(path, period, t_stop, first_rise=100 * NS, edge=0.2 * NS, step=0.1 * NS, high=0.5):
+    """A wrdata file of a clock with rising edges from first_rise on, high for the share high of
+    each period, or flat low."""
     corners = [(0.0, 0.0)]
     if period:
         for rise in np.arange(first_rise, t_stop - period, period):
-            fall = rise + 0.5 * period
+            fall = rise + high * period
             corners += [
                 (rise - 0.5 * edge, 0.0),
                 (rise + 0.5 * edge, VDD),
@@ -291,6 +292,26 @@ def test_figures_drift_is_taken_from_the_trimmed_frequency():
     assert "step_pct" not in figures
 
 
+@pytest.mark.parametrize(
+    "duties, farthest",
+    [
+        # one low and one high, the farther one first and then second
+        ([50.1, 38.2, 49.9, 51.0, 50.0, 50.2, 49.8, 57.5, 50.0], "38.200"),
+        ([50.1, 57.5, 49.9, 51.0, 50.0, 50.2, 49.8, 38.2, 50.0], "38.200"),
+        ([50.1, 44.5, 49.9, 51.0, 50.0, 50.2, 49.8, 57.5, 50.0], "57.500"),
+        ([50.1, 57.5, 49.9, 51.0, 50.0, 50.2, 49.8, 44.5, 50.0], "57.500"),
+    ],
+)
+def test_figures_duty_farthest_from_half(duties, farthest):
+    lines = trim_search.figures(40, 4.0e6, 8, nine_points({}), duties=duties)
+    assert dict(line.split(" = ") for line in lines)["duty_pct"] == farthest
+
+
+def test_figures_without_duties_print_no_duty():
+    lines = trim_search.figures(40, 4.0e6, 8, nine_points({}))
+    assert not any(line.startswith("duty_pct") for line in lines)
+
+
 def test_figures_prefix():
     lines = trim_search.figures(40, 4.0e6, 8, nine_points({}), prefix="bcs_passives_")
     assert all(line.startswith("bcs_passives_") for line in lines)
@@ -359,6 +380,22 @@ def test_record_frequency(tmp_path):
     path = tmp_path / "clk.txt"
     write_record(path, 250 * NS, 1.8e-6)
     assert trim_search.record_frequency(path, VDD, 1.8e-6) == pytest.approx(4.0e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("high", [0.5, 0.3, 0.7])
+def test_record_clock_duty(tmp_path, high):
+    path = tmp_path / "clk.txt"
+    write_record(path, 250 * NS, 1.8e-6, high=high)
+    frequency, duty = trim_search.record_clock(path, VDD, 1.8e-6)
+    assert frequency == pytest.approx(4.0e6, rel=1e-6)
+    assert duty == pytest.approx(100 * high, abs=0.05)
+
+
+def test_record_clock_truncated(tmp_path):
+    path = tmp_path / "clk.txt"
+    write_record(path, 250 * NS, 1.2e-6)
+    with pytest.raises(TrimError, match="truncated"):
+        trim_search.record_clock(path, VDD, 1.8e-6)
 
 
 def test_record_with_few_edges(tmp_path):
