@@ -66,8 +66,8 @@ XMSQ VPC KICK STQ VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMSF STQ EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSE STK EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* VBN decoupling, about 1 pF: each of the core's edges still moved the unit current by
-* about 3% for a few ns through the window sinks' and wiring's couplings
+* VBN decoupling, about 1 pF: each of the core's edges moved the unit current by
+* about 3% for a few ns through its couplings to VBN
 XCVBN VBN VSS cap_cmim w=26u l=26u
 
 * estimated wire load

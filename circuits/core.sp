@@ -10,7 +10,7 @@ XCMPA VDD VSS ENI VBN VBC SENSE_A VREF SET AZ_A comparator
 XCMPB VDD VSS ENI VBN VBC SENSE_B VREF RST AZ_B comparator
 
 * latch and drivers
-XLAT VDD VSS EN VBN VBC SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B latch
+XLAT VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B latch
 
 * steering, make-before-break from the latch, so no charge leg floats
 XMCA SENSE_A CHG_A ICH_A VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -50,31 +50,36 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_nor3
 
-.subckt latch_window VDD VSS EN R VBN VBC W
-* precharged while R is low, then one bias unit discharges CW; W is high until CW
-* passes the reading inverter's threshold. Two units on 45 fF left the zeroing
-* unsettled hot at 1.08 V, and a core at ss MOS and bcs passives did not start there
+.subckt latch_window VDD VSS R W
+* precharged while R is low, then CW runs down through R_w; W is high until DW
+* passes the reading inverter's threshold. R_w C_w follows the rppd and MIM corners
+* as the half-period and Vref's settling do, so the window keeps its share of the
+* half-period: about 48 ns of 126 ns at code 48, typical, extracted
 XMPR DW R VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCW DW VSS cap_cmim w=5.8u l=5.8u
-* the unit's source stays on VSS and a cascode holds its drain, so DW's 1.2 V swing
-* and the enable's edge stay off VBN: with DW on the unit's drain and the enable
-* under its source, each edge moved the bias current by 5%
-XMSE DW R SKY VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSC SKY VBCW SKX VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSK SKX VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the cascode's gate is VBC through about 0.4 MOhm onto a 0.1 pF MOS capacitor (tau
-* about 50 ns, a square-law estimate at tt, 27 C, not simulated), because SKY's edge on the cascode's gate kicked VBC by 35 mV and, through
-* VBC, the bias current by 6%; the long NMOS takes its gate from ENI, as its gate
-* current from VDD added 12 nA to the power-down current at ff, 125 C
-XMSR VBCW EN VBC VSS sg13_lv_nmos w=0.15u l=8u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMSCC VSS VBCW VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCW DW VSS cap_cmim w=18.2u l=18.2u
+* R_w, 81 kOhm in ten segments
+XRW0 DW RW1 VSS rppd w=0.5u l=15.7u
+XRW1 RW1 RW2 VSS rppd w=0.5u l=15.7u
+XRW2 RW2 RW3 VSS rppd w=0.5u l=15.7u
+XRW3 RW3 RW4 VSS rppd w=0.5u l=15.7u
+XRW4 RW4 RW5 VSS rppd w=0.5u l=15.7u
+XRW5 RW5 RW6 VSS rppd w=0.5u l=15.7u
+XRW6 RW6 RW7 VSS rppd w=0.5u l=15.7u
+XRW7 RW7 RW8 VSS rppd w=0.5u l=15.7u
+XRW8 RW8 RW9 VSS rppd w=0.5u l=15.7u
+XRW9 RW9 RWS VSS rppd w=0.5u l=15.7u
+* the switch sits under R_w, with its source on VSS, so that it is fully on; a stack
+* of two, because R_w holds it at VDD in power-down, where one device leaked 8 nA
+* at ff, 125 C, 1.32 V
+XMSE RWS R RWM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSE2 RWM R VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRP WB DW VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMRN WB DW VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMWP W WB VDD VDD sg13_lv_pmos w=0.6u l=0.18u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMWN W WB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends latch_window
 
-.subckt latch VDD VSS EN VBN VBC SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
+.subckt latch VDD VSS EN VBN SET RST CLK ENI CHG_A DMP_A RST_A CHG_B DMP_B RST_B AZ_A AZ_B
 
 * internal enable: EN rising takes effect at once, and EN low is taken into ENL only
 * while Q is high, so ENI falls with Q at the end of a high phase and never glitches
@@ -151,19 +156,19 @@ XDBN VDD VSS RST_B PBD DBB latch_nor2
 XDB VDD VSS DBB DMP_B latch_drv
 XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 
-* zeroing windows: each comparator zeros from its capacitor's reset for a bias-timed
-* interval, so the window follows the comparator's own settling, and both zero while
-* HOLD is high. At code 0, typical, -40 C the interval (about 70 ns extracted)
-* outlasts the half-period, and the comparator then starts its ramp from its zeroing
-* state; see the design notes.
-* Each window runs on the other phase's enable, which is low while HOLD is high, so
-* DW stays precharged in power-down, where a floating DW drew 4 uA at ff, 125 C.
+* zeroing windows: each comparator zeros from its own phase's Q edge for an R C
+* interval, and both zero while HOLD is high. The window starts on Q, two gates ahead
+* of RST_A, so that the comparator's input switch opens before the steering and
+* the reset pull the sense node down: started from RST_A, the pair's gate followed
+* the sense node down and, joined to Vref, dipped Vref by 8%, which the window's
+* end then sampled. Each window runs on the other phase's enable, which is low
+* while HOLD is high, so DW stays precharged in power-down.
 XHLB VDD VSS HOLD HOLDB latch_inv
-XWA VDD VSS ENI PBB VBN VBC WDA latch_window
-XZAN VDD VSS RST_A WDA ZAB latch_nand2
+XWA VDD VSS PBB WDA latch_window
+XZAN VDD VSS Q WDA ZAB latch_nand2
 XZA VDD VSS ZAB HOLDB AZ_A latch_nand2
-XWB VDD VSS ENI PAB VBN VBC WDB latch_window
-XZBN VDD VSS RST_B WDB ZBB latch_nand2
+XWB VDD VSS PAB WDB latch_window
+XZBN VDD VSS QB WDB ZBB latch_nand2
 XZB VDD VSS ZBB HOLDB AZ_B latch_nand2
 
 * CLK buffer for 100 fF

@@ -54,12 +54,12 @@ READY_READ_N = (2.0, 0.13)
 CLK_P = (2.4, 0.18)
 CLK_N = (1.2, 0.13)
 WINDOW_PRECHARGE = (0.5, 0.18)
-WINDOW_SINK = (2.0, 2.0)
-WINDOW_ENABLE = (0.5, 0.13)
+WINDOW_SWITCH = (1.0, 0.13)
 WINDOW_READ = (0.3, 0.5)
-WINDOW_CAP = 5.8
-WINDOW_FILTER_R = (0.15, 8.0)
-WINDOW_FILTER_C = (4.0, 4.0)
+WINDOW_CAP = 18.2
+WINDOW_RES = (0.5, 15.7)
+WINDOW_RES_SEGMENTS = 10
+WINDOW_RES_PITCH = 2.0
 TIMER_PRECHARGE = (0.3, 0.18)
 TIMER_SINK = (0.3, 8.0)
 TIMER_SWITCH = (0.5, 0.13)
@@ -100,8 +100,9 @@ SPINE_PITCH = 2.0
 MIDDLE_X = 5.0
 MIDDLE_PITCH = 1.0
 DRDY_X = 3.0
-DW_X = 30.0
-ENT_X = 45.0
+DW_X = 26.0
+RW_X = 38.0
+ENT_X = 72.0
 
 # spines in the comparators' lower-row channel, from the axis outward: switching lines from
 # the latch, risers to the coupling capacitor, and lines from the sequencer below
@@ -494,14 +495,10 @@ def nor3(a, b, c, y, mid1, mid2):
              ("nmos", LOGIC_N, y, c, "VSS")])
 
 
-def window(reset, dw, sink, read, level):
-    cascode = sink.replace("SKX", "SKY")
-    gate = sink.replace("SKX", "VBCW")
+def window(reset, dw, rw, read, level):
+    mid = rw.replace("RW", "RWM")
     return [([("pmos", WINDOW_PRECHARGE, dw, reset, "VDD")],
-             [("nmos", WINDOW_ENABLE, dw, reset, cascode), ("nmos", WINDOW_SINK, cascode, gate, sink),
-              ("nmos", WINDOW_SINK, sink, "VBN", "VSS")]),
-            ([], [("ptap1", "VSS"), ("nmos", WINDOW_FILTER_R, gate, "ENI", "VBC"),
-                  ("nmos", WINDOW_FILTER_C, "VSS", gate, "VSS"), ("ptap1", "VSS")]),
+             [("nmos", WINDOW_SWITCH, rw, reset, mid), ("nmos", WINDOW_SWITCH, mid, reset, "VSS")]),
             inv(dw, read, WINDOW_READ, WINDOW_READ),
             inv(read, level)]
 
@@ -509,10 +506,10 @@ def window(reset, dw, sink, read, level):
 def latch_rows():
     # Q and QB reach phase A, the enable and CLK on either side of the latch pair,
     # so that their tracks stay short; each zeroing window sits at its own end
-    zero_a = [nand2("ZAB", "HOLDB", "AZ_A", "ZA.M"), nand2("RST_A", "WDA", "ZAB", "ZAN.M")]
-    zero_a += window("PBB", "DW_A", "SKX_A", "WB_A", "WDA")[::-1]
-    zero_b = window("PAB", "DW_B", "SKX_B", "WB_B", "WDB")
-    zero_b += [nand2("RST_B", "WDB", "ZBB", "ZBN.M"), nand2("ZBB", "HOLDB", "AZ_B", "ZB.M")]
+    zero_a = [nand2("ZAB", "HOLDB", "AZ_A", "ZA.M"), nand2("Q", "WDA", "ZAB", "ZAN.M")]
+    zero_a += window("PBB", "DW_A", "RW_A", "WB_A", "WDA")[::-1]
+    zero_b = window("PAB", "DW_B", "RW_B", "WB_B", "WDB")
+    zero_b += [nand2("QB", "WDB", "ZBB", "ZBN.M"), nand2("ZBB", "HOLDB", "AZ_B", "ZB.M")]
     gates = zero_a + [
         ([("pmos", READY_PRECHARGE, "DRDY", "ENI", "VDD")],
          [("nmos", READY_SINK, "DRDY", "VBN", "RSX"), ("nmos", READY_ENABLE, "RSX", "ENI", "VSS")]),
@@ -532,6 +529,8 @@ def latch_rows():
           ("pmos", TIMER_HOLD, "DRDY", "ENT", "VDD")],
          [("nmos", TIMER_SINK, "ENT", "VBN", "TS"), ("nmos", TIMER_SWITCH, "TS", "ENX", "VSS"),
           ("nmos", TIMER_SWITCH, "ENT", "ENX", "TD"), ("nmos", TIMER_SWITCH, "TD", "ENIB", "VSS")]),
+        # the timer's column lands beyond the middle spines, over 20 um from the taps before them
+        "taps",
         inv_stacked("ENT", "ENTO", "RNM"),
         nor3("ENR", "ENLB", "ENTO", "ENL", "ENL.M1", "ENL.M2"),
         nor2("EN", "ENL", "ENLB", "ENLB.M"),
@@ -552,10 +551,15 @@ def latch_rows():
     ] + zero_b
     taps = ([("ntap1", "VDD")], [("ptap1", "VSS")])
     columns = []
-    for index, gate in enumerate(gates):
-        if index % 4 == 0:
+    count = 0
+    for gate in gates:
+        if gate == "taps":
+            columns.append(taps)
+            continue
+        if count % 4 == 0:
             columns.append(taps)
         columns.append(gate)
+        count += 1
     return columns + [taps]
 
 
@@ -790,6 +794,30 @@ def window_capacitors(y0):
     return ends, y0 - 0.3
 
 
+def window_resistors(y0, leads):
+    """R_w of each zeroing window, segments side by side outward from RW_X, joined foot to foot and
+    head to head, so that both ends are heads: the first is led over to DW's lead, the last is
+    left for its spine to the switch."""
+    cell = pcell("rppd", w=um(WINDOW_RES[0]), l=um(WINDOW_RES[1]))
+    foot = y0 - 0.28
+    head = y0 + WINDOW_RES[1] + 0.28
+    ends = {}
+    for net, sign in (("RW_A", -1), ("RW_B", 1)):
+        xs = [sign * (RW_X + k * WINDOW_RES_PITCH) for k in range(WINDOW_RES_SEGMENTS)]
+        for x in xs:
+            top.add(gdstk.Reference(cell, (snap(x - WINDOW_RES[0] / 2), snap(y0))))
+        for k, (x, x_next) in enumerate(zip(xs, xs[1:])):
+            y = foot if k % 2 == 0 else head
+            rect("m1", x - 0.15, y - 0.15, x_next + 0.15, y + 0.15)
+        y_lead = leads[net.replace("RW", "DW")]
+        stack(xs[0], head, "m1", "m3")
+        wire("m3", xs[0], head, xs[0], y_lead)
+        wire("m3", xs[0], y_lead, sign * DW_X, y_lead)
+        stack(xs[-1], head, "m1", "m3")
+        ends[net] = (xs[-1], head)
+    return ends
+
+
 def timer_capacitor(y0):
     """CT of the stop timer: ENT on its top plate, led up to its spine, VSS on its bottom plate,
     which is led up to the window capacitors' ground line at y_ground."""
@@ -865,11 +893,14 @@ def main():
     links["VDD"].append(y)
     crossing["DRDY"].append(ready["DRDY"][1])
 
-    # window capacitors beside it, grounded to the VSS spine
-    print("core.py: drawing the window capacitors")
-    leads, y_ground = window_capacitors(12.5)
+    # window capacitors beside it, grounded to the VSS spine, and their resistors beyond them
+    print("core.py: drawing the zeroing windows' capacitors and resistors")
+    leads, y_ground = window_capacitors(2.0)
     for net, y in leads.items():
         crossing[net].append(y)
+    for net, (x, y) in window_resistors(2.5, leads).items():
+        middle[net] = x
+        crossing[net] = [y]
     y_timer, y_foot = timer_capacitor(1.0)
     crossing["ENT"] = [y_timer]
     wire("m3", ENT_X, y_foot, ENT_X, y_ground)
@@ -893,10 +924,9 @@ def main():
     lower += [(tie_a, -x_tie - tie_a.width, True), (tie_b, x_tie, False)]
     x_drain = x_reset + pin
     middle.update({"TOP_A": -x_drain, "TOP_B": x_drain})
-    # VBN takes the lowest track, beside VSS, and VBC lies between VSS and HOLDB, which is
-    # still while the core runs: beside DW, VBN took 6 fF from each window's 1.2 V swing and
-    # moved the bias current by 20% at every edge
-    order2 = ["VBN", "VSS", "VBC", "HOLDB", ("DW_A", "DW_B"), ("SKY_A", "SKY_B"), ("VBCW_A", "VBCW_B"), ("SKX_A", "SKX_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
+    # VBN takes the lowest track, beside VSS, which is still while the core runs: beside DW,
+    # VBN took 6 fF from each window's 1.2 V swing and moved the bias current by 20% at every edge
+    order2 = ["VBN", "VSS", "HOLDB", ("DW_A", "DW_B"), ("RW_A", "RW_B"), ("RWM_A", "RWM_B"), ("WB_A", "WB_B"), ("WDA", "WDB"),
               ("ZAN.M", "ZBN.M"), ("ZAB", "ZBB"), ("ZA.M", "ZB.M"), ("AZ_A", "AZ_B"),
               "EN", "ENR", "ENR.M", "ENX", "XNM", "ENT", "TPM", "TS", "TD", "ENTO", "RNM", "ENL", "ENL.M1", "ENL.M2", "ENLB", "ENLB.M", "ENIB", "ENN.M", "DRDY", "RSX", "RDY", "ENI", "HOLD", "HLD.M",
               "Q", "QB", "Q.M1", "Q.M2", "QB.M", "SET", "RST", "PAB", "PBB", ("PAN.M", "PBN.M"),
