@@ -2,10 +2,10 @@
 
 .include ../circuits/pocket_tick.sp
 
-* each corner at the code that it trims to, picked by its supply; 51, 28 and 80
+* each corner at the code that it trims to, picked by its supply; 45, 23 and 73
 * are the trim bench's codes, typed in because a deck cannot run the search, so
 * they must follow it
-.param code = {vdd < 1.14 ? 28 : (vdd > 1.26 ? 80 : 51)}
+.param code = {vdd < 1.14 ? 23 : (vdd > 1.26 ? 73 : 45)}
 .param b6 = {floor(code/64)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}

@@ -2,8 +2,8 @@
 
 .include ../circuits/pocket_tick.sp
 
-* typical trims to code 51
-.param b6=0 b5=1 b4=1 b3=0 b2=0 b1=1 b0=1
+* typical trims to code 45
+.param b6=0 b5=1 b4=0 b3=1 b2=1 b1=0 b0=1
 
 * noise sizes, set by the control block from the noise runs
 .param hold=2.5n sigma_cmp=0 sigma_ref=0 sigma_leg=0 ref_corner=1meg

@@ -118,7 +118,7 @@ print tail_middle_ua range_low_mv range_high_mv range_margin_mv
 
 * the same margin over the codes that a part runs at: up to eight above the highest
 * code that a corner or crossing trims to (the trim bench's codes, typed in)
-let code_top = 88
+let code_top = 81
 let vref_top_mv = vr[code_top]*1000
 let range_margin_trimmed_mv = vref_min_mv - range_low_mv
 if range_high_mv - vref_top_mv lt range_margin_trimmed_mv

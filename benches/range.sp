@@ -38,7 +38,7 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 save v(clk_high) v(clk_low)
-tran 0.5n 3.2u
+tran 0.5n 3.8u
 wrdata range_clk.txt v(clk_high) v(clk_low)
 .endc
 .end

@@ -3,7 +3,7 @@
 .include ../circuits/pocket_tick.sp
 
 * the corner's trimmed code, picked by its supply as in the jitter bench
-.param code = {vdd < 1.14 ? 28 : (vdd > 1.26 ? 80 : 51)}
+.param code = {vdd < 1.14 ? 23 : (vdd > 1.26 ? 73 : 45)}
 .param b6 = {floor(code/64)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}

@@ -54,7 +54,8 @@ XMNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * precharged while R is low, then CW runs down through R_w; W is high until DW
 * passes the reading inverter's threshold. R_w C_w follows the rppd and MIM corners
 * as the half-period and Vref's settling do, so the window keeps its share of the
-* half-period: about 48 ns of 126 ns at code 48, typical, extracted
+* half-period: 48 of 123 ns at typical, code 45, and 39 of 61 ns at code 0, ff MOS,
+* bcs passives, -40 C, 1.32 V (extracted)
 XMPR DW R VDD VDD sg13_lv_pmos w=0.5u l=0.18u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCW DW VSS cap_cmim w=18.2u l=18.2u
 * R_w, 81 kOhm in ten segments
@@ -161,8 +162,10 @@ XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 * of RST_A, so that the comparator's input switch opens before the steering and
 * the reset pull the sense node down: started from RST_A, the pair's gate followed
 * the sense node down and, joined to Vref, dipped Vref by 8%, which the window's
-* end then sampled. Each window runs on the other phase's enable, which is low
-* while HOLD is high, so DW stays precharged in power-down.
+* end then sampled. At code 0 each window ends 20 ns or more before its ramp in
+* the runs of the design notes (Window against the half-period). Each window runs on
+* the other phase's enable, which is low while HOLD is high, so DW stays precharged
+* in power-down.
 XHLB VDD VSS HOLD HOLDB latch_inv
 XWA VDD VSS PBB WDA latch_window
 XZAN VDD VSS Q WDA ZAB latch_nand2

@@ -23,6 +23,7 @@ MAX_JOBS = 2
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*) at (\w+)$")
+UNMEASURED_LINE = re.compile(r"^row (\w+), (not measured): (.*?: at (\w+), .*)$")
 LIMIT = re.compile(r"\((at (?:least|most) [^)]*)\)\s*$")
 
 
@@ -92,7 +93,7 @@ def read_log(log, corner, benches):
     figures, verdicts, limits = {}, {}, {}
     for line in text.splitlines():
         figure = FIGURE_LINE.match(line)
-        row = ROW_LINE.match(line)
+        row = ROW_LINE.match(line) or UNMEASURED_LINE.match(line)
         if figure and figure.group(2) == corner:
             for pair in figure.group(3).split(", "):
                 name, _, value = pair.partition("=")

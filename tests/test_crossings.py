@@ -50,3 +50,19 @@ def test_trim_runs_only_at_its_crossing():
     assert crossings.corner_benches("ff_wcs_cold") == crossings.BENCHES + ("trim",)
     assert crossings.corner_benches("ff_wcs_hot") == crossings.BENCHES
     assert crossings.corner_benches("ss_cold_low") == crossings.BENCHES
+
+
+def test_unmeasured_row_is_a_finding(tmp_path):
+    log = tmp_path / "ff_wcs_cold.log"
+    log.write_text(
+        "row trimmed_error, met on the schematic: 2.162 % (at most 4) at ff_wcs_cold\n"
+        "row trimmed_error_bcs_passives, not measured: 1 of 1 runs gave no value: at ff_wcs_cold, "
+        "no line 'bcs_passives_error_pct = number' was printed; see command.log\n"
+    )
+    results = {"ff_wcs_cold": crossings.read_log(log, "ff_wcs_cold", ())}
+    rows = {"trimmed_error": None, "trimmed_error_bcs_passives": ["slow"]}
+    status, _ = results["ff_wcs_cold"]["verdicts"]["trimmed_error_bcs_passives"]
+    assert status == "not measured"
+    found = "\n".join(crossings.findings(["ff_wcs_cold"], results, rows))
+    assert "trimmed_error_bcs_passives not measured (the row names slow)" in found
+    assert "trimmed_error " not in found
