@@ -189,9 +189,8 @@ Untrimmed spread
 The untrimmed frequency spreads with process, temperature and supply and
 with mismatch. The table gives the frequency at codes 0, 64 and 127 at each
 corner's own process, supply and temperature, and the spread of 30 fixed-seed
-mismatch samples at the lowest code that a corner trims to (code 23 in the run
-that the table was read from, 28 now), where the
-duty rows are judged).
+mismatch samples at the lowest code that a corner trims to (code 23, in the
+run that the table was read from and now), where the duty rows are judged.
 
 .. include:: datasheet/spread.rst
 
@@ -214,6 +213,14 @@ Each corner is trimmed by the same search on transistors at 27 C and 1.2 V
 error against 4.00 MHz. The specification asks for 4% (2% as a stretch).
 
 .. include:: datasheet/trim.rst
+
+The same search holds with the passives against the transistors. At ss MOS
+with bcs rppd and cap_cmim it lands on code 69 with a worst error of 2.77%
+and a worst duty cycle of 49.21% (trim bench at slow, core extracted, on the
+present design with a single window switch), and at ff MOS with wcs rppd and
+cap_cmim on code 26 with 2.16% and 49.55% (``make crossings``, crossing
+ff_wcs_cold, core extracted). The design notes give both runs (Window against
+the half-period, and Crossings).
 
 .. figure:: datasheet/trimmed_temperature.png
 

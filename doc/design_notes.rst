@@ -554,8 +554,8 @@ rows judge the 0.25 V dip.
 Crossings
 ---------
 
-The crossings and the mismatch trim below were run on the current design, with
-the core extracted and the bias and ladder on their schematics.
+The crossings below were run on the present design, with the R C zeroing
+windows, the core extracted and the bias and ladder on their schematics.
 
 The specification's ranges allow corners that CI does not run. You run each
 block's shortest bench (``bias``, ``ladder``, ``pd``, ``run``, ``wake`` and
@@ -564,7 +564,10 @@ block's shortest bench (``bias``, ``ladder``, ``pd``, ``run``, ``wake`` and
 time. That configuration includes ``signoff/pocket_tick.toml`` and adds the
 corners below. It lives outside ``signoff/`` because CI runs every
 configuration there. ``ss_cold_low`` is the slow corner itself and is run as a
-reference.
+reference. The trim search runs at 27 C and 1.2 V and checks its own nine
+points, so it runs at one crossing, ``ff_wcs_cold``, for the pairing of fast
+MOS with slow passives that no corner has; the slow corner's trim bench runs
+ss MOS with bcs passives itself.
 
 ==============  ===  ======  ========  ========
 Crossing        MOS  Supply  Temp      Passives
@@ -581,103 +584,148 @@ ff_wcs_hot      ff   1.32 V  125 C     wcs
 ==============  ===  ======  ========  ========
 
 The two tables below are written by ``make crossings``
-(``build/crossings/table.rst``). On this design the run took 57 minutes, two
-corners at a time, on a machine that was running other simulations. A row
-marked "only" names fewer corners in the specification and is shown for
-information.
+(``build/crossings/table.rst``). On this design the crossings ran as two
+invocations of ``scripts/crossings.py`` over disjoint sets of crossings, side
+by side, each two crossings at a time, with other simulations on the machine;
+each crossing took 23 to 37 minutes, ff_wcs_cold with its trim search 36.
+ss_hot_low ran again after the range run was lengthened to 3.8 us (Run lengths
+at slow), and ``scripts/crossings.py --collect`` then wrote the tables from
+the nine logs. A row marked "only" names fewer corners in the specification
+and is shown for information; at its other crossings a bench may not print
+its figure, which the table marks as not measured.
 
-=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
-Row                                Limit                      ss_cold_low            ss_cold_high           ss_hot_low             ss_hot_high            ff_hot_low            ss_bcs_cold  ss_bcs_hot             ff_wcs_cold            ff_wcs_hot
-=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
-ramp_start_a                       at least -1, at most 1     -0.3589 mV             -0.538 mV              -0.3448 mV             -0.5209 mV             -0.4218 mV            -0.4336 mV   -0.4136 mV             -0.5464 mV             -0.529 mV
-ramp_start_b                       at least -1, at most 1     -0.3558 mV             -0.5363 mV             -0.3428 mV             -0.5201 mV             -0.4224 mV            -0.4316 mV   -0.4116 mV             -0.5467 mV             -0.5315 mV
-power_down_entry                   at least 0.9               1.006                  1.008                  0.9936                 0.9917                 1.001                 1.023        0.9997                 0.9998                 0.9903
-oscillates_typical (typical only)  at least 3.2, at most 4.8  **2.845 MHz, missed**  **2.872 MHz, missed**  **2.844 MHz, missed**  **2.876 MHz, missed**  4.301 MHz             4.172 MHz    4.138 MHz              **2.941 MHz, missed**  **2.942 MHz, missed**
-oscillates                         at least 6                 8 edges                8 edges                8 edges                8 edges                12 edges              12 edges     12 edges               8 edges                8 edges
-range_high                         at least 4.8               5.042 MHz              5.121 MHz              5.151 MHz              5.233 MHz              7.914 MHz             7.397 MHz    7.506 MHz              5.334 MHz              5.395 MHz
-range_low                          at most 3.2                1.994 MHz              2.008 MHz              1.969 MHz              1.996 MHz              2.932 MHz             2.923 MHz    2.827 MHz              2.04 MHz               2.019 MHz
-vref_step                          at most 0.6                0.5376 %               0.537 %                0.5331 %               0.5318 %               0.5435 %              0.547 %      0.5419 %               0.5508 %               0.5461 %
-vref_in_range (slow only)          at least 0                 91.92 mV               92.92 mV               **-12.56 mV, missed**  161.7 mV               **-26.2 mV, missed**  99.71 mV     **-51.94 mV, missed**  106.5 mV               222.8 mV
-wake_first_edge                    at most 1000               475.9 ns               514.7 ns               382.4 ns               393.5 ns               246.5 ns              307.8 ns     266.5 ns               514.7 ns               392.3 ns
-wake_settling                      at most 1                  0.001947 %             0.0008312 %            0.00209 %              0.0006 %               7.939e-06 %           0.003152 %   0.001669 %             0.0008442 %            0.0004202 %
-idd_run (typical only)             at most 140                29.59 uA               31.31 uA               69 uA                  71.92 uA               97.5 uA               39.45 uA     89.72 uA               35.6 uA                77.99 uA
-idd_powerdown (fast only)          at most 500                3.435 nA               4.219 nA               62.85 nA               71.26 nA               447.8 nA              3.465 nA     63.07 nA               11.14 nA               494.3 nA
-bias_startup                       at most 500                236.7 ns               **1471 ns, missed**    279.3 ns               230.2 ns               233.1 ns              223.8 ns     271.8 ns               **1480 ns, missed**    204.8 ns
-bias_loop_gain                     at most 0.8                0.5494                 0.5486                 0.5283                 0.5335                 0.5237                0.5607       0.5239                 0.5264                 0.5138
-=================================  =========================  =====================  =====================  =====================  =====================  ====================  ===========  =====================  =====================  =====================
+======================================  =========================  =====================  =====================  =====================  =====================  =====================  ===========  =====================  =====================  =====================
+Row                                     Limit                      ss_cold_low            ss_cold_high           ss_hot_low             ss_hot_high            ff_hot_low             ss_bcs_cold  ss_bcs_hot             ff_wcs_cold            ff_wcs_hot
+======================================  =========================  =====================  =====================  =====================  =====================  =====================  ===========  =====================  =====================  =====================
+ramp_start_a                            at least -1, at most 1     -0.564 mV              -0.8399 mV             -0.5454 mV             -0.8215 mV             -0.6593 mV             -0.6793 mV   -0.6536 mV             -0.8488 mV             -0.8314 mV
+ramp_start_b                            at least -1, at most 1     -0.5645 mV             -0.8394 mV             -0.5461 mV             -0.8213 mV             -0.6587 mV             -0.6797 mV   -0.6544 mV             -0.8483 mV             -0.8307 mV
+power_down_entry                        at least 0.9               1.003                  1.003                  1.004                  1.004                  1.004                  1.003        1.003                  1.005                  1.005
+power_down_entry_sweep (slow only)      at least 0.8               1.005                  **not measured**       1.005                  **not measured**       1.006                  1.006        1.006                  **not measured**       **not measured**
+range_high_duty                         at least 44, at most 56    49.03 %                49.48 %                48.99 %                49.37 %                49.06 %                48.58 %      48.48 %                49.67 %                49.59 %
+trim_supply                             at most 0.4                                                                                                                                                                       **1.259 %, missed**
+trim_temperature (typical only)         at most 0.7                                                                                                                                                                       **1.803 %, missed**
+trimmed_duty                            at least 44, at most 56                                                                                                                                                           49.55 %
+trimmed_error_bcs_passives (slow only)                                                                                                                                                                                    **not measured**
+oscillates_typical (typical only)       at least 3.2, at most 4.8  **2.804 MHz, missed**  **2.898 MHz, missed**  **2.811 MHz, missed**  **2.861 MHz, missed**  4.195 MHz              4.03 MHz     4.024 MHz              **2.977 MHz, missed**  **2.925 MHz, missed**
+oscillates                              at least 6                 7 edges                7 edges                7 edges                7 edges                12 edges               10 edges     11 edges               7 edges                7 edges
+trimmed_error                           at most 4                                                                                                                                                                         2.162 %
+trimmed_error_stretch                   at most 2                                                                                                                                                                         **2.162 %, missed**
+range_high                              at least 4.8               4.966 MHz              5.316 MHz              5.102 MHz              5.249 MHz              7.68 MHz               7.026 MHz    7.264 MHz              5.575 MHz              5.395 MHz
+range_low                               at most 3.2                1.972 MHz              2.016 MHz              1.948 MHz              1.985 MHz              2.871 MHz              2.849 MHz    2.731 MHz              2.054 MHz              2.013 MHz
+vref_step                               at most 0.6                0.5374 %               0.5368 %               0.5327 %               0.5313 %               0.5435 %               0.5471 %     0.5419 %               0.5494 %               0.5452 %
+vref_in_range (slow only)               at least 0                 54.4 mV                55.47 mV               0.9503 mV              122.5 mV               **-12.14 mV, missed**  51.88 mV     **-45.64 mV, missed**  75.56 mV               153.4 mV
+wake_first_edge                         at most 1000               645.3 ns               628.9 ns               528.1 ns               598.6 ns               284.8 ns               466.5 ns     302.6 ns               578.7 ns               568.9 ns
+wake_settling                           at most 1                  0.001343 %             0.001763 %             0.00165 %              0.00158 %              0.001604 %             0.004104 %   0.003324 %             0.001365 %             0.0003646 %
+idd_run (typical only)                  at most 140                41.68 uA               46.2 uA                87.34 uA               92.89 uA               124 uA                 55.4 uA      113.7 uA               53.52 uA               101.4 uA
+idd_powerdown (fast only)               at most 500                6.083 nA               7.456 nA               46.25 nA               55.16 nA               410.2 nA               5.834 nA     46.35 nA               21.59 nA               469.8 nA
+bias_startup                            at most 500                445.5 ns               414.4 ns               448.6 ns               408.9 ns               348.8 ns               377.7 ns     391.4 ns               373.8 ns               368.2 ns
+bias_loop_gain                          at most 0.8                0.5494                 0.5486                 0.5283                 0.5335                 0.5237                 0.5607       0.5239                 0.5264                 0.5138
+======================================  =========================  =====================  =====================  =====================  =====================  =====================  ===========  =====================  =====================  =====================
 
-======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Figure                  ss_cold_low  ss_cold_high  ss_hot_low   ss_hot_high  ff_hot_low   ss_bcs_cold  ss_bcs_hot   ff_wcs_cold  ff_wcs_hot
-======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-run.ramp_start_a        -0.00035893  -0.00053797   -0.00034483  -0.00052085  -0.00042176  -0.00043356  -0.00041356  -0.00054643  -0.00052895
-run.ramp_start_b        -0.00035578  -0.00053632   -0.00034281  -0.00052013  -0.00042242  -0.00043155  -0.00041163  -0.00054667  -0.00053152
-run.ramp_start_a_mv     -0.35893     -0.53797      -0.34483     -0.52085     -0.42176     -0.43356     -0.41356     -0.54643     -0.52895
-run.ramp_start_b_mv     -0.35578     -0.53632      -0.34281     -0.52013     -0.42242     -0.43155     -0.41163     -0.54667     -0.53152
-run.f_mid_mhz           2.8449       2.8719        2.8436       2.8762       4.301        4.1724       4.138        2.9414       2.9418
-run.edges               8            8             8            8            12           12           12           8            8
-run.idd_ua              29.592       31.305        69.004       71.916       97.502       39.448       89.722       35.601       77.99
-run.duty_pct            49.822       49.927        49.813       49.906       49.84        49.713       49.704       49.975       49.96
-range.f_high_mhz        5.0416       5.1215        5.1506       5.233        7.9135       7.3972       7.5055       5.3341       5.3952
-range.f_low_mhz         1.9943       2.008         1.9687       1.9958       2.9316       2.9229       2.8274       2.0403       2.0191
-ladder.step_min_pct     0.3043       0.30581       0.29802      0.30034      0.11279      0.21803      0.29901      0.23059      0.090866
-ladder.step_max_pct     0.53761      0.53702       0.5331       0.53177      0.54352      0.54696      0.54185      0.55084      0.54607
-ladder.step_7_8_pct     0.47813      0.48087       0.46766      0.47164      0.46096      0.48286      0.46952      0.46688      0.44737
-ladder.step_15_16_pct   0.46349      0.46547       0.5004       0.50457      0.41706      0.40403      0.44854      0.4267       0.43263
-ladder.step_31_32_pct   0.42778      0.42809       0.5027       0.50697      0.3143       0.31341      0.4049       0.34853      0.33093
-ladder.step_63_64_pct   0.36974      0.36771       0.46396      0.46959      0.11279      0.21803      0.33484      0.23059      0.090866
-ladder.vref_min_mv      91.925       92.923        247.19       250.56       288.16       99.71        264.5        106.54       270.94
-ladder.vref_max_mv      153.68       155.41        412.56       418.34       481.2        166.94       441.94       178.31       452.22
-ladder.tail_middle      5.4396e-06   5.6379e-06    1.5384e-05   1.63e-05     2.1941e-05   7.2062e-06   1.9361e-05   6.108e-06    1.7717e-05
-ladder.tail_middle_ua   5.4396       5.6379        15.384       16.3         21.941       7.2062       19.361       6.108        17.717
-ladder.range_low_mv     0            0             155          60           180          0            290          0            25
-ladder.range_high_mv    365          500           400          580          455          355          390          545          675
-ladder.range_margin_mv  91.925       92.923        -12.562      161.66       -26.198      99.71        -51.936      106.54       222.78
-wake.rise8              2.9467e-06   2.9622e-06    2.8543e-06   2.8373e-06   1.8843e-06   1.9958e-06   1.9684e-06   2.9045e-06   2.7818e-06
-wake.fall8              3.1217e-06   3.1361e-06    3.0294e-06   3.0109e-06   2.0001e-06   2.1149e-06   2.0884e-06   3.0745e-06   2.9517e-06
-wake.last_rise          2.9467e-06   2.9622e-06    2.8543e-06   2.8373e-06   1.8843e-06   1.9958e-06   1.9684e-06   2.9045e-06   2.7818e-06
-wake.last_fall          3.1227e-06   3.1374e-06    3.0282e-06   3.0095e-06   2.0002e-06   2.1177e-06   2.0883e-06   3.0744e-06   2.9501e-06
-wake.last_high_ns       176.09       175.24        173.97       172.13       115.9        121.82       119.98       169.89       168.23
-wake.last_high_ratio    1.006        1.0077        0.99363      0.99173      1.0008       1.0232       0.99969      0.99975      0.99035
-wake.first_edge_ns      475.94       514.66        382.44       393.5        246.47       307.82       266.52       514.65       392.28
-wake.period_error_pct   0.0019474    0.00083119    0.0020904    0.00060005   7.939e-06    0.0031517    0.0016695    0.00084419   0.00042022
-wake.min_high_ns        175.12       173.85        175.17       173.51       115.88       119.14       120.11       169.9        169.83
-wake.min_low_ns         176.37       174.35        176.49       174.17       116.62       120.51       121.55       170.07       170.1
-wake.min_pulse_ratio    0.99642      0.99853       0.99624      0.99811      0.99679      0.99423      0.99404      0.99948      0.99919
-pd.idd_avg              -3.4347e-09  -4.2185e-09   -6.2853e-08  -7.1265e-08  -4.478e-07   -3.4646e-09  -6.3065e-08  -1.1143e-08  -4.9435e-07
-pd.clk_max              1.0779e-09   2.776e-09     6.8441e-07   5.7308e-07   7.6959e-06   1.0807e-09   6.8424e-07   4.1758e-08   6.7676e-06
-pd.idd_na               3.4347       4.2185        62.853       71.265       447.8        3.4646       63.065       11.143       494.35
-pd.clk_max_mv           1.0779e-06   2.776e-06     0.00068441   0.00057308   0.0076959    1.0807e-06   0.00068424   4.1758e-05   0.0067676
-bias.bias_ua            2.2806       2.2953        5.0142       5.0622       6.8446       2.9772       6.5438       2.4537       5.2586
-bias.bias_low_ua        2.2806       2.2806        5.0142       5.0142       6.8446       2.9772       6.5438       2.4426       5.2185
-bias.bias_high_ua       2.2953       2.2953        5.0622       5.0622       6.9078       2.9975       6.7189       2.4537       5.2586
-bias.bias_supply_pct    0.64428      0.64015       0.95765      0.94857      0.92303      0.68121      2.6746       0.45174      0.76119
-bias.loop_gain          0.5494       0.54859       0.52833      0.53347      0.52366      0.56067      0.52386      0.5264       0.5138
-bias.final_en           2.281e-06    2.2954e-06    5.0141e-06   5.0622e-06   6.8449e-06   2.9777e-06   6.5462e-06   2.4539e-06   5.2586e-06
-bias.final_ramp         2.2804e-06   2.292e-06     5.0146e-06   5.0626e-06   6.8313e-06   2.9763e-06   6.544e-06    2.438e-06    5.2587e-06
-bias.final_en_ua        2.281        2.2954        5.0141       5.0622       6.8449       2.9777       6.5462       2.4539       5.2586
-bias.final_ramp_ua      2.2804       2.292         5.0146       5.0626       6.8313       2.9763       6.544        2.438        5.2587
-bias.startup_en_ns      160.67       1375.9        208.49       163.75       170.71       148.28       201.71       1355         146.25
-bias.startup_ramp_ns    236.67       1471.4        279.32       230.15       233.11       223.78       271.75       1479.7       204.75
-bias.startup_ns         236.67       1471.4        279.32       230.15       233.11       223.78       271.75       1479.7       204.75
-======================  ===========  ============  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+==============================  ======================  ================  ======================  ================  ======================  ======================  ======================  ================  ================
+Figure                          ss_cold_low             ss_cold_high      ss_hot_low              ss_hot_high       ff_hot_low              ss_bcs_cold             ss_bcs_hot              ff_wcs_cold       ff_wcs_hot
+==============================  ======================  ================  ======================  ================  ======================  ======================  ======================  ================  ================
+run.ramp_start_a                -0.00056399             -0.00083994       -0.00054541             -0.0008215        -0.0006593              -0.00067934             -0.00065364             -0.00084875       -0.00083137
+run.ramp_start_b                -0.00056451             -0.00083937       -0.00054615             -0.00082135       -0.00065867             -0.00067968             -0.00065445             -0.00084833       -0.00083066
+run.ramp_start_a_mv             -0.564                  -0.83994          -0.54541                -0.8215           -0.6593                 -0.67934                -0.65364                -0.84875          -0.83137
+run.ramp_start_b_mv             -0.56451                -0.83937          -0.54615                -0.82135          -0.65867                -0.67968                -0.65445                -0.84833          -0.83066
+run.f_mid_mhz                   2.8037                  2.8976            2.8111                  2.8613            4.1948                  4.0295                  4.0241                  2.9767            2.9248
+run.edges                       7                       7                 7                       7                 12                      10                      11                      7                 7
+run.idd_ua                      41.678                  46.199            87.339                  92.89             124.02                  55.401                  113.75                  53.516            101.36
+run.duty_pct                    49.469                  49.734            49.467                  49.68             49.533                  49.203                  49.22                   49.843            49.802
+range.f_high_mhz                4.9659                  5.3158            5.1022                  5.2495            7.6802                  7.0258                  7.2644                  5.5747            5.3951
+range.duty_high_pct             49.031                  49.484            48.989                  49.368            49.06                   48.584                  48.478                  49.674            49.595
+range.f_low_mhz                 1.9717                  2.0162            1.9476                  1.985             2.8713                  2.849                   2.7314                  2.0538            2.0129
+ladder.vref_end                 0.099401..0.16617       0.10047..0.16802  0.25409..0.42405        0.25747..0.42987  0.2947..0.49214         0.10688..0.17895        0.26971..0.45064        0.11556..0.19337  0.27844..0.46473
+ladder.vref_mid                 0.099401..0.1661        0.10047..0.16795  0.25409..0.42387        0.25747..0.42969  0.2947..0.49204         0.10688..0.17892        0.26971..0.45055        0.11556..0.19329  0.27844..0.46453
+ladder.settle_max_pct           0.18052                 0.17303           0.09042                 0.094326          0.021098                0.052099                0.028086                0.13063           0.055698
+ladder.step_min_pct             0.30123                 0.30292           0.29699                 0.2993            0.11537                 0.21722                 0.29881                 0.23744           0.097221
+ladder.step_max_pct             0.53741                 0.53678           0.53273                 0.53132           0.5435                  0.54706                 0.54188                 0.54943           0.54525
+ladder.step_7_8_pct             0.47764                 0.4805            0.46739                 0.47139           0.46104                 0.48281                 0.46952                 0.46763           0.44764
+ladder.step_15_16_pct           0.46247                 0.46498           0.49983                 0.50407           0.41734                 0.40391                 0.44848                 0.42936           0.43362
+ladder.step_31_32_pct           0.42488                 0.42679           0.50122                 0.50557           0.31524                 0.31318                 0.40471                 0.35414           0.33349
+ladder.step_63_64_pct           0.36026                 0.35961           0.45944                 0.4653            0.11537                 0.21722                 0.33425                 0.23744           0.097221
+ladder.vref_min_mv              99.401                  100.47            254.09                  257.47            294.7                   106.88                  269.71                  115.56            278.44
+ladder.vref_max_mv              166.17                  168.02            424.05                  429.87            492.14                  178.95                  450.64                  193.37            464.73
+ladder.tail_middle              5.3432e-06              5.4401e-06        1.3749e-05              1.4362e-05        1.8848e-05              7.0554e-06              1.7438e-05              5.986e-06         1.4964e-05
+ladder.tail_middle_ua           5.3432                  5.4401            13.749                  14.362            18.848                  7.0554                  17.438                  5.986             14.964
+ladder.range_low_mv             45                      45                135                     135               145                     55                      200                     40                125
+ladder.range_high_mv            395                     540               425                     630               480                     385                     405                     615               720
+ladder.range_margin_mv          54.401                  55.47             0.9503                  122.47            -12.136                 51.881                  -45.642                 75.557            153.44
+ladder.vref_top_mv              145.64                  147.26            362.58                  367.52            420.13                  156.76                  394.99                  165.17            396.79
+ladder.range_margin_trimmed_mv  54.401                  55.47             62.423                  122.47            59.872                  51.881                  10.007                  75.557            153.44
+wake.rise8                      3.2824e-06              3.1797e-06        3.1275e-06              3.1902e-06        2.0458e-06              2.3427e-06              2.114e-06               3.0236e-06        3.0858e-06
+wake.fall8                      3.4587e-06              3.3514e-06        3.3033e-06              3.3639e-06        2.1638e-06              2.4647e-06              2.2362e-06              3.1911e-06        3.2561e-06
+wake.set5                       2.2064e-06              2.1406e-06        2.0546e-06              2.1379e-06        1.3271e-06              1.5924e-06              1.363e-06               1.4097e-06        2.0575e-06
+wake.last_rise                  3.2824e-06              3.1797e-06        3.1275e-06              3.1902e-06        2.0458e-06              2.3427e-06              2.114e-06               3.0236e-06        3.0858e-06
+wake.last_fall                  3.4593e-06              3.3519e-06        3.304e-06               3.3646e-06        2.1643e-06              2.4651e-06              2.2367e-06              3.1919e-06        3.2569e-06
+wake.last_high_ns               176.94                  172.25            176.54                  174.38            118.52                  122.42                  122.62                  168.29            171.12
+wake.last_high_ratio            1.0034                  1.0033            1.0038                  1.004             1.0043                  1.0033                  1.0034                  1.0048            1.0047
+wake.sweep_rise                 2.2124e-06..2.2124e-06                    2.0602e-06..2.0603e-06                    1.3306e-06..1.3306e-06  1.5982e-06..1.5982e-06  1.3685e-06..1.3685e-06
+wake.sweep_fall                 2.3896e-06..2.3896e-06                    2.237e-06..2.237e-06                      1.4494e-06..1.4494e-06  1.721e-06..1.721e-06    1.4914e-06..1.4914e-06
+wake.en_sweep_min_ratio         1.0048                                    1.0048                                    1.0065                  1.0059                  1.0056
+wake.first_edge_ns              645.33                  628.89            528.09                  598.59            284.81                  466.49                  302.6                   578.74            568.88
+wake.period_error_pct           0.0013429               0.0017627         0.0016497               0.0015801         0.0016038               0.0041045               0.0033236               0.0013649         0.00036459
+wake.min_high_ns                176.44                  171.63            175.97                  173.63            118.08                  122.1                   122.31                  167.45            170.27
+wake.min_low_ns                 180.23                  173.47            179.76                  175.86            120.31                  126.06                  126.19                  168.5             171.62
+wake.min_pulse_ratio            0.98936                 0.99465           0.98934                 0.99359           0.99065                 0.98401                 0.98436                 0.99684           0.99603
+pd.idd_avg                      -6.0828e-09             -7.4563e-09       -4.625e-08              -5.5158e-08       -4.1023e-07             -5.8343e-09             -4.6347e-08             -2.1592e-08       -4.6976e-07
+pd.clk_max                      7.4654e-10              2.4985e-09        6.8188e-07              5.709e-07         7.6824e-06              7.5556e-10              6.8183e-07              4.136e-08         6.7624e-06
+pd.idd_na                       6.0828                  7.4563            46.25                   55.158            410.23                  5.8343                  46.347                  21.592            469.76
+pd.clk_max_mv                   7.4654e-07              2.4985e-06        0.00068188              0.0005709         0.0076824               7.5556e-07              0.00068183              4.136e-05         0.0067624
+bias.bias_ua                    2.2805                  2.2952            5.0141                  5.0622            6.8446                  2.9772                  6.5438                  2.4536            5.2585
+bias.bias_low_ua                2.2805                  2.2805            5.0141                  5.0141            6.8446                  2.9772                  6.5438                  2.4425            5.2185
+bias.bias_high_ua               2.2952                  2.2952            5.0622                  5.0622            6.9077                  2.9974                  6.7187                  2.4536            5.2585
+bias.bias_supply_pct            0.64407                 0.63995           0.95765                 0.94856           0.92303                 0.68103                 2.6738                  0.45175           0.76119
+bias.loop_gain                  0.5494                  0.54859           0.52834                 0.53348           0.52366                 0.56068                 0.52386                 0.5264            0.5138
+bias.final_en                   2.2806e-06              2.3059e-06        5.0141e-06              5.0624e-06        6.8427e-06              2.9741e-06              6.5372e-06              2.4539e-06        5.2589e-06
+bias.final_ramp                 2.2798e-06              2.2955e-06        5.0142e-06              5.0624e-06        6.8449e-06              2.9779e-06              6.5448e-06              2.4533e-06        5.2582e-06
+bias.final_en_ua                2.2806                  2.3059            5.0141                  5.0624            6.8427                  2.9741                  6.5372                  2.4539            5.2589
+bias.final_ramp_ua              2.2798                  2.2955            5.0142                  5.0624            6.8449                  2.9779                  6.5448                  2.4533            5.2582
+bias.startup_en_ns              366.39                  338.63            373.42                  337.75            284.35                  298.72                  317.27                  302.36            301.66
+bias.startup_ramp_ns            445.54                  414.44            448.64                  408.86            348.76                  377.7                   391.37                  373.79            368.23
+bias.startup_ns                 445.54                  414.44            448.64                  408.86            348.76                  377.7                   391.37                  373.79            368.23
+trim.code                                                                                                                                                                                   26
+trim.f_search_mhz                                                                                                                                                                           4.0564
+trim.error_m40c_108v_pct                                                                                                                                                                    0.158
+trim.error_m40c_120v_pct                                                                                                                                                                    1.388
+trim.error_m40c_132v_pct                                                                                                                                                                    2.162
+trim.error_27c_108v_pct                                                                                                                                                                     0.597
+trim.error_27c_120v_pct                                                                                                                                                                     1.409
+trim.error_27c_132v_pct                                                                                                                                                                     1.874
+trim.error_125c_108v_pct                                                                                                                                                                    -1.001
+trim.error_125c_120v_pct                                                                                                                                                                    -0.42
+trim.error_125c_132v_pct                                                                                                                                                                    -0.121
+trim.error_pct                                                                                                                                                                              2.162
+trim.drift_pct                                                                                                                                                                              2.377
+trim.temp_pct                                                                                                                                                                               1.803
+trim.supply_pct                                                                                                                                                                             1.259
+trim.step_pct                                                                                                                                                                               1.002
+trim.duty_pct                                                                                                                                                                               49.552
+trim.search_runs                                                                                                                                                                            7
+==============================  ======================  ================  ======================  ================  ======================  ======================  ======================  ================  ================
 
-Every block works at every crossing. Rows that hold at every corner are met
-everywhere but one: ``bias_startup`` at ss_cold_high (1471 ns) and ff_wcs_cold
-(1480 ns), both at -40 C. In both the bias settles at its target (final
-currents within 0.1% of the operating point), but the running core's edges
-still kick the unit current by more than 2% there, so the bench never sees it
-settled. It is listed in ``signoff/pending``. The closest of the rest are
-idd_powerdown at ff_wcs_hot (494.3 nA against 500 nA in the table, which was
-run before the switch under XMS2 that Power-down after the cascodes describes)
-and range_high at ss_cold_low (5.04 MHz). The pd bench alone was run again at
-all nine crossings after that switch (``signoff sim crossings/pocket_tick.toml
-pd`` at every crossing, core extracted): idd_powerdown now reads 350.2 nA at
-ff_wcs_hot, 314.5 nA at ff_hot_low, 42.1 to 48.8 nA at the ss hot crossings
-and 3.5 to 11.2 nA cold. vref_in_range, which the specification names at slow
-only, goes negative hot at ss_hot_low, ff_hot_low and ss_bcs_hot: there Vref
-rises to 412 to 481 mV, where the comparator tail current is more than 5% off
-its value at the middle of the Vref span. oscillates_typical misses at the ss
-and ff-with-wcs crossings, which is expected at the untrimmed code 64.
+Every block works at every crossing, and every row that holds at every corner
+is met at every crossing. The trim search at ff_wcs_cold lands on code 26
+with a trimmed error of 2.16% and a worst duty cycle of 49.55%; the design
+before the R C windows landed on code 29 there and ran at 8.26 MHz with
+10.2% duty at -40 C and 1.32 V (Window against the half-period). Code 0
+keeps 48.5 to 49.7% duty at every crossing, and 49.2 to 49.7% with the
+crossing's process and passives at -40 C and 1.32 V. bias_startup,
+which missed at ss_cold_high and ff_wcs_cold in the last run before the
+comparators were zeroed (1471 and 1480 ns), is now 349 to 449 ns everywhere.
+The closest to a limit are idd_powerdown at ff_wcs_hot (469.8 nA against
+500 nA), range_high at ss_cold_low (4.97 MHz, the slow corner itself), and
+ramp_start at ff_wcs_cold (-0.85 mV against 1 mV). vref_in_range, which the
+specification names at slow only, goes negative hot at ff_hot_low and
+ss_bcs_hot (-12.1 and -45.6 mV) and is 0.95 mV at ss_hot_low: there Vref rises
+to 424 to 492 mV at code 127, where the comparator's tail current is more
+than 5% off its value at the middle of the Vref span. Over the codes that
+parts run at (vref_in_range_hot, up to code 81) the margin holds at every
+crossing. oscillates_typical misses at the ss and ff-with-wcs crossings, which
+is expected at the untrimmed code 64, and trim_supply, trim_temperature and
+trimmed_error_stretch miss at ff_wcs_cold as at the corners, where they are
+on the pending list.
 
 Mismatch and trim
 -----------------
@@ -805,25 +853,26 @@ model_params_current  ``params_drift_pct``    0.1%   the committed files match t
 ====================  ======================  =====  ================================================
 
 The figures below come from ``make model-check`` on the extracted core with
-the zeroed comparators, with the bias and ladder schematics, over the 34
-compared points.
+the zeroed comparators and their R C windows started from Q, with the bias and
+ladder schematics, over the 34 compared points.
 
 ======= ============ ======== ========= ============ ========================= ==========================
 Corner  Trimmed code a (pF)   b (ns)    Worst error  Worst point               t_wake, model / circuit
 ======= ============ ======== ========= ============ ========================= ==========================
-typical 57           4.138    -115.67   1.416%       code 64, 125 C, 1.2 V     418.7 / 418.7 ns
-slow    34           4.541    -137.46   1.457%       code 34, -40 C, 1.08 V    489.1 / 487.2 ns
-fast    87           3.742    -95.18    1.244%       code 64, 125 C, 1.2 V     345.2 / 369.1 ns
+typical 45           4.291    -112.06   0.856%       code 45, -40 C, 1.08 V    481.0 / 483.6 ns
+slow    23           4.693    -133.15   1.100%       code 23, -40 C, 1.08 V    532.9 / 543.8 ns
+fast    73           3.892    -92.35    0.939%       code 0, -40 C, 1.2 V      355.3 / 377.3 ns
 ======= ============ ======== ========= ============ ========================= ==========================
 
 The model stays within the specification's 1.5% but not within the 0.6% that
 the row ``model_agreement_aim`` asks, which the unzeroed design met (0.20,
-0.12 and 0.41% in the table that follows, from the earlier run). The zeroed
-comparator trips when D2 comes back to its zeroing level, which follows Vref,
-so its delay and the first stage's gain move with the code and the
-temperature, and the half-period is no longer a line in R_s; the errors at
-the temperature ends change sign from one compared code to the next (at
-typical, 125 C: +0.75% at code 48 and -1.42% at code 64). The row is listed
+0.12 and 0.41% in the table below, from an earlier run). With the
+bias-timed windows the model was 3.58, 2.42 and 3.66% off (the whole run at
+commit d283e12): each window sampled a Vref that was still recovering from a
+dip with R_s times its filter, so the sampled error moved with the code and
+the half-period was no longer a line in R_s (Window against the half-period).
+What is left is largest at -40 C and 1.08 V. The committed parameter files
+are this run's fit. The row ``model_agreement_aim`` stays listed
 in ``signoff/pending``. Earlier run, before the zeroed comparators:
 
 ======= ============ ======== ========= ============ ========================= ==========================
@@ -1368,15 +1417,20 @@ first stage in unity gain instead and keeps the coupling capacitor:
   and OUT stays clamped two inverters more, until D2 has left its zeroing
   level. A half-size dummy on GN takes back most of XSF's channel charge.
 
-The window starts when the comparator's capacitor is put in reset and ends
-when bias units have discharged a small capacitor to the threshold of an
-inverter, so it scales with the unit current as the comparator's delays do.
-With one unit on 50 fF, on the core bench (schematic, ideal charge currents and
-Vref at code 64), it lasted 36.7 ns at typical, 22 ns at fast and 57 ns at
-slow, against half-periods of 108 to 165 ns there, and the value stored on GN
-repeated from cycle to cycle within 0.1 mV. Each window runs on the other
+The window starts on the comparator's own Q edge, two gates before its
+capacitor is put in reset, and ends when a 0.5 pF MIM capacitor, precharged to
+VDD, has run down through 81 kOhm of rppd to the threshold of an inverter. It
+therefore keeps its share of the R C half-period over the passives corners and
+temperature (Window against the half-period). Each window runs on the other
 phase's enable (PBB for comparator A, PAB for B), which is low while HOLD is
 high.
+
+The first windows were timed by bias units discharging a small capacitor, so
+that they scaled with the unit current as the comparator's delays do. With one
+unit on 50 fF, on the core bench (schematic, ideal charge currents and Vref at
+code 64), the window lasted 36.7 ns at typical, 22 ns at fast and 57 ns at
+slow, against half-periods of 108 to 165 ns there, and the value stored on GN
+repeated from cycle to cycle within 0.1 mV.
 
 The first ``make model-check`` on the extracted core put the model 4.96% off
 the circuit at code 0, -40 C, 1.2 V at typical, where the circuit ran at
@@ -1406,9 +1460,9 @@ window followed:
 
 A bias-timed window spans the unit current's range over corners and
 temperature, about 3 to 1, while the zeroing loop settles with gm / C, which
-the constant-gm bias holds nearly flat, and the half-period follows R C. A
-window timed by an rppd resistor and a capacitor would follow both, and is the
-next step.
+the constant-gm bias holds nearly flat, and the half-period follows R C. The
+window is now timed by an rppd resistor and a MIM capacitor (Window against
+the half-period).
 
 The zeroed threshold is measured by ``benches/threshold.sp``: after a zeroing
 window the sense input ramps through Vref at 0.01 and then, after a second
@@ -1576,9 +1630,12 @@ and 1.08 V, with the same sample header for all three points, so they share
 one draw. Each frequency is the mean of periods 4 and 5 after EN, and
 ``drift_pct`` is the signed change at whichever end moved more. The row
 ``drift_sigma`` holds its standard deviation over 10 samples at slow to 0.3%.
-The codes are typed in on the bench's command line (typical 57, slow 34,
-fast 87, the model bench's trimmed codes after the last circuit change) and
-must follow the trim bench after a circuit change.
+The codes are typed in on the bench's command line (typical 45, slow 23,
+fast 73, the trim bench's codes with the R C zeroing windows) and must follow
+the trim bench after a circuit change. With those windows the 10 samples at
+slow give a sigma of 0.377%, each sample's larger change at -40 C and 1.08 V
+and between -3.50 and -4.94% (``signoff sim signoff/pocket_tick.toml drift
+--corner slow``, core extracted), so the row is still missed.
 
 Four samples at slow, code 28 (its trimmed code then), on the zeroed
 comparators with a window of one unit on 50 fF (``signoff sim signoff/pocket_tick.toml drift --corner slow --samples 4``,
@@ -1701,9 +1758,10 @@ points of the schematic at that corner (EN low) split the rise: the timer took
 5 nA and the window filters' long NMOS, gate at VDD, 28 nA through its gate.
 Lengthening the inverters' NMOS to 0.5 um raised the current (509 to 544 nA),
 because the longer device lacks the short channel's higher threshold. The
-timer's off devices are now stacks of two, and the filters' NMOS takes its gate
-from ENI, so it is off in power-down: 480 nA against 476 nA before the timer
-(schematic operating points).
+timer's off devices are now stacks of two, and the filters' NMOS took its gate
+from ENI, so it was off in power-down: 480 nA against 476 nA before the timer
+(schematic operating points). The filters went with the bias-timed windows
+(Window against the half-period).
 
 Bias current at the core's edges
 --------------------------------
@@ -1727,15 +1785,16 @@ the cascodes' gate filtered from VBC (0.4 MOhm, 0.1 pF)       3.73 to 3.90 uA
 
 The settled current is 3.79 uA. The window sink's own drain and source edges
 were the second cause, and the cascode moved the kick to VBC (35 mV), which
-reaches VBN through 25 fF of wiring, so the cascode's gate now takes VBC
-through a long NMOS onto a MOS capacitor. The last step of a few ns remained,
+reaches VBN through 25 fF of wiring, so the cascode's gate then took VBC
+through a long NMOS onto a MOS capacitor. The windows now run down an rppd
+string and draw nothing from VBN or VBC, so their sinks, cascodes and filters
+are gone (Window against the half-period). The last step of a few ns remained,
 about 3%, and a 1 pF MIM on VBN brings bias_startup to 374 ns at typical,
 464 ns at slow and 306 ns at fast in the clean-clone ``.ci/run`` at commit
 d283e12 (bias and ladder as schematics, core extracted); the debug runs in the
 table were made on working trees between commits 628bfb8 and 5632793. The capacitor belongs to the bias block, which
-is not drawn yet. The latch row now steps over the port spines where it
-reaches them, and with the timer and the windows' filters the core is
-289.5 x 347.5 um.
+is not drawn yet. The latch row steps over the port spines where it reaches
+them.
 
 Run lengths at slow
 -------------------
@@ -1743,12 +1802,14 @@ Run lengths at slow
 range_high and range_low gave no figure at slow in that run: at code 127 the
 core runs at about 2 MHz at slow, 1.08 V, and its first edge comes at 640 ns,
 so the 2.6 us run held four rising edges where the measure from the fourth
-period needs five. The run is 3.2 us long now. No oscillator stopped. With
+period needs five. The run was lengthened to 3.2 us. No oscillator stopped. With
 1 pF on VBN the first edge at slow comes later (648 ns at code 64 in
 ``wake@slow``, core extracted, in the clean-clone run at commit d283e12), so the wake bench's second run, which stopped at a fixed
 3.2 us, ended before EN fell (a negative last pulse, -1.02); it now runs 1 us
 beyond EN's fall. The duty run is 2.2 us long instead of 1.8 us, as its sixth
-rising edge at slow, code 28, now comes at about 1.9 us.
+rising edge at slow, code 28, came at about 1.9 us. With the R C zeroing
+windows code 127 at the ss_hot_low crossing (125 C, 1.08 V) held only four
+rising edges in 3.2 us (``make crossings``), so the range run is 3.8 us long.
 
 Supply dip at slow
 ------------------
@@ -1789,3 +1850,138 @@ second's stayed at +0.47 to +0.75 mV, and the extrapolated threshold became
 window, which closes at 500 ns, now ends before the bias has settled with
 1 pF on VBN, and the bench needs a later window; the rest of the rise over
 the 0.29 mV before was not analysed.
+
+Window against the half-period
+------------------------------
+
+The bias-timed zeroing window (one unit on 50 fF) grew where the unit current
+is small and the supply high, and cold at 1.32 V it outlasted the half-period.
+The rows ``range_high_duty_cold`` and ``range_high_cold`` (code 0 at -40 C and
+1.32 V at every corner) and the trim search at the ff-MOS, wcs-passives
+crossing (``make crossings``) found it on the circuit of commit 80a3b7c, core
+extracted:
+
+=================================  =========  ======================================
+Case at -40 C, 1.32 V              CLK        Note
+=================================  =========  ======================================
+typical, code 0                    14.28 MHz  19.1% duty
+fast, code 0                       38.97 MHz  48.0% duty, both comparators trip early
+slow, code 0                       5.639 MHz  49.4% duty, normal
+ff MOS, wcs passives, code 29      8.258 MHz  10.2% duty; the search's code
+=================================  =========  ======================================
+
+Debug copies of the whole-circuit deck with the comparators' nodes saved
+(the sign-off extraction of the core, bias and ladder schematics) show the
+cause. At ff MOS with wcs passives, code 29, comparator B's window (RST_B
+rising to AZ_B falling) lasted 117 ns of a 106 ns phase, and at typical,
+code 48, 1.32 V, -40 C already 126 ns of 124 ns. AZ then falls only as the ramp
+begins. The comparator's input returns to the sense node two slow inverters
+later and its output is released two more later, and at 1.32 V the output
+NOR's threshold lies above OUTB's zeroing level, so OUT rises and ends the
+phase early (comparator A's reset phase, B's ramp, lasted 12.1 ns there). A window that ends earlier returns the input while the
+sense node still sits at VSS, a whole Vref of overdrive, and OUTB is high
+long before the release.
+
+The window is now an R C interval. A 0.5 pF MIM capacitor, precharged to VDD
+while the other phase runs, runs down through ten 15.7 um rppd segments
+(81 kOhm) and a switch under them, a stack of two, and an inverter ends the
+window at its threshold. The half-period is R C, and Vref settles with R_s
+and its own 0.5 pF filter, so the window keeps its share of both over the
+passives corners and temperature, and only the inverter's threshold moves it
+with the MOS corner and the supply. The windows draw nothing from VBN or VBC,
+so the bias-timed windows' sinks, cascodes and filters are gone. Windows of
+the built circuit (debug copies as above, comparator A and B):
+
+=====================================  ======  ============  ============  ==========
+Case                                   Code    Window (ns)   Phase (ns)    Spare (ns)
+=====================================  ======  ============  ============  ==========
+typical, 27 C, 1.2 V                   45      48.0, 49.1    122.7         73.2
+ff MOS, wcs passives, -40 C, 1.32 V    26      55.1, 56.1    121.5         64.8
+typical, -40 C, 1.32 V                 0       45.3, 46.3    75.5          28.6
+ff MOS, bcs passives, -40 C, 1.32 V    0       38.6, 39.5    60.6          20.7
+ss MOS, bcs passives, 125 C, 1.08 V    0       43.2, 44.7    66.3          21.5
+fs MOS, bcs passives, 125 C, 1.08 V    0       46.3, 47.7    63.9          16.3
+=====================================  ======  ============  ============  ==========
+
+The fs line is a skew outside the corners, run once as a check; the window
+there is longest against the phase, and the clock is still normal (7.58 MHz,
+48.6% duty).
+
+Vref dipped at every phase edge, which the first R C windows showed. The
+window started from RST_A, and the input switch opened only after the
+steering and the reset had pulled the sense node down by 140 mV or more. The
+pair's gate followed it, and, joined to Vref, dipped Vref by 8% (207 to
+190 mV at typical, code 48), which then recovered over about 30 ns through
+R_s and the Vref filter. The window's end sampled that recovery, so the
+frequency followed the window's length (debug copies at typical, code 48,
+125 C, 1.08 V, with the window's resistor as one device, and with the switch
+above it in the lines from RST_A):
+
+=======================================  ==========  =========
+Window                                   Length      CLK
+=======================================  ==========  =========
+one bias unit on 50 fF (as it was)       37 ns       4.048 MHz
+R C, from RST_A                          42 ns       4.019 MHz
+R C, from RST_A                          54 ns       3.962 MHz
+R C, from RST_A                          69 ns       3.909 MHz
+R C, from RST_A                          87 ns       3.871 MHz
+R C, from Q                              40 ns       3.812 MHz
+R C, from Q                              46 ns       3.821 MHz
+R C, from Q                              52 ns       3.824 MHz
+=======================================  ==========  =========
+
+The window now starts on Q, two gates ahead of RST_A, so that the input
+switch opens before the sense node moves, and Vref only takes a kick of
+about +1 mV from the ramp's overshoot at the trip. The bias-timed window's
+length moved with temperature and supply, and through this dip it had been
+part of the trimmed frequency's temperature and supply curves.
+
+Three attempts led to the built window, each in debug copies at typical,
+code 48, over the nine trim points:
+
+1. R C from RST_A, with the switch above the resistor, where it ran as a
+   source follower and stretched the window to about 1.6 R C: 3.962 to
+   4.269 MHz, -4.6 to +2.7% around 27 C, 1.2 V, and a supply term of 3.6% at
+   27 C, because the window shortens with the supply (55, 50 and 47 ns at
+   1.08, 1.2 and 1.32 V) and so samples the dip earlier.
+2. The same from Q: 3.825 to 3.958 MHz, -2.6 to +0.8%, supply term 1.9%.
+3. The switch moved under the resistor, which is then fully on, and the
+   string lengthened to keep the window. This is built.
+
+The length is set between two bounds. The zeroing settles with a time
+constant of about 12 ns at typical: at 27 C, 1.2 V, code 48 windows of 37,
+43, 48 and 60 ns gave 3.908, 3.921, 3.927 and 3.930 MHz. At ss MOS with bcs
+passives, 125 C, 1.08 V, the comparator's own switch sequence takes about
+17 ns to return its input to the sense node and 25 ns to release its output,
+and code 0's phase is only 66 ns there: windows of 29, 34, 39, 44 and 53 ns
+gave 7.020, 7.123, 7.185, 7.240 and 7.443 MHz, the last with 10 ns to spare,
+where the comparator's output was released while its ramp was already
+running. The built window, 48 ns at typical, leaves the typical frequency
+within 0.1% of a settled one and 21 ns of that phase spare. At code 0 at ss
+hot the zeroing itself is still settling (GN 9.3 mV above Vref at 29 ns and
+6.4 mV at 43 ns), so the frequency there follows the window by about 1% for
+every 5 ns; no row judges that code's frequency closer than range_high.
+
+The trim bench at the three corners (``signoff sim signoff/pocket_tick.toml
+trim --corner slow,typical,fast``, core extracted, on the built circuit but
+with a single window switch, which the stack replaced afterwards to cut the
+power-down current from 481.8 to 470.7 nA at fast) lands on codes 45, 23 and
+73, and on 69 at ss MOS with bcs passives:
+
+====================  ==============  ==============  ==============  ================
+Figure                typical         slow            fast            slow, bcs
+====================  ==============  ==============  ==============  ================
+trimmed error         1.83%           3.03%           2.07%           2.77%
+supply term, 27 C     2.03%           3.18%           1.35%
+temperature, 1.2 V    1.61%
+duty, worst point     49.41%          49.23%          49.56%
+====================  ==============  ==============  ==============  ================
+
+Against the whole run at commit d283e12 (2.54, 3.87 and 1.75%, and 3.54% at
+ss-bcs) the trimmed error is lower at typical and slow and higher at fast. The
+temperature term fell from 2.29%, and the supply term rose from 0.44, 1.71
+and 0.27%: the bias-timed window lengthened with the supply and so sampled
+Vref later, which offset most of the comparator's and the latch's faster
+logic at high supply. Both terms stay on the pending list. Code 0 now runs at
+6.42, 4.97 and 7.84 MHz at the three corners (6.78, 5.27 and 8.36 MHz
+before), so range_high at slow keeps 3.5% instead of 9.7%.

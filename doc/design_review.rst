@@ -8,7 +8,7 @@ built design with its drawn core, model, trim logic and datasheet was reviewed
 with short runs of its own (H1 to H12), and the plan for the zeroed
 comparators, the second range and the drawn macro once more (P1 to P5). The
 whole signoff run of the zeroed design (commit 628bfb8) found three more (C1 to
-C3). Each
+C3), and runs at -40 C and 1.32 V one more (C4). Each
 finding below names the run or test that closes it. Runs are named as
 ``bench@corner`` of ``signoff/pocket_tick.toml``. R1 to S3 were simulated on the
 schematic. From D1 on, every run of ``signoff/pocket_tick.toml`` simulates the
@@ -247,8 +247,8 @@ schematic.
    * - P2
      - The zeroing window, its capacitor and its noise did not fit together.
      - high
-     - The window is timed by a bias unit discharging 50 fF from the capacitor's reset, ends within the shortest half-period, and lasts until HOLD falls during the ready delay; the output stays clamped until D2 has left its zeroing level; the stored noise is in the jitter estimate.
-     - ``jitter`` prints ``store_pct``; ``range`` at code 0 at every corner.
+     - The window starts on the comparator's Q edge, before its capacitor's reset, runs a 0.5 pF MIM capacitor down through 81 kOhm of rppd, so it keeps its share of the R C half-period, and lasts until HOLD falls during the ready delay; the output stays clamped until D2 has left its zeroing level; the stored noise is in the jitter estimate.
+     - ``jitter`` prints ``store_pct``; ``range`` at code 0 at every corner and at -40 C, 1.32 V (``range_high_duty``, ``range_high_duty_cold``, ``range_high_cold``).
    * - C1
      - With EN low, an operating point had the enable latch set and comparator A's coupling capacitor below its trip point, so the core sat enabled and stalled; EN low could not stop a stalled core.
      - high
@@ -257,10 +257,15 @@ schematic.
    * - C2
      - Each core edge moved the bias current by 20%, through VBN's track beside the windows' DW lines and the window sinks' own edges, so ``bias_startup`` read the whole window.
      - high
-     - VBN's track beside VSS, window sinks cascoded from a filtered VBC, 1 pF on VBN in the bias block.
+     - VBN's track beside VSS and 1 pF on VBN in the bias block; the window sinks, first cascoded from a filtered VBC, went with the R C windows (C4).
      - ``bias@typical``, ``bias@slow``, ``bias@fast`` (374, 464 and 306 ns in the clean-clone run at commit d283e12). Closed.
    * - C3
      - After the 0.25 V dip at slow, HOLD ends while Vref is still low, and the first CLK pulses are 20 ns.
      - high
      - Not fixed; a hold that waits for the ladder (design notes, Supply dip at slow).
      - ``supply_dip_pulse`` (``dip@slow``), pending. Open.
+   * - C4
+     - Cold at 1.32 V the bias-timed window outlasted the half-period; code 0 gave 19% duty, and ff MOS with wcs passives trimmed to 8.3 MHz.
+     - high
+     - An R C window started from Q (P2).
+     - ``range_high_duty_cold``, ``range_high_cold``; ``trim`` at ``ff_wcs_cold``. Closed.
