@@ -162,10 +162,10 @@ XCB VDD VSS RST_B PBD CHG_B latch_drv_nand2
 * of RST_A, so that the comparator's input switch opens before the steering and
 * the reset pull the sense node down: started from RST_A, the pair's gate followed
 * the sense node down and, joined to Vref, dipped Vref by 8%, which the window's
-* end then sampled. At code 0 each window ends 20 ns or more before its ramp in
-* the runs of the design notes (Window against the half-period). Each window runs on
-* the other phase's enable, which is low while HOLD is high, so DW stays precharged
-* in power-down.
+* end then sampled. At code 0 each window ends 20 ns or more before its ramp at ff
+* MOS and at ss MOS with bcs passives, the shortest phases of the corners and
+* crossings. Each window runs on the other phase's enable, which is low while HOLD
+* is high, so DW stays precharged in power-down.
 XHLB VDD VSS HOLD HOLDB latch_inv
 XWA VDD VSS PBB WDA latch_window
 XZAN VDD VSS Q WDA ZAB latch_nand2
