@@ -215,12 +215,11 @@ error against 4.00 MHz. The specification asks for 4% (2% as a stretch).
 .. include:: datasheet/trim.rst
 
 The same search holds with the passives against the transistors. At ss MOS
-with bcs rppd and cap_cmim it lands on code 69 with a worst error of 2.77%
-and a worst duty cycle of 49.21% (trim bench at slow, core extracted, on the
-present design with a single window switch), and at ff MOS with wcs rppd and
-cap_cmim on code 26 with 2.16% and 49.55% (``make crossings``, crossing
-ff_wcs_cold, core extracted). The design notes give both runs (Window against
-the half-period, and Crossings).
+with bcs rppd and cap_cmim it lands on code 69 with a worst error of 2.83%
+(trim bench at slow in the clean-clone CI run at commit 0fe3ca8, core
+extracted), and at ff MOS with wcs rppd and cap_cmim on code 26 with 2.16%
+and a worst duty cycle of 49.55% (``make crossings``, crossing ff_wcs_cold,
+core extracted; design notes, Crossings).
 
 .. figure:: datasheet/trimmed_temperature.png
 

@@ -42,7 +42,9 @@ ladder and trim benches and the typical duty samples of
 ``signoff/pocket_tick.toml`` when it was stopped, so ``make check`` now takes
 well over the 30 minutes aimed at, and this stays in ``signoff/pending``.
 The duty bench's shorter record (1.8 us) and the ladder's single transient in
-place of 128 operating points are the cuts made so far.
+place of 128 operating points are the cuts made so far. The clean-clone ``.ci/run`` at commit 0fe3ca8, with the R C zeroing windows
+and the range rows at -40 C and 1.32 V, took 93 minutes, of which the spec
+check of ``signoff/pocket_tick.toml`` took 5238 s and its faults 210 s.
 
 Power-down leakage of long NMOS
 -------------------------------
@@ -1977,8 +1979,11 @@ temperature, 1.2 V    1.61%
 duty, worst point     49.41%          49.23%          49.56%
 ====================  ==============  ==============  ==============  ================
 
-Against the whole run at commit d283e12 (2.54, 3.87 and 1.75%, and 3.54% at
-ss-bcs) the trimmed error is lower at typical and slow and higher at fast. The
+The whole run of the clean-clone ``.ci/run`` at commit 0fe3ca8, with the
+stacked switch, gives 1.90, 3.07 and 2.02%, and 2.83% at ss-bcs, on the same
+codes. Against the whole run at commit d283e12 (2.54, 3.87 and 1.75%, and
+3.54% at ss-bcs) the trimmed error is lower at typical and slow and higher at
+fast. The
 temperature term fell from 2.29%, and the supply term rose from 0.44, 1.71
 and 0.27%: the bias-timed window lengthened with the supply and so sampled
 Vref later, which offset most of the comparator's and the latch's faster
