@@ -12,9 +12,10 @@ set wr_singlescale
 set wr_vecnames
 save v(clk)
 
-* Stop at 2.2 us. The sixth rising edge at slow came at about 1.9 us at code 28,
-* the first edge being later since VBN carries 1 pF, and the duty needs two
-* periods from the fourth.
+* Stop at 2.2 us. The duty needs two periods from the fourth, and the sixth rising
+* edge at slow, code 23, came at 1.83 to 2.09 us over the 30 samples of the
+* clean-clone CI run at commit 0fe3ca8, the first edge being later since VBN
+* carries 1 pF.
 tran 0.5n 2.2u
 wrdata duty_clk.txt v(clk)
 .endc

@@ -1811,7 +1811,8 @@ period needs five. The run was lengthened to 3.2 us. No oscillator stopped. With
 beyond EN's fall. The duty run is 2.2 us long instead of 1.8 us, as its sixth
 rising edge at slow, code 28, came at about 1.9 us. With the R C zeroing
 windows code 127 at the ss_hot_low crossing (125 C, 1.08 V) held only four
-rising edges in 3.2 us (``make crossings``), so the range run is 3.8 us long.
+rising edges in 3.2 us (``make crossings``, core extracted), so the range run
+is 3.8 us long.
 
 Supply dip at slow
 ------------------
@@ -1908,6 +1909,10 @@ fs MOS, bcs passives, 125 C, 1.08 V    0       46.3, 47.7    63.9          16.3
 The fs line is a skew outside the corners, run once as a check; the window
 there is longest against the phase, and the clock is still normal (7.58 MHz,
 48.6% duty).
+
+The debug copies in the rest of this section are the same sign-off
+extraction with the window's devices edited in the netlist, before the
+layout was redrawn.
 
 Vref dipped at every phase edge, which the first R C windows showed. The
 window started from RST_A, and the input switch opened only after the

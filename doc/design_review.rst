@@ -265,7 +265,7 @@ schematic.
      - Not fixed; a hold that waits for the ladder (design notes, Supply dip at slow).
      - ``supply_dip_pulse`` (``dip@slow``), pending. Open.
    * - C4
-     - Cold at 1.32 V the bias-timed window outlasted the half-period; code 0 gave 19% duty, and ff MOS with wcs passives trimmed to 8.3 MHz.
+     - Cold at 1.32 V the bias-timed window outlasted the half-period: 19% duty at code 0, and 8.3 MHz for ff MOS, wcs passives (80a3b7c, extracted).
      - high
-     - An R C window started from Q (P2).
+     - R C window started from Q (P2).
      - ``range_high_duty_cold``, ``range_high_cold``; ``trim`` at ``ff_wcs_cold``. Closed.
