@@ -46,6 +46,21 @@ place of 128 operating points are the cuts made so far. The clean-clone ``.ci/ru
 and the range rows at -40 C and 1.32 V, took 93 minutes, of which the spec
 check of ``signoff/pocket_tick.toml`` took 5238 s and its faults 210 s.
 
+Each corner run of a bench has a time-out in the sign-off configuration.
+In that run the model bench's corner runs took 38.5 to 39.6 minutes of the
+45 that were set, because the sign-off runs the benches side by side and
+the model and trim benches each start three ngspice runs of their own, so
+more runs are ready than there are cores. The project's CI run of commit
+e337213 took 5949 s and ended with SIGNOFF FAIL on the spec check; the
+tail of its log that could be read names no failed row, so the cause was
+not seen. The model bench's thin time-out is the likeliest cause that was
+found: nothing in the design changed after 0fe3ca8, and its figures repeat
+here to the last printed digit (the run bench at fast, rerun once). Each
+time-out is now about three times the longest corner run of its bench in
+the run at 0fe3ca8, as a guard against a hung run and not a limit on
+speed, and ``requirements.txt`` pins the Python packages that this machine
+ran.
+
 Power-down leakage of long NMOS
 -------------------------------
 
