@@ -59,7 +59,11 @@ here to the last printed digit (the run bench at fast, rerun once). Each
 time-out is now about three times the longest corner run of its bench in
 the run at 0fe3ca8, as a guard against a hung run and not a limit on
 speed, and ``requirements.txt`` pins the Python packages that this machine
-ran.
+ran. The clean-clone ``.ci/run`` at commit 279afec, with these time-outs,
+passed (SIGNOFF OPEN on the pending list alone) in 6652 s, of which the
+spec check took 6258 s and its faults 253 s; its model corner runs took
+50.8 to 51.5 minutes, past the old 45, and every figure in its
+``values.csv`` equals the run at 0fe3ca8.
 
 Power-down leakage of long NMOS
 -------------------------------
