@@ -323,5 +323,6 @@ Layout
 
 The core (the two comparators, the latch and its drivers, the steering and
 reset switches, the R_x pair and the timing capacitors) is drawn from the kit's
-PCells and passes the kit's DRC and LVS. Its size is in the table of
-electrical characteristics. The bias and the ladder are not drawn yet.
+PCells and passes LVS and the kit's DRC rule deck; the density rules, which
+apply to a whole chip, and the antenna rules are not run on it. Its size is in
+the table of electrical characteristics. The bias and the ladder are not drawn yet.

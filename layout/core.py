@@ -691,7 +691,9 @@ def capacitor_array(x0, y0):
                 index = outer[row] if owner[(half, outer[row])] == kind else 1
                 y_via = uy + (CT_UNIT - 1.25 if index == row else 1.25)
                 box("tv2", ux + middle, y_via, 0.9, 0.9)
-                rect("tm2", ux + middle - 1.0, y_via, ux + middle + 1.0, gap(index, y0))
+                # the stub covers the via by 0.55 um on every side (TV2.d asks 0.5 um)
+                y_far = y_via + (-1.0 if gap(index, y0) > y_via else 1.0)
+                rect("tm2", ux + middle - 1.0, y_far, ux + middle + 1.0, gap(index, y0))
                 net, xs = lanes.setdefault((half, index), (kind, []))
                 if net != kind:
                     sys.exit(f"core.py: capacitor array: C_A and C_B meet on one lane ({half}, gap {index})")
