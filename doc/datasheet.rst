@@ -318,8 +318,11 @@ neighbours at -40 and 125 C.
 Layout
 ------
 
-.. image:: core_layout.png
+.. figure:: core_layout.png
    :alt: drawn core
+
+   The drawn core, 248.0 x 346.5 um, as ``make layout`` draws it with
+   ``layout/core.py`` at commit 0af5213 (the layout itself, not a simulation).
 
 The core (the two comparators, the latch and its drivers, the steering and
 reset switches, the R_x pair and the timing capacitors) is drawn from the kit's
