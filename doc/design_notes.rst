@@ -65,6 +65,56 @@ spec check took 6258 s and its faults 253 s; its model corner runs took
 50.8 to 51.5 minutes, past the old 45, and every figure in its
 ``values.csv`` equals the run at 0fe3ca8.
 
+The clean-clone ``.ci/run`` at commit 0af5213, with the same design and the
+same figures, took 9558 s (spec check 8900 s, faults 440 s), and the
+project's own CI of the next commit did not finish within its 7200 s.
+Nothing that is simulated had changed, so most of the 44% is the speed of the
+machine on that day, but the run's records also show runs that were thrown
+away, read from each run's folder and the benches' logs:
+
+- Drift: 21 of the 30 runs at slow held only four or five rising edges in
+  their first 1.8 us and were repeated to 2.6 us; the sixth edge, the last
+  that the drift uses, came at up to 2.09 us.
+- Model: the fit runs at -40 C and 125 C and at both supply ends were sized
+  from the runs at 27 C and 1.2 V. At typical and fast both stepped fit runs at
+  -40 C, and at slow one at 125 C, held too few edges for their first code;
+  each whole stepped run, 4 to 8 us, was then repeated with every hold 1.6
+  times as long, up to 12.4 us. Three more runs were repeated: the code-0 run
+  at the slow corner's point, and at fast one fit run at 1.32 V and the
+  trimmed code at -40 C and 1.08 V.
+- Range: the two rows at -40 C and 1.32 V judge code 0 alone, but each ran
+  the range bench, whose code-127 circuit needs 3.8 us, so each of those three
+  runs simulated two whole circuits for 3.8 us.
+
+What changed, with every row and its limit as before:
+
+- The drift bench starts at 2.3 us, with 3.0 us in reserve.
+- The model bench moves its 27 C estimate to each fit point, and to the
+  corner's own point, by the committed parameters' own change from 27 C and
+  1.2 V. Its margin on each run's length is 1.12 in place of 1.08, because the
+  sixth edge of the trimmed-code runs in that CI run came up to 1.098 times as
+  late as the fitted wake-up and half-periods put it.
+- The cold range rows read a bench of their own, ``range_cold``, which runs
+  code 0 alone for 2 us (eight edges at slow).
+- The sign-off starts each bench in the order of the first row that uses it,
+  the locked rows first (seen in that run's timing), so the drift, dip and
+  ramp rows now come first among the project's rows and the short benches
+  fill the end.
+
+The drift and the model read a fixed number of periods from a fixed edge, so a
+longer run from EN gives the same figures. The model bench at slow, rerun once
+with these changes (one thread per run, core extracted), repeated none of its
+runs, and 75 of the 115 figures that it prints equal that CI run's to the last
+digit, among them ``error_pct`` (1.1029%) and every point timed from EN. The
+other 40 belong to the codes that a run reaches by a step, at -40 C and 125 C,
+whose holds are now longer; their errors moved by up to 0.146 points (code 32
+at -40 C, 0.001% against 0.147%), so a code timed after a step carries that
+much spread of its own. The largest of them, 0.43%, stays under the 1.10% of
+the worst point, which is timed from EN. The cold range figures move a little, because
+code 0 is now timed over five periods in place of about fifteen: at slow,
+-40 C and 1.32 V, 5.3180 MHz and 49.479% against 5.3159 MHz and 49.485%
+(``signoff sim ... range_cold --corner slow``, core extracted).
+
 Power-down leakage of long NMOS
 -------------------------------
 

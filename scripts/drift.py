@@ -16,7 +16,10 @@ REFERENCE = (27, 1.2)
 COLD = (-40, 1.08)
 HOT = (125, 1.08)
 PERIODS = 2
-STOPS = (1.8e-6, 2.6e-6)
+
+# The sixth rising edge came at up to 2.09 us over the 10 slow samples of the
+# clean-clone CI run at commit 0af5213, where 1.8 us was too short for 21 of 30 runs
+STOPS = (2.3e-6, 3.0e-6)
 PROCESSES = 3
 
 

@@ -51,7 +51,11 @@ FIT_POINTS = [(temp, trim.SEARCH_VDD) for temp in trim.CHECK_TEMPS] + [
 FIRST_PERIOD = trim.FIRST_PERIOD
 PERIODS = 2
 CENTRE_MARGIN = 1.15
-STOP_MARGIN = 1.08
+
+# The first periods after wake-up are longer than the settled ones, so the sixth
+# rising edge came up to 1.098 times as late as the fitted wake-up and half-periods
+# give (the nine trimmed-code runs of the clean-clone CI run at commit 0af5213)
+STOP_MARGIN = 1.12
 STOP_TAIL = 20e-9
 STOP_GROWTH = 1.6
 LONGEST_STOP = 6e-6
@@ -657,20 +661,22 @@ def centre_jobs(codes, setup, estimate, margin=STOP_MARGIN):
     )) for code in codes]
 
 
-def fit_jobs(codes, setup, estimate, step=False):
-    """Runs at the fit codes at the other fit points; with step, the fit runs at both
-    temperature ends then step through the compared codes there."""
+def fit_jobs(codes, setup, estimate, committed, step=False):
+    """Runs at the fit codes at the other fit points, each sized from the centre estimate
+    moved to its point; with step, the fit runs at both temperature ends then step
+    through the compared codes there."""
     jobs = []
     for temp, vdd in FIT_POINTS:
         if (temp, vdd) == CENTRE:
             continue
+        at_point = moved_estimate(estimate, committed, temp, vdd)
         shares = {code: () for code in codes}
         if step and (temp, vdd) in END_POINTS:
-            shares = share_codes(list(codes), [code for code in END_CODES if code not in codes], estimate)
+            shares = share_codes(list(codes), [code for code in END_CODES if code not in codes], at_point)
         for code in codes:
             jobs.append(((code, temp, vdd), stepped, (
                 trim.Point(code, temp, vdd), shares[code], f"fit_{code:03d}_{label(code, temp, vdd)}",
-                setup, estimate
+                setup, at_point
             )))
     return jobs
 
@@ -683,6 +689,24 @@ def check_job(code, temp, vdd, setup, t_stop, corner=False):
 def committed_estimate(committed):
     """Half-period and first edge per code at 27 C and 1.2 V from the committed parameters."""
     return lambda code: (committed.half_ns(code, *CENTRE), committed.wake_ns(code, *CENTRE))
+
+
+def moved_estimate(estimate, committed, temp, vdd):
+    """estimate(code) at 27 C and 1.2 V, moved to temp and vdd by the committed
+    parameters' own change of the half-period and the first edge from 27 C and 1.2 V.
+
+    Sized from the 27 C estimate alone, a run at -40 C or 125 C held too few edges
+    at each corner, and was then repeated with every hold 1.6 times as long.
+    """
+    if (temp, vdd) == CENTRE:
+        return estimate
+
+    def at_point(code):
+        half, wake = estimate(code)
+        return (half * committed.half_ns(code, temp, vdd) / committed.half_ns(code, *CENTRE),
+                wake * committed.wake_ns(code, temp, vdd) / committed.wake_ns(code, *CENTRE))
+
+    return at_point
 
 
 def centre_estimate(runs, codes):
@@ -792,9 +816,10 @@ def bench(setup, corner, committed):
 
         # Other fit points, stepping on through the compared codes at both ends, and
         # the compared codes at the corner
+        at_corner = moved_estimate(estimate, committed, *corner)
         later = jobs.submit(
-            fit_jobs(codes, setup, estimate, step=True)
-            + [check_job(code, *corner, setup, stop_time(*estimate(code)), corner=True)
+            fit_jobs(codes, setup, estimate, committed, step=True)
+            + [check_job(code, *corner, setup, stop_time(*at_corner(code)), corner=True)
                for code in COMPARED_CODES]
         )
         resistance = jobs.collect(strings)
@@ -811,7 +836,7 @@ def bench(setup, corner, committed):
             if attempt:
                 progress(f"code {code} is a fit code, so fit again at codes {codes[0]} and {codes[1]}")
                 runs.update(jobs.run(centre_jobs(codes, setup, estimate)))
-                runs.update(jobs.run(fit_jobs(codes, setup, centre_estimate(runs, codes))))
+                runs.update(jobs.run(fit_jobs(codes, setup, centre_estimate(runs, codes), committed)))
             parameters, model, code = fit_and_trim(setup, runs, rs_kohm, codes)
             if code not in codes:
                 break

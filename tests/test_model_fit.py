@@ -116,6 +116,19 @@ def test_centre_estimate_interpolates_in_code():
     assert wake == pytest.approx(230.0 + 0.9 * 147.0)
 
 
+
+def test_moved_estimate_follows_the_committed_change_from_the_centre():
+    committed = synthetic_parameters()
+
+    def centre(code):
+        return 150.0 + code, 400.0 + code
+
+    assert model_bench.moved_estimate(centre, committed, 27, 1.2) is centre
+    for temp, vdd in ((-40, 1.2), (125, 1.32)):
+        half, wake = model_bench.moved_estimate(centre, committed, temp, vdd)(63)
+        assert half == pytest.approx(213.0 * committed.half_ns(63, temp, vdd) / committed.half_ns(63, 27, 1.2))
+        assert wake == pytest.approx(463.0 * committed.wake_ns(63, temp, vdd) / committed.wake_ns(63, 27, 1.2))
+
 # Parameter file
 
 
