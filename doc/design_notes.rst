@@ -115,6 +115,37 @@ code 0 is now timed over five periods in place of about fifteen: at slow,
 -40 C and 1.32 V, 5.3180 MHz and 49.479% against 5.3159 MHz and 49.485%
 (``signoff sim ... range_cold --corner slow``, core extracted).
 
+The clean-clone ``.ci/run`` at commit 5a786b1, with these changes, passed
+(SIGNOFF OPEN on the pending list alone) in 7885 s: ``make typical`` 205 s,
+the spec check 7330 s and its faults 324 s. Its first 45 minutes ran the same
+benches in the same order as the run at 0af5213 and kept pace with it to within
+a minute (the 30th typical duty sample started about 2600 s into the spec
+check in both), so the two machines were alike, and the changes took 17% off.
+The model and drift benches repeated no run; the trim searches still repeat
+their first run at code 64, or 96 for the bcs crossing, three times in all.
+The figures that were compared with the run at 0af5213 are unchanged: the
+trimmed error (1.898, 3.069 and 2.02%), ``drift_sigma`` (0.3771%), the model
+at typical and slow (0.8565 and 1.1029%), ``ramp_start_a`` at fast
+(-0.9968 mV) and the supply dip at slow (0.086). The model's codes timed after
+a step moved as above: at fast its worst point is now code 0 at -40 C and
+1.2 V, -0.986%, which sets ``model_agreement`` there (0.986% against 0.938%,
+limit 1.5%). The cold range rows give 6.532, 5.318 and 8.139 MHz at typical,
+slow and fast.
+
+That is still over the 7200 s that CI allows, by about 10%, and the spec
+check alone needs to lose about a fifth more before CI has room on a machine
+of this speed. The runs that remain are those that the rows need at their
+sample counts and points: per run, most of the time is the wake-up and the
+four periods before the first timed one, and about half of the CPU time is
+the transistor model's own code (47% in the PSP model's library for one duty
+sample, perf on a copy of that run's deck; KLU in place of the default solver
+gave about the same time). A larger cut needs fewer or shorter whole-circuit runs
+than the rows now ask for, or looser time steps or tolerances, which move
+every figure; neither was made here. Copies of one typical duty sample's deck,
+each run once alone, show the size of the second: 124 s with the CI settings, 105 s with
+``reltol=1e-3`` (frequency 0.016% lower), and 146 s with a 2 ns longest step
+(0.056% higher, with more rejected steps).
+
 Power-down leakage of long NMOS
 -------------------------------
 
