@@ -123,7 +123,8 @@ a minute (the 30th typical duty sample started about 2600 s into the spec
 check in both), so the two machines were alike, and the changes took 17% off.
 The model and drift benches repeated no run; the trim searches still repeat
 their first run at code 64, or 96 for the bcs crossing, three times in all.
-The figures that were compared with the run at 0af5213 are unchanged: the
+The figures that were compared with the run at 0af5213 (core extracted, bias
+and ladder on their schematics, in both runs) are unchanged: the
 trimmed error (1.898, 3.069 and 2.02%), ``drift_sigma`` (0.3771%), the model
 at typical and slow (0.8565 and 1.1029%), ``ramp_start_a`` at fast
 (-0.9968 mV) and the supply dip at slow (0.086). The model's codes timed after
@@ -141,7 +142,8 @@ the transistor model's own code (47% in the PSP model's library for one duty
 sample, perf on a copy of that run's deck; KLU in place of the default solver
 gave about the same time). A larger cut needs fewer or shorter whole-circuit runs
 than the rows now ask for, or looser time steps or tolerances, which move
-every figure; neither was made here. Copies of one typical duty sample's deck,
+every figure; neither was made here. Copies of one typical duty sample's deck
+(core extracted),
 each run once alone, show the size of the second: 124 s with the CI settings, 105 s with
 ``reltol=1e-3`` (frequency 0.016% lower), and 146 s with a 2 ns longest step
 (0.056% higher, with more rejected steps).
