@@ -12,6 +12,10 @@ set wr_singlescale
 set wr_vecnames
 save v(clk)
 
+* Loosen the tolerances as the trim bench does, which moves the duty by under
+* 0.01 points and the frequency by up to 0.04%.
+option reltol=2e-4 trtol=15
+
 * Stop at 2.2 us. The duty needs two periods from the fourth, and the sixth rising
 * edge at slow, code 23, came at 1.83 to 2.09 us over the 30 samples of the
 * clean-clone CI run at commit 0fe3ca8, the first edge being later since VBN

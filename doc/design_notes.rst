@@ -142,11 +142,61 @@ the transistor model's own code (47% in the PSP model's library for one duty
 sample, perf on a copy of that run's deck; KLU in place of the default solver
 gave about the same time). A larger cut needs fewer or shorter whole-circuit runs
 than the rows now ask for, or looser time steps or tolerances, which move
-every figure; neither was made here. Copies of one typical duty sample's deck
+every figure; the next section takes up the tolerances. Copies of one typical duty sample's deck
 (core extracted),
 each run once alone, show the size of the second: 124 s with the CI settings, 105 s with
 ``reltol=1e-3`` (frequency 0.016% lower), and 146 s with a 2 ns longest step
 (0.056% higher, with more rejected steps).
+
+Tolerances of the frequency benches
+-----------------------------------
+
+Most of each whole-circuit run is device evaluation: a 0.6 us copy of one
+duty sample spent 25.5 of its 31.7 s of analysis in matrix loads, at 3.2
+Newton iterations per time point (``rusage all``; 337 PSP transistors and
+165 rppd resistors once expanded). The tolerances set how many iterations
+and time points a run takes, so copies of three decks (core extracted) were
+run once each with several settings, eight at a time, and compared with
+``reltol=1e-5``: the fast duty sample 1 and the slow duty sample 10 (2.2 us,
+code 23) and the typical trim bench's run at 27 C and 1.2 V (code 45, 1.8 us).
+
+============================  ==========================  =============================
+Options beside method=gear    Newton iterations           Frequency against reltol=1e-5
+                              (slow / fast / trim)        (slow / fast / trim)
+============================  ==========================  =============================
+reltol=1e-5                   41,529 / 59,027 / 34,758    reference
+reltol=1e-4 (the sign-off's)  24,287 / 33,994 / 20,354    +0.008 / -0.007 / -0.002%
+reltol=1e-4, trtol=15         20,228 / 28,274 / not run   -0.010 / -0.008%
+reltol=2e-4                   20,309 / not run / not run  -0.008%
+reltol=3e-4                   18,922 / 25,914 / not run   -0.019 / -0.015%
+reltol=2e-4, trtol=15         17,802 / 24,099 / 14,997    -0.032 / -0.004 / +0.011%
+reltol=1e-4, trtol=30         18,230 / 24,532 / 15,154    -0.030 / +0.006 / +0.013%
+reltol=1e-3                   15,432 / 19,246 / not run   -0.075 / -0.004%
+============================  ==========================  =============================
+
+``reltol=1e-3`` saves the most, but reads the slow sample 0.075% low, close to
+the 0.1% that the trim logic resolves. ``reltol=2e-4`` with ``trtol=15`` takes
+26 to 29% of the iterations off and reads within 0.032%, and moves the duty
+by under 0.01 points (slow +0.001, fast -0.009 points). The trim, model and
+drift benches, whose decks come from ``scripts/trim_search.py``, and the duty
+bench now set these two options in their own decks. The other benches keep
+the sign-off's options, because the run bench reads C_A's ramp start at
+-0.9968 mV at fast against its limit of -1 mV, closer than this study can
+vouch for.
+
+The model bench at slow, rerun once with these options (``signoff sim ...
+model --corner slow``, eight runs at a time, one thread each, core
+extracted), repeated none of its runs. Its 34 transistor frequencies moved by
+-0.042 to +0.017% from the clean-clone CI run at commit 5a786b1, the model's
+errors by up to 0.024 points, and ``error_pct`` reads 1.1219% against
+1.1029% (limit 1.5%). The model again trims to code 23, and the committed
+parameters differ from this fit by up to 0.0426% (limit 0.1%), so they were
+left as they are.
+
+The trim search's first run, at code 64 (96 for the bcs crossing), held too
+few edges in 1.8 us at typical and slow, and was repeated to 3.5 us. Search
+codes from 64 up now start at 2.4 us, past the fifth rising edge at code 64
+and slow (2.16 us in that CI run).
 
 Power-down leakage of long NMOS
 -------------------------------

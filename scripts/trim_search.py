@@ -33,6 +33,16 @@ T_ENABLE = 10e-9
 FIRST_PERIOD = 4
 SHORT_STOP = 1.8e-6
 LONG_STOP = 3.5e-6
+
+# Search codes from 64 up run at 3.6 MHz or less at 27 C and 1.2 V, and their
+# fifth rising edge came at up to 2.16 us (code 64 at slow), past SHORT_STOP
+LOW_SEARCH_CODE = 64
+LOW_SEARCH_STOP = 2.4e-6
+
+# Tolerances of every frequency run, looser than the sign-off's reltol=1e-4:
+# they move the frequency by up to 0.04% and take about a quarter off each
+# run's Newton iterations
+TRANSIENT_OPTIONS = "reltol=2e-4 trtol=15"
 PROCESSES = 3
 RUN_MINUTES = 30
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -121,6 +131,7 @@ def deck_text(point, header, netlist, top, t_stop):
         "set num_threads=1",
         "set norefvalue",
         "save v(clk)",
+        f"option {TRANSIENT_OPTIONS}",
         f"tran 0.5n {t_stop * 1e6:g}u",
         "print @vdd[dc]",
         "set wr_singlescale",
@@ -299,6 +310,13 @@ def search(measure, target=TARGET_HZ):
     return chosen, measured[chosen], len(measured), 100.0 * step / measured[chosen]
 
 
+def search_stops(code):
+    """Run lengths of a search run, the first long enough for the code's frequency."""
+    if code >= LOW_SEARCH_CODE:
+        return (LOW_SEARCH_STOP, LONG_STOP)
+    return (SHORT_STOP, LONG_STOP)
+
+
 def check_points(code):
     return [Point(code, temp, vdd) for temp in CHECK_TEMPS for vdd in CHECK_SUPPLIES]
 
@@ -366,7 +384,8 @@ def trim(setup, prefix=""):
     progress(f"search for {SEARCH_TARGET_HZ / 1e6:.2f} MHz at {SEARCH_TEMP} C and "
              f"{SEARCH_VDD:g} V in {setup.folder}")
     code, f_search, runs, step_pct = search(
-        lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup),
+        lambda trial: simulate(Point(trial, SEARCH_TEMP, SEARCH_VDD), f"search_{trial:03d}", setup,
+                               search_stops(trial)),
         SEARCH_TARGET_HZ,
     )
     progress(f"code {code} after {runs} runs, {f_search / 1e6:.4f} MHz, step {step_pct:.3f} %")

@@ -118,8 +118,16 @@ def test_deck_uses_bench_drivers_after_their_defaults():
 def test_deck_control_block():
     lines = deck_lines(t_stop=3.5e-6)
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert control[:4] == ["set num_threads=1", "set norefvalue", "save v(clk)", "tran 0.5n 3.5u"]
+    assert control[:5] == ["set num_threads=1", "set norefvalue", "save v(clk)",
+                           "option reltol=2e-4 trtol=15", "tran 0.5n 3.5u"]
     assert control[-3:] == ["set wr_singlescale", "set wr_vecnames", "wrdata clk.txt v(clk)"]
+
+
+def test_search_stops_lengthen_the_low_frequency_codes():
+    assert trim_search.search_stops(63) == (1.8e-6, 3.5e-6)
+    assert trim_search.search_stops(64) == (2.4e-6, 3.5e-6)
+    assert trim_search.search_stops(127) == (2.4e-6, 3.5e-6)
+    assert trim_search.search_stops(0) == (1.8e-6, 3.5e-6)
 
 
 def test_deck_rejects_code_out_of_range():
