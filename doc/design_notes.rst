@@ -198,6 +198,17 @@ few edges in 1.8 us at typical and slow, and was repeated to 3.5 us. Search
 codes from 64 up now start at 2.4 us, past the fifth rising edge at code 64
 and slow (2.16 us in that CI run).
 
+The duty bench now stops by the corner's supply, at 1.8 us at 1.2 V (typical)
+and 1.45 us at 1.32 V (fast) in place of 2.2 us, because the sixth rising edge
+came at up to 1.62 and 1.27 us there over the 30 samples of each corner in
+that CI run; slow keeps 2.2 us. The deck writes its stop to ``duty_stop.txt``,
+and the measurement holds the record to that stop. The duty and the frequency
+are means over every period from the fourth to the end of the record, so at
+typical and fast they now take two or three periods in place of five to
+seven. Fast sample 1 (``signoff sim ... duty --corner fast --samples 2``,
+core extracted) read 49.430% and 5.99467 MHz at 1.45 us, against 49.430% and
+5.99476 MHz from a copy of its deck with the same options run to 2.2 us.
+
 Power-down leakage of long NMOS
 -------------------------------
 

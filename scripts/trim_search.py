@@ -34,8 +34,9 @@ FIRST_PERIOD = 4
 SHORT_STOP = 1.8e-6
 LONG_STOP = 3.5e-6
 
-# Search codes from 64 up run at 3.6 MHz or less at 27 C and 1.2 V, and their
-# fifth rising edge came at up to 2.16 us (code 64 at slow), past SHORT_STOP
+# Start the search runs from code 64 up longer, because the fifth rising edge of
+# code 64 came at 1.80 us at typical and 2.16 us at slow, past SHORT_STOP, in the
+# clean-clone CI run at commit 5a786b1
 LOW_SEARCH_CODE = 64
 LOW_SEARCH_STOP = 2.4e-6
 
@@ -43,6 +44,7 @@ LOW_SEARCH_STOP = 2.4e-6
 # they move the frequency by up to 0.04% and take about a quarter off each
 # run's Newton iterations
 TRANSIENT_OPTIONS = "reltol=2e-4 trtol=15"
+
 PROCESSES = 3
 RUN_MINUTES = 30
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
