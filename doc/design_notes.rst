@@ -209,6 +209,27 @@ seven. Fast sample 1 (``signoff sim ... duty --corner fast --samples 2``,
 core extracted) read 49.430% and 5.99467 MHz at 1.45 us, against 49.430% and
 5.99476 MHz from a copy of its deck with the same options run to 2.2 us.
 
+The clean-clone ``.ci/run`` at commit a973d5c, with these changes, passed
+(SIGNOFF OPEN on the pending list alone) in 7899 s: the spec check 7043 s and
+its faults 630 s, against 7330 and 324 s at commit 5a786b1. The faults'
+benches did not change, so most of their longer time is the machine's: the
+typical duty sample's deck that took 124 s alone on the day of the run at
+5a786b1 took 335 s alone just after this run, with the same options. The
+machine's speed changed between and during the two runs, so their times say
+little about the cut, and the iteration counts above, which do not depend on
+the machine, are the measure of it. That run's figures (core extracted, bias
+and ladder on their schematics) against the run at 5a786b1:
+
+- Trimmed error 1.919, 3.104 and 2.049% at typical, slow and fast (1.898,
+  3.069 and 2.02%), at codes 45, 23 and 73 as before; 2.864% for the bcs
+  crossing (2.83%).
+- Model agreement 0.855, 1.122 and 0.999% (0.857, 1.103 and 0.986%), and the
+  committed parameters within 0.032, 0.043 and 0.059% of the fit (limit 0.1%).
+- ``drift_sigma`` 0.379% (0.377%), the duty 48.94 to 50.03% over every sample
+  (48.94 to 50.03%) and its spread at most 0.397 points (0.398).
+- ``ramp_start_a`` at fast -0.9968 mV, unchanged, because the run bench keeps
+  the sign-off's options.
+
 Power-down leakage of long NMOS
 -------------------------------
 
