@@ -216,8 +216,11 @@ benches did not change, so most of their longer time is the machine's: the
 typical duty sample's deck that took 124 s alone on the day of the run at
 5a786b1 took 335 s alone just after this run, with the same options. The
 machine's speed changed between and during the two runs, so their times say
-little about the cut, and the iteration counts above, which do not depend on
-the machine, are the measure of it. That run's figures (core extracted, bias
+little about the cut. The iteration counts above do not depend on the
+machine, but they overstate the cut in seconds: the typical duty sample 1's
+deck with the old options and 2.2 us, and with the new ones and 1.8 us, run
+side by side after that CI run, took 264 and 202 s for 30,053 and 17,029
+Newton iterations, 23% less time for 43% fewer iterations. That run's figures (core extracted, bias
 and ladder on their schematics) against the run at 5a786b1:
 
 - Trimmed error 1.919, 3.104 and 2.049% at typical, slow and fast (1.898,
