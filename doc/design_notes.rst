@@ -205,7 +205,13 @@ that CI run; slow keeps 2.2 us. The deck writes its stop to ``duty_stop.txt``,
 and the measurement holds the record to that stop. The duty and the frequency
 are means over every period from the fourth to the end of the record, so at
 typical and fast they now take two or three periods in place of five to
-seven. Fast sample 1 (``signoff sim ... duty --corner fast --samples 2``,
+seven. The shortest-pulse check of ``wake_no_runt`` (typical) still covers
+every pulse from EN to the sixth rising edge, which takes in the wake-up, and
+its settled half-period now comes from the fourth and fifth periods in place
+of the last two of about eight; it read 0.9787 in the CI run at commit
+a973d5c below, against 0.97882 at 5a786b1. The stop follows the supply and not the process, so a duty run at a
+point that the sign-off does not use, such as ss at 1.32 V, could end with
+too few edges and fail. Fast sample 1 (``signoff sim ... duty --corner fast --samples 2``,
 core extracted) read 49.430% and 5.99467 MHz at 1.45 us, against 49.430% and
 5.99476 MHz from a copy of its deck with the same options run to 2.2 us.
 
